@@ -3,6 +3,7 @@
 PYTHON ?= python3
 JOBS ?= 2
 CONFIG = signoff/lodsah.toml
+CONFIGS = signoff/lodsah.toml signoff/ota_core.toml
 SIM_DIR = build/signoff/lodsah.sim.sfdr/spec/sfdr/tt
 
 .PHONY: all gmid fixtures sim test pytest signoff crossings clean
@@ -27,8 +28,9 @@ sim:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration, whole, even when an earlier one fails
 signoff:
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff
 
