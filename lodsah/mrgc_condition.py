@@ -14,6 +14,7 @@ from lodsah import netlist_find
 from lodsah.netlist_find import DeviceNotFound, NetlistError
 
 MRGC_CELLS = ("mrgc_n", "mrgc_p")
+RAIL_NETS = {"vdd", "vss"}
 KIT_PREFIXES = ("sky130_fd_pr__",)
 EXPECTED_MRGCS = 4
 OUTPUT_ERROR_LIMIT_MV = 10.0
@@ -252,15 +253,42 @@ def mrgc_devices(devices, mrgc):
     """Every device that sets a term, found by its terminal nets."""
     m3 = follower(devices, mrgc)
     cascode = netlist_find.find_some(devices, f"{mrgc.path} cascode M0", gate=mrgc.u, channel=mrgc.s)
+    at_s = netlist_find.find_some(devices, f"{mrgc.path} sinks and input device at s",
+                                  channel=mrgc.s, exclude=[m3, *cascode])
+    at_u = netlist_find.find_some(devices, f"{mrgc.path} current source at u", channel=mrgc.u, exclude=[m3])
     return {
         "booster": netlist_find.find_one(devices, f"{mrgc.path} booster input M2", gate=mrgc.s, channel=mrgc.t),
         "follower": m3,
         "at_t": netlist_find.find_some(devices, f"{mrgc.path} devices at t", channel=mrgc.t),
-        "at_s": netlist_find.find_some(devices, f"{mrgc.path} sinks and input device at s",
-                                       channel=mrgc.s, exclude=[m3, *cascode]),
-        "at_u": netlist_find.find_some(devices, f"{mrgc.path} current source at u",
-                                       channel=mrgc.u, exclude=[m3]),
+        "at_s": at_s,
+        "at_u": at_u,
+        "below_u": below(devices, mrgc, at_u, "current-source devices below the follower's cascode"),
+        "tails": {device.path: below(devices, mrgc, [device], "tail source of the input device")
+                  for device in at_s if not is_rail(device.other_channel(mrgc.s))},
     }
+
+
+def is_rail(net):
+    return net in netlist_find.GROUND_NETS or net.rsplit(".", 1)[-1] in RAIL_NETS
+
+
+def below(devices, mrgc, upper, what):
+    """Devices that feed a stacked device from the rail side, or none when it sits on a rail.
+
+    For a cascode on u these are the current source under it; for an input device on s they
+    are the tail source on its common source (the other input device is left out).
+    """
+    if len(upper) != 1:
+        return []
+    device = upper[0]
+    net = device.other_channel(device.drain if device.drain in (mrgc.s, mrgc.u) else device.source)
+    if is_rail(net):
+        return []
+    found = [other for other in netlist_find.find(devices, channel=net, exclude=[device])
+             if is_rail(other.other_channel(net))]
+    if not found:
+        raise DeviceNotFound(f"{mrgc.path}: {what} on {net}: no device from there to a rail")
+    return found
 
 
 class ValueTable:
@@ -307,7 +335,9 @@ def voltage(net):
 
 def request_terms(table, terms):
     """Ask for every operating-point value the terms need."""
-    for device in [terms["booster"], terms["follower"], *terms["at_t"], *terms["at_s"], *terms["at_u"]]:
+    tails = [device for group in terms["tails"].values() for device in group]
+    for device in [terms["booster"], terms["follower"], *terms["at_t"], *terms["at_s"], *terms["at_u"],
+                   *terms["below_u"], *tails]:
         for parameter in ("gm", "gds", "gmbs"):
             table.add(device.vector(parameter))
         for net in device.nets[:4]:
@@ -331,7 +361,9 @@ def condition_terms(values, mrgc, terms):
     gm2 = values[booster.vector("gm")]
     g_x = sum(drain_conductance(values, device, mrgc.t) for device in terms["at_t"])
     g_o1 = sum(drain_conductance(values, device, mrgc.s) for device in terms["at_s"])
-    g_y = sum(drain_conductance(values, device, mrgc.u) for device in terms["at_u"])
+    g_o1_cm = sum(common_mode_conductance(values, device, mrgc.s, terms["tails"].get(device.path, []))
+                  for device in terms["at_s"])
+    g_y = source_conductance(values, mrgc.u, terms["at_u"], terms["below_u"])
 
     # check that the follower returns its current into s
     drain_conductance(values, m3, mrgc.s)
@@ -341,22 +373,57 @@ def condition_terms(values, mrgc, terms):
     body = values[m3.vector("gmbs")] if m3.bulk != mrgc.u else 0.0
     gain = gm3 / (gm3 + body + values[m3.vector("gds")] + g_y)
 
-    for name, conductance in (("gm2", gm2), ("r_x", g_x), ("r_o1", g_o1), ("r_y", g_y)):
+    for name, conductance in (("gm2", gm2), ("r_x", g_x), ("r_o1", g_o1), ("r_o1 common", g_o1_cm), ("r_y", g_y)):
         if not conductance > 0:
             raise BenchError(f"{mrgc.path}: {name} conductance is {conductance}")
-    r_x, r_o1, r_y = 1 / g_x, 1 / g_o1, 1 / g_y
-    ratio = r_y / (gm2 * r_x * r_o1)
-    margin = 1 / gain - 1 / ratio
-    improvement = 1 / margin if margin else math.inf
-    return {
-        "condition_ratio": ratio,
-        "gm2_us": gm2 * 1e6,
-        "rx_kohm": r_x / 1e3,
-        "ro1_kohm": r_o1 / 1e3,
-        "ry_kohm": r_y / 1e3,
-        "follower_gain": gain,
-        "improvement": improvement,
-    }
+    r_x, r_y = 1 / g_x, 1 / g_y
+    figures = {}
+    for mode, g_s in (("differential", g_o1), ("common", g_o1_cm)):
+        r_o1 = 1 / g_s
+        ratio = r_y / (gm2 * r_x * r_o1)
+        margin = 1 / gain - 1 / ratio
+        figures[mode] = {
+            "condition_ratio": ratio,
+            "gm2_us": gm2 * 1e6,
+            "rx_kohm": r_x / 1e3,
+            "ro1_kohm": r_o1 / 1e3,
+            "ry_kohm": r_y / 1e3,
+            "follower_gain": gain,
+            "improvement": 1 / margin if margin else math.inf,
+        }
+    return figures
+
+
+def source_conductance(values, u, at_u, below_u):
+    """Conductance of the follower's source at u, cascoded or not."""
+    if not below_u:
+        return sum(drain_conductance(values, device, u) for device in at_u)
+
+    # cascode over its current source: r_y = r_oc + r_ob + (gm_c + gmb_c) r_oc r_ob
+    cascode = at_u[0]
+    lower = cascode.other_channel(u)
+    g_c = drain_conductance(values, cascode, u)
+    g_b = sum(drain_conductance(values, device, lower) for device in below_u)
+    gm_c = values[cascode.vector("gm")]
+    gmb_c = values[cascode.vector("gmbs")] if cascode.bulk != lower else 0.0
+    r_c, r_b = 1 / g_c, 1 / g_b
+    return 1 / (r_c + r_b + (gm_c + gmb_c) * r_c * r_b)
+
+
+def common_mode_conductance(values, device, s, tail):
+    """Drain conductance at s when both inputs move together.
+
+    An input device shares its source with its twin, so in common mode each sees twice the
+    tail source's resistance as degeneration. A device with its source on a rail is unchanged.
+    """
+    g_d = drain_conductance(values, device, s)
+    if not tail:
+        return g_d
+    source = device.other_channel(s)
+    g_tail = sum(drain_conductance(values, other, source) for other in tail)
+    body = values[device.vector("gmbs")] if device.bulk != source else 0.0
+    transconductance = values[device.vector("gm")] + body + g_d
+    return g_d / (1 + transconductance * 2 / g_tail)
 
 
 def run_ngspice(deck_path, log_path):
@@ -439,10 +506,20 @@ def measure(settings):
 def write_figures(results, stream, checks=None):
     for name, value in (checks or {}).items():
         print(f"{name} = {value:.4f}", file=stream)
-    for mrgc, figures in results:
-        print(f"mrgc {mrgc.path} ({mrgc.cell})", file=stream)
+    for mrgc, mode, figures in by_mode(results):
+        print(f"mrgc {mrgc.path} ({mrgc.cell})" + (f", {mode} mode" if mode else ""), file=stream)
         for name, value in figures.items():
             print(f"{name} = {value:.6g}", file=stream)
+
+
+def by_mode(results):
+    """(mrgc, mode, figures) for results given per MRGC, or per MRGC and mode."""
+    for mrgc, figures in results:
+        if all(isinstance(value, dict) for value in figures.values()):
+            for mode, mode_figures in figures.items():
+                yield mrgc, mode, mode_figures
+        else:
+            yield mrgc, None, figures
 
 
 def run_bench(name, measure_bench, argv, description):
@@ -451,7 +528,7 @@ def run_bench(name, measure_bench, argv, description):
     try:
         settings = setup(arguments.ota_alone)
         values, results = measure_bench(settings)
-        for mrgc, figures in results:
+        for mrgc, mode, figures in by_mode(results):
             for figure, value in figures.items():
                 if not math.isfinite(value):
                     raise BenchError(f"{mrgc.path}: {figure} is {value}")

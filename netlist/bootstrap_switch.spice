@@ -38,7 +38,10 @@ xgate_discharge discharge clk_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.
 
 * control node
 * The hold device only follows the bottom plate, so it is weak and the pull-up wins at turn-off.
-xcontrol_up control clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* The pull-up is two devices in series. A single short PMOS leaks about 80 nA into the held
+* input at 125 C, which loads the OTA outputs through the flip switch with about 6 Mohm.
+xcontrol_up control clk pullup vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcontrol_up_b pullup clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcontrol_start control clk bottom vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xcontrol_hold control gate bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
