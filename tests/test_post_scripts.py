@@ -156,62 +156,155 @@ def test_sfdr_script_needs_start(tmp_path):
     assert run("lodsah.post_sfdr", tmp_path).returncode != 0
 
 
-def settle_wave(rise=1.2e-6, fall=2.4e-6, tau=5e-9):
+RISE = 1.2e-6
+FALL = 3.6e-6
+FINAL_AFTER = 2.09e-6
+WINDOW = 94e-9
+
+
+def settle_wave(rise=RISE, fall=FALL, tau=5e-9, tail=0.0, tail_tau=300e-9, clock_drop=None):
+    """Output steps of 1.2 V with a fast settling and an optional slow tail, and the hold clock.
+
+    The clock is held high from each step to 2.1 us after it and toggles at 5 MHz elsewhere.
+    """
     dense = [np.arange(step, step + 200e-9, 0.05e-9) for step in (rise, fall)]
-    coarse = np.arange(0, 3.6e-6, 10e-9)
+    coarse = np.arange(0, fall + 2.2e-6, 10e-9)
     time = np.unique(np.concatenate([coarse, *dense]))
     value = np.full(time.size, -0.6)
-    after_rise = (time >= rise) & (time < fall)
-    value[after_rise] = 0.6 - 1.2 * np.exp(-(time[after_rise] - rise) / tau)
-    after_fall = time >= fall
-    value[after_fall] = -0.6 + 1.2 * np.exp(-(time[after_fall] - fall) / tau)
-    return time, value
+    for step, sign in ((rise, 1.0), (fall, -1.0)):
+        after = time >= step
+        elapsed = time[after] - step
+        value[after] = sign * (0.6 - 1.2 * np.exp(-elapsed / tau) - tail * np.exp(-elapsed / tail_tau))
+    clock = np.where((time % 200e-9) >= 100e-9, 1.8, 0.0)
+    for step in (rise, fall):
+        clock[(time >= step) & (time <= step + 2.1e-6)] = 1.8
+    if clock_drop is not None:
+        clock[(time >= clock_drop) & (time < clock_drop + 20e-9)] = 0.0
+    return time, value, clock
 
 
-def expected_ns(tau=5e-9, window=190e-9):
-    return -tau * math.log(0.6e-3 / 1.2 + math.exp(-window / tau)) * 1e9
+def expected_ns(tau=5e-9, tail=0.0, tail_tau=300e-9):
+    # solve |error against the value at FINAL_AFTER| = 0.6 mV by bisection
+    def error(elapsed):
+        final = 0.6 - 1.2 * math.exp(-FINAL_AFTER / tau) - tail * math.exp(-FINAL_AFTER / tail_tau)
+        now = 0.6 - 1.2 * math.exp(-elapsed / tau) - tail * math.exp(-elapsed / tail_tau)
+        return abs(now - final) - 0.6e-3
+    low, high = 1e-9, WINDOW
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if error(middle) > 0 else (low, middle)
+    return low * 1e9
+
+
+def settling_figures(output):
+    lines = output.strip().splitlines()
+    names = [line.split(" = ")[0] for line in lines]
+    assert names == ["settle_time_ns", "settle_time_ns", "final_difference_uv", "final_difference_uv"]
+    values = [float(line.split(" = ")[1]) for line in lines]
+    return values[:2], values[2:]
+
+
+def run_settling(folder, *extra):
+    return run("lodsah.post_settling", folder, "--rise", str(RISE), "--fall", str(FALL),
+               "--window", str(WINDOW), "--final-after", str(FINAL_AFTER), *extra)
 
 
 def test_settling_script(tmp_path):
     write_wrdata(tmp_path / "settle_wave.txt", *settle_wave())
-    result = run("lodsah.post_settling", tmp_path, "--rise", "1.2e-6", "--fall", "2.4e-6", "--window", "190e-9")
+    result = run_settling(tmp_path)
     assert result.returncode == 0, result.stderr
-    lines = result.stdout.strip().splitlines()
-    assert len(lines) == 2
-    for line in lines:
-        name, text = line.split(" = ")
-        assert name == "settle_time_ns"
-        assert float(text) == pytest.approx(expected_ns(), abs=0.01)
+    times, differences = settling_figures(result.stdout)
+    assert times == pytest.approx([5 * math.log(2000)] * 2, abs=0.01)
+    assert differences == pytest.approx([0.0, 0.0], abs=0.01)
+
+
+@pytest.mark.parametrize("tail", [0.5e-3, -0.5e-3])
+def test_settling_script_counts_a_slow_tail(tmp_path, tail):
+    # a 0.5 mV tail of 300 ns is still 0.37 mV off at 94 ns, so the window's end is no final value
+    write_wrdata(tmp_path / "settle_wave.txt", *settle_wave(tail=tail))
+    result = run_settling(tmp_path)
+    assert result.returncode == 0, result.stderr
+    times, differences = settling_figures(result.stdout)
+    expected = expected_ns(tail=tail)
+    assert times == pytest.approx([expected] * 2, abs=0.02)
+    assert (expected > 40) if tail > 0 else (expected < 36)
+    offset_uv = -tail * (math.exp(-WINDOW / 300e-9) - math.exp(-FINAL_AFTER / 300e-9)) * 1e6
+    assert differences == pytest.approx([offset_uv, -offset_uv], abs=0.05)
 
 
 def test_settling_script_reports_each_step_in_time_order(tmp_path):
-    time, value = settle_wave()
-    slow_time, slow_value = settle_wave(tau=10e-9)
-    value = np.where(time >= 2.4e-6, np.interp(time, slow_time, slow_value), value)
-    write_wrdata(tmp_path / "settle_wave.txt", time, value)
-    result = run("lodsah.post_settling", tmp_path, "--fall", "2.4e-6", "--rise", "1.2e-6")
+    time, value, clock = settle_wave()
+    _, slow_value, _ = settle_wave(tau=10e-9)
+    value = np.where(time >= FALL, slow_value, value)
+    write_wrdata(tmp_path / "settle_wave.txt", time, value, clock)
+    result = run("lodsah.post_settling", tmp_path, "--fall", str(FALL), "--rise", str(RISE),
+                 "--window", str(WINDOW), "--final-after", str(FINAL_AFTER))
     assert result.returncode == 0, result.stderr
-    values = [float(line.split(" = ")[1]) for line in result.stdout.strip().splitlines()]
-    assert values == pytest.approx([expected_ns(), expected_ns(tau=10e-9)], abs=0.01)
+    times, _ = settling_figures(result.stdout)
+    assert times == pytest.approx([5 * math.log(2000), 10 * math.log(2000)], abs=0.02)
+
+
+def test_settling_script_unsettled_at_window_end(tmp_path):
+    write_wrdata(tmp_path / "settle_wave.txt", *settle_wave(tau=20e-9))
+    result = run_settling(tmp_path)
+    assert result.returncode != 0
+    assert "has not settled" in result.stderr and result.stdout == ""
 
 
 def test_settling_script_swapped_edges(tmp_path):
     write_wrdata(tmp_path / "settle_wave.txt", *settle_wave())
-    result = run("lodsah.post_settling", tmp_path, "--rise", "2.4e-6", "--fall", "1.2e-6")
+    result = run("lodsah.post_settling", tmp_path, "--rise", str(FALL), "--fall", str(RISE),
+                 "--window", str(WINDOW), "--final-after", str(FINAL_AFTER))
     assert result.returncode != 0
     assert "not a" in result.stderr and result.stdout == ""
 
 
-def test_settling_script_missing_file_and_steps(tmp_path):
-    missing = run("lodsah.post_settling", tmp_path, "--rise", "1.2e-6")
+def test_settling_script_clock_must_stay_held(tmp_path):
+    write_wrdata(tmp_path / "settle_wave.txt", *settle_wave(clock_drop=FALL + 1e-6))
+    result = run_settling(tmp_path)
+    assert result.returncode != 0
+    assert "clock falls" in result.stderr and result.stdout == ""
+
+
+def test_settling_script_needs_clock_vector(tmp_path):
+    time, value, _ = settle_wave()
+    write_wrdata(tmp_path / "settle_wave.txt", time, value)
+    result = run_settling(tmp_path)
+    assert result.returncode != 0
+    assert "vector 2" in result.stderr and result.stdout == ""
+
+
+def test_settling_script_missing_file_and_arguments(tmp_path):
+    missing = run_settling(tmp_path)
     assert missing.returncode != 0 and "not found" in missing.stderr
     write_wrdata(tmp_path / "settle_wave.txt", *settle_wave())
-    no_steps = run("lodsah.post_settling", tmp_path)
+    no_steps = run("lodsah.post_settling", tmp_path, "--final-after", str(FINAL_AFTER))
     assert no_steps.returncode != 0 and "--rise or --fall" in no_steps.stderr
+    no_final = run("lodsah.post_settling", tmp_path, "--rise", str(RISE))
+    assert no_final.returncode != 0 and "--final-after" in no_final.stderr
+    short_final = run_settling(tmp_path, "--final-after", "50e-9")
+    assert short_final.returncode != 0 and "must lie beyond" in short_final.stderr
 
 
-def test_settling_script_step_beyond_data(tmp_path):
-    write_wrdata(tmp_path / "settle_wave.txt", *settle_wave())
-    result = run("lodsah.post_settling", tmp_path, "--rise", "1.2e-6", "--fall", "3.5e-6")
+def test_settling_script_truncated_before_the_final_value(tmp_path):
+    path = tmp_path / "settle_wave.txt"
+    time, value, clock = settle_wave()
+    keep = time < FALL + 1e-6
+    write_wrdata(path, time[keep], value[keep], clock[keep])
+    result = run_settling(tmp_path)
     assert result.returncode != 0
-    assert "not inside the data" in result.stderr and result.stdout == ""
+    assert "final value at" in result.stderr and result.stdout == ""
+
+
+@pytest.mark.parametrize("damage, message", [("nan", "non-finite"), ("0.6e-0x", "cannot parse"),
+                                             ("", "columns")])
+def test_settling_script_garbled_line(tmp_path, damage, message):
+    path = tmp_path / "settle_wave.txt"
+    write_wrdata(path, *settle_wave())
+    lines = path.read_text().splitlines()
+    fields = lines[700].split()
+    lines[700] = " ".join(fields[:3] + ([damage] if damage else []))
+    path.write_text("\n".join(lines) + "\n")
+    result = run_settling(tmp_path)
+    assert result.returncode != 0
+    assert message in result.stderr and "line 701" in result.stderr

@@ -132,3 +132,65 @@ def test_bad_waveform_rejected():
         settling_time_ns([0, 1, 2], [0, 1], 0, 2)
     with pytest.raises(ValueError, match="tolerance"):
         settling_time_ns([0, 1, 2, 3], [0, 1, 1, 1], 0, 3, tolerance=0)
+
+
+def test_final_value_from_a_long_hold():
+    # a slow 0.5 mV tail leaves the window end 0.37 mV short of the held value
+    time = np.concatenate((np.arange(0, 200e-9, 0.02e-9), np.arange(200e-9, 2.2e-6, 1e-9)))
+    value = 1.2 - 1.2 * np.exp(-time / TAU) - 0.5e-3 * np.exp(-time / 300e-9)
+    final, slope = settling.held_final_value(time, value, 2.1e-6)
+    assert final == pytest.approx(1.2, abs=1e-6)
+    assert slope == pytest.approx(0.5e-3 / 300e-9 * math.exp(-2.05e-6 / 300e-9), rel=0.05)
+
+    # bisect 1.2 exp(-t / tau) + 0.5 mV exp(-t / 300 ns) = 0.6 mV
+    low, high = 0.0, 94e-9
+    for _ in range(100):
+        middle = 0.5 * (low + high)
+        error = 1.2 * math.exp(-middle / TAU) + 0.5e-3 * math.exp(-middle / 300e-9)
+        low, high = (middle, high) if error > 0.6e-3 else (low, middle)
+    held = settling_time_ns(time, value, 0.0, 94e-9, final=final)
+    at_end = settling_time_ns(time, value, 0.0, 94e-9, hold=0.0)
+    assert held == pytest.approx(low * 1e9, abs=0.02)
+    assert held > at_end + 5
+
+
+def test_final_value_given_for_a_fall():
+    time, value = exponential_step(0.0, 0.6, -0.6)
+    assert settling_time_ns(time, value, 0.0, 94e-9, final=-0.6, direction="fall") == pytest.approx(
+        TAU * math.log(2000) * 1e9, abs=0.01)
+    with pytest.raises(ValueError, match="which is not a rise"):
+        settling_time_ns(time, value, 0.0, 94e-9, final=-0.6, direction="rise")
+
+
+def test_given_final_value_not_reached_in_window():
+    time, value = exponential_step(0.0, -0.6, 0.6)
+    with pytest.raises(ValueError, match="has not settled to 0.6 mV by 9.4e-08 s"):
+        settling_time_ns(time, value, 0.0, 94e-9, final=0.602)
+
+
+def test_given_final_value_rejects_averaging_and_nan():
+    time, value = exponential_step(0.0, -0.6, 0.6)
+    with pytest.raises(ValueError, match="not both"):
+        settling_time_ns(time, value, 0.0, 94e-9, average=10e-9, final=0.6)
+    with pytest.raises(ValueError, match="not finite"):
+        settling_time_ns(time, value, 0.0, 94e-9, final=math.nan)
+
+
+def test_held_final_value_needs_data():
+    time, value = exponential_step(0.0, -0.6, 0.6)
+    with pytest.raises(ValueError, match="final value at"):
+        settling.held_final_value(time, value, 1e-6)
+    with pytest.raises(ValueError, match="final value at"):
+        settling.held_final_value(time, value, 20e-9)
+
+
+def test_clock_held_and_dropped():
+    time = np.arange(0, 1e-6, 1e-9)
+    clock = np.where((time % 200e-9) >= 100e-9, 1.8, 0.0)
+    held = clock.copy()
+    held[time >= 100e-9] = 1.8
+    settling.check_clock_held(time, held, 101e-9, 900e-9)
+    with pytest.raises(ValueError, match="clock falls at 2e-07 s"):
+        settling.check_clock_held(time, clock, 101e-9, 900e-9)
+    with pytest.raises(ValueError, match="never moves"):
+        settling.check_clock_held(time, np.full(time.size, 1.8), 101e-9, 900e-9)
