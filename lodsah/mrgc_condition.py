@@ -12,6 +12,7 @@ from pathlib import Path
 
 from lodsah import netlist_find
 from lodsah.netlist_find import DeviceNotFound, NetlistError
+from lodsah.worst import pick_worst
 
 MRGC_CELLS = ("mrgc_n", "mrgc_p")
 KIT_PREFIXES = ("sky130_fd_pr__",)
@@ -389,13 +390,15 @@ def check_names(settings):
 
 def check_outputs(values):
     """Output error of the held operating point and late-hold ripple, in mV."""
-    figures = {"output_error_mv": max(abs(values["output_p"] - values["target_p"]),
-                                      abs(values["output_n"] - values["target_n"])) * 1e3}
+    _, error = pick_worst([("outp", abs(values["output_p"] - values["target_p"])),
+                           ("outn", abs(values["output_n"] - values["target_n"]))], "max")
+    figures = {"output_error_mv": error * 1e3}
     if not figures["output_error_mv"] <= OUTPUT_ERROR_LIMIT_MV:
         raise BenchError(f"the held operating point misses its output levels by "
                          f"{figures['output_error_mv']:.3f} mV (limit {OUTPUT_ERROR_LIMIT_MV:g} mV)")
     if "ripple_p" in values:
-        figures["hold_ripple_mv"] = max(values["ripple_p"], values["ripple_n"]) * 1e3
+        _, ripple = pick_worst([("outp", values["ripple_p"]), ("outn", values["ripple_n"])], "max")
+        figures["hold_ripple_mv"] = ripple * 1e3
         if not figures["hold_ripple_mv"] <= RIPPLE_LIMIT_MV:
             raise BenchError(f"the outputs still move by {figures['hold_ripple_mv']:.3f} mV peak to peak "
                              f"late in the hold (limit {RIPPLE_LIMIT_MV:g} mV), so the transient has not settled")

@@ -10,6 +10,7 @@ from lodsah.mrgc_condition import (KIT_PREFIXES, BenchError, ValueTable, check_n
                                    run_bench, run_ngspice, top_cell, top_instance)
 from lodsah.netlist_find import NetlistError
 from lodsah.rawfile import RawFileError, read_vectors
+from lodsah.worst import pick_worst
 
 OPEN_SUFFIX = "_loop_open"
 LOAD_SUFFIX = "_loop_load"
@@ -126,10 +127,10 @@ def margin(frequency, gain, name):
         crossing_phase = phase[index] + fraction * (phase[index + 1] - phase[index])
         # read against the multiple of 360 deg nearest the low-end phase, not the
         # low-end phase itself, so a pole below the sweep earns no margin
-        margins.append((180 + crossing_phase - (low_phase - wrapped), 10 ** log_frequency))
+        margins.append((10 ** log_frequency, 180 + crossing_phase - (low_phase - wrapped)))
     if len(margins) > 1:
         progress(f"{name}: {len(margins)} unity-gain crossings, the worst margin is kept")
-    phase_margin, unity = min(margins)
+    unity, phase_margin = pick_worst(margins, "min")
     return {
         "phase_margin_deg": phase_margin,
         "unity_gain_mhz": unity / 1e6,

@@ -4,6 +4,7 @@ import argparse
 import sys
 
 from lodsah import spectrum
+from lodsah.worst import pick_worst
 from lodsah.wrdata import read_wrdata, run_folder
 
 
@@ -55,7 +56,10 @@ def main(argv=None):
             cm_time, cm_value = read_wrdata(path, arguments.cm_vector)
             cm_samples = spectrum.sample_waveform(cm_time, cm_value, arguments.start, arguments.period,
                                                   arguments.offset, arguments.points)
-            figures["output_cm_error_mv"] = float(abs(cm_samples).max()) * 1e3
+            worst_sample, worst_error = pick_worst(enumerate(abs(cm_samples) * 1e3), "max")
+            figures["output_cm_error_mv"] = worst_error
+            print(f"post_sfdr: largest common-mode error {worst_error:.4f} mV at sample {worst_sample}",
+                  file=sys.stderr)
         if arguments.png:
             plot_spectrum(arguments.png, samples, arguments.bin, figures)
             print(f"post_sfdr: wrote {arguments.png}", file=sys.stderr)

@@ -4,6 +4,8 @@ import math
 
 import numpy as np
 
+from lodsah.worst import pick_worst
+
 MIN_POINTS = 64
 DEFAULT_HARMONICS = 9
 
@@ -73,7 +75,7 @@ def measure(samples, signal_bin, harmonics=DEFAULT_HARMONICS, points=None):
     noise_mask = others.copy()
     noise_mask[distortion_bins] = False
 
-    spur = power[others].max()
+    spur_bin, spur = pick_worst([(int(index), power[index]) for index in np.flatnonzero(others)], "max")
     distortion = power[distortion_bins].sum()
     noise = power[noise_mask].sum()
     noise_and_distortion = power[others].sum()
@@ -86,6 +88,7 @@ def measure(samples, signal_bin, harmonics=DEFAULT_HARMONICS, points=None):
         "sndr_db": 10 * math.log10(signal / noise_and_distortion),
         "snr_db": 10 * math.log10(signal / noise),
         "thd_db": 10 * math.log10(distortion / signal),
+        "spur_bin": spur_bin,
     }
 
 

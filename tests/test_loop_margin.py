@@ -54,3 +54,34 @@ def test_pole_below_the_sweep_is_refused():
 def test_no_crossing_is_refused():
     with pytest.raises(BenchError, match="still"):
         margin(FREQUENCY, two_pole(1e12, 1e3, 1e12), "never crosses")
+
+
+def three_crossing_loop(phase_deg):
+    """A loop that crosses unity at 100 kHz, then rises above it again near 10 MHz."""
+    position = np.log10(FREQUENCY)
+    magnitude_db = 60 - 20 * (position - 2) + 50 * np.exp(-((position - 7) / 0.4) ** 2)
+    return 10 ** (magnitude_db / 20) * np.exp(1j * np.radians(phase_deg(position)))
+
+
+def crossing_margins(phase_deg):
+    position = np.log10(FREQUENCY)
+    magnitude_db = 20 * np.log10(np.abs(three_crossing_loop(phase_deg)))
+    index = np.nonzero(np.diff(np.sign(magnitude_db)) != 0)[0]
+    return [180 + phase_deg(position[i]) for i in index]
+
+
+@pytest.mark.parametrize("phase_deg, worst", [
+    (lambda position: -10 - 20 * (position - 2), "last"),
+    (lambda position: -10 - 140 * np.exp(-((position - 5) / 0.3) ** 2), "first"),
+])
+def test_worst_of_several_crossings_in_either_order(phase_deg, worst):
+    margins = crossing_margins(phase_deg)
+    assert len(margins) == 3
+    assert (margins[-1] if worst == "last" else margins[0]) == pytest.approx(min(margins))
+    result = margin(FREQUENCY, three_crossing_loop(phase_deg), "three crossings")
+    assert result["phase_margin_deg"] == pytest.approx(min(margins), abs=0.5)
+    assert max(margins) - min(margins) > 40
+    if worst == "first":
+        assert result["unity_gain_mhz"] == pytest.approx(0.1, rel=0.02)
+    else:
+        assert result["unity_gain_mhz"] > 10

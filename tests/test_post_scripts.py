@@ -107,6 +107,20 @@ def test_sfdr_script_output_common_mode(tmp_path, sign):
     assert figures["sfdr_db"] == pytest.approx(70.0, abs=0.01)
 
 
+@pytest.mark.parametrize("early_mv, late_mv, worst_sample", [(7e-3, 4e-3, 10), (4e-3, 7e-3, 40)])
+def test_sfdr_script_common_mode_worst_sample_in_either_order(tmp_path, early_mv, late_mv, worst_sample):
+    time, value = sine_wave()
+    common = common_mode_wave(time, 5e-3)
+    for sample, bump in ((10, early_mv), (40, late_mv)):
+        instant = START + sample * 200e-9 + 194e-9
+        common[(time > instant - 20e-9) & (time < instant + 0.5e-9)] += bump
+    write_wrdata(tmp_path / "sfdr_wave.txt", time, value, common)
+    result = run("lodsah.post_sfdr", tmp_path, "--start", str(START), "--cm-vector", "2")
+    assert result.returncode == 0, result.stderr
+    assert figures_of(result.stdout)["output_cm_error_mv"] == pytest.approx(12.0, abs=0.05)
+    assert f"at sample {worst_sample}" in result.stderr
+
+
 def test_sfdr_script_common_mode_vector_must_exist(tmp_path):
     write_wrdata(tmp_path / "sfdr_wave.txt", *sine_wave())
     result = run("lodsah.post_sfdr", tmp_path, "--start", str(START), "--cm-vector", "2")

@@ -173,3 +173,11 @@ def test_sampling_bad_waveform_rejected():
         spectrum.sample_waveform([0, 1, 2], [0, 0], 0, 1, 0, 2)
     with pytest.raises(ValueError, match="non-finite"):
         spectrum.sample_waveform([0, 1, 2], [0, math.nan, 0], 0, 1, 0, 2)
+
+
+@pytest.mark.parametrize("levels, worst_bin", [((-72, -75), 13), ((-75, -72), 20)])
+def test_larger_of_two_spurs_is_picked_in_either_order(levels, worst_bin):
+    samples = tone(BIN) + tone(13, levels[0], 0.3) + tone(20, levels[1], 1.1)
+    figures = spectrum.measure(samples, BIN)
+    assert figures["sfdr_db"] == pytest.approx(72.0, abs=0.01)
+    assert figures["spur_bin"] == worst_bin
