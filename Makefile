@@ -5,6 +5,9 @@ JOBS ?= 2
 CONFIG = signoff/lodsah.toml
 CONFIGS = signoff/lodsah.toml signoff/ota_core.toml
 SIM_DIR = build/signoff/lodsah.sim.sfdr/spec/sfdr/tt
+CROSSINGS_CONFIG = bench/crossings.toml
+CROSSINGS_DIR ?= build/crossings
+CROSSINGS_BENCHES = switch mrgc_op ota_ac bias_op cm_loop clock_skew
 
 .PHONY: all gmid fixtures sim test pytest signoff crossings clean
 
@@ -33,6 +36,18 @@ signoff:
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff
+
+# each block's shortest bench once at every crossing corner, outside CI
+# A corner whose rows are missed or whose run fails is recorded in the table, not fatal here.
+crossings:
+	mkdir -p $(CROSSINGS_DIR)
+	for corner in $$($(PYTHON) -m lodsah.crossings_table --config $(CROSSINGS_CONFIG) --list-corners); do \
+	  echo "crossing $$corner"; \
+	  signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $$corner --out $(CROSSINGS_DIR)/$$corner -j $(JOBS) \
+	    > $(CROSSINGS_DIR)/$$corner.log 2>&1 || echo "crossing $$corner: signoff sim exited with $$?"; \
+	done
+	$(PYTHON) -m lodsah.crossings_table --config $(CROSSINGS_CONFIG) --runs $(CROSSINGS_DIR) \
+	  --benches $(CROSSINGS_BENCHES) --out doc/crossings.rst
 
 clean:
 	rm -rf build
