@@ -130,8 +130,34 @@ ff_hot); a row that is still open is also listed in ``signoff/pending``.
        ss_cold.
      - serious
      - Every diode stack in ``bias_gen`` fits in VDD - 0.2 V.
-     - ``startup`` at ss_cold on both ramps.
-     - Partly met. Every block starts at ss_cold on both ramps; no stack margin is printed yet.
+     - ``startup`` at ss_cold on both ramps; ``bias_op`` prints each
+       stack's margin from node voltages, held by the own row
+       ``bias_stack_margin`` at every corner.
+     - Open. Every block starts at ss_cold on both ramps. Each stack is
+       counted at the gate-source voltage of every device in it, and the
+       NMOS line stack (xmpc over the diode xmnc) leaves 0.132 V at
+       ss_cold against 0.2 V. The beta-multiplier stack leaves 0.275 V there.
+   * - DR-18
+     - ``settling`` read its final value at 194 ns, inside the window it
+       judges, so a slow doublet tail partly counted as final value.
+     - minor
+     - The bench holds phi2 high for 2.09 us after each step and reads the
+       final value there. It writes phi2 beside the output, and the
+       measurement fails unless phi2 stayed high.
+     - ``settling`` prints the final value's source and its difference
+       from the 194 ns value (``final_difference_uv``) for each polarity;
+       pytest feeds steps with a slow tail.
+     - Met. The 194 ns values lie -6.1 and +1.3 uV from the held values at
+       tt (settling 43.66 ns), and -14.0 and +0.9 uV at ss_cold (67.63 ns).
+   * - DR-21
+     - ``lodsah/worst.py`` was used only by its own test.
+     - minor
+     - Every worst-case pick in the Python code goes through
+       ``pick_worst``: the largest spur, the largest output common-mode
+       sample, the worst crossing of an MRGC loop, and the worse held
+       output and ripple.
+     - pytest feeds each pick unequal values in both orders.
+     - Met.
    * - R2-1
      - A p-well tied to one terminal of an open switch is forward biased
        from the other terminal (0.6 V across the output short, up to

@@ -40,6 +40,7 @@ given first.
 | cm_loop_phase_margin | at least 45 deg | 64.7 deg at ss_hot (66.0 ss_cold, 68.5 ff_hot, 69.2 tt) | `cm_loop`, each corner, both phases |
 | mrgc_condition | ratio at least 1 | 1.20 at ss_cold (1.48 tt, 2.29 ss_hot, 5.08 ff_hot) | `mrgc_condition`, each corner |
 | current_source_drain | 0.2 to 0.3 V | 0.243 V at ss_hot to 0.296 V at ff_hot | `mrgc_op`, each corner |
+| bias_stack_margin | at least 0.2 V | **0.132 V at ss_cold, unmet** (0.426 ss_hot, 0.503 tt, 0.896 ff_hot) | `bias_op`, each corner |
 | startup | 1 for every block and ramp | 1 for the bias generator, the four MRGCs and the CMFB, 1 us and 100 us ramps | `startup`, each corner |
 | output_common_mode | at most 20 mV from VDD/2 | 9.9 mV at ss_hot (3.4 ff_hot, 2.1 ss_cold, 2.0 tt) | `sfdr`, each corner |
 | output_common_mode_mismatch | at most 20 mV from VDD/2 | 11.2 mV, worst of 5 samples | `sfdr`, tt, 5 samples |
@@ -78,6 +79,7 @@ SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`.
 | `make test` | Runs pytest and `signoff run signoff/lodsah.toml` |
 | `make gmid` | Writes the gm/ID tables to `build/gmid/` |
 | `make fixtures` | Writes the probed copy of the top cell and the nodeset fixture for the loop testbenches |
+| `make crossings` | Runs each block's shortest bench at the crossing corners of `bench/crossings.toml`, outside CI, and writes `doc/crossings.rst` from the logs (`CROSSINGS_DIR` sets where the runs go) |
 
 `.ci/run` installs the Python packages in a fresh virtual environment, builds the
 tables and runs `make test`.
