@@ -6,13 +6,14 @@ LODSAH common-mode loop phase margin, Tian probe at the CMFB control net
 
 * supply, clocks, inputs at VDD/2 and ADC load
 vdd vdd 0 {vdd}
+vload vdd_load 0 {vdd}
 xphases phi1 phi2 phi1_n phi2_n phases
 vinp inp_source 0 dc {vdd/2}
 vinn inn_source 0 dc {vdd/2}
 rinp inp_source inp 50
 rinn inn_source inn 50
 xdut inp inn outp outn phi1 phi2 vdd 0 ota_outp ota_outn ota_cmfb cmfb lodsah_probed
-xloads outp outn phi1 phi2 phi1_n phi2_n vdd 0 adc_loads
+xloads outp outn phi1 phi2 phi1_n phi2_n vdd_load 0 adc_loads
 
 .options method=gear
 

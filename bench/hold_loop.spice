@@ -6,6 +6,7 @@ LODSAH hold-loop phase margin, Tian probe at the OTA outputs
 
 * supply, hold-phase clocks, DC input and ADC load
 vdd vdd 0 {vdd}
+vload vdd_load 0 {vdd}
 xphases phi1 phi2 phi1_n phi2_n phases phi1_dc=0 phi2_dc={vdd}
 voffset offset 0 dc 0
 binp inp_source 0 v = v(vdd)/2 + v(offset)
@@ -13,7 +14,7 @@ binn inn_source 0 v = v(vdd)/2 - v(offset)
 rinp inp_source inp 50
 rinn inn_source inn 50
 xdut inp inn outp outn phi1 phi2 vdd 0 ota_outp ota_outn ota_cmfb cmfb lodsah_probed
-xloads outp outn phi1 phi2 phi1_n phi2_n vdd 0 adc_loads
+xloads outp outn phi1 phi2 phi1_n phi2_n vdd_load 0 adc_loads
 
 .options method=gear
 

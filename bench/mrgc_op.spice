@@ -3,10 +3,11 @@ LODSAH MRGC operating point in the hold phase
 
 * supply, clocks, inputs at VDD/2 and ADC load
 vdd vdd 0 {vdd}
+vload vdd_load 0 {vdd}
 xphases phi1 phi2 phi1_n phi2_n phases
 xsource inp inn sine_source amplitude=0
 xdut inp inn outp outn phi1 phi2 vdd 0 lodsah
-xloads outp outn phi1 phi2 phi1_n phi2_n vdd 0 adc_loads
+xloads outp outn phi1 phi2 phi1_n phi2_n vdd_load 0 adc_loads
 
 .options method=gear
 

@@ -3,10 +3,11 @@ LODSAH output offset, inputs at VDD/2
 
 * supply, clocks, shorted inputs and ADC load
 vdd vdd 0 {vdd}
+vload vdd_load 0 {vdd}
 xphases phi1 phi2 phi1_n phi2_n phases
 xsource inp inn sine_source amplitude=0
 xdut inp inn outp outn phi1 phi2 vdd 0 lodsah
-xloads outp outn phi1 phi2 phi1_n phi2_n vdd 0 adc_loads
+xloads outp outn phi1 phi2 phi1_n phi2_n vdd_load 0 adc_loads
 
 .options reltol=1e-4 vntol=1e-7 method=gear
 .save v(outp) v(outn)

@@ -6,13 +6,14 @@ LODSAH OTA gain in its hold loading
 
 * supply, hold-phase clocks, inputs at VDD/2 and ADC load
 vdd vdd 0 {vdd}
+vload vdd_load 0 {vdd}
 xphases phi1 phi2 phi1_n phi2_n phases phi1_dc=0 phi2_dc={vdd}
 vinp inp_source 0 dc {vdd/2}
 vinn inn_source 0 dc {vdd/2}
 rinp inp_source inp 50
 rinn inn_source inn 50
 xdut inp inn outp outn phi1 phi2 vdd 0 ota_outp ota_outn ota_cmfb cmfb lodsah_probed
-xloads outp outn phi1 phi2 phi1_n phi2_n vdd 0 adc_loads
+xloads outp outn phi1 phi2 phi1_n phi2_n vdd_load 0 adc_loads
 
 * differential test current into the top plates
 itest_p 0 xdut.top_p dc 0 ac 0.5

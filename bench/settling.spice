@@ -3,10 +3,11 @@ LODSAH hold settling, -0.6 V to +0.6 V steps
 
 * supply, clocks, steps and ADC load
 vdd vdd 0 {vdd}
+vload vdd_load 0 {vdd}
 xphases phi1 phi2 phi1_n phi2_n phases
 xsource inp inn step_source amplitude=0.3 rise=4.99u fall=5.99u
 xdut inp inn outp outn phi1 phi2 vdd 0 lodsah
-xloads outp outn phi1 phi2 phi1_n phi2_n vdd 0 adc_loads
+xloads outp outn phi1 phi2 phi1_n phi2_n vdd_load 0 adc_loads
 
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13 method=gear
 .save v(outp) v(outn)

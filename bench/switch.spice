@@ -1,5 +1,6 @@
 Bootstrap switch testbench
 .include netlist/bootstrap_switch.spice
+.include netlist/output_switch.spice
 
 * supply
 vsupply vdd 0 {vdd}
@@ -26,6 +27,12 @@ vron_out ron_out 0 pwl(0 {vdd/2-3*level_step+0.01} 550n {vdd/2-3*level_step+0.01
 + 1550n {vdd/2+2*level_step+0.01} 1551n {vdd/2+3*level_step+0.01})
 xron ron_in ron_out phi1 phi1_n vdd 0 bootstrap_switch
 
+* on-resistance of the output switch cell, at the same levels
+* The flip, short and ADC-load switches are this cell.
+bout_ron_in out_ron_in 0 v = v(ron_in)
+bout_ron_out out_ron_out 0 v = v(ron_out)
+xron_out out_ron_in out_ron_out phi1 phi1_n vdd 0 output_switch
+
 * input switch
 * A near-Nyquist sine through 50 ohm onto 1.5 pF. While open, the bottom plate is driven
 * by the flip switch to the opposite full scale, so each sample starts with a large step.
@@ -38,7 +45,7 @@ vtop top 0 0.4
 * flip switch
 vhold hold_source 0 pulse({vdd/2+0.3} {vdd/2-0.3} 0 1n 1n 199n 400n)
 rhold hold_source hold_in 50
-xflip hold_in plate phi2 phi2_n vdd 0 bootstrap_switch
+xflip hold_in plate phi2 phi2_n vdd 0 output_switch
 
 * output short
 * The two sides swap polarity every period, so both current directions are seen.
@@ -48,10 +55,49 @@ rshort_p short_p_source short_p 4k
 rshort_n short_n_source short_n 4k
 cshort_p short_p 0 1p
 cshort_n short_n 0 1p
-xshort short_p short_n phi1 phi1_n vdd 0 bootstrap_switch
+xshort short_p short_n phi1 phi1_n vdd 0 output_switch
+
+* open switches for the leakage conductance, both terminals at vdd/2
+vleak_clk leak_clk 0 0
+vleak_in leak_in 0 {vdd/2}
+vleak_input_out leak_input_out 0 {vdd/2}
+vleak_output_out leak_output_out 0 {vdd/2}
+xleak_input leak_in leak_input_out leak_clk vdd vdd 0 bootstrap_switch
+xleak_output leak_in leak_output_out leak_clk vdd vdd 0 output_switch
 
 .control
 set num_threads=1
+
+* leakage conductance of the open cells from two operating points, 10 mV apart
+* The conductance to ground is what loads an OTA output, across is what leaks from the other terminal.
+echo "reading the off-state leakage of both cells"
+* Each op is a new plot, so the levels are carried in variables.
+op
+set input_base = "$&i(vleak_input_out)"
+set output_base = "$&i(vleak_output_out)"
+let level = v(vdd)/2
+set middle = "$&level"
+let level = v(vdd)/2 + 0.01
+set raised = "$&level"
+alter vleak_input_out dc = $raised
+alter vleak_output_out dc = $raised
+op
+let input_leak_ns = abs(i(vleak_input_out) - $input_base)/0.01*1e9
+let output_leak_ns = abs(i(vleak_output_out) - $output_base)/0.01*1e9
+set input_leak = "$&input_leak_ns"
+set output_leak = "$&output_leak_ns"
+alter vleak_input_out dc = $middle
+alter vleak_output_out dc = $middle
+alter vleak_in dc = $raised
+op
+let input_across_ns = abs(i(vleak_input_out) - $input_base)/0.01*1e9
+let output_across_ns = abs(i(vleak_output_out) - $output_base)/0.01*1e9
+alter vleak_in dc = $middle
+echo "input_switch_off_conductance_ns = $input_leak"
+echo "input_switch_across_conductance_ns = $&input_across_ns"
+echo "output_switch_off_conductance_ns = $output_leak"
+echo "output_switch_across_conductance_ns = $&output_across_ns"
+
 echo "running the clocked transient, 9 periods"
 tran 0.1n 1.8u 0 0.05n
 
@@ -78,17 +124,31 @@ echo "ron_max_ohm = $&ron_max"
 echo "ron_min_ohm = $&ron_min"
 echo "ron_flatness_pct = $&flatness"
 
+* output switch cell, same windows
+let output_ron_max = 0
+let drop = v(out_ron_out) - v(out_ron_in)
+let flow = -i(bout_ron_out)
+foreach k 1 2 3 4 5 6 7
+  let window = (time gt (285n + 200n*$k)) * (time lt (290n + 200n*$k))
+  let ron = vecmax(drop*window)/vecmax(flow*window)
+  echo "output_ron_$levels[$k]_ohm = $&ron"
+  if ron gt output_ron_max
+    let output_ron_max = ron
+  end
+end
+echo "output_ron_max_ohm = $&output_ron_max"
+
 * tracking product at 2.42 MHz with Cs 1.5 pF at the high-capacitance corner (+11%)
 let tracking = 2*pi*2.421875e6*ron_max*1.665e-12*(ron_max - ron_min)/ron_min
 echo "tracking_product = $&tracking"
 
 * instance ports
 echo "checking terminal voltages and junctions of every instance"
-set instances = ( xron xinput xflip xshort )
-set ins = ( ron_in track_in hold_in short_p )
-set outs = ( ron_out plate plate short_n )
-set clks = ( phi1 phi1 phi2 phi1 )
-set clk_ns = ( phi1_n phi1_n phi2_n phi1_n )
+set instances = ( xron xron_out xinput xflip xshort )
+set ins = ( ron_in out_ron_in track_in hold_in short_p )
+set outs = ( ron_out out_ron_out plate plate short_n )
+set clks = ( phi1 phi1 phi1 phi2 phi1 )
+set clk_ns = ( phi1_n phi1_n phi1_n phi2_n phi1_n )
 
 * device terminals, one column a device, pmos marked -1
 set devices = ( sw well_on well_off bottom_reset bottom_start bottom_input gate_precharge gate_cascode gate_discharge gate_on gate_off control_up control_start control_hold charge pump_a pump_b )
@@ -102,7 +162,7 @@ let vgs_worst = 0*time
 let vgd_worst = 0*time
 let vds_worst = 0*time
 let junction_worst = -v(vdd)
-foreach i 1 2 3 4
+foreach i 1 2 3 4 5
   let n_in = v($ins[$i])
   let n_out = v($outs[$i])
   let n_clk = v($clks[$i])

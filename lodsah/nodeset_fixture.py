@@ -13,11 +13,11 @@ OUT = "bench/fixtures/nodesets.spice"
 # The top of every testbench that includes the fixture (cm_loop, hold_loop, ota_ac).
 BENCH_TOP = """\
 xdut inp inn outp outn phi1 phi2 vdd 0 ota_outp ota_outn ota_cmfb cmfb lodsah_probed
-xloads outp outn phi1 phi2 phi1_n phi2_n vdd 0 adc_loads
+xloads outp outn phi1 phi2 phi1_n phi2_n vdd_load 0 adc_loads
 """
 
 # Nets driven by the testbench's sources need no starting value.
-DRIVEN = {"0", "vdd", "phi1", "phi2", "phi1_n", "phi2_n", "inp", "inn"}
+DRIVEN = {"0", "vdd", "vdd_load", "phi1", "phi2", "phi1_n", "phi2_n", "inp", "inn"}
 
 HEADER = """\
 * Starting values for the held operating point, one per net of the testbench top

@@ -20,6 +20,9 @@ def parse_arguments(argv):
     parser.add_argument("--harmonics", type=int, default=spectrum.DEFAULT_HARMONICS)
     parser.add_argument("--cm-vector", type=int,
                         help="pair holding the output common mode minus VDD/2; prints output_cm_error_mv")
+    parser.add_argument("--hold-offset", type=float,
+                        help="instant within each period at which the hold common mode is read; "
+                             "prints hold_cm_error_mv, needs --cm-vector")
     parser.add_argument("--png", help="write a spectrum plot here")
     return parser.parse_args(argv)
 
@@ -56,6 +59,12 @@ def main(argv=None):
             cm_samples = spectrum.sample_waveform(cm_time, cm_value, arguments.start, arguments.period,
                                                   arguments.offset, arguments.points)
             figures["output_cm_error_mv"] = float(abs(cm_samples).max()) * 1e3
+            if arguments.hold_offset is not None:
+                hold_samples = spectrum.sample_waveform(cm_time, cm_value, arguments.start, arguments.period,
+                                                        arguments.hold_offset, arguments.points)
+                figures["hold_cm_error_mv"] = float(abs(hold_samples).max()) * 1e3
+        elif arguments.hold_offset is not None:
+            raise ValueError("--hold-offset needs --cm-vector")
         if arguments.png:
             plot_spectrum(arguments.png, samples, arguments.bin, figures)
             print(f"post_sfdr: wrote {arguments.png}", file=sys.stderr)
@@ -63,7 +72,7 @@ def main(argv=None):
         print(f"post_sfdr: error: {error}", file=sys.stderr)
         return 1
 
-    for name in ("sfdr_db", "sndr_db", "snr_db", "thd_db", "output_cm_error_mv"):
+    for name in ("sfdr_db", "sndr_db", "snr_db", "thd_db", "output_cm_error_mv", "hold_cm_error_mv"):
         if name in figures:
             print(f"{name} = {figures[name]:.4f}")
     return 0

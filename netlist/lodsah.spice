@@ -13,11 +13,11 @@ xcaps top_p bottom_p top_n bottom_n vss sample_caps
 xtop top_p top_n vcmi phi1e phi1e_n vdd vss top_switches
 
 * flip switches, OTA side as source
-xflip_p outp bottom_p phi2s phi2s_n vdd vss bootstrap_switch
-xflip_n outn bottom_n phi2s phi2s_n vdd vss bootstrap_switch
+xflip_p outp bottom_p phi2s phi2s_n vdd vss output_switch
+xflip_n outn bottom_n phi2s phi2s_n vdd vss output_switch
 
 * output short while sampling
-xshort outp outn phi1s phi1s_n vdd vss bootstrap_switch
+xshort outp outn phi1s phi1s_n vdd vss output_switch
 
 * OTA, top_p on the inverting input so that Cs+ feeds outp back negatively
 xota top_n top_p outp outn cmfb vcmi vocm vcbias vdd vss ota_core

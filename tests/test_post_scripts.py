@@ -36,7 +36,7 @@ def figures_of(output):
     lines = output.strip().splitlines()
     names = [line.split(" = ")[0] for line in lines]
     assert names[:4] == ["sfdr_db", "sndr_db", "snr_db", "thd_db"]
-    assert names[4:] in ([], ["output_cm_error_mv"])
+    assert names[4:] in ([], ["output_cm_error_mv"], ["output_cm_error_mv", "hold_cm_error_mv"])
     return {name: float(text) for name, text in (line.split(" = ") for line in lines)}
 
 
@@ -122,6 +122,48 @@ def test_sfdr_script_common_mode_sampled_at_offset(tmp_path):
                            "--offset", "144e-9").stdout)
     assert good["output_cm_error_mv"] == pytest.approx(2.0, abs=0.05)
     assert early["output_cm_error_mv"] > 40
+
+
+def hold_kick_wave(time, kicks_v):
+    # a common-mode step at each hold start that decays with 5 ns, one size a period
+    common = np.zeros_like(time)
+    for period, kick in enumerate(kicks_v):
+        hold = START + period * 200e-9 + 100e-9
+        inside = (time >= hold) & (time < hold + 95e-9)
+        common[inside] += kick * np.exp(-(time[inside] - hold) / 5e-9)
+    return common
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sfdr_script_hold_common_mode(tmp_path, order):
+    # the worst kick is -90 mV, in period 3 or in period 60; 15 ns into the hold it is e^-3 of that
+    kicks = np.full(64, 0.03)
+    kicks[3 if order == 1 else 60] = -0.09
+    time, value = sine_wave()
+    write_wrdata(tmp_path / "sfdr_wave.txt", time, value, hold_kick_wave(time, kicks))
+    result = run("lodsah.post_sfdr", tmp_path, "--start", str(START), "--cm-vector", "2", "--hold-offset", "115e-9")
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert figures["hold_cm_error_mv"] == pytest.approx(90 * math.exp(-3), rel=1e-3)
+    assert figures["output_cm_error_mv"] < 1e-3
+
+
+def test_sfdr_script_hold_common_mode_read_at_its_offset(tmp_path):
+    time, value = sine_wave()
+    write_wrdata(tmp_path / "sfdr_wave.txt", time, value, hold_kick_wave(time, np.full(64, 0.06)))
+    late = figures_of(run("lodsah.post_sfdr", tmp_path, "--start", str(START), "--cm-vector", "2",
+                          "--hold-offset", "130e-9").stdout)
+    early = figures_of(run("lodsah.post_sfdr", tmp_path, "--start", str(START), "--cm-vector", "2",
+                           "--hold-offset", "115e-9").stdout)
+    assert late["hold_cm_error_mv"] == pytest.approx(60 * math.exp(-6), rel=1e-3)
+    assert early["hold_cm_error_mv"] == pytest.approx(60 * math.exp(-3), rel=1e-3)
+
+
+def test_sfdr_script_hold_common_mode_needs_its_vector(tmp_path):
+    write_wrdata(tmp_path / "sfdr_wave.txt", *sine_wave())
+    result = run("lodsah.post_sfdr", tmp_path, "--start", str(START), "--hold-offset", "115e-9")
+    assert result.returncode != 0 and result.stdout == ""
+    assert "--cm-vector" in result.stderr
 
 
 def test_sfdr_script_missing_file(tmp_path):
