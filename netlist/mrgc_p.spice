@@ -17,7 +17,7 @@ xcc t vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * follower and its cascoded sink
 xm3 s t u u sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=9.28 as=9.28 pd=65.16 ps=65.16 $ 10 uA, gm/ID 22, isolated p-well on u
-xmic u vcas y vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA, the booster pair's kind and L, so r_y tracks gm2 r_x
+xmic u vcas y vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA, standard NMOS like the booster pair, so r_y tracks gm2 r_x
 xmib y vbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA, the NMOS line
 
 * wire loads (estimated)

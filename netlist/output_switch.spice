@@ -32,7 +32,10 @@ xgate_cascode gate vdd discharge vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1
 xgate_discharge discharge clk_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * control node
-xcontrol_up control clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The pull-up is two devices in series, as in the input switch, because one short PMOS leaks from
+* vdd into the OTA output while the switch conducts.
+xcontrol_up control clk pullup vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcontrol_up_b pullup clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcontrol_start control clk bottom vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcontrol_hold control gate bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
