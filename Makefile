@@ -6,7 +6,7 @@ CONFIG = signoff/lodsah.toml
 CONFIGS = signoff/lodsah.toml signoff/ota_core.toml
 SIM_DIR = build/signoff/lodsah.sim.sfdr/spec/sfdr/tt
 
-.PHONY: all gmid fixtures sim test pytest signoff crossings clean
+.PHONY: all gmid fixtures sim test pytest signoff crossings clean layout
 
 all: gmid fixtures
 
@@ -19,6 +19,10 @@ fixtures:
 	$(PYTHON) -m lodsah.probed_netlist
 	$(PYTHON) -m lodsah.nodeset_fixture
 
+# OTA core GDS for Magic and KLayout DRC, LVS and extraction
+layout:
+	$(PYTHON) layout/ota_core.py --out build/gds/ota_core.gds
+
 # whole S/H at tt, SFDR and spectrum
 sim:
 	signoff sim $(CONFIG) sfdr --corner tt --samples 0
@@ -29,7 +33,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole, even when an earlier one fails
-signoff:
+signoff: layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff

@@ -81,11 +81,4 @@ xcvbp vdd vbp sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xcvrn vref_n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcvrp vdd vref_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* wire loads (estimated)
-xwvbp vbp vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xwvcb vcbias vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xwcore core vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xwvcmi vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xwvocm vocm vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-
 .ends bias_gen

@@ -21,10 +21,4 @@ xcc t vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xm3 s t u u sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 10 uA, gm/ID 10, well on u so G is near 1
 xmib u vbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA, gm/ID 11, L 1, its ro is r_y
 
-* wire loads (estimated)
-xws s vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xwt t vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xwu u vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xwc c vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-
 .ends mrgc_n

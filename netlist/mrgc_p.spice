@@ -19,10 +19,4 @@ xcc t vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xm3 s t u u sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA, gm/ID 20, isolated p-well on u
 xmib u vbias vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=3 nf=2 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 10 uA, gm/ID 11, L 3 sets r_y for rho 1.1 or more when cold
 
-* wire loads (estimated)
-xws s vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xwt t vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xwu u vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xwc c vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-
 .ends mrgc_p

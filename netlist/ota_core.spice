@@ -25,14 +25,4 @@ xcnn outn foldn vref_n vbp vdd vss mrgc_n
 xcpp outp srcp vref_p vcbias vdd vss mrgc_p
 xcpn outn srcn vref_p vcbias vdd vss mrgc_p
 
-* wire loads (estimated)
-xwtail tail vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xwfp foldp vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xwfn foldn vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xwsp srcp vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xwsn srcn vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xwop outp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xwon outn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xwcm cmfb vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-
 .ends ota_core

@@ -1,0 +1,511 @@
+# OTA core layout
+import argparse
+import math
+import pathlib
+
+import gdstk
+
+NWELL, DNWELL, DIFF, TAP = (64, 20), (64, 18), (65, 20), (65, 44)
+POLY, LICON, LI, MCON = (66, 20), (66, 44), (67, 20), (67, 44)
+MET1, VIA1, MET2, VIA2 = (68, 20), (68, 44), (69, 20), (69, 44)
+MET3, VIA3, MET4, CAPM = (70, 20), (70, 44), (71, 20), (89, 44)
+NSDM, PSDM, LVTN, NPC = (93, 44), (94, 20), (125, 44), (95, 20)
+RPM, POLYRES, MET3_LABEL = (86, 20), (66, 13), (70, 5)
+
+PORTS = ["inp", "inn", "outp", "outn", "cmfb", "vcmi", "vocm", "vcbias", "vdd", "vss"]
+
+# Every stub of the row below the channel lies on a multiple of STEP, every stub of the row above on an odd
+# multiple of STEP/2, so stubs of the two rows never meet in the channel.
+STEP = 1.2
+TRACK = 0.8
+SD = 0.36
+GAP = 2.0
+
+# device sizes: total width, length, drawn fingers (MOS); w, l (MIM); w, l, count (poly resistor chains)
+SIZE = {
+    "ota_core/xmtail": (176, 1, 22),
+    "ota_core/xminp": (150, 0.35, 16),
+    "ota_core/xminn": (150, 0.35, 16),
+    "ota_core/xm1ap": (40, 2, 20),
+    "ota_core/xm1bp": (40, 2, 20),
+    "ota_core/xm1an": (40, 2, 20),
+    "ota_core/xm1bn": (40, 2, 20),
+    "ota_core/xm2p": (72, 1, 8),
+    "ota_core/xm2n": (72, 1, 8),
+    "mrgc_n/xm0": (12, 0.5, 4),
+    "mrgc_n/xmbt": (16, 1, 2),
+    "mrgc_n/xm2": (8, 1, 4),
+    "mrgc_n/xm2r": (8, 1, 4),
+    "mrgc_n/xmld": (6, 1.5, 4),
+    "mrgc_n/xmlo": (6, 1.5, 4),
+    "mrgc_n/xcc": (8, 8),
+    "mrgc_n/xm3": (2.5, 0.35, 1),
+    "mrgc_n/xmib": (16, 1, 2),
+    "mrgc_p/xm0": (45, 0.75, 6),
+    "mrgc_p/xmbt": (8, 2, 4),
+    "mrgc_p/xm2": (4, 0.3, 4),
+    "mrgc_p/xm2r": (4, 0.3, 4),
+    "mrgc_p/xmld": (4, 0.5, 4),
+    "mrgc_p/xmlo": (4, 0.5, 4),
+    "mrgc_p/xcc": (7, 7),
+    "mrgc_p/xm3": (16, 0.5, 4),
+    "mrgc_p/xmib": (7.5, 3, 2),
+    "bias_gen/xmpa": (16, 1, 2),
+    "bias_gen/xmpb": (16, 1, 2),
+    "bias_gen/xmn1": (10, 1, 2),
+    "bias_gen/xmn2": (40, 1, 8),
+    "bias_gen/xrdeg": (0.69, 15, 1),
+    "bias_gen/xmsup": (0.42, 20, 1),
+    "bias_gen/xmsun": (10, 1, 2),
+    "bias_gen/xmsuk": (1, 1, 1),
+    "bias_gen/xmpc": (16, 1, 2),
+    "bias_gen/xmnc": (8, 2, 4),
+    "bias_gen/xmpt": (4, 1, 1),
+    "bias_gen/xmpr": (6.8, 0.35, 1),
+    "bias_gen/xmnr": (2, 2, 1),
+    "bias_gen/xrt": (0.69, 28, 11),
+    "bias_gen/xrl": (0.69, 84, 34),
+    "bias_gen/xcvcmi": (30, 30),
+    "bias_gen/xcvocm": (22, 22),
+    "bias_gen/xcvcb": (15, 15),
+    "bias_gen/xcvbp": (15, 15),
+    "bias_gen/xcvrn": (10, 10),
+    "bias_gen/xcvrp": (10, 10),
+}
+
+
+def grid(value):
+    return round(round(value / 0.005) * 0.005, 3)
+
+
+class Shapes:
+    """Rectangles, labels and stub pins of one device in its own coordinates."""
+
+    def __init__(self):
+        self.rects, self.pins = [], []
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.rects.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def box(self, layer, x, y, width, height):
+        self.rect(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def pin(self, net, x, y):
+        self.pins.append((net, x, y))
+
+    def cuts(self, layer, x0, y0, x1, y1, size, space):
+        """Fill a box with as many centred cuts as fit."""
+        columns = max(1, math.floor((x1 - x0 + space) / (size + space)))
+        rows = max(1, math.floor((y1 - y0 + space) / (size + space)))
+        left = (x0 + x1) / 2 - (columns * size + (columns - 1) * space) / 2
+        bottom = (y0 + y1) / 2 - (rows * size + (rows - 1) * space) / 2
+        for i in range(columns):
+            for j in range(rows):
+                x, y = left + i * (size + space), bottom + j * (size + space)
+                self.rect(layer, x, y, x + size, y + size)
+        return bottom, bottom + rows * size + (rows - 1) * space
+
+    def via1(self, x, y):
+        self.box(MET1, x, y, 0.32, 0.32)
+        self.box(VIA1, x, y, 0.15, 0.15)
+
+    def poly_contact(self, x, y):
+        self.box(POLY, x, y, 0.5, 0.5)
+        self.box(NPC, x, y, 0.6, 0.6)
+        self.box(LICON, x, y, 0.17, 0.17)
+        self.box(LI, x, y, 0.33, 0.33)
+        self.box(MCON, x, y, 0.17, 0.17)
+        self.via1(x, y)
+
+    def bbox(self):
+        return (min(r[1] for r in self.rects), min(r[2] for r in self.rects),
+                max(r[3] for r in self.rects), max(r[4] for r in self.rects))
+
+
+def tap_column(shapes, x, y0, y1, kind):
+    """A vertical tap strip with its contacts, its implant and a pin at its top."""
+    shapes.rect(TAP, x - 0.2, y0, x + 0.2, y1)
+    low, high = shapes.cuts(LICON, x - 0.085, y0 + 0.12, x + 0.085, y1 - 0.12, 0.17, 0.17)
+    shapes.rect(LI, x - 0.1, low - 0.08, x + 0.1, high + 0.08)
+    low, high = shapes.cuts(MCON, x - 0.085, low, x + 0.085, high, 0.17, 0.19)
+    shapes.rect(MET1, x - 0.16, low - 0.06, x + 0.16, y1)
+    shapes.rect(NSDM if kind == "n" else PSDM, x - 0.325, y0 - 0.125, x + 0.325, y1 + 0.125)
+
+
+def tap_ring(shapes, x0, y0, x1, y1, kind, net, pin_x):
+    """A closed tap ring centred on the box edges, pinned on its top side."""
+    for a, b, c, d in ((x0, y0, x0, y1), (x1, y0, x1, y1)):
+        tap_column(shapes, a, b - 0.2, d + 0.2, kind)
+    for y in (y0, y1):
+        shapes.rect(TAP, x0, y - 0.2, x1, y + 0.2)
+        low, high = shapes.cuts(LICON, x0 + 0.4, y - 0.085, x1 - 0.4, y + 0.085, 0.17, 0.17)
+        shapes.rect(LI, x0, y - 0.1, x1, y + 0.1)
+        shapes.cuts(MCON, x0 + 0.4, y - 0.085, x1 - 0.4, y + 0.085, 0.17, 0.19)
+        shapes.rect(MET1, x0, y - 0.16, x1, y + 0.16)
+        shapes.rect(NSDM if kind == "n" else PSDM, x0 - 0.325, y - 0.325, x1 + 0.325, y + 0.325)
+    shapes.via1(pin_x, y1)
+    shapes.pin(net, pin_x, y1)
+
+
+def mos(kind, lvt, length, width, fingers, devices, source, body, enclosure="strip"):
+    """MOS array of one or two devices on one diffusion, sharing the source.
+
+    fingers holds one letter a gate: A or B for the devices, d for a dummy tied to the source. Bars run
+    below (source on met1, gate A on poly) and above (drain B on met2, drain A on met1, gate B on poly);
+    each bar ends in a pin to the left of the array, the lowest bar farthest out, so stubs rising from
+    the pins never cross a bar."""
+    shapes = Shapes()
+    pitch = length + SD
+    total = len(fingers) * pitch + SD
+    two = "B" in fingers
+
+    # stripe nets
+    stripes = ["S"]
+    for finger in fingers:
+        if finger == "d" or stripes[-1] != "S":
+            assert finger == "d" or stripes[-1] == finger, fingers
+            stripes.append("S")
+        else:
+            stripes.append(finger)
+
+    # bar heights
+    source_bar = (-0.75, -0.45)
+    gate_a_bar = (-1.45, -1.15)
+    if two:
+        drain_b_bar = (width + 0.45, width + 0.75)
+        drain_a_bar = (width + 1.05, width + 1.35)
+        gate_b_bar = (width + 1.65, width + 1.95)
+    else:
+        drain_a_bar = (width + 0.45, width + 0.75)
+    top = (gate_b_bar if two else drain_a_bar)[1]
+
+    # diffusion and stripes
+    shapes.rect(DIFF, 0, 0, total, width)
+    for i, net in enumerate(stripes):
+        x = i * pitch + SD / 2
+        low, high = shapes.cuts(LICON, x - 0.085, 0.07, x + 0.085, width - 0.07, 0.17, 0.17)
+        shapes.rect(LI, x - 0.1, low - 0.08, x + 0.1, high + 0.08)
+        low, high = shapes.cuts(MCON, x - 0.085, low, x + 0.085, high, 0.17, 0.19)
+        end = {"S": source_bar[0], "A": drain_a_bar[1], "B": drain_b_bar[1] + 0.05 if two else 0}[net]
+        shapes.rect(MET1, x - 0.13, min(low - 0.06, end), x + 0.13, max(high + 0.06, end))
+        if net == "B":
+            shapes.box(VIA1, x, sum(drain_b_bar) / 2, 0.15, 0.15)
+
+    # gates
+    for k, finger in enumerate(fingers):
+        x0 = k * pitch + SD
+        if finger == "A":
+            shapes.rect(POLY, x0, gate_a_bar[0], x0 + length, width + 0.13)
+        elif finger == "B":
+            shapes.rect(POLY, x0, -0.13, x0 + length, gate_b_bar[1])
+        else:
+            x = x0 + length / 2
+            shapes.rect(POLY, x0, -0.8, x0 + length, width + 0.13)
+            shapes.box(POLY, x, -0.6, max(length, 0.27), 0.4)
+            shapes.box(NPC, x, -0.6, max(length, 0.27) + 0.2, 0.5)
+            shapes.box(LICON, x, -0.6, 0.17, 0.17)
+            shapes.box(LI, x, -0.6, 0.2, 0.4)
+            shapes.box(MCON, x, -0.6, 0.17, 0.17)
+
+    # bars and their pins
+    bars = [(POLY, gate_a_bar, devices["A"][1]), (MET1, source_bar, source)]
+    if two:
+        bars.append((MET2, drain_b_bar, devices["B"][0]))
+    bars.append((MET1, drain_a_bar, devices["A"][0]))
+    if two:
+        bars.append((POLY, gate_b_bar, devices["B"][1]))
+    for j, (layer, (y0, y1), net) in enumerate(bars):
+        x = -STEP * (len(bars) - j)
+        y = (y0 + y1) / 2
+        shapes.rect(layer, x, y0, total, y1)
+        if layer == POLY:
+            shapes.poly_contact(x, y)
+        elif layer == MET1:
+            shapes.via1(x, y)
+        shapes.pin(net, x, y)
+
+    # body tie
+    x_tap = -STEP * (len(bars) + 1)
+    bottom = gate_a_bar[0] - 0.8
+    tie = "n" if kind == "p" else "p"
+    if enclosure == "strip":
+        tap_column(shapes, x_tap, bottom, top + 0.6, tie)
+        shapes.via1(x_tap, top + 0.44)
+        shapes.pin(body, x_tap, top + 0.44)
+        outline = (x_tap - 0.2, bottom, total, top + 0.6)
+    else:
+        tap_ring(shapes, x_tap, bottom, total + 1.0, top + 0.8, tie, body, x_tap)
+        outline = (x_tap - 0.2, bottom - 0.2, total + 1.2, top + 1.0)
+
+    # implants and wells
+    shapes.rect(PSDM if kind == "p" else NSDM, -0.125, -0.125, total + 0.125, width + 0.125)
+    if lvt:
+        shapes.rect(LVTN, -0.2, -0.2, total + 0.2, width + 0.2)
+    if kind == "p":
+        shapes.rect(NWELL, outline[0] - 0.3, outline[1] - 0.3, outline[2] + 0.3, outline[3] + 0.3)
+    if enclosure == "isolated":
+        # Put the well ring on the deep n-well edge: 0.4 out, 1.03 in.
+        x0, y0, x1, y1 = outline[0] - 0.6, outline[1] - 0.6, outline[2] + 0.6, outline[3] + 0.6
+        shapes.rect(DNWELL, x0 - 1.1, y0 - 1.1, x1 + 1.1, y1 + 1.1)
+        for a, b, c, d in ((x0 - 1.55, y0 - 1.55, x0, y1 + 1.55), (x1, y0 - 1.55, x1 + 1.55, y1 + 1.55),
+                           (x0, y0 - 1.55, x1, y0), (x0, y1, x1, y1 + 1.55)):
+            shapes.rect(NWELL, a, b, c, d)
+        middle = 0.775
+        tap_ring(shapes, x0 - middle, y0 - middle, x1 + middle, y1 + middle, "n", "vdd", x_tap - STEP)
+    return shapes
+
+
+def pair_fingers(count):
+    """Common-centroid order of two devices, in units of two fingers that share a drain, dummies at the ends."""
+    assert count % 4 == 0, count
+    return "d" + "AABBBBAA" * (count // 4) + "d"
+
+
+def device(name, kind, lvt, nets, body, enclosure="strip"):
+    """One device alone; nets are drain, gate, source."""
+    width, length, count = SIZE[name]
+    return mos(kind, lvt, length, width / count, "A" * count, {"A": nets[:2]}, nets[2], body, enclosure)
+
+
+def pair(first, second, kind, lvt, source, body, enclosure="strip", dummies=True):
+    """Two matched devices in common centroid; first and second are (name, drain, gate)."""
+    width, length, count = SIZE[first[0]]
+    assert SIZE[second[0]] == SIZE[first[0]], (first, second)
+    fingers = pair_fingers(count)
+    if not dummies:
+        fingers = fingers[1:-1]
+    return mos(kind, lvt, length, width / count, fingers,
+               {"A": first[1:], "B": second[1:]}, source, body, enclosure)
+
+
+def mim(name, top, bottom):
+    """cap_mim_m3_1 with its met3 plate on the bottom net and its capm on the top net."""
+    width, length = SIZE[name]
+    shapes = Shapes()
+    shapes.rect(CAPM, 0, 0, width, length)
+    shapes.rect(MET3, -0.2, -0.2, width + 0.2, length + 0.2)
+
+    # bottom plate pin
+    shapes.rect(MET3, STEP - 0.3, length, STEP + 0.3, length + 3.0)
+    shapes.box(VIA2, STEP, length + 2.7, 0.2, 0.2)
+    shapes.pin(bottom, STEP, length + 2.7)
+
+    # top plate, out through met4 to an island of met3
+    x = STEP * max(2, math.floor((width - 0.6) / STEP))
+    shapes.cuts(VIA3, 0.4, length - 0.6, width - 0.4, length - 0.4, 0.2, 0.2)
+    shapes.rect(MET4, 0.3, length - 0.75, width - 0.3, length - 0.25)
+    shapes.rect(MET4, x - 0.3, length - 0.75, x + 0.3, length + 3.2)
+    shapes.rect(MET3, x - 0.35, length + 2.0, x + 0.35, length + 3.2)
+    shapes.box(VIA3, x, length + 2.9, 0.2, 0.2)
+    shapes.box(VIA2, x, length + 2.3, 0.2, 0.2)
+    shapes.pin(top, x, length + 2.3)
+    return shapes
+
+
+def resistors(name, taps):
+    """A series chain of res_high_po, side by side and joined at alternate ends; taps maps node to net."""
+    width, length, count = SIZE[name]
+    head = 2.2
+    height = 2 * head + length
+    shapes = Shapes()
+    columns = [2 * STEP * i for i in range(count)]
+    for x in columns:
+        shapes.rect(POLY, x - width / 2, 0, x + width / 2, height)
+        shapes.rect(POLYRES, x - width / 2, head, x + width / 2, head + length)
+        for y in (head / 2, height - head / 2):
+            shapes.box(LICON, x, y, 0.19, 2.0)
+            shapes.box(LI, x, y, 0.35, 2.16)
+    for layer, margin in ((RPM, 0.2), (PSDM, 0.2), (NPC, 0.1)):
+        shapes.rect(layer, -width / 2 - margin, -margin, columns[-1] + width / 2 + margin, height + margin)
+
+    # node k joins resistor k-1 and resistor k; odd nodes lie at the top
+    for node in range(count + 1):
+        at_top = node % 2 == 1
+        y = height - head / 2 if at_top else head / 2
+        if 0 < node < count:
+            shapes.rect(LI, columns[node - 1], y - 1.08, columns[node], y + 1.08)
+        if node not in taps:
+            continue
+        if at_top:
+            x = columns[min(node, count - 1)]
+        else:
+            x = columns[max(node - 1, 0)] + STEP
+            shapes.rect(LI, x - STEP, y - 1.08, x + 0.175, y + 1.08)
+        shapes.box(MCON, x, y, 0.17, 0.17)
+        shapes.via1(x, y)
+        shapes.pin(taps[node], x, y)
+    return shapes
+
+
+def mrgc_n_parts(prefix, d, s, vref, vbias):
+    """The NMOS and the PMOS parts of one mrgc_n, each a list of devices."""
+    u, c, t, m = (f"{prefix}.{net}" for net in "uctm")
+    nmos = [
+        device("mrgc_n/xm0", "n", True, (d, u, s), "vss"),
+        pair(("mrgc_n/xmld", m, m), ("mrgc_n/xmlo", t, m), "n", True, "vss", "vss"),
+    ]
+    pmos = [
+        mim("mrgc_n/xcc", t, "vss"),
+        device("mrgc_n/xmbt", "p", True, (c, vbias, "vdd"), "vdd"),
+        pair(("mrgc_n/xm2", t, s), ("mrgc_n/xm2r", m, vref), "p", True, c, "vdd"),
+        device("mrgc_n/xm3", "p", True, (s, t, u), u),
+        device("mrgc_n/xmib", "p", True, (u, vbias, "vdd"), "vdd"),
+    ]
+    return nmos, pmos
+
+
+def mrgc_p_parts(prefix, d, s, vref, vbias):
+    u, c, t, m = (f"{prefix}.{net}" for net in "uctm")
+    nmos = [
+        device("mrgc_p/xmbt", "n", False, (c, vbias, "vss"), "vss"),
+        pair(("mrgc_p/xm2", t, s), ("mrgc_p/xm2r", m, vref), "n", False, c, "vss"),
+        device("mrgc_p/xm3", "n", True, (s, t, u), u, enclosure="isolated"),
+        device("mrgc_p/xmib", "n", False, (u, vbias, "vss"), "vss"),
+    ]
+    pmos = [
+        mim("mrgc_p/xcc", t, "vdd"),
+        device("mrgc_p/xm0", "p", True, (d, u, s), "vdd"),
+        pair(("mrgc_p/xmld", m, m), ("mrgc_p/xmlo", t, m), "p", True, "vdd", "vdd"),
+    ]
+    return nmos, pmos
+
+
+def rows():
+    """Both rows as (far left, mirrored pairs, centre); each mirrored pair is (left, right)."""
+    core, deg, kick, tailr = "xbias.core", "xbias.deg", "xbias.kick", "xbias.tailr"
+    bias_n = [
+        resistors("bias_gen/xrl", {0: "vss", 5: "vref_n", 17: "vocm", 29: "vref_p", 34: "vdd"}),
+        resistors("bias_gen/xrt", {0: "vdd", 5: tailr, 11: "vss"}),
+        resistors("bias_gen/xrdeg", {0: deg, 1: "vss"}),
+        device("bias_gen/xmn1", "n", True, (core, core, "vss"), "vss"),
+        device("bias_gen/xmn2", "n", True, ("vbp", core, deg), "vss"),
+        device("bias_gen/xmsun", "n", True, (kick, core, "vss"), "vss"),
+        device("bias_gen/xmsuk", "n", False, ("vbp", kick, "vss"), "vss"),
+        device("bias_gen/xmnc", "n", False, ("vcbias", "vcbias", "vss"), "vss"),
+        device("bias_gen/xmnr", "n", False, ("vcmi", "vcbias", "vss"), "vss"),
+    ]
+    bias_p = [
+        mim("bias_gen/xcvcmi", "vcmi", "vss"),
+        mim("bias_gen/xcvocm", "vocm", "vss"),
+        mim("bias_gen/xcvcb", "vcbias", "vss"),
+        mim("bias_gen/xcvbp", "vdd", "vbp"),
+        mim("bias_gen/xcvrn", "vref_n", "vss"),
+        mim("bias_gen/xcvrp", "vdd", "vref_p"),
+        device("bias_gen/xmpa", "p", True, ("vbp", "vbp", "vdd"), "vdd"),
+        device("bias_gen/xmpb", "p", True, (core, "vbp", "vdd"), "vdd"),
+        device("bias_gen/xmpc", "p", True, ("vcbias", "vbp", "vdd"), "vdd"),
+        device("bias_gen/xmpt", "p", True, (tailr, "vbp", "vdd"), "vdd"),
+        device("bias_gen/xmpr", "p", True, ("vcmi", "vcmi", tailr), tailr),
+        device("bias_gen/xmsup", "p", True, (kick, "vss", "vdd"), "vdd"),
+    ]
+    cnp_n, cnp_p = mrgc_n_parts("xcnp", "outp", "foldp", "vref_n", "vbp")
+    cnn_n, cnn_p = mrgc_n_parts("xcnn", "outn", "foldn", "vref_n", "vbp")
+    cpp_n, cpp_p = mrgc_p_parts("xcpp", "outp", "srcp", "vref_p", "vcbias")
+    cpn_n, cpn_p = mrgc_p_parts("xcpn", "outn", "srcn", "vref_p", "vcbias")
+    sinks = [
+        (pair(("ota_core/xm1ap", "foldp", "vcbias"), ("ota_core/xm1an", "foldn", "vcbias"), "n", False, "vss", "vss"), 1),
+        (pair(("ota_core/xm1bp", "foldp", "cmfb"), ("ota_core/xm1bn", "foldn", "cmfb"), "n", False, "vss", "vss"), -1),
+    ]
+    inputs = [
+        (pair(("ota_core/xm2p", "srcp", "vbp"), ("ota_core/xm2n", "srcn", "vbp"), "p", True, "vdd", "vdd"), 1),
+        (pair(("ota_core/xminp", "foldn", "inp"), ("ota_core/xminn", "foldp", "inn"), "p", True, "tail", "tail",
+              enclosure="ring"), 1),
+        (device("ota_core/xmtail", "p", True, ("tail", "vbp", "vdd"), "vdd"), -1),
+    ]
+    above = (bias_n, list(zip(cpp_n + cnp_n, cpn_n + cnn_n)), sinks)
+    below = (bias_p, list(zip(cpp_p + cnp_p, cpn_p + cnn_p)), inputs)
+    return above, below
+
+
+def snap(value, offset, up):
+    steps = (value - offset) / STEP
+    return grid((math.ceil(steps - 1e-9) if up else math.floor(steps + 1e-9)) * STEP + offset)
+
+
+def place_row(row, offset):
+    """Positions (shapes, x origin, x sign) of one row, symmetric about x = 0."""
+    far, mirrored, centre = row
+    placed = []
+    width = sum(s.bbox()[2] - s.bbox()[0] for s, _ in centre) + GAP * (len(centre) - 1)
+    cursor = -width / 2
+    for shapes, sign in centre:
+        x0, _, x1, _ = shapes.bbox()
+        origin = snap(cursor - x0, offset, True) if sign > 0 else snap(cursor + x1, offset, True)
+        placed.append((shapes, origin, sign))
+        cursor = (origin + x1 if sign > 0 else origin - x0) + GAP
+    cursor = -max(width / 2, cursor - GAP) - GAP
+    for left, right in reversed(mirrored):
+        x0, _, x1, _ = left.bbox()
+        origin = snap(cursor - x1, offset, False)
+        placed += [(left, origin, 1), (right, -origin, -1)]
+        cursor = origin + x0 - GAP
+    for shapes in reversed(far):
+        x0, _, x1, _ = shapes.bbox()
+        origin = snap(cursor - x1, offset, False)
+        placed.append((shapes, origin, 1))
+        cursor = origin + x0 - GAP
+    return placed
+
+
+def emit(cell, shapes, ox, oy, sx, sy):
+    for layer, x0, y0, x1, y1 in shapes.rects:
+        cell.add(gdstk.rectangle((grid(ox + sx * x0), grid(oy + sy * y0)), (grid(ox + sx * x1), grid(oy + sy * y1)),
+                                 layer=layer[0], datatype=layer[1]))
+    return [(net, grid(ox + sx * x), grid(oy + sy * y)) for net, x, y in shapes.pins]
+
+
+def assemble(name, above, below, ports):
+    """A cell of two rows of devices facing one channel of met3 tracks, one a net, with the ports labelled."""
+    cell = gdstk.Cell(name)
+
+    # row below the channel, tops aligned at y = 0
+    pins = []
+    for shapes, ox, sx in place_row(below, 0):
+        pins += [(net, x, y, 1) for net, x, y in emit(cell, shapes, ox, -shapes.bbox()[3], sx, 1)]
+
+    # channel, one met3 track a net
+    nets = list(ports) + sorted({net for net, *_ in pins} - set(ports))
+    channel = 2.0
+    pending = place_row(above, STEP / 2)
+    for shapes, *_ in pending:
+        nets += sorted({net for net, *_ in shapes.pins} - set(nets))
+    track = {net: channel + 0.2 + TRACK * i for i, net in enumerate(nets)}
+    bottom_above = channel + TRACK * len(nets) + 2.0
+
+    # row above the channel, mirrored in y so that its pins face the channel
+    for shapes, ox, sx in pending:
+        pins += [(net, x, y, -1) for net, x, y in emit(cell, shapes, ox, bottom_above + shapes.bbox()[3], sx, -1)]
+
+    # stubs and tracks
+    seen = {}
+    for net, x, y, side in pins:
+        assert (x, side) not in seen, (net, x, seen.get((x, side)))
+        seen[x, side] = net
+        y0, y1 = sorted((y, track[net]))
+        cell.add(gdstk.rectangle((x - 0.16, grid(y0 - 0.2)), (x + 0.16, grid(y1 + 0.2)), layer=MET2[0], datatype=MET2[1]))
+        cell.add(gdstk.rectangle((x - 0.1, track[net] - 0.1), (x + 0.1, track[net] + 0.1), layer=VIA2[0], datatype=VIA2[1]))
+    for net, y in track.items():
+        xs = [x for name, x, *_ in pins if name == net]
+        x0, x1 = min(xs) - 0.3, max(max(xs) + 0.3, min(xs) + 2.0)
+        cell.add(gdstk.rectangle((grid(x0), grid(y - 0.2)), (grid(x1), grid(y + 0.2)), layer=MET3[0], datatype=MET3[1]))
+        if net in ports:
+            cell.add(gdstk.Label(net, (grid(x0 + 0.2), grid(y)), layer=MET3_LABEL[0], texttype=MET3_LABEL[1]))
+    return cell
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write the OTA core layout.")
+    parser.add_argument("--out", default="build/gds/ota_core.gds")
+    out = pathlib.Path(parser.parse_args().out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library = gdstk.Library("lodsah", unit=1e-6, precision=1e-9)
+    cell = assemble("ota_core", *rows(), PORTS)
+    library.add(cell)
+    library.write_gds(out)
+    x0, y0 = cell.bounding_box()[0]
+    x1, y1 = cell.bounding_box()[1]
+    print(f"wrote {out}: {x1 - x0:.1f} um by {y1 - y0:.1f} um")
+
+
+if __name__ == "__main__":
+    main()
