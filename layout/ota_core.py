@@ -85,7 +85,7 @@ class Shapes:
         self.rects, self.pins = [], []
 
     def rect(self, layer, x0, y0, x1, y1):
-        self.rects.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+        self.rects.append((layer, grid(min(x0, x1)), grid(min(y0, y1)), grid(max(x0, x1)), grid(max(y0, y1))))
 
     def box(self, layer, x, y, width, height):
         self.rect(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
@@ -97,13 +97,13 @@ class Shapes:
         """Fill a box with as many centred cuts as fit."""
         columns = max(1, math.floor((x1 - x0 + space) / (size + space)))
         rows = max(1, math.floor((y1 - y0 + space) / (size + space)))
-        left = (x0 + x1) / 2 - (columns * size + (columns - 1) * space) / 2
-        bottom = (y0 + y1) / 2 - (rows * size + (rows - 1) * space) / 2
+        left = grid((x0 + x1) / 2 - (columns * size + (columns - 1) * space) / 2)
+        bottom = grid((y0 + y1) / 2 - (rows * size + (rows - 1) * space) / 2)
         for i in range(columns):
             for j in range(rows):
                 x, y = left + i * (size + space), bottom + j * (size + space)
                 self.rect(layer, x, y, x + size, y + size)
-        return bottom, bottom + rows * size + (rows - 1) * space
+        return left, bottom, left + columns * size + (columns - 1) * space, bottom + rows * size + (rows - 1) * space
 
     def via1(self, x, y):
         self.box(MET1, x, y, 0.32, 0.32)
@@ -123,13 +123,23 @@ class Shapes:
 
 
 def tap_column(shapes, x, y0, y1, kind):
-    """A vertical tap strip with its contacts, its implant and a pin at its top."""
+    """A vertical tap strip with its contacts and its implant."""
     shapes.rect(TAP, x - 0.2, y0, x + 0.2, y1)
-    low, high = shapes.cuts(LICON, x - 0.085, y0 + 0.12, x + 0.085, y1 - 0.12, 0.17, 0.17)
+    _, low, _, high = shapes.cuts(LICON, x - 0.085, y0 + 0.12, x + 0.085, y1 - 0.12, 0.17, 0.17)
     shapes.rect(LI, x - 0.1, low - 0.08, x + 0.1, high + 0.08)
-    low, high = shapes.cuts(MCON, x - 0.085, low, x + 0.085, high, 0.17, 0.19)
-    shapes.rect(MET1, x - 0.16, low - 0.06, x + 0.16, y1)
+    _, low, _, high = shapes.cuts(MCON, x - 0.085, low, x + 0.085, high, 0.17, 0.19)
+    shapes.rect(MET1, x - 0.16, y0, x + 0.16, y1)
     shapes.rect(NSDM if kind == "n" else PSDM, x - 0.325, y0 - 0.125, x + 0.325, y1 + 0.125)
+
+
+def tap_row(shapes, x0, x1, y, kind):
+    """A horizontal tap strip, so that no diffusion of a long array is far from a tap."""
+    shapes.rect(TAP, x0, y - 0.2, x1, y + 0.2)
+    low, _, high, _ = shapes.cuts(LICON, x0 + 0.4, y - 0.085, x1 - 0.4, y + 0.085, 0.17, 0.17)
+    shapes.rect(LI, low - 0.08, y - 0.1, high + 0.08, y + 0.1)
+    low, _, high, _ = shapes.cuts(MCON, low, y - 0.085, high, y + 0.085, 0.17, 0.19)
+    shapes.rect(MET1, x0, y - 0.16, x1, y + 0.16)
+    shapes.rect(NSDM if kind == "n" else PSDM, x0 - 0.325, y - 0.325, x1 + 0.325, y + 0.325)
 
 
 def tap_ring(shapes, x0, y0, x1, y1, kind, net, pin_x):
@@ -137,12 +147,7 @@ def tap_ring(shapes, x0, y0, x1, y1, kind, net, pin_x):
     for a, b, c, d in ((x0, y0, x0, y1), (x1, y0, x1, y1)):
         tap_column(shapes, a, b - 0.2, d + 0.2, kind)
     for y in (y0, y1):
-        shapes.rect(TAP, x0, y - 0.2, x1, y + 0.2)
-        low, high = shapes.cuts(LICON, x0 + 0.4, y - 0.085, x1 - 0.4, y + 0.085, 0.17, 0.17)
-        shapes.rect(LI, x0, y - 0.1, x1, y + 0.1)
-        shapes.cuts(MCON, x0 + 0.4, y - 0.085, x1 - 0.4, y + 0.085, 0.17, 0.19)
-        shapes.rect(MET1, x0, y - 0.16, x1, y + 0.16)
-        shapes.rect(NSDM if kind == "n" else PSDM, x0 - 0.325, y - 0.325, x1 + 0.325, y + 0.325)
+        tap_row(shapes, x0, x1, y, kind)
     shapes.via1(pin_x, y1)
     shapes.pin(net, pin_x, y1)
 
@@ -183,9 +188,9 @@ def mos(kind, lvt, length, width, fingers, devices, source, body, enclosure="str
     shapes.rect(DIFF, 0, 0, total, width)
     for i, net in enumerate(stripes):
         x = i * pitch + SD / 2
-        low, high = shapes.cuts(LICON, x - 0.085, 0.07, x + 0.085, width - 0.07, 0.17, 0.17)
+        _, low, _, high = shapes.cuts(LICON, x - 0.085, 0.07, x + 0.085, width - 0.07, 0.17, 0.17)
         shapes.rect(LI, x - 0.1, low - 0.08, x + 0.1, high + 0.08)
-        low, high = shapes.cuts(MCON, x - 0.085, low, x + 0.085, high, 0.17, 0.19)
+        _, low, _, high = shapes.cuts(MCON, x - 0.085, low, x + 0.085, high, 0.17, 0.19)
         end = {"S": source_bar[0], "A": drain_a_bar[1], "B": drain_b_bar[1] + 0.05 if two else 0}[net]
         shapes.rect(MET1, x - 0.13, min(low - 0.06, end), x + 0.13, max(high + 0.06, end))
         if net == "B":
@@ -229,10 +234,11 @@ def mos(kind, lvt, length, width, fingers, devices, source, body, enclosure="str
     bottom = gate_a_bar[0] - 0.8
     tie = "n" if kind == "p" else "p"
     if enclosure == "strip":
-        tap_column(shapes, x_tap, bottom, top + 0.6, tie)
+        tap_column(shapes, x_tap, bottom - 0.2, top + 0.6, tie)
+        tap_row(shapes, x_tap, total + 0.2, bottom, tie)
         shapes.via1(x_tap, top + 0.44)
         shapes.pin(body, x_tap, top + 0.44)
-        outline = (x_tap - 0.2, bottom, total, top + 0.6)
+        outline = (x_tap - 0.2, bottom - 0.2, total + 0.2, top + 0.6)
     else:
         tap_ring(shapes, x_tap, bottom, total + 1.0, top + 0.8, tie, body, x_tap)
         outline = (x_tap - 0.2, bottom - 0.2, total + 1.2, top + 1.0)
@@ -315,7 +321,7 @@ def resistors(name, taps):
         for y in (head / 2, height - head / 2):
             shapes.box(LICON, x, y, 0.19, 2.0)
             shapes.box(LI, x, y, 0.35, 2.16)
-    for layer, margin in ((RPM, 0.2), (PSDM, 0.2), (NPC, 0.1)):
+    for layer, margin in ((RPM, 0.3), (PSDM, 0.3), (NPC, 0.1)):
         shapes.rect(layer, -width / 2 - margin, -margin, columns[-1] + width / 2 + margin, height + margin)
 
     # node k joins resistor k-1 and resistor k; odd nodes lie at the top
