@@ -52,7 +52,7 @@ given first.
 | offset | reported | -4.4 to +3.5 mV, sigma 2.1 mV over 10 samples | `offset`, tt, 10 samples |
 | snr | at least 66 dB (model) | not built, the model is pending | |
 | model_agreement | within 3 dB at tt | not built, the model is pending | |
-| core_area | reported | not drawn yet | |
+| core_area | reported | 99,501 um2, extracted layout (634.6 um by 156.8 um) | `signoff run signoff/ota_core.toml` |
 
 The rows that are not met, and the parts not built yet, are listed in
 `signoff/pending` with their reasons. Note that in the sample state the NMOS MRGCs
@@ -78,6 +78,7 @@ SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`.
 | `make test` | Runs pytest and `signoff run signoff/lodsah.toml` |
 | `make gmid` | Writes the gm/ID tables to `build/gmid/` |
 | `make fixtures` | Writes the probed copy of the top cell and the nodeset fixture for the loop testbenches |
+| `make layout` | Writes the OTA core GDS to `build/gds/ota_core.gds` (needs gdstk) |
 
 `.ci/run` installs the Python packages in a fresh virtual environment, builds the
 tables and runs `make test`.
@@ -117,4 +118,50 @@ instances.
 | `lodsah/` | Raw-file reader, spectrum and settling measurements, gm/ID tables, MRGC testbench commands |
 | `signoff/` | Sign-off configuration, the copy of the locked limits and `pending` |
 | `tests/` | pytest, with its inputs in `tests/cases/` |
+| `layout/` | gdstk script of the OTA core and the script that renders its picture |
 | `doc/` | Design review, design failures, attempts and figures |
+
+## Layout
+
+The OTA core (`ota_core` with its two `mrgc_n`, two `mrgc_p` and `bias_gen`) is drawn by
+`layout/ota_core.py`, and `make layout` writes `build/gds/ota_core.gds`. Every device is
+placed in one of two rows that face a channel of met3 tracks, one track a net. The NMOS
+devices and the poly resistor chains lie above the channel, the PMOS devices and the MIM
+capacitors below it. Each pin of a device rises on its own met2 stub to its net's track,
+so every wire can be read from the placement table in `rows()`. Stubs of the upper row lie
+on odd multiples of 0.6 um and those of the lower row on even ones, which keeps them
+apart in the channel.
+
+![OTA core layout](doc/figures/ota_core_layout.png)
+
+The picture is made by `$PYTHON_EXE layout/render.py build/gds/ota_core.gds
+doc/figures/ota_core_layout.png`.
+
+| Matched group | Arrangement |
+|---|---|
+| Input pair xminp, xminn | One diffusion, 16 fingers each in common centroid (ABBA in two-finger units), dummies at both ends, n-tap guard ring on the tail in the pair's own n-well |
+| Sinks xm1ap, xm1an and xm1bp, xm1bn | Two common-centroid arrays, one for each gate net, placed mirrored about the centre line |
+| Sources xm2p, xm2n | One common-centroid array, 8 fingers each |
+| Booster pairs and their mirror loads | One common-centroid array each, 4 fingers a device |
+| MRGCs | The devices of xcnp and xcpp are mirrored about the centre line onto those of xcnn and xcpn |
+| `mrgc_p` follower xm3 | p-tap ring on u in deep n-well, with an n-well ring on vdd over the deep n-well edge |
+
+Every PMOS has its own n-well, so the wells of the input pair (tail), the `mrgc_n`
+follower (u) and the vcmi replica (tailr) are on their sources, and every device has a
+tap along its array. Finger counts may differ from the netlist's nf (the input pair has
+16 fingers where the netlist has 15), because LVS compares the total width and length.
+Device sizes are kept in the `SIZE` table at the top of the script, so when a netlist
+size changes you change that table alone. The estimated wire loads are gone from the
+four drawn netlists, because the extraction now carries the wiring.
+
+| Check | Result | Run time |
+|---|---|---|
+| Magic DRC (full rules) and KLayout DRC | no violation | 8 to 10 s |
+| LVS (Magic and netgen) | 109 devices and 10 ports match | 3 to 8 s |
+| Extraction | 1,971 fF of wiring | 3.5 s |
+| Layout fault (crossed input-pair drains) | caught by LVS | 4 s |
+
+Figures come from `signoff run signoff/ota_core.toml` and `signoff extract
+signoff/ota_core.toml ota_core`, on the extracted layout. The same run gives the core's
+DC gain on its own bench as 89.5 dB at tt, 95.2 dB at ss_cold, 80.5 dB at ss_hot and
+74.5 dB at ff_hot, so that row is still pending.
