@@ -164,7 +164,7 @@ def mos(kind, lvt, length, width, fingers, devices, source, body, enclosure="str
     total = len(fingers) * pitch + SD
     two = "B" in fingers
 
-    # stripe nets
+    # assign the stripe nets
     stripes = ["S"]
     for finger in fingers:
         if finger == "d" or stripes[-1] != "S":
@@ -173,7 +173,7 @@ def mos(kind, lvt, length, width, fingers, devices, source, body, enclosure="str
         else:
             stripes.append(finger)
 
-    # bar heights
+    # set the bar heights
     source_bar = (-0.75, -0.45)
     gate_a_bar = (-1.45, -1.15)
     if two:
@@ -184,7 +184,7 @@ def mos(kind, lvt, length, width, fingers, devices, source, body, enclosure="str
         drain_a_bar = (width + 0.45, width + 0.75)
     top = (gate_b_bar if two else drain_a_bar)[1]
 
-    # diffusion and stripes
+    # draw diffusion and stripes
     shapes.rect(DIFF, 0, 0, total, width)
     for i, net in enumerate(stripes):
         x = i * pitch + SD / 2
@@ -196,7 +196,7 @@ def mos(kind, lvt, length, width, fingers, devices, source, body, enclosure="str
         if net == "B":
             shapes.box(VIA1, x, sum(drain_b_bar) / 2, 0.15, 0.15)
 
-    # gates
+    # draw the gates
     for k, finger in enumerate(fingers):
         x0 = k * pitch + SD
         if finger == "A":
@@ -212,7 +212,7 @@ def mos(kind, lvt, length, width, fingers, devices, source, body, enclosure="str
             shapes.box(LI, x, -0.6, 0.2, 0.4)
             shapes.box(MCON, x, -0.6, 0.17, 0.17)
 
-    # bars and their pins
+    # run the bars out to their pins
     bars = [(POLY, gate_a_bar, devices["A"][1]), (MET1, source_bar, source)]
     if two:
         bars.append((MET2, drain_b_bar, devices["B"][0]))
@@ -229,7 +229,7 @@ def mos(kind, lvt, length, width, fingers, devices, source, body, enclosure="str
             shapes.via1(x, y)
         shapes.pin(net, x, y)
 
-    # body tie
+    # tie the body
     x_tap = -STEP * (len(bars) + 1)
     bottom = gate_a_bar[0] - 0.8
     tie = "n" if kind == "p" else "p"
@@ -243,7 +243,7 @@ def mos(kind, lvt, length, width, fingers, devices, source, body, enclosure="str
         tap_ring(shapes, x_tap, bottom, total + 1.0, top + 0.8, tie, body, x_tap)
         outline = (x_tap - 0.2, bottom - 0.2, total + 1.2, top + 1.0)
 
-    # implants and wells
+    # add implants and wells
     shapes.rect(PSDM if kind == "p" else NSDM, -0.125, -0.125, total + 0.125, width + 0.125)
     if lvt:
         shapes.rect(LVTN, -0.2, -0.2, total + 0.2, width + 0.2)
@@ -291,12 +291,12 @@ def mim(name, top, bottom):
     shapes.rect(CAPM, 0, 0, width, length)
     shapes.rect(MET3, -0.2, -0.2, width + 0.2, length + 0.2)
 
-    # bottom plate pin
+    # pin the bottom plate
     shapes.rect(MET3, STEP - 0.3, length, STEP + 0.3, length + 3.0)
     shapes.box(VIA2, STEP, length + 2.7, 0.2, 0.2)
     shapes.pin(bottom, STEP, length + 2.7)
 
-    # top plate, out through met4 to an island of met3
+    # bring the top plate out through met4 to a met3 island
     x = STEP * max(2, math.floor((width - 0.6) / STEP))
     shapes.cuts(VIA3, 0.4, length - 0.6, width - 0.4, length - 0.4, 0.2, 0.2)
     shapes.rect(MET4, 0.3, length - 0.75, width - 0.3, length - 0.25)
@@ -324,7 +324,7 @@ def resistors(name, taps):
     for layer, margin in ((RPM, 0.3), (PSDM, 0.3), (NPC, 0.1)):
         shapes.rect(layer, -width / 2 - margin, -margin, columns[-1] + width / 2 + margin, height + margin)
 
-    # node k joins resistor k-1 and resistor k; odd nodes lie at the top
+    # join and pin the nodes (node k lies between resistors k-1 and k, odd nodes at the top)
     for node in range(count + 1):
         at_top = node % 2 == 1
         y = height - head / 2 if at_top else head / 2
@@ -464,12 +464,12 @@ def assemble(name, above, below, ports):
     """A cell of two rows of devices facing one channel of met3 tracks, one a net, with the ports labelled."""
     cell = gdstk.Cell(name)
 
-    # row below the channel, tops aligned at y = 0
+    # place the row below the channel, tops at y = 0
     pins = []
     for shapes, ox, sx in place_row(below, 0):
         pins += [(net, x, y, 1) for net, x, y in emit(cell, shapes, ox, -shapes.bbox()[3], sx, 1)]
 
-    # channel, one met3 track a net
+    # give every net a met3 track
     nets = list(ports) + sorted({net for net, *_ in pins} - set(ports))
     channel = 2.0
     pending = place_row(above, STEP / 2)
@@ -478,11 +478,11 @@ def assemble(name, above, below, ports):
     track = {net: channel + 0.2 + TRACK * i for i, net in enumerate(nets)}
     bottom_above = channel + TRACK * len(nets) + 2.0
 
-    # row above the channel, mirrored in y so that its pins face the channel
+    # place the row above the channel, mirrored in y so that its pins face the channel
     for shapes, ox, sx in pending:
         pins += [(net, x, y, -1) for net, x, y in emit(cell, shapes, ox, bottom_above + shapes.bbox()[3], sx, -1)]
 
-    # stubs and tracks
+    # draw stubs and tracks
     seen = {}
     for net, x, y, side in pins:
         assert (x, side) not in seen, (net, x, seen.get((x, side)))
