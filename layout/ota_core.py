@@ -377,12 +377,10 @@ def mrgc_p_parts(prefix, d, s, vref, vbias):
 
 
 def rows():
-    """Both rows as (far left, mirrored pairs, centre); each mirrored pair is (left, right)."""
+    """The ladder, which spans both rows, and both rows as (far left, mirrored pairs, centre, far right)."""
     core, deg, kick, tailr = "xbias.core", "xbias.deg", "xbias.kick", "xbias.tailr"
+    ladder = resistors("bias_gen/xrl", {0: "vss", 5: "vref_n", 17: "vocm", 29: "vref_p", 34: "vdd"})
     bias_n = [
-        resistors("bias_gen/xrl", {0: "vss", 5: "vref_n", 17: "vocm", 29: "vref_p", 34: "vdd"}),
-        resistors("bias_gen/xrt", {0: "vdd", 5: tailr, 11: "vss"}),
-        resistors("bias_gen/xrdeg", {0: deg, 1: "vss"}),
         device("bias_gen/xmn1", "n", True, (core, core, "vss"), "vss"),
         device("bias_gen/xmn2", "n", True, ("vbp", core, deg), "vss"),
         device("bias_gen/xmsun", "n", True, (kick, core, "vss"), "vss"),
@@ -391,18 +389,22 @@ def rows():
         device("bias_gen/xmnr", "n", False, ("vcmi", "vcbias", "vss"), "vss"),
     ]
     bias_p = [
+        resistors("bias_gen/xrdeg", {0: deg, 1: "vss"}),
+        resistors("bias_gen/xrt", {0: "vdd", 5: tailr, 11: "vss"}),
         mim("bias_gen/xcvcmi", "vcmi", "vss"),
         mim("bias_gen/xcvocm", "vocm", "vss"),
-        mim("bias_gen/xcvcb", "vcbias", "vss"),
         mim("bias_gen/xcvbp", "vdd", "vbp"),
-        mim("bias_gen/xcvrn", "vref_n", "vss"),
-        mim("bias_gen/xcvrp", "vdd", "vref_p"),
         device("bias_gen/xmpa", "p", True, ("vbp", "vbp", "vdd"), "vdd"),
         device("bias_gen/xmpb", "p", True, (core, "vbp", "vdd"), "vdd"),
         device("bias_gen/xmpc", "p", True, ("vcbias", "vbp", "vdd"), "vdd"),
         device("bias_gen/xmpt", "p", True, (tailr, "vbp", "vdd"), "vdd"),
         device("bias_gen/xmpr", "p", True, ("vcmi", "vcmi", tailr), tailr),
         device("bias_gen/xmsup", "p", True, (kick, "vss", "vdd"), "vdd"),
+    ]
+    decoupling = [
+        mim("bias_gen/xcvcb", "vcbias", "vss"),
+        mim("bias_gen/xcvrn", "vref_n", "vss"),
+        mim("bias_gen/xcvrp", "vdd", "vref_p"),
     ]
     cnp_n, cnp_p = mrgc_n_parts("xcnp", "outp", "foldp", "vref_n", "vbp")
     cnn_n, cnn_p = mrgc_n_parts("xcnn", "outn", "foldn", "vref_n", "vbp")
@@ -418,9 +420,9 @@ def rows():
               enclosure="ring"), 1),
         (device("ota_core/xmtail", "p", True, ("tail", "vbp", "vdd"), "vdd"), -1),
     ]
-    above = (bias_n, list(zip(cpp_n + cnp_n, cpn_n + cnn_n)), sinks)
-    below = (bias_p, list(zip(cpp_p + cnp_p, cpn_p + cnn_p)), inputs)
-    return above, below
+    above = (bias_n, list(zip(cpp_n + cnp_n, cpn_n + cnn_n)), sinks, [])
+    below = (bias_p, list(zip(cpp_p + cnp_p, cpn_p + cnn_p)), inputs, decoupling)
+    return [ladder], above, below
 
 
 def snap(value, offset, up):
@@ -430,7 +432,7 @@ def snap(value, offset, up):
 
 def place_row(row, offset):
     """Positions (shapes, x origin, x sign) of one row, symmetric about x = 0."""
-    far, mirrored, centre = row
+    far, mirrored, centre, right_end = row
     placed = []
     width = sum(s.bbox()[2] - s.bbox()[0] for s, _ in centre) + GAP * (len(centre) - 1)
     cursor = -width / 2
@@ -439,17 +441,25 @@ def place_row(row, offset):
         origin = snap(cursor - x0, offset, True) if sign > 0 else snap(cursor + x1, offset, True)
         placed.append((shapes, origin, sign))
         cursor = (origin + x1 if sign > 0 else origin - x0) + GAP
-    cursor = -max(width / 2, cursor - GAP) - GAP
+    half = max(width / 2, cursor - GAP)
+    cursor = -half - GAP
     for left, right in reversed(mirrored):
         x0, _, x1, _ = left.bbox()
         origin = snap(cursor - x1, offset, False)
         placed += [(left, origin, 1), (right, -origin, -1)]
         cursor = origin + x0 - GAP
+        half = max(half, -(origin + x0))
     for shapes in reversed(far):
         x0, _, x1, _ = shapes.bbox()
         origin = snap(cursor - x1, offset, False)
         placed.append((shapes, origin, 1))
         cursor = origin + x0 - GAP
+    cursor = half + GAP
+    for shapes in right_end:
+        x0, _, x1, _ = shapes.bbox()
+        origin = snap(cursor - x0, offset, True)
+        placed.append((shapes, origin, 1))
+        cursor = origin + x1 + GAP
     return placed
 
 
@@ -460,20 +470,25 @@ def emit(cell, shapes, ox, oy, sx, sy):
     return [(net, grid(ox + sx * x), grid(oy + sy * y)) for net, x, y in shapes.pins]
 
 
-def assemble(name, above, below, ports):
-    """A cell of two rows of devices facing one channel of met3 tracks, one a net, with the ports labelled."""
+def assemble(name, span, above, below, ports):
+    """A cell of two rows of devices facing one channel of met3 tracks, one a net, with the ports labelled.
+
+    Items of span stand left of both rows, from the bottom of the lower row upwards, and each of their
+    pins rises or falls to the channel."""
     cell = gdstk.Cell(name)
 
     # place the row below the channel, tops at y = 0
-    pins = []
+    pins, left, bottom = [], 0, 0
     for shapes, ox, sx in place_row(below, 0):
         pins += [(net, x, y, 1) for net, x, y in emit(cell, shapes, ox, -shapes.bbox()[3], sx, 1)]
+        x0, y0, x1, _ = shapes.bbox()
+        left, bottom = min(left, ox + min(sx * x0, sx * x1)), min(bottom, y0 - shapes.bbox()[3])
 
     # give every net a met3 track
     nets = list(ports) + sorted({net for net, *_ in pins} - set(ports))
     channel = 2.0
     pending = place_row(above, STEP / 2)
-    for shapes, *_ in pending:
+    for shapes in [shapes for shapes, *_ in pending] + span:
         nets += sorted({net for net, *_ in shapes.pins} - set(nets))
     track = {net: channel + 0.2 + TRACK * i for i, net in enumerate(nets)}
     bottom_above = channel + TRACK * len(nets) + 2.0
@@ -481,6 +496,18 @@ def assemble(name, above, below, ports):
     # place the row above the channel, mirrored in y so that its pins face the channel
     for shapes, ox, sx in pending:
         pins += [(net, x, y, -1) for net, x, y in emit(cell, shapes, ox, bottom_above + shapes.bbox()[3], sx, -1)]
+        x0, _, x1, _ = shapes.bbox()
+        left = min(left, ox + min(sx * x0, sx * x1))
+
+    # stand the spanning items at the left end
+    cursor = left - GAP
+    for shapes in span:
+        x0, y0, x1, _ = shapes.bbox()
+        origin = snap(cursor - x1, 0, False)
+        for net, x, y in emit(cell, shapes, origin, bottom - y0, 1, 1):
+            assert not channel - 1.0 < y < bottom_above + 1.0, (net, y)
+            pins.append((net, x, y, 1 if y < channel else -1))
+        cursor = origin + x0 - GAP
 
     # draw stubs and tracks
     seen = {}

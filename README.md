@@ -52,7 +52,7 @@ given first.
 | offset | reported | -4.4 to +3.5 mV, sigma 2.1 mV over 10 samples | `offset`, tt, 10 samples |
 | snr | at least 66 dB (model) | not built, the model is pending | |
 | model_agreement | within 3 dB at tt | not built, the model is pending | |
-| core_area | reported | 99,501 um2, extracted layout (634.6 um by 156.8 um) | `signoff run signoff/ota_core.toml` |
+| core_area | reported | 59,307 um2, extracted layout (666.4 um by 89.0 um) | `signoff run signoff/ota_core.toml` |
 
 The rows that are not met, and the parts not built yet, are listed in
 `signoff/pending` with their reasons. Note that in the sample state the NMOS MRGCs
@@ -126,8 +126,9 @@ instances.
 The OTA core (`ota_core` with its two `mrgc_n`, two `mrgc_p` and `bias_gen`) is drawn by
 `layout/ota_core.py`, and `make layout` writes `build/gds/ota_core.gds`. Every device is
 placed in one of two rows that face a channel of met3 tracks, one track a net. The NMOS
-devices and the poly resistor chains lie above the channel, the PMOS devices and the MIM
-capacitors below it. Each pin of a device rises on its own met2 stub to its net's track,
+devices lie above the channel, and the PMOS devices, the MIM capacitors and the two
+shorter poly resistor chains below it. The reference ladder, whose resistors are 84 um
+long, stands at the left end across both rows and the channel. Each pin of a device rises on its own met2 stub to its net's track,
 so every wire can be read from the placement table in `rows()`. Stubs of the upper row lie
 on odd multiples of 0.6 um and those of the lower row on even ones, which keeps them
 apart in the channel.
@@ -158,7 +159,7 @@ four drawn netlists, because the extraction now carries the wiring.
 |---|---|---|
 | Magic DRC (full rules) and KLayout DRC | no violation | 8 to 10 s |
 | LVS (Magic and netgen) | 109 devices and 10 ports match | 3 to 8 s |
-| Extraction | 1,971 fF of wiring | 3.5 s |
+| Extraction | 1,998 fF of wiring | 3.6 s |
 | Layout fault (crossed input-pair drains) | caught by LVS | 4 s |
 
 Figures come from `signoff run signoff/ota_core.toml` and `signoff extract
