@@ -79,7 +79,7 @@ def grid(value):
 
 
 class Shapes:
-    """Rectangles, labels and stub pins of one device in its own coordinates."""
+    """Rectangles and stub pins of one device in its own coordinates."""
 
     def __init__(self):
         self.rects, self.pins = [], []
