@@ -157,7 +157,7 @@ four drawn netlists, because the extraction now carries the wiring.
 
 | Check | Result | Run time |
 |---|---|---|
-| Magic DRC (full rules) and KLayout DRC | no violation | 8 to 10 s |
+| Magic DRC (full rules) and KLayout DRC | no violation | 8 to 12 s |
 | LVS (Magic and netgen) | 109 devices and 10 ports match | 3 to 8 s |
 | Extraction | 1,998 fF of wiring | 3.6 s |
 | Layout fault (crossed input-pair drains) | caught by LVS | 4 s |
