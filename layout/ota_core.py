@@ -24,32 +24,34 @@ GAP = 2.0
 # device sizes: total width, length, drawn fingers (MOS); w, l (MIM); w, l, count (poly resistor chains)
 SIZE = {
     "ota_core/xmtail": (176, 1, 22),
-    "ota_core/xminp": (150, 0.35, 16),
-    "ota_core/xminn": (150, 0.35, 16),
+    "ota_core/xminp": (216, 0.5, 16),
+    "ota_core/xminn": (216, 0.5, 16),
     "ota_core/xm1ap": (40, 2, 20),
     "ota_core/xm1bp": (40, 2, 20),
     "ota_core/xm1an": (40, 2, 20),
     "ota_core/xm1bn": (40, 2, 20),
-    "ota_core/xm2p": (72, 1, 8),
-    "ota_core/xm2n": (72, 1, 8),
+    "ota_core/xm2p": (144, 2, 12),
+    "ota_core/xm2n": (144, 2, 12),
     "mrgc_n/xm0": (12, 0.5, 4),
     "mrgc_n/xmbt": (16, 1, 2),
-    "mrgc_n/xm2": (8, 1, 4),
-    "mrgc_n/xm2r": (8, 1, 4),
-    "mrgc_n/xmld": (6, 1.5, 4),
-    "mrgc_n/xmlo": (6, 1.5, 4),
-    "mrgc_n/xcc": (8, 8),
+    "mrgc_n/xm2": (16, 2, 4),
+    "mrgc_n/xm2r": (16, 2, 4),
+    "mrgc_n/xmld": (6, 3, 4),
+    "mrgc_n/xmlo": (6, 3, 4),
+    "mrgc_n/xcc": (9, 9),
     "mrgc_n/xm3": (2.5, 0.35, 1),
+    "mrgc_n/xmic": (4, 0.7, 1),
     "mrgc_n/xmib": (16, 1, 2),
-    "mrgc_p/xm0": (45, 0.75, 6),
+    "mrgc_p/xm0": (24, 0.75, 4),
     "mrgc_p/xmbt": (8, 2, 4),
-    "mrgc_p/xm2": (4, 0.3, 4),
-    "mrgc_p/xm2r": (4, 0.3, 4),
-    "mrgc_p/xmld": (4, 0.5, 4),
-    "mrgc_p/xmlo": (4, 0.5, 4),
-    "mrgc_p/xcc": (7, 7),
-    "mrgc_p/xm3": (16, 0.5, 4),
-    "mrgc_p/xmib": (7.5, 3, 2),
+    "mrgc_p/xm2": (8, 1, 4),
+    "mrgc_p/xm2r": (8, 1, 4),
+    "mrgc_p/xmld": (16, 1, 4),
+    "mrgc_p/xmlo": (16, 1, 4),
+    "mrgc_p/xcc": (8, 8),
+    "mrgc_p/xm3": (32, 0.5, 8),
+    "mrgc_p/xmic": (4, 0.5, 1),
+    "mrgc_p/xmib": (8, 2, 4),
     "bias_gen/xmpa": (16, 1, 2),
     "bias_gen/xmpb": (16, 1, 2),
     "bias_gen/xmn1": (10, 1, 2),
@@ -60,8 +62,14 @@ SIZE = {
     "bias_gen/xmsuk": (1, 1, 1),
     "bias_gen/xmpc": (16, 1, 2),
     "bias_gen/xmnc": (8, 2, 4),
+    "bias_gen/xmpcn": (16, 1, 2),
+    "bias_gen/xrcn": (0.69, 70, 1),
+    "bias_gen/xmncd": (4, 0.5, 1),
+    "bias_gen/xmncp": (8, 2, 4),
+    "bias_gen/xrcp": (0.69, 70, 1),
+    "bias_gen/xmpcd": (4, 0.7, 1),
     "bias_gen/xmpt": (4, 1, 1),
-    "bias_gen/xmpr": (6.8, 0.35, 1),
+    "bias_gen/xmpr": (9.7, 0.5, 1),
     "bias_gen/xmnr": (2, 2, 1),
     "bias_gen/xrt": (0.69, 28, 11),
     "bias_gen/xrl": (0.69, 84, 34),
@@ -159,6 +167,9 @@ def mos(kind, lvt, length, width, fingers, devices, source, body, enclosure="str
     below (source on met1, gate A on poly) and above (drain B on met2, drain A on met1, gate B on poly);
     each bar ends in a pin to the left of the array, the lowest bar farthest out, so stubs rising from
     the pins never cross a bar."""
+    # A tap strip along the bottom must lie within 15 um of all the diffusion (LU.3), so strip-tapped fingers
+    # stay at 12 um or less.
+    assert enclosure != "strip" or width <= 12, width
     shapes = Shapes()
     pitch = length + SD
     total = len(fingers) * pitch + SD
@@ -343,9 +354,9 @@ def resistors(name, taps):
     return shapes
 
 
-def mrgc_n_parts(prefix, d, s, vref, vbias):
+def mrgc_n_parts(prefix, d, s, vref, vbias, vcas):
     """The NMOS and the PMOS parts of one mrgc_n, each a list of devices."""
-    u, c, t, m = (f"{prefix}.{net}" for net in "uctm")
+    u, c, t, m, y = (f"{prefix}.{net}" for net in "uctmy")
     nmos = [
         device("mrgc_n/xm0", "n", True, (d, u, s), "vss"),
         pair(("mrgc_n/xmld", m, m), ("mrgc_n/xmlo", t, m), "n", True, "vss", "vss"),
@@ -355,18 +366,20 @@ def mrgc_n_parts(prefix, d, s, vref, vbias):
         device("mrgc_n/xmbt", "p", True, (c, vbias, "vdd"), "vdd"),
         pair(("mrgc_n/xm2", t, s), ("mrgc_n/xm2r", m, vref), "p", True, c, "vdd"),
         device("mrgc_n/xm3", "p", True, (s, t, u), u),
-        device("mrgc_n/xmib", "p", True, (u, vbias, "vdd"), "vdd"),
+        device("mrgc_n/xmic", "p", True, (u, vcas, y), "vdd"),
+        device("mrgc_n/xmib", "p", True, (y, vbias, "vdd"), "vdd"),
     ]
     return nmos, pmos
 
 
-def mrgc_p_parts(prefix, d, s, vref, vbias):
-    u, c, t, m = (f"{prefix}.{net}" for net in "uctm")
+def mrgc_p_parts(prefix, d, s, vref, vbias, vcas):
+    u, c, t, m, y = (f"{prefix}.{net}" for net in "uctmy")
     nmos = [
         device("mrgc_p/xmbt", "n", False, (c, vbias, "vss"), "vss"),
         pair(("mrgc_p/xm2", t, s), ("mrgc_p/xm2r", m, vref), "n", False, c, "vss"),
         device("mrgc_p/xm3", "n", True, (s, t, u), u, enclosure="isolated"),
-        device("mrgc_p/xmib", "n", False, (u, vbias, "vss"), "vss"),
+        device("mrgc_p/xmic", "n", False, (u, vcas, y), "vss"),
+        device("mrgc_p/xmib", "n", False, (y, vbias, "vss"), "vss"),
     ]
     pmos = [
         mim("mrgc_p/xcc", t, "vdd"),
@@ -377,18 +390,26 @@ def mrgc_p_parts(prefix, d, s, vref, vbias):
 
 
 def rows():
-    """The ladder, which spans both rows, and both rows as (far left, mirrored pairs, centre, far right)."""
+    """The resistors that span both rows, and both rows as (far left, mirrored pairs, centre, far right)."""
     core, deg, kick, tailr = "xbias.core", "xbias.deg", "xbias.kick", "xbias.tailr"
-    ladder = resistors("bias_gen/xrl", {0: "vss", 5: "vref_n", 17: "vocm", 29: "vref_p", 34: "vdd"})
-    bias_n = [
+    diode_n, diode_p = "xbias.cnd", "xbias.cpd"
+    span = [
+        resistors("bias_gen/xrl", {0: "vss", 5: "vref_n", 17: "vocm", 29: "vref_p", 34: "vdd"}),
+        resistors("bias_gen/xrcn", {0: "vcas_n", 1: diode_n}),
+        resistors("bias_gen/xrcp", {0: "vcas_p", 1: diode_p}),
+    ]
+    bias_above = [
         device("bias_gen/xmn1", "n", True, (core, core, "vss"), "vss"),
         device("bias_gen/xmn2", "n", True, ("vbp", core, deg), "vss"),
         device("bias_gen/xmsun", "n", True, (kick, core, "vss"), "vss"),
         device("bias_gen/xmsuk", "n", False, ("vbp", kick, "vss"), "vss"),
         device("bias_gen/xmnc", "n", False, ("vcbias", "vcbias", "vss"), "vss"),
         device("bias_gen/xmnr", "n", False, ("vcmi", "vcbias", "vss"), "vss"),
+        device("bias_gen/xmncd", "n", False, (diode_n, diode_n, "vss"), "vss"),
+        device("bias_gen/xmncp", "n", False, ("vcas_p", "vcbias", "vss"), "vss"),
+        device("bias_gen/xmsup", "p", True, (kick, "vss", "vdd"), "vdd"),
     ]
-    bias_p = [
+    bias_below = [
         resistors("bias_gen/xrdeg", {0: deg, 1: "vss"}),
         resistors("bias_gen/xrt", {0: "vdd", 5: tailr, 11: "vss"}),
         mim("bias_gen/xcvcmi", "vcmi", "vss"),
@@ -399,17 +420,18 @@ def rows():
         device("bias_gen/xmpc", "p", True, ("vcbias", "vbp", "vdd"), "vdd"),
         device("bias_gen/xmpt", "p", True, (tailr, "vbp", "vdd"), "vdd"),
         device("bias_gen/xmpr", "p", True, ("vcmi", "vcmi", tailr), tailr),
-        device("bias_gen/xmsup", "p", True, (kick, "vss", "vdd"), "vdd"),
+        device("bias_gen/xmpcn", "p", True, ("vcas_n", "vbp", "vdd"), "vdd"),
+        device("bias_gen/xmpcd", "p", True, (diode_p, diode_p, "vdd"), "vdd"),
     ]
     decoupling = [
         mim("bias_gen/xcvcb", "vcbias", "vss"),
         mim("bias_gen/xcvrn", "vref_n", "vss"),
         mim("bias_gen/xcvrp", "vdd", "vref_p"),
     ]
-    cnp_n, cnp_p = mrgc_n_parts("xcnp", "outp", "foldp", "vref_n", "vbp")
-    cnn_n, cnn_p = mrgc_n_parts("xcnn", "outn", "foldn", "vref_n", "vbp")
-    cpp_n, cpp_p = mrgc_p_parts("xcpp", "outp", "srcp", "vref_p", "vcbias")
-    cpn_n, cpn_p = mrgc_p_parts("xcpn", "outn", "srcn", "vref_p", "vcbias")
+    cnp_n, cnp_p = mrgc_n_parts("xcnp", "outp", "foldp", "vref_n", "vbp", "vcas_p")
+    cnn_n, cnn_p = mrgc_n_parts("xcnn", "outn", "foldn", "vref_n", "vbp", "vcas_p")
+    cpp_n, cpp_p = mrgc_p_parts("xcpp", "outp", "srcp", "vref_p", "vcbias", "vcas_n")
+    cpn_n, cpn_p = mrgc_p_parts("xcpn", "outn", "srcn", "vref_p", "vcbias", "vcas_n")
     sinks = [
         (pair(("ota_core/xm1ap", "foldp", "vcbias"), ("ota_core/xm1an", "foldn", "vcbias"), "n", False, "vss", "vss"), 1),
         (pair(("ota_core/xm1bp", "foldp", "cmfb"), ("ota_core/xm1bn", "foldn", "cmfb"), "n", False, "vss", "vss"), -1),
@@ -420,9 +442,9 @@ def rows():
               enclosure="ring"), 1),
         (device("ota_core/xmtail", "p", True, ("tail", "vbp", "vdd"), "vdd"), -1),
     ]
-    above = (bias_n, list(zip(cpp_n + cnp_n, cpn_n + cnn_n)), sinks, [])
-    below = (bias_p, list(zip(cpp_p + cnp_p, cpn_p + cnn_p)), inputs, decoupling)
-    return [ladder], above, below
+    above = (bias_above, list(zip(cpp_n + cnp_n, cpn_n + cnn_n)), sinks, [])
+    below = (bias_below, list(zip(cpp_p + cnp_p, cpn_p + cnn_p)), inputs, decoupling)
+    return span, above, below
 
 
 def snap(value, offset, up):
@@ -473,8 +495,8 @@ def emit(cell, shapes, ox, oy, sx, sy):
 def assemble(name, span, above, below, ports):
     """A cell of two rows of devices facing one channel of met3 tracks, one a net, with the ports labelled.
 
-    Items of span stand left of both rows, from the bottom of the lower row upwards, and each of their
-    pins rises or falls to the channel."""
+    Items of span stand left of both rows, centred on their height, and each of their pins rises or
+    falls to the channel."""
     cell = gdstk.Cell(name)
 
     # place the row below the channel, tops at y = 0
@@ -494,17 +516,18 @@ def assemble(name, span, above, below, ports):
     bottom_above = channel + TRACK * len(nets) + 2.0
 
     # place the row above the channel, mirrored in y so that its pins face the channel
+    top = bottom_above
     for shapes, ox, sx in pending:
         pins += [(net, x, y, -1) for net, x, y in emit(cell, shapes, ox, bottom_above + shapes.bbox()[3], sx, -1)]
-        x0, _, x1, _ = shapes.bbox()
-        left = min(left, ox + min(sx * x0, sx * x1))
+        x0, y0, x1, y1 = shapes.bbox()
+        left, top = min(left, ox + min(sx * x0, sx * x1)), max(top, bottom_above + y1 - y0)
 
     # stand the spanning items at the left end
     cursor = left - GAP
     for shapes in span:
-        x0, y0, x1, _ = shapes.bbox()
+        x0, y0, x1, y1 = shapes.bbox()
         origin = snap(cursor - x1, 0, False)
-        for net, x, y in emit(cell, shapes, origin, bottom - y0, 1, 1):
+        for net, x, y in emit(cell, shapes, origin, grid((bottom + top - y0 - y1) / 2), 1, 1):
             assert not channel - 1.0 < y < bottom_above + 1.0, (net, y)
             pins.append((net, x, y, 1 if y < channel else -1))
         cursor = origin + x0 - GAP

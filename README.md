@@ -53,7 +53,7 @@ given first.
 | offset | reported | -4.4 to +3.5 mV, sigma 2.1 mV over 10 samples | `offset`, tt, 10 samples |
 | snr | at least 66 dB (model) | not built, the model is pending | |
 | model_agreement | within 3 dB at tt | not built, the model is pending | |
-| core_area | reported | 59,307 um2, extracted layout (666.4 um by 89.0 um) | `signoff run signoff/ota_core.toml` |
+| core_area | reported | 66,754 um2, extracted layout (750.0 um by 89.0 um) | `signoff run signoff/ota_core.toml` |
 
 The rows that are not met, and the parts not built yet, are listed in
 `signoff/pending` with their reasons. Note that in the sample state the NMOS MRGCs
@@ -129,9 +129,11 @@ The OTA core (`ota_core` with its two `mrgc_n`, two `mrgc_p` and `bias_gen`) is 
 `layout/ota_core.py`, and `make layout` writes `build/gds/ota_core.gds`. Every device is
 placed in one of two rows that face a channel of met3 tracks, one track a net. The NMOS
 devices lie above the channel, and the PMOS devices, the MIM capacitors and the two
-shorter poly resistor chains below it. The reference ladder, whose resistors are 84 um
-long, stands at the left end across both rows and the channel. Each pin of a device rises on its own met2 stub to its net's track,
-so every wire can be read from the placement table in `rows()`. Stubs of the upper row lie
+shorter poly resistor chains below it. The start-up pull-up xmsup is the one PMOS in the
+upper row, where it evens out the lengths of the two rows. The reference ladder, whose
+resistors are 84 um long, and the two 70 um resistors of the cascode gate lines stand at
+the left end across both rows and the channel. Each pin of a device rises on its own met2
+stub to its net's track, so every wire can be read from the placement table in `rows()`. Stubs of the upper row lie
 on odd multiples of 0.6 um and those of the lower row on even ones, which keeps them
 apart in the channel.
 
@@ -144,7 +146,7 @@ doc/figures/ota_core_layout.png`.
 |---|---|
 | Input pair xminp, xminn | One diffusion, 16 fingers each in common centroid (ABBA in two-finger units), dummies at both ends, n-tap guard ring on the tail in the pair's own n-well |
 | Sinks xm1ap, xm1an and xm1bp, xm1bn | Two common-centroid arrays, one for each gate net, placed mirrored about the centre line |
-| Sources xm2p, xm2n | One common-centroid array, 8 fingers each |
+| Sources xm2p, xm2n | One common-centroid array, 12 fingers each, dummies at both ends |
 | Booster pairs and their mirror loads | One common-centroid array each, 4 fingers a device |
 | MRGCs | The devices of xcnp and xcpp are mirrored about the centre line onto those of xcnn and xcpn |
 | `mrgc_p` follower xm3 | p-tap ring on u in deep n-well, with an n-well ring on vdd over the deep n-well edge |
@@ -152,7 +154,9 @@ doc/figures/ota_core_layout.png`.
 Every PMOS has its own n-well, so the wells of the input pair (tail), the `mrgc_n`
 follower (u) and the vcmi replica (tailr) are on their sources, and every device has a
 tap along its array. Finger counts may differ from the netlist's nf (the input pair has
-16 fingers where the netlist has 15), because LVS compares the total width and length.
+16 fingers where the netlist has 18), because LVS compares the total width and length. A
+device tapped only along its array must keep its fingers at 12 um or less, so that all of
+its diffusion lies within 15 um of a tap (LU.3).
 Device sizes are kept in the `SIZE` table at the top of the script, so when a netlist
 size changes you change that table alone. The estimated wire loads are gone from the
 four drawn netlists, because the extraction now carries the wiring.
@@ -160,11 +164,21 @@ four drawn netlists, because the extraction now carries the wiring.
 | Check | Result | Run time |
 |---|---|---|
 | Magic DRC (full rules) and KLayout DRC | no violation | 8 to 12 s |
-| LVS (Magic and netgen) | 109 devices and 10 ports match | 3 to 8 s |
-| Extraction | 1,998 fF of wiring | 3.6 s |
+| LVS (Magic and netgen) | 119 devices and 10 ports match | 3 s |
+| Extraction | 2,713 fF of wiring | 3 s |
 | Layout fault (crossed input-pair drains) | caught by LVS | 4 s |
 
 Figures come from `signoff run signoff/ota_core.toml` and `signoff extract
 signoff/ota_core.toml ota_core`, on the extracted layout. The same run gives the core's
-DC gain on its own bench as 89.5 dB at tt, 95.2 dB at ss_cold, 80.5 dB at ss_hot and
-74.5 dB at ff_hot, so that row is still pending.
+DC gain on its own bench, which is pending because ff_hot misses the 85 dB limit on the
+schematic too.
+
+| Corner | Extracted | Schematic |
+|---|---|---|
+| tt | 94.3 dB | 95.0 dB |
+| ss_cold | 94.9 dB | 95.6 dB |
+| ss_hot | 87.5 dB | 88.1 dB |
+| ff_hot | 84.3 dB | 84.6 dB |
+
+The schematic column comes from `signoff sim signoff/ota_core.toml ota_core_ac --corner
+tt,ss_cold,ss_hot,ff_hot --schematic`.
