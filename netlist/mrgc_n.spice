@@ -21,10 +21,4 @@ xm3 s t u u sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 p
 xmic u vcas y vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA, lvt PMOS like the booster pair, so r_y tracks gm2 r_x
 xmib y vbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA, gm/ID 11
 
-* wire loads (estimated)
-xws s vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xwt t vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xwu u vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xwc c vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-
 .ends mrgc_n
