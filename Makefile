@@ -19,6 +19,7 @@ gmid:
 
 # probed copy of the top cell and starting values for the loop testbenches
 fixtures:
+	$(PYTHON) -m lodsah.flat_core
 	$(PYTHON) -m lodsah.probed_netlist
 	$(PYTHON) -m lodsah.nodeset_fixture
 

@@ -16,11 +16,11 @@ tran 0.5n 1.6u 0 2n
 let vdd_level = v(vdd)[0]
 meas tran vbp find v(xdut.xota.vbp) at=1.59u
 meas tran vbp_early find v(xdut.xota.vbp) at=1.19u
-meas tran core find v(xdut.xota.xbias.core) at=1.59u
-meas tran core_early find v(xdut.xota.xbias.core) at=1.19u
+meas tran core find v(xdut.xota.xbias_core) at=1.59u
+meas tran core_early find v(xdut.xota.xbias_core) at=1.19u
 meas tran vcbias find v(xdut.vcbias) at=1.59u
 meas tran vcbias_early find v(xdut.vcbias) at=1.19u
-meas tran tailr find v(xdut.xota.xbias.tailr) at=1.59u
+meas tran tailr find v(xdut.xota.xbias_tailr) at=1.59u
 
 * stop unless the core runs and has settled
 let pmos_vsg_v = vdd_level - vbp

@@ -21,23 +21,23 @@ let vdd_level = v(vdd)[0]
 * (a foreach variable followed by a dot would be read as one longer name)
 echo "mrgc_n on the p side"
 let source_drain_v = v(xdut.xota.foldp)[last]
-let booster_output_v = v(xdut.xota.xcnp.t)[last]
+let booster_output_v = v(xdut.xota.xcnp_t)[last]
 print source_drain_v booster_output_v
 echo "mrgc_n on the n side"
 let source_drain_v = v(xdut.xota.foldn)[last]
-let booster_output_v = v(xdut.xota.xcnn.t)[last]
+let booster_output_v = v(xdut.xota.xcnn_t)[last]
 print source_drain_v booster_output_v
 
 * PMOS current-source drains, booster outputs and booster pair VDS
 echo "mrgc_p on the p side"
 let source_drain_v = vdd_level - v(xdut.xota.srcp)[last]
-let booster_headroom_v = vdd_level - v(xdut.xota.xcpp.t)[last]
-let booster_pair_vds_v = v(xdut.xota.xcpp.t)[last] - v(xdut.xota.xcpp.c)[last]
+let booster_headroom_v = vdd_level - v(xdut.xota.xcpp_t)[last]
+let booster_pair_vds_v = v(xdut.xota.xcpp_t)[last] - v(xdut.xota.xcpp_c)[last]
 print source_drain_v booster_headroom_v booster_pair_vds_v
 echo "mrgc_p on the n side"
 let source_drain_v = vdd_level - v(xdut.xota.srcn)[last]
-let booster_headroom_v = vdd_level - v(xdut.xota.xcpn.t)[last]
-let booster_pair_vds_v = v(xdut.xota.xcpn.t)[last] - v(xdut.xota.xcpn.c)[last]
+let booster_headroom_v = vdd_level - v(xdut.xota.xcpn_t)[last]
+let booster_pair_vds_v = v(xdut.xota.xcpn_t)[last] - v(xdut.xota.xcpn_c)[last]
 print source_drain_v booster_headroom_v booster_pair_vds_v
 
 * input-pair tail

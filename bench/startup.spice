@@ -44,7 +44,7 @@ foreach ramp 1 2
   let vdd_level = v(level)[0]
 
   * bias generator
-  meas tran core$ramp find v(xdut.xota.xbias.core) at=$end
+  meas tran core$ramp find v(xdut.xota.xbias_core) at=$end
   meas tran vbp$ramp find v(xdut.xota.vbp) at=$end
   let started = (core$ramp gt 0.15) * (vdd_level - vbp$ramp gt 0.25)
   echo "bias generator, ramp $ramp"

@@ -111,3 +111,59 @@ Common-mode loop sign check misjudged the sample state at ss_cold
    every corner, so no run has shown it harming the circuit, but the
    condition is checked for the differential mode only. It is listed in
    ``signoff/pending``.
+
+Bootstrapped switch leaked into the held outputs at 125 C
+---------------------------------------------------------
+
+:Seen: with the OTA before the cascoded follower sources, ``ota_ac`` at
+   ff_hot read 66.3 dB in the hold configuration. With the fix below it read
+   75.6 dB.
+:Cause: the single short PMOS that pulls the control node of the input switch
+   to vdd leaks about 80 nA at 125 C while the switch is off. The leak reaches
+   the held input and, through the flip and ADC track switches, loads the OTA
+   outputs with about 6 Mohm.
+:Fix: the pull-up became two PMOS in series. A single pull-up at L = 0.5 um
+   was tried first and widened the terminal and junction margins of the
+   switch to -98 and -157 mV, so it was dropped.
+
+Output switch cell leaked into the OTA outputs
+----------------------------------------------
+
+:Seen: after the flip, short and ADC track switches became their own 6 um
+   cell, ``ota_ac`` at ff_hot fell from 83.2 to 74.0 dB.
+:Cause: the new cell kept the single short PMOS pull-up on its control node,
+   the same leak as in the input switch. The flip and track switches conduct
+   during the hold, so the leak lands on the OTA outputs.
+:Fix: the pull-up became two PMOS in series, as in the input switch.
+   ``ota_ac`` at ff_hot read 83.6 dB again.
+
+NMOS MRGC booster too slow to recover from a full slew
+------------------------------------------------------
+
+:Seen: ``hold_loop`` at ss_cold with the outputs at +0.3 V per side stopped
+   with "the outputs still move by more than 10 mV late in the hold" (14.6 mV
+   of ripple in the last 15 ns). The -0.3 V case read 0.46 mV.
+:Cause: the bottom plates drop by about 0.4 V in common mode when the input
+   switches open, so the OTA starts the hold with a large differential input
+   and slews. The tail current (110 uA) exceeds one side's sinks (100 uA), so
+   the fold node of the rising output climbs to 0.98 V and the ``mrgc_n``
+   booster output sits at 0 V. With 5 uA per booster device and the longer
+   L = 2 um pair, the booster took most of the hold to recover.
+:Fix: the ``mrgc_n`` booster tail was doubled to 20 uA. The same case then
+   read 4.0 mV at ss_cold and 5.2 mV at ss_hot, and the OTA gain and the MRGC
+   loop margins did not move. A smaller compensation capacitor (6 x 6 um)
+   also helped (6.1 mV) but cost loop margin, and a tail current below the
+   sink current helped less (12.6 mV).
+
+Drawn finger widths differed from the netlist
+---------------------------------------------
+
+:Seen: the first drawn core passed LVS while the extracted gain read 0.3 to
+   0.7 dB below the schematic.
+:Cause: the input pair, the sources, the ``mrgc_n`` booster load and the
+   ``mrgc_p`` booster pair were drawn with other finger counts than the
+   netlist gave (for example 16 fingers of 13.5 um for 18 of 12 um), to keep
+   the common-centroid arrays in multiples of four. LVS merges the fingers, but
+   the kit's models are binned by finger width.
+:Fix: the netlist takes the drawn finger counts, so the schematic simulates
+   the same finger widths as the extraction.

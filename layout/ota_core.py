@@ -33,7 +33,7 @@ SIZE = {
     "ota_core/xm2p": (144, 2, 12),
     "ota_core/xm2n": (144, 2, 12),
     "mrgc_n/xm0": (12, 0.5, 4),
-    "mrgc_n/xmbt": (16, 1, 2),
+    "mrgc_n/xmbt": (32, 1, 4),
     "mrgc_n/xm2": (16, 2, 4),
     "mrgc_n/xm2r": (16, 2, 4),
     "mrgc_n/xmld": (6, 3, 4),

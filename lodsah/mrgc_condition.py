@@ -486,6 +486,7 @@ def measure(settings):
     # find the MRGCs and their devices
     body = circuit_text(settings, top_cell(settings))
     devices, instances = netlist_find.flatten(circuit_netlist(settings, body, deck_path), leaves=KIT_PREFIXES)
+    devices = netlist_find.merge_parallel(devices)
     mrgcs = locate_mrgcs(devices, instances)
     table = ValueTable()
     for name in check_names(settings):

@@ -28,15 +28,16 @@ def open_copies(netlist, followers, top_instance):
         if cell is None or device.chain[0] != ("", top_instance):
             raise NetlistError(f"{device.path} does not lie below {top_instance}, so its copy cannot be used")
 
-        # move the follower gate to a new net
-        index, element = cell.elements[device.element.name]
-        gate = element.nodes[1]
+        # move the gate of every follower finger to a new net
+        gate = cell.elements[device.element.name][1].nodes[1]
         load = gate + LOAD_SUFFIX
         if any(load in other.nodes for _, other in cell.elements.values()) or load in cell.ports:
             raise NetlistError(f"{cell.name} already has a net {load}")
-        nodes = list(element.nodes)
-        nodes[1] = load
-        replacements.setdefault(cell.name, {})[index] = element.text(nodes=nodes)
+        for finger in getattr(device, "fingers", [device]):
+            index, element = cell.elements[finger.element.name]
+            nodes = list(element.nodes)
+            nodes[1] = load
+            replacements.setdefault(cell.name, {})[index] = element.text(nodes=nodes)
         loads.append(f"{device.instance}.{load}" if device.instance else load)
 
         # point each instance on the way down at the copies
@@ -148,6 +149,7 @@ def measure(settings):
     top = top_cell(settings)
     closed = circuit_netlist(settings, circuit_text(settings, top), deck_path)
     devices, instances = netlist_find.flatten(closed, leaves=KIT_PREFIXES)
+    devices = netlist_find.merge_parallel(devices)
     mrgcs = locate_mrgcs(devices, instances)
     followers = [follower(devices, mrgc) for mrgc in mrgcs]
     for mrgc, device in zip(mrgcs, followers):
@@ -158,6 +160,7 @@ def measure(settings):
     copies_path.write_text("* MRGC cells with each follower gate on its own net\n" + copies)
     body = circuit_text(settings, top + OPEN_SUFFIX, [copies_path], probe_lines(mrgcs, loads))
     opened, _ = netlist_find.flatten(circuit_netlist(settings, body, deck_path), leaves=KIT_PREFIXES)
+    opened = netlist_find.merge_parallel(opened)
     for mrgc, load in zip(mrgcs, loads):
         if netlist_find.find(opened, gate=mrgc.t, channel=mrgc.u):
             raise BenchError(f"{mrgc.path}: the follower gate is still on {mrgc.t} in the opened copy")

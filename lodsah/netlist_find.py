@@ -150,6 +150,48 @@ class Device:
         return self.nets[index]
 
 
+@dataclass
+class ParallelDevice(Device):
+    """Fingers of one device that an extractor wrote as separate elements."""
+
+    fingers: list = field(default_factory=list)
+
+    def vector(self, parameter):
+        return "(" + " + ".join(finger.vector(parameter) for finger in self.fingers) + ")"
+
+
+def merge_parallel(devices):
+    """Devices with the fingers of each MOS merged, in the order of their first finger.
+
+    Fingers share model, gate, bulk and both channel nets; an extractor may swap
+    drain and source from one finger to the next.
+    """
+    groups = {}
+    merged = []
+    for device in devices:
+        if not device.is_mos:
+            merged.append(device)
+            continue
+        key = (device.model, device.gate, device.bulk, frozenset(device.channel))
+        if key not in groups:
+            groups[key] = []
+            merged.append(key)
+        groups[key].append(device)
+    result = []
+    for item in merged:
+        if isinstance(item, tuple):
+            fingers = groups[item]
+            if len(fingers) == 1:
+                result.append(fingers[0])
+            else:
+                first = fingers[0]
+                result.append(ParallelDevice(first.path, first.element, first.cell, first.instance,
+                                             first.nets, first.chain, fingers))
+        else:
+            result.append(item)
+    return result
+
+
 # Reading
 
 def _strip_comment(line):

@@ -37,7 +37,21 @@ def bench_nets(cells=CELLS, probed=PROBED):
     nets = set()
     for device in devices:
         nets.update(device.nets)
-    return sorted(net for net in nets if net not in DRIVEN and net not in netlist.global_nets)
+    inner = series_resistor_nets(devices)
+    return sorted(net for net in nets if net not in DRIVEN and net not in netlist.global_nets and net not in inner)
+
+
+def series_resistor_nets(devices):
+    """Nets between two resistors and nothing else.
+
+    The extraction merges series resistors, so these nets have no name in the drawn core.
+    """
+    touches = {}
+    for device in devices:
+        resistor = device.element.letter == "r" or "res_" in device.model
+        for net in device.nets[:2] if resistor else device.nets:
+            touches.setdefault(net, []).append(resistor)
+    return {net for net, kinds in touches.items() if len(kinds) == 2 and all(kinds)}
 
 
 def fixture(nets):

@@ -9,8 +9,8 @@ xm0 d u s vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=4 ad=3.48 as=3.48 pd=24.
 xmbt c vbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=9.28 as=9.28 pd=65.16 ps=65.16 $ 20 uA, four PMOS line units; the booster recovers from a full slew within the hold
 xm2 t s c vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA, L 2 for the booster gain
 xm2r m vref c vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA
-xmld m m vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 10 uA, L 3 for r_x
-xmlo t m vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 10 uA
+xmld m m vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=3 nf=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 10 uA, L 3 for r_x
+xmlo t m vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=3 nf=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 10 uA
 * Tie the pair wells to vdd, not to c. Body effect lifts c and keeps the pair in saturation at ff_hot.
 
 * loop compensation

@@ -7,8 +7,8 @@ xm0 d u s vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.75 nf=4 ad=6.96 as=6.96 pd=48
 
 * booster, NMOS pair against vref
 xmbt c vbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA, two NMOS line units
-xm2 t s c vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 uA, gm/ID 20, L 1 for the booster gain
-xm2r m vref c vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 uA
+xm2 t s c vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 uA, gm/ID 20, L 1 for the booster gain
+xm2r m vref c vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 uA
 xmld m m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 5 uA, gm/ID 12
 xmlo t m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 5 uA
 

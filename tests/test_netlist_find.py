@@ -141,3 +141,21 @@ def test_follower_loop_in_a_flat_core():
     # one loop where the OTA has four stops the bench
     with pytest.raises(DeviceNotFound, match="expected 4 MRGCs"):
         mrgc_condition.locate_mrgcs(devices, instances)
+
+
+def test_extracted_fingers_merge_into_one_device():
+    flat = netlist_find.read_file(CASES / "netlist_find_fingers.spice")
+    devices, _ = netlist_find.flatten(flat, "core", "xcore", ports=["out", "fold", "vref", "vb", "vdd", "0"])
+
+    # unmerged, the follower's two fingers read as two devices
+    assert len(netlist_find.find(devices, gate="xcore.n9", channel="fold")) == 2
+    merged = netlist_find.merge_parallel(devices)
+    assert len(merged) == len(devices) - 2
+
+    # the follower's fingers swap drain and source, and still merge
+    follower = netlist_find.find_one(merged, "follower", gate="xcore.n9", channel="xcore.n7")
+    assert [finger.path for finger in follower.fingers] == ["xcore.x7", "xcore.x8"]
+    assert follower.vector("gm") == ("(@m.xcore.x7.msky130_fd_pr__pfet_01v8_lvt[gm]"
+                                     " + @m.xcore.x8.msky130_fd_pr__pfet_01v8_lvt[gm])")
+    loops = mrgc_condition.follower_loops(merged)
+    assert list(loops) == [("fold", "xcore.n9", "xcore.n7")]
