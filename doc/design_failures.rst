@@ -167,3 +167,20 @@ Drawn finger widths differed from the netlist
    the kit's models are binned by finger width.
 :Fix: the netlist takes the drawn finger counts, so the schematic simulates
    the same finger widths as the extraction.
+
+Output common mode pulled low by the longer sources
+---------------------------------------------------
+
+:Seen: after the sources moved to L = 2 um, ``sfdr`` read an output
+   common-mode error of 17.6 mV at tt and 19.0 mV at ff_hot at 194 ns,
+   against at most 20 mV (2.0 and 3.4 mV before), extracted core.
+:Cause: the sources mirror the L = 1 um PMOS line, and at L = 2 um they
+   carry 20 to 30 % less than their width ratio gives (33.8 uA against
+   45 uA at tt). The sinks then need less current than the replica sets, so
+   the CMFB settles 9 to 18 mV below vcbias, and a switched-capacitor CMFB
+   moves the output common mode by the same amount.
+:Fix: the vcbias replica is 5 % wider than the sinks' density, which lowers
+   every sink's current by 5 %. In a 5.19 us clocked transient of the
+   ``mrgc_op`` testbench on the schematic, the common-mode error at the end
+   of the hold moved from -20.2, -14.9, -2.2 and -15.9 mV to -9.2, -6.3,
+   +9.2 and -3.2 mV at tt, ss_cold, ss_hot and ff_hot.

@@ -61,7 +61,7 @@ SIZE = {
     "bias_gen/xmsun": (10, 1, 2),
     "bias_gen/xmsuk": (1, 1, 1),
     "bias_gen/xmpc": (16, 1, 2),
-    "bias_gen/xmnc": (8, 2, 4),
+    "bias_gen/xmnc": (8.4, 2, 4),
     "bias_gen/xmpcn": (16, 1, 2),
     "bias_gen/xrcn": (0.69, 70, 1),
     "bias_gen/xmncd": (4, 0.5, 1),

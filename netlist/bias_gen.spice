@@ -15,8 +15,11 @@ xmsun kick core vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 
 xmsuk vbp kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls vbp down until the core conducts
 
 * NMOS line and vcbias, a replica of the OTA sinks
+* The replica is 5 % wider than the sinks' density. The L = 2 um sources carry 20 to 30 % less
+* than their ratio to the L = 1 um PMOS line, so the sinks must carry less too, which leaves the
+* CMFB near vcbias and the static output common-mode error within about 10 mV.
 xmpc vcbias vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA
-xmnc vcbias vcbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA, gm/ID 13, same L and density as the sinks
+xmnc vcbias vcbias vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=2 nf=4 ad=2.436 as=2.436 pd=17.38 ps=17.38 $ 10 uA, gm/ID 13, same L as the sinks
 
 * cascode gate lines, a diode and 0.2 V of res_high_po above each rail
 xmpcn vcas_n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA
