@@ -49,6 +49,21 @@ and ``mrgc_condition`` at ss_cold. None was kept.
    the ``mrgc_n`` booster pair moved closer to triode (0.30 V against
    0.22 V), and rho of ``mrgc_n`` at ss_cold stayed below 1.
 
+4. A change of topology. Each MRGC follower source became a cascode whose
+   gate line comes from ``bias_gen`` (``vcas_n`` and ``vcas_p``), so r_y is
+   a gain times an r_o and follows the booster over the corners. The booster
+   pairs went to L = 2 um (``mrgc_n``) and L = 1 um (``mrgc_p``), the
+   ``mrgc_n`` booster load to L = 3 um, the input pair to L = 0.5 um and the
+   sources to L = 2 um. rho then reads at least 1.9 in both modes at every
+   corner, and the gain rose to 93.8 dB at tt, 94.0 dB at ss_cold, 86.6 dB
+   at ss_hot and 83.3 dB at ff_hot on the extracted core (``signoff run
+   signoff/lodsah.toml``). At ff_hot rho reads 36.7 for ``mrgc_n``, with a
+   follower gain of 0.90 and a booster gain gm2 r_x of 23, so the MRGC
+   improvement over a plain regulated cascode is 0.93 there. The NMOS side
+   still sets the output resistance, with r_o1 = 13.5 kohm, most of it the
+   input device's own output resistance (``signoff sim signoff/lodsah.toml
+   mrgc_condition --corner ff_hot --schematic``). This change is kept.
+
 Best figure
 -----------
 
