@@ -14,6 +14,14 @@ RPM, POLYRES, MET3_LABEL = (86, 20), (66, 13), (70, 5)
 
 PORTS = ["inp", "inn", "outp", "outn", "cmfb", "vcmi", "vocm", "vcbias", "vdd", "vss"]
 
+# name stems of the two halves
+MIRRORED = [("foldp", "foldn"), ("srcp", "srcn"), ("outp", "outn"), ("inp", "inn"), ("xcnp.", "xcnn."),
+            ("xcpp.", "xcpn.")]
+
+# Run each output track between the supplies, at the bottom of the channel. Beside a bias line such as vcas_n,
+# which has no decoupling, the common mode of the outputs would feed back into both mrgc_p.
+SHIELDED = ["vdd", "outp", "outn", "vss"]
+
 # Every stub of the row below the channel lies on a multiple of STEP, every stub of the row above on an odd
 # multiple of STEP/2, so stubs of the two rows never meet in the channel.
 STEP = 1.2
@@ -160,99 +168,124 @@ def tap_ring(shapes, x0, y0, x1, y1, kind, net, pin_x):
     shapes.pin(net, pin_x, y1)
 
 
-def mos(kind, lvt, length, width, fingers, devices, source, body, enclosure="strip"):
+def mos(kind, lvt, length, width, fingers, devices, source, body, below, above, right=(), bare=(),
+        enclosure="strip"):
     """MOS array of one or two devices on one diffusion, sharing the source.
 
-    fingers holds one letter a gate: A or B for the devices, d for a dummy tied to the source. Bars run
-    below (source on met1, gate A on poly) and above (drain B on met2, drain A on met1, gate B on poly);
-    each bar ends in a pin to the left of the array, the lowest bar farthest out, so stubs rising from
-    the pins never cross a bar."""
+    fingers holds one letter a gate: A or B for the devices, d for a dummy tied to the source. below and above
+    name the bars on each side of the diffusion, nearest first, from source, drain A, drain B, gate A and gate B;
+    a drain that both devices share has one bar. Each bar ends in a pin beyond the array, on the left unless it
+    is named in right, and the lowest bar of each end lies farthest out, so stubs rising from the pins never
+    cross a bar. The stripes of the drains named in bare stay on li as far as their bar."""
     # A tap strip along the bottom must lie within 15 um of all the diffusion (LU.3), so strip-tapped fingers
     # stay at 12 um or less.
     assert enclosure != "strip" or width <= 12, width
     shapes = Shapes()
     pitch = length + SD
     total = len(fingers) * pitch + SD
-    two = "B" in fingers
+    nets = {"source": source, "drain A": devices["A"][0], "gate A": devices["A"][1]}
+    if "B" in devices:
+        nets.update({"drain B": devices["B"][0], "gate B": devices["B"][1]})
+
+    # set the bars, stripe bars nearest, the nearer of two on met2 so that the farther one's stripes pass under it
+    bars = {}
+    for side, roles in ((-1, below), (1, above)):
+        stripes = [role for role in roles if not role.startswith("gate")]
+        for role in roles:
+            if role.startswith("gate"):
+                layer, offset = POLY, 0.65 + 0.5 * len(stripes)
+            else:
+                index = stripes.index(role)
+                layer, offset = (MET2 if index == 0 and len(stripes) == 2 else MET1), 0.45 + 0.6 * index
+            edge = width if side > 0 else 0
+            bars[role] = (layer, side, edge + side * offset, edge + side * (offset + 0.3))
+    stripe_bar = {nets[role]: role for role in bars if not role.startswith("gate")}
 
     # assign the stripe nets
-    stripes = ["S"]
+    stripes = ["source"]
     for finger in fingers:
-        if finger == "d" or stripes[-1] != "S":
-            assert finger == "d" or stripes[-1] == finger, fingers
-            stripes.append("S")
+        if finger == "d" or stripes[-1] != "source":
+            assert finger == "d" or stripes[-1] == "drain " + finger, fingers
+            stripes.append("source")
         else:
-            stripes.append(finger)
-
-    # set the bar heights
-    source_bar = (-0.75, -0.45)
-    gate_a_bar = (-1.45, -1.15)
-    if two:
-        drain_b_bar = (width + 0.45, width + 0.75)
-        drain_a_bar = (width + 1.05, width + 1.35)
-        gate_b_bar = (width + 1.65, width + 1.95)
-    else:
-        drain_a_bar = (width + 0.45, width + 0.75)
-    top = (gate_b_bar if two else drain_a_bar)[1]
+            stripes.append("drain " + finger)
 
     # draw diffusion and stripes
     shapes.rect(DIFF, 0, 0, total, width)
-    for i, net in enumerate(stripes):
+    for i, role in enumerate(stripes):
         x = i * pitch + SD / 2
         _, low, _, high = shapes.cuts(LICON, x - 0.085, 0.07, x + 0.085, width - 0.07, 0.17, 0.17)
+        layer, side, near, far = bars[stripe_bar[nets[role]]]
+        if role in bare:
+            # Keep a high-impedance drain off met1 along the finger, where it would face the source stripes.
+            assert layer == MET1, role
+            y = (near + far) / 2
+            shapes.rect(LI, x - 0.1, min(low - 0.08, y - 0.085), x + 0.1, max(high + 0.08, y + 0.085))
+            shapes.box(MCON, x, y, 0.17, 0.17)
+            continue
         shapes.rect(LI, x - 0.1, low - 0.08, x + 0.1, high + 0.08)
         _, low, _, high = shapes.cuts(MCON, x - 0.085, low, x + 0.085, high, 0.17, 0.19)
-        end = {"S": source_bar[0], "A": drain_a_bar[1], "B": drain_b_bar[1] + 0.05 if two else 0}[net]
+        end = far if layer == MET1 else near + side * 0.35
         shapes.rect(MET1, x - 0.13, min(low - 0.06, end), x + 0.13, max(high + 0.06, end))
-        if net == "B":
-            shapes.box(VIA1, x, sum(drain_b_bar) / 2, 0.15, 0.15)
+        if layer == MET2:
+            shapes.box(VIA1, x, near + side * 0.15, 0.15, 0.15)
 
-    # draw the gates
+    # draw the gates, each dummy with a contact head under the source bar
     for k, finger in enumerate(fingers):
         x0 = k * pitch + SD
-        if finger == "A":
-            shapes.rect(POLY, x0, gate_a_bar[0], x0 + length, width + 0.13)
-        elif finger == "B":
-            shapes.rect(POLY, x0, -0.13, x0 + length, gate_b_bar[1])
+        if finger == "d":
+            layer, side, near, _ = bars[stripe_bar[source]]
+            assert abs(near - (width if side > 0 else 0)) < 0.5, "the source bar must be nearest"
+            x, y = x0 + length / 2, near + side * 0.15
+            shapes.rect(POLY, x0, y + side * 0.2, x0 + length, width + 0.13 if side < 0 else -0.13)
+            shapes.box(POLY, x, y, max(length, 0.27), 0.4)
+            shapes.box(NPC, x, y, max(length, 0.27) + 0.2, 0.5)
+            shapes.box(LICON, x, y, 0.17, 0.17)
+            shapes.box(LI, x, y, 0.2, 0.4)
+            shapes.box(MCON, x, y, 0.17, 0.17)
+            if layer == MET2:
+                shapes.box(MET1, x, y, 0.26, 0.4)
+                shapes.box(VIA1, x, y, 0.15, 0.15)
         else:
-            x = x0 + length / 2
-            shapes.rect(POLY, x0, -0.8, x0 + length, width + 0.13)
-            shapes.box(POLY, x, -0.6, max(length, 0.27), 0.4)
-            shapes.box(NPC, x, -0.6, max(length, 0.27) + 0.2, 0.5)
-            shapes.box(LICON, x, -0.6, 0.17, 0.17)
-            shapes.box(LI, x, -0.6, 0.2, 0.4)
-            shapes.box(MCON, x, -0.6, 0.17, 0.17)
+            _, side, _, far = bars["gate " + finger]
+            shapes.rect(POLY, x0, far, x0 + length, width + 0.13 if side < 0 else -0.13)
 
     # run the bars out to their pins
-    bars = [(POLY, gate_a_bar, devices["A"][1]), (MET1, source_bar, source)]
-    if two:
-        bars.append((MET2, drain_b_bar, devices["B"][0]))
-    bars.append((MET1, drain_a_bar, devices["A"][0]))
-    if two:
-        bars.append((POLY, gate_b_bar, devices["B"][1]))
-    for j, (layer, (y0, y1), net) in enumerate(bars):
-        x = -STEP * (len(bars) - j)
-        y = (y0 + y1) / 2
-        shapes.rect(layer, x, y0, total, y1)
-        if layer == POLY:
-            shapes.poly_contact(x, y)
-        elif layer == MET1:
-            shapes.via1(x, y)
-        shapes.pin(net, x, y)
+    ends = {"left": [], "right": []}
+    for role in sorted(bars, key=lambda role: min(bars[role][2:])):
+        ends["right" if role in right else "left"].append(role)
+    edge = STEP * math.ceil(total / STEP)
+    for end, roles in ends.items():
+        for j, role in enumerate(roles):
+            layer, _, near, far = bars[role]
+            y0, y1 = sorted((near, far))
+            if end == "left":
+                x = -STEP * (len(roles) - j)
+                shapes.rect(layer, x, y0, total, y1)
+            else:
+                x = edge + STEP * (len(roles) - j)
+                shapes.rect(layer, 0, y0, x, y1)
+            if layer == POLY:
+                shapes.poly_contact(x, (y0 + y1) / 2)
+            elif layer == MET1:
+                shapes.via1(x, (y0 + y1) / 2)
+            shapes.pin(nets[role], x, (y0 + y1) / 2)
 
     # tie the body
-    x_tap = -STEP * (len(bars) + 1)
-    bottom = gate_a_bar[0] - 0.8
+    x_tap = -STEP * (len(ends["left"]) + 1)
+    x_end = edge + STEP * (len(ends["right"]) + 1) if ends["right"] else total + 1.0
+    bottom = min(min(bar[2:]) for bar in bars.values()) - 0.8
+    top = max(max(bar[2:]) for bar in bars.values())
     tie = "n" if kind == "p" else "p"
     if enclosure == "strip":
         tap_column(shapes, x_tap, bottom - 0.2, top + 0.6, tie)
         tap_row(shapes, x_tap, total + 0.2, bottom, tie)
         shapes.via1(x_tap, top + 0.44)
         shapes.pin(body, x_tap, top + 0.44)
-        outline = (x_tap - 0.2, bottom - 0.2, total + 0.2, top + 0.6)
+        outline = (x_tap - 0.2, bottom - 0.2, x_end - 0.8, top + 0.6)
     else:
-        tap_ring(shapes, x_tap, bottom, total + 1.0, top + 0.8, tie, body, x_tap)
-        outline = (x_tap - 0.2, bottom - 0.2, total + 1.2, top + 1.0)
+        tap_ring(shapes, x_tap, bottom, x_end, top + 0.8, tie, body, x_tap)
+        outline = (x_tap - 0.2, bottom - 0.2, x_end + 0.2, top + 1.0)
 
     # add implants and wells
     shapes.rect(PSDM if kind == "p" else NSDM, -0.125, -0.125, total + 0.125, width + 0.125)
@@ -278,21 +311,23 @@ def pair_fingers(count):
     return "d" + "AABBBBAA" * (count // 4) + "d"
 
 
-def device(name, kind, lvt, nets, body, enclosure="strip"):
+def device(name, kind, lvt, nets, body, enclosure="strip", below=("source", "gate A"), above=("drain A",)):
     """One device alone; nets are drain, gate, source."""
     width, length, count = SIZE[name]
-    return mos(kind, lvt, length, width / count, "A" * count, {"A": nets[:2]}, nets[2], body, enclosure)
+    return mos(kind, lvt, length, width / count, "A" * count, {"A": nets[:2]}, nets[2], body, below, above,
+               enclosure=enclosure)
 
 
-def pair(first, second, kind, lvt, source, body, enclosure="strip", dummies=True):
+def pair(first, second, kind, lvt, source, body, enclosure="strip", dummies=True, below=("source", "gate A"),
+         above=("drain B", "drain A", "gate B"), right=(), bare=()):
     """Two matched devices in common centroid; first and second are (name, drain, gate)."""
     width, length, count = SIZE[first[0]]
     assert SIZE[second[0]] == SIZE[first[0]], (first, second)
     fingers = pair_fingers(count)
     if not dummies:
         fingers = fingers[1:-1]
-    return mos(kind, lvt, length, width / count, fingers,
-               {"A": first[1:], "B": second[1:]}, source, body, enclosure)
+    return mos(kind, lvt, length, width / count, fingers, {"A": first[1:], "B": second[1:]}, source, body,
+               below, above, right, bare, enclosure)
 
 
 def mim(name, top, bottom):
@@ -355,42 +390,57 @@ def resistors(name, taps):
 
 
 def mrgc_n_parts(prefix, d, s, vref, vbias, vcas):
-    """The NMOS and the PMOS parts of one mrgc_n, each a list of devices."""
+    """The parts of one mrgc_n above and below the channel, from the centre outwards."""
     u, c, t, m, y = (f"{prefix}.{net}" for net in "uctmy")
-    nmos = [
-        device("mrgc_n/xm0", "n", True, (d, u, s), "vss"),
-        pair(("mrgc_n/xmld", m, m), ("mrgc_n/xmlo", t, m), "n", True, "vss", "vss"),
-    ]
-    pmos = [
-        mim("mrgc_n/xcc", t, "vss"),
-        device("mrgc_n/xmbt", "p", True, (c, vbias, "vdd"), "vdd"),
-        pair(("mrgc_n/xm2", t, s), ("mrgc_n/xm2r", m, vref), "p", True, c, "vdd"),
+    above = [device("mrgc_n/xm0", "n", True, (d, u, s), "vss")]
+    below = [
         device("mrgc_n/xm3", "p", True, (s, t, u), u),
+        pair(("mrgc_n/xm2", t, s), ("mrgc_n/xm2r", m, vref), "p", True, c, "vdd"),
+        device("mrgc_n/xmbt", "p", True, (c, vbias, "vdd"), "vdd"),
         device("mrgc_n/xmic", "p", True, (u, vcas, y), "vdd"),
         device("mrgc_n/xmib", "p", True, (y, vbias, "vdd"), "vdd"),
+        pair(("mrgc_n/xmld", m, m), ("mrgc_n/xmlo", t, m), "n", True, "vss", "vss"),
+        mim("mrgc_n/xcc", t, "vss"),
     ]
-    return nmos, pmos
+    return above, below
 
 
 def mrgc_p_parts(prefix, d, s, vref, vbias, vcas):
     u, c, t, m, y = (f"{prefix}.{net}" for net in "uctmy")
-    nmos = [
-        device("mrgc_p/xmbt", "n", False, (c, vbias, "vss"), "vss"),
-        pair(("mrgc_p/xm2", t, s), ("mrgc_p/xm2r", m, vref), "n", False, c, "vss"),
+    above = [
         device("mrgc_p/xm3", "n", True, (s, t, u), u, enclosure="isolated"),
+        pair(("mrgc_p/xm2", t, s), ("mrgc_p/xm2r", m, vref), "n", False, c, "vss"),
         device("mrgc_p/xmic", "n", False, (u, vcas, y), "vss"),
         device("mrgc_p/xmib", "n", False, (y, vbias, "vss"), "vss"),
+        device("mrgc_p/xmbt", "n", False, (c, vbias, "vss"), "vss"),
     ]
-    pmos = [
-        mim("mrgc_p/xcc", t, "vdd"),
+    below = [
         device("mrgc_p/xm0", "p", True, (d, u, s), "vdd"),
+        mim("mrgc_p/xcc", t, "vdd"),
         pair(("mrgc_p/xmld", m, m), ("mrgc_p/xmlo", t, m), "p", True, "vdd", "vdd"),
     ]
-    return nmos, pmos
+    return above, below
 
 
-def rows():
-    """The resistors that span both rows, and both rows as (far left, mirrored pairs, centre, far right)."""
+def half(side):
+    """The groups of one half, each as (above, below) from the centre outwards: the fold node's parts, then the
+    source node's."""
+    fold, source, out = f"fold{side}", f"src{side}", f"out{side}"
+    cascode_above, cascode_below = mrgc_n_parts(f"xcn{side}", out, fold, "vref_n", "vbp", "vcas_p")
+    sinks = pair((f"ota_core/xm1a{side}", fold, "vcbias"), (f"ota_core/xm1b{side}", fold, "cmfb"), "n", False,
+                 "vss", "vss", below=("drain A", "gate A"), above=("source", "gate B"), bare=("drain A", "drain B"))
+    follower_above, follower_below = mrgc_p_parts(f"xcp{side}", out, source, "vref_p", "vcbias", "vcas_n")
+    current = device(f"ota_core/xm2{side}", "p", True, (source, "vbp", "vdd"), "vdd")
+    return [(cascode_above + [sinks], cascode_below),
+            (follower_above, follower_below[:1] + [current] + follower_below[1:])]
+
+
+def floorplan():
+    """The resistors that span both rows, then the centre items, the groups, the left end and the right end,
+    each as (above, below).
+
+    The drains of the input pair leave its array on opposite sides, so that each fold node stays in its own
+    half; the groups of the two halves are mirror images."""
     core, deg, kick, tailr = "xbias.core", "xbias.deg", "xbias.kick", "xbias.tailr"
     diode_n, diode_p = "xbias.cnd", "xbias.cpd"
     span = [
@@ -413,8 +463,6 @@ def rows():
         resistors("bias_gen/xrdeg", {0: deg, 1: "vss"}),
         resistors("bias_gen/xrt", {0: "vdd", 5: tailr, 11: "vss"}),
         mim("bias_gen/xcvcmi", "vcmi", "vss"),
-        mim("bias_gen/xcvocm", "vocm", "vss"),
-        mim("bias_gen/xcvbp", "vdd", "vbp"),
         device("bias_gen/xmpa", "p", True, ("vbp", "vbp", "vdd"), "vdd"),
         device("bias_gen/xmpb", "p", True, (core, "vbp", "vdd"), "vdd"),
         device("bias_gen/xmpc", "p", True, ("vcbias", "vbp", "vdd"), "vdd"),
@@ -423,28 +471,21 @@ def rows():
         device("bias_gen/xmpcn", "p", True, ("vcas_n", "vbp", "vdd"), "vdd"),
         device("bias_gen/xmpcd", "p", True, (diode_p, diode_p, "vdd"), "vdd"),
     ]
-    decoupling = [
+    decoupling_above = [
         mim("bias_gen/xcvcb", "vcbias", "vss"),
         mim("bias_gen/xcvrn", "vref_n", "vss"),
         mim("bias_gen/xcvrp", "vdd", "vref_p"),
     ]
-    cnp_n, cnp_p = mrgc_n_parts("xcnp", "outp", "foldp", "vref_n", "vbp", "vcas_p")
-    cnn_n, cnn_p = mrgc_n_parts("xcnn", "outn", "foldn", "vref_n", "vbp", "vcas_p")
-    cpp_n, cpp_p = mrgc_p_parts("xcpp", "outp", "srcp", "vref_p", "vcbias", "vcas_n")
-    cpn_n, cpn_p = mrgc_p_parts("xcpn", "outn", "srcn", "vref_p", "vcbias", "vcas_n")
-    sinks = [
-        (pair(("ota_core/xm1ap", "foldp", "vcbias"), ("ota_core/xm1an", "foldn", "vcbias"), "n", False, "vss", "vss"), 1),
-        (pair(("ota_core/xm1bp", "foldp", "cmfb"), ("ota_core/xm1bn", "foldn", "cmfb"), "n", False, "vss", "vss"), -1),
+    decoupling_below = [
+        mim("bias_gen/xcvbp", "vdd", "vbp"),
+        mim("bias_gen/xcvocm", "vocm", "vss"),
     ]
-    inputs = [
-        (pair(("ota_core/xm2p", "srcp", "vbp"), ("ota_core/xm2n", "srcn", "vbp"), "p", True, "vdd", "vdd"), 1),
-        (pair(("ota_core/xminp", "foldn", "inp"), ("ota_core/xminn", "foldp", "inn"), "p", True, "tail", "tail",
-              enclosure="ring"), 1),
-        (device("ota_core/xmtail", "p", True, ("tail", "vbp", "vdd"), "vdd"), -1),
-    ]
-    above = (bias_above, list(zip(cpp_n + cnp_n, cpn_n + cnn_n)), sinks, [])
-    below = (bias_below, list(zip(cpp_p + cnp_p, cpn_p + cnn_p)), inputs, decoupling)
-    return span, above, below
+    tail = device("ota_core/xmtail", "p", True, ("tail", "vbp", "vdd"), "vdd")
+    inputs = pair(("ota_core/xminp", "foldn", "inp"), ("ota_core/xminn", "foldp", "inn"), "p", True, "tail", "tail",
+                  enclosure="ring", below=("drain B", "gate A"), above=("source", "drain A", "gate B"),
+                  right=("drain A", "gate A"), bare=("drain A", "drain B"))
+    groups = [(list(zip(left[0], right[0])), list(zip(left[1], right[1]))) for left, right in zip(half("p"), half("n"))]
+    return span, ([tail], [inputs]), groups, (bias_above, bias_below), (decoupling_above, decoupling_below)
 
 
 def snap(value, offset, up):
@@ -452,37 +493,53 @@ def snap(value, offset, up):
     return grid((math.ceil(steps - 1e-9) if up else math.floor(steps + 1e-9)) * STEP + offset)
 
 
-def place_row(row, offset):
-    """Positions (shapes, x origin, x sign) of one row, symmetric about x = 0."""
-    far, mirrored, centre, right_end = row
-    placed = []
-    width = sum(s.bbox()[2] - s.bbox()[0] for s, _ in centre) + GAP * (len(centre) - 1)
-    cursor = -width / 2
-    for shapes, sign in centre:
-        x0, _, x1, _ = shapes.bbox()
-        origin = snap(cursor - x0, offset, True) if sign > 0 else snap(cursor + x1, offset, True)
-        placed.append((shapes, origin, sign))
-        cursor = (origin + x1 if sign > 0 else origin - x0) + GAP
-    half = max(width / 2, cursor - GAP)
-    cursor = -half - GAP
-    for left, right in reversed(mirrored):
-        x0, _, x1, _ = left.bbox()
-        origin = snap(cursor - x1, offset, False)
-        placed += [(left, origin, 1), (right, -origin, -1)]
-        cursor = origin + x0 - GAP
-        half = max(half, -(origin + x0))
-    for shapes in reversed(far):
-        x0, _, x1, _ = shapes.bbox()
-        origin = snap(cursor - x1, offset, False)
-        placed.append((shapes, origin, 1))
-        cursor = origin + x0 - GAP
-    cursor = half + GAP
-    for shapes in right_end:
-        x0, _, x1, _ = shapes.bbox()
-        origin = snap(cursor - x0, offset, True)
-        placed.append((shapes, origin, 1))
-        cursor = origin + x1 + GAP
-    return placed
+def place_rows(centre, groups, left_end, right_end):
+    """Positions (shapes, x origin, x sign) of the row above and the row below the channel.
+
+    Each row has its centre items, then the groups, whose left items face the centre (pins on their right) and
+    whose right items are their mirror images; a group starts in both rows at once, beyond the wider end of
+    the one before. The left end and the right end follow in each row."""
+    rows, extent = ([], []), [0, 0]
+    for row, offset in enumerate((STEP / 2, 0)):
+        width = sum(s.bbox()[2] - s.bbox()[0] for s in centre[row]) + GAP * (len(centre[row]) - 1)
+        cursor = -width / 2
+        for shapes in centre[row]:
+            origin = snap(cursor - shapes.bbox()[0], offset, True)
+            rows[row].append((shapes, origin, 1))
+            cursor = origin + shapes.bbox()[2] + GAP
+        extent[row] = max(width / 2, cursor - GAP)
+    for group in groups:
+        start = max(extent) + GAP
+        for row, offset in enumerate((STEP / 2, 0)):
+            cursor = start
+            for left, right in group[row]:
+                x0, _, x1, _ = left.bbox()
+                origin = snap(x0 - cursor, offset, False)
+                rows[row].extend([(left, origin, -1), (right, -origin, 1)])
+                cursor = x1 - origin + GAP
+            extent[row] = max(extent[row], cursor - GAP)
+    for row, offset in enumerate((STEP / 2, 0)):
+        cursor = extent[row] + GAP
+        for shapes in left_end[row]:
+            x0, _, x1, _ = shapes.bbox()
+            origin = snap(x0 - cursor, offset, False)
+            rows[row].append((shapes, origin, -1))
+            cursor = x1 - origin + GAP
+        cursor = extent[row] + GAP
+        for shapes in right_end[row]:
+            x0, _, x1, _ = shapes.bbox()
+            origin = snap(cursor - x0, offset, True)
+            rows[row].append((shapes, origin, 1))
+            cursor = origin + x1 + GAP
+    return rows
+
+
+def mirror(net):
+    """The net of the other half that mirrors net, or net itself."""
+    for left, right in MIRRORED:
+        if net.startswith(left) or net.startswith(right):
+            return (right + net[len(left):]) if net.startswith(left) else (left + net[len(right):])
+    return net
 
 
 def emit(cell, shapes, ox, oy, sx, sy):
@@ -492,45 +549,79 @@ def emit(cell, shapes, ox, oy, sx, sy):
     return [(net, grid(ox + sx * x), grid(oy + sy * y)) for net, x, y in shapes.pins]
 
 
-def assemble(name, span, above, below, ports):
-    """A cell of two rows of devices facing one channel of met3 tracks, one a net, with the ports labelled.
+def pack(pins):
+    """Track heights of a channel whose pins are (net, x, side), side -1 above, 1 below and 0 both.
 
-    Items of span stand left of both rows, centred on their height, and each of their pins rises or
-    falls to the channel."""
+    Returns each net's reach, its track level from the lowest and the number of levels. The nets of SHIELDED
+    take the lowest levels in their order. Other nets with no more pins below than above are packed from the
+    top and the rest from the bottom, each on the first level that is free over its distance from the centre
+    line, so that a net and its mirror image share a level."""
+    reach, distance, lean = {}, {}, {}
+    for net, x, side in pins:
+        x0, x1 = reach.get(net, (math.inf, -math.inf))
+        reach[net] = (min(x0, x), max(x1, x))
+        lean[net] = lean.get(net, 0) + side
+    for net, (x0, x1) in reach.items():
+        reach[net] = (x0 - 0.3, max(x1 + 0.3, x0 + 2.0))
+        distance[mirror(net)] = distance[net] = (0 if x0 < 0 < x1 else min(abs(x0), abs(x1)), max(abs(x0), abs(x1)))
+    levels = []
+    for upper in (False, True):
+        free, level = [], {}
+        nets = sorted((net for net in reach if (lean[net] <= 0) == upper and net not in SHIELDED),
+                      key=lambda net: distance[net])
+        if not upper:
+            nets = [net for net in SHIELDED if net in reach] + nets
+        for net in nets:
+            if mirror(net) in level:
+                level[net] = level[mirror(net)]
+                continue
+            x0, x1 = distance[net]
+            level[net] = next((i for i, end in enumerate(free) if end + 1.0 < x0), len(free))
+            free[level[net]:level[net] + 1] = [x1 + 0.3]
+        levels.append((level, len(free)))
+    (low, low_count), (high, high_count) = levels
+    count = low_count + high_count
+    return reach, {**low, **{net: count - 1 - i for net, i in high.items()}}, count
+
+
+def assemble(name, span, rows, ports):
+    """A cell of two rows of devices facing one channel of met3 tracks, with the ports labelled.
+
+    Items of span stand left of both rows, centred on their height, and each of their pins rises or falls to
+    the channel. Every net has one track, which reaches only across its own pins."""
     cell = gdstk.Cell(name)
+    above, below = rows
 
-    # place the row below the channel, tops at y = 0
-    pins, left, bottom = [], 0, 0
-    for shapes, ox, sx in place_row(below, 0):
-        pins += [(net, x, y, 1) for net, x, y in emit(cell, shapes, ox, -shapes.bbox()[3], sx, 1)]
-        x0, y0, x1, _ = shapes.bbox()
-        left, bottom = min(left, ox + min(sx * x0, sx * x1)), min(bottom, y0 - shapes.bbox()[3])
-
-    # give every net a met3 track
-    nets = list(ports) + sorted({net for net, *_ in pins} - set(ports))
-    channel = 2.0
-    pending = place_row(above, STEP / 2)
-    for shapes in [shapes for shapes, *_ in pending] + span:
-        nets += sorted({net for net, *_ in shapes.pins} - set(nets))
-    track = {net: channel + 0.2 + TRACK * i for i, net in enumerate(nets)}
-    bottom_above = channel + TRACK * len(nets) + 2.0
-
-    # place the row above the channel, mirrored in y so that its pins face the channel
-    top = bottom_above
-    for shapes, ox, sx in pending:
-        pins += [(net, x, y, -1) for net, x, y in emit(cell, shapes, ox, bottom_above + shapes.bbox()[3], sx, -1)]
-        x0, y0, x1, y1 = shapes.bbox()
-        left, top = min(left, ox + min(sx * x0, sx * x1)), max(top, bottom_above + y1 - y0)
-
-    # stand the spanning items at the left end
-    cursor = left - GAP
+    # stand the spanning items left of both rows
+    left = min(min(ox + sx * s.bbox()[0], ox + sx * s.bbox()[2]) for s, ox, sx in above + below)
+    cursor, spanning = left - GAP, []
     for shapes in span:
-        x0, y0, x1, y1 = shapes.bbox()
+        x0, _, x1, _ = shapes.bbox()
         origin = snap(cursor - x1, 0, False)
-        for net, x, y in emit(cell, shapes, origin, grid((bottom + top - y0 - y1) / 2), 1, 1):
+        spanning.append((shapes, origin, 1))
+        cursor = origin + x0 - GAP
+
+    # pack the tracks
+    pins = [(net, ox + sx * x, side) for row, side in ((above, -1), (below, 1), (spanning, 0))
+            for shapes, ox, sx in row for net, x, _ in shapes.pins]
+    reach, level, count = pack(pins)
+    channel = 2.0
+    track = {net: channel + 0.2 + TRACK * i for net, i in level.items()}
+    bottom_above = channel + TRACK * count + 2.0
+
+    # place the row below the channel, tops at y = 0, and the row above mirrored in y so that its pins face it
+    pins, bottom, top = [], 0, bottom_above
+    for shapes, ox, sx in below:
+        pins += [(net, x, y, 1) for net, x, y in emit(cell, shapes, ox, -shapes.bbox()[3], sx, 1)]
+        bottom = min(bottom, shapes.bbox()[1] - shapes.bbox()[3])
+    for shapes, ox, sx in above:
+        pins += [(net, x, y, -1) for net, x, y in emit(cell, shapes, ox, bottom_above + shapes.bbox()[3], sx, -1)]
+        top = max(top, bottom_above + shapes.bbox()[3] - shapes.bbox()[1])
+    for shapes, ox, sx in spanning:
+        _, y0, _, y1 = shapes.bbox()
+        for net, x, y in emit(cell, shapes, ox, grid((bottom + top - y0 - y1) / 2), sx, 1):
             assert not channel - 1.0 < y < bottom_above + 1.0, (net, y)
             pins.append((net, x, y, 1 if y < channel else -1))
-        cursor = origin + x0 - GAP
 
     # draw stubs and tracks
     seen = {}
@@ -541,8 +632,7 @@ def assemble(name, span, above, below, ports):
         cell.add(gdstk.rectangle((x - 0.16, grid(y0 - 0.2)), (x + 0.16, grid(y1 + 0.2)), layer=MET2[0], datatype=MET2[1]))
         cell.add(gdstk.rectangle((x - 0.1, track[net] - 0.1), (x + 0.1, track[net] + 0.1), layer=VIA2[0], datatype=VIA2[1]))
     for net, y in track.items():
-        xs = [x for name, x, *_ in pins if name == net]
-        x0, x1 = min(xs) - 0.3, max(max(xs) + 0.3, min(xs) + 2.0)
+        x0, x1 = reach[net]
         cell.add(gdstk.rectangle((grid(x0), grid(y - 0.2)), (grid(x1), grid(y + 0.2)), layer=MET3[0], datatype=MET3[1]))
         if net in ports:
             cell.add(gdstk.Label(net, (grid(x0 + 0.2), grid(y)), layer=MET3_LABEL[0], texttype=MET3_LABEL[1]))
@@ -555,7 +645,8 @@ def main():
     out = pathlib.Path(parser.parse_args().out)
     out.parent.mkdir(parents=True, exist_ok=True)
     library = gdstk.Library("lodsah", unit=1e-6, precision=1e-9)
-    cell = assemble("ota_core", *rows(), PORTS)
+    span, *rows = floorplan()
+    cell = assemble("ota_core", span, place_rows(*rows), PORTS)
     library.add(cell)
     library.write_gds(out)
     x0, y0 = cell.bounding_box()[0]
