@@ -53,7 +53,7 @@ given first.
 | offset | reported | -4.4 to +3.5 mV, sigma 2.1 mV over 10 samples | `offset`, tt, 10 samples |
 | snr | at least 66 dB (model) | not built, the model is pending | |
 | model_agreement | within 3 dB at tt | not built, the model is pending | |
-| core_area | reported | 66,754 um2, extracted layout (750.0 um by 89.0 um) | `signoff run signoff/ota_core.toml` |
+| core_area | reported | 68,409 um2, extracted layout (768.6 um by 89.0 um) | `signoff run signoff/ota_core.toml` |
 
 The rows that are not met, and the parts not built yet, are listed in
 `signoff/pending` with their reasons. Note that in the sample state the NMOS MRGCs
@@ -126,16 +126,39 @@ instances.
 ## Layout
 
 The OTA core (`ota_core` with its two `mrgc_n`, two `mrgc_p` and `bias_gen`) is drawn by
-`layout/ota_core.py`, and `make layout` writes `build/gds/ota_core.gds`. Every device is
-placed in one of two rows that face a channel of met3 tracks, one track a net. The NMOS
-devices lie above the channel, and the PMOS devices, the MIM capacitors and the two
-shorter poly resistor chains below it. The start-up pull-up xmsup is the one PMOS in the
-upper row, where it evens out the lengths of the two rows. The reference ladder, whose
-resistors are 84 um long, and the two 70 um resistors of the cascode gate lines stand at
-the left end across both rows and the channel. Each pin of a device rises on its own met2
-stub to its net's track, so every wire can be read from the placement table in `rows()`. Stubs of the upper row lie
-on odd multiples of 0.6 um and those of the lower row on even ones, which keeps them
-apart in the channel.
+`layout/ota_core.py`, and `make layout` writes `build/gds/ota_core.gds`. The devices are
+placed in two rows that face a channel of met3 tracks. The two halves of the amplifier
+are mirror images about the centre line. The left half holds every device of foldp, srcp
+and outp (xcnp, xcpp, xm1ap, xm1bp and xm2p), and the right half those of foldn, srcn and
+outn. Only the input pair, whose array straddles the centre line, and the tail device
+across the channel from it carry nets of both halves. Each half has two groups, and a
+group starts at the same distance from the centre in both rows.
+
+| Group | Above the channel | Below the channel |
+|---|---|---|
+| Centre | Tail xmtail | Input pair xminp, xminn |
+| Fold node | Cascode xm0 of the `mrgc_n`, sinks xm1a and xm1b | Booster, follower, load pair and MIM of the `mrgc_n` |
+| Source node | Booster, follower and follower sink of the `mrgc_p` | Cascode xm0 of the `mrgc_p`, source xm2, load pair and MIM of the `mrgc_p` |
+
+The bias generator continues both rows at the left end, and five of its decoupling
+capacitors stand at the right end. The reference ladder, whose resistors are 84 um long,
+and the two 70 um resistors of the cascode gate lines stand left of both rows and set the
+height of the core.
+
+Every device of a group faces the centre line with its pins at its inner end, so the pins
+of one fold or source node lie within 20 um of each other. Each pin rises on its own met2
+stub to its net's track, and a track reaches only across its own net's pins. The fold and
+source nodes therefore cross the channel as short vertical jogs, while the bias lines
+(vbp, vcbias, vref_n, vref_p, vcas_n, vcas_p) and the supplies run its length. Each output
+runs about 135 um within its own half, from the `mrgc_n` cascode near the centre to the
+`mrgc_p` cascode, because the output is loaded by picofarads and its wiring matters far
+less than that of the fold node.
+The two output tracks lie at the bottom of the channel between the vdd and vss tracks. Beside a
+bias line they would feed their common mode back into the core, most of all through
+vcas_n, which has no decoupling capacitor. Of the other nets, those with more pins below
+the channel take the lower tracks and the rest the upper ones. Nets whose tracks do not
+overlap share a height, and a net always shares its height with its mirror image. Stubs of the upper row lie on odd multiples of 0.6 um and those of
+the lower row on even ones, which keeps them apart in the channel.
 
 ![OTA core layout](doc/figures/ota_core_layout.png)
 
@@ -144,29 +167,45 @@ doc/figures/ota_core_layout.png`.
 
 | Matched group | Arrangement |
 |---|---|
-| Input pair xminp, xminn | One diffusion, 16 fingers each in common centroid (ABBA in two-finger units), dummies at both ends, n-tap guard ring on the tail in the pair's own n-well |
-| Sinks xm1ap, xm1an and xm1bp, xm1bn | Two common-centroid arrays, one for each gate net, placed mirrored about the centre line |
-| Sources xm2p, xm2n | One common-centroid array, 12 fingers each, dummies at both ends |
+| Input pair xminp, xminn | One diffusion on the centre line, 16 fingers each in common centroid (ABBA in two-finger units), dummies at both ends, n-tap guard ring on the tail in the pair's own n-well. The foldn drains leave on the channel side to the right and the foldp drains on the far side to the left, so the two fold nodes never run side by side |
+| Sinks xm1ap, xm1bp and xm1an, xm1bn | One common-centroid array for each fold node, the two mirrored about the centre line. The drain bar lies on the vcbias side, and the cmfb gate bar lies on the far side behind the vss source bar |
+| Sources xm2p, xm2n | One array each, 12 fingers, mirrored about the centre line beside the cascode of their own `mrgc_p` |
 | Booster pairs and their mirror loads | One common-centroid array each, 4 fingers a device |
 | MRGCs | The devices of xcnp and xcpp are mirrored about the centre line onto those of xcnn and xcpn |
 | `mrgc_p` follower xm3 | p-tap ring on u in deep n-well, with an n-well ring on vdd over the deep n-well edge |
 
 Every PMOS has its own n-well, so the wells of the input pair (tail), the `mrgc_n`
 follower (u) and the vcmi replica (tailr) are on their sources, and every device has a
-tap along its array. Finger counts may differ from the netlist's nf (the input pair has
-16 fingers where the netlist has 18), because LVS compares the total width and length. A
-device tapped only along its array must keep its fingers at 12 um or less, so that all of
-its diffusion lies within 15 um of a tap (LU.3).
+tap along its array. Every device is drawn with exactly the netlist's nf as its finger
+count. A device tapped only along its array must keep its fingers at 12 um or less, so
+that all of its diffusion lies within 15 um of a tap (LU.3). The drain stripes of the
+input pair and the sinks stay on li as far as their bar, which keeps the fold nodes off
+the met1 that faces the source stripes along each finger.
 Device sizes are kept in the `SIZE` table at the top of the script, so when a netlist
 size changes you change that table alone. The estimated wire loads are gone from the
 four drawn netlists, because the extraction now carries the wiring.
 
 | Check | Result | Run time |
 |---|---|---|
-| Magic DRC (full rules) and KLayout DRC | no violation | 8 to 12 s |
-| LVS (Magic and netgen) | 119 devices and 10 ports match | 3 s |
-| Extraction | 2,713 fF of wiring | 3 s |
-| Layout fault (crossed input-pair drains) | caught by LVS | 4 s |
+| Magic DRC (full rules) and KLayout DRC | no violation | 13 to 18 s |
+| LVS (Magic and netgen) | 90 devices (parallel fingers merged), 46 nets and 10 ports match | 4 to 6 s |
+| Extraction | 2,508 fF of wiring | 3 to 5 s |
+| Layout fault (crossed input-pair drains) | caught by LVS | 6 to 7 s |
+
+The wiring of a net below is the sum of the extracted capacitors on it. No net of one half
+couples more than 0.2 fF to a net of the other half.
+
+| Net | Wiring (each side) | Largest coupling to another signal net |
+|---|---|---|
+| foldp, foldn | 63 fF | 13.4 fF to tail, inside the input pair |
+| srcp, srcn | 44 fF | 6.7 fF to u of its own `mrgc_p` |
+| outp, outn | 37 fF, of which 29 fF to the supplies | 2.2 fF to its own fold node, 0.3 fF to the bias lines |
+| tail | 174 fF | 17.9 fF to inn, inside the input pair |
+| cmfb | 76 fF | 2.9 fF to each fold node |
+
+About 49 fF of each fold node's wiring lies inside its devices (18 fF in the input pair,
+17 fF in the sinks and 14 fF in its `mrgc_n`), mostly between the li of the drain stripes and
+their neighbours, so the channel adds about 14 fF.
 
 Figures come from `signoff run signoff/ota_core.toml` and `signoff extract
 signoff/ota_core.toml ota_core`, on the extracted layout. The same run gives the core's
@@ -175,10 +214,10 @@ schematic too.
 
 | Corner | Extracted | Schematic |
 |---|---|---|
-| tt | 94.3 dB | 95.0 dB |
-| ss_cold | 94.9 dB | 95.6 dB |
-| ss_hot | 87.5 dB | 88.1 dB |
-| ff_hot | 84.3 dB | 84.6 dB |
+| tt | 93.9 dB | 93.9 dB |
+| ss_cold | 94.1 dB | 94.1 dB |
+| ss_hot | 86.8 dB | 86.8 dB |
+| ff_hot | 84.0 dB | 84.0 dB |
 
 The schematic column comes from `signoff sim signoff/ota_core.toml ota_core_ac --corner
 tt,ss_cold,ss_hot,ff_hot --schematic`.
