@@ -184,3 +184,35 @@ Output common mode pulled low by the longer sources
    ``mrgc_op`` testbench on the schematic, the common-mode error at the end
    of the hold moved from -20.2, -14.9, -2.2 and -15.9 mV to -9.2, -6.3,
    +9.2 and -3.2 mV at tt, ss_cold, ss_hot and ff_hot.
+
+Hold loop short of margin on the first drawn core
+-------------------------------------------------
+
+:Seen: with the first drawn core in place of the schematic, ``hold_loop``
+   read 49.7 deg at tt and 46.5 deg at ff_hot (limit 55 deg), and the
+   sample-state ``cm_loop`` 48.3 deg at tt, against 64 to 67 deg and 62 deg
+   on the schematic.
+:Cause: the core was drawn as two long rows with every net in one shared
+   channel, so each fold node carried about 147 fF of wiring (18 fF
+   estimated), the two fold nodes coupled by 31 fF, and each fold node
+   coupled by 16 fF to the other side's source node.
+:Fix: the core was redrawn as two mirrored halves, each holding every device
+   of its own fold, source and output nets next to each other, so those nets
+   cross the channel as short jogs and the bias lines run its length. The
+   fold nodes fell to 63 fF, the coupling between the halves to 0.15 fF in
+   all, and ``hold_loop`` rose to 61.9 deg at tt and 58.0 deg at ff_hot,
+   ``cm_loop`` to 53.2 and 54.6 deg.
+
+Settling bench misread the step at ff_hot
+-----------------------------------------
+
+:Seen: with the extracted core, ``settling`` at ff_hot stopped with "step at
+   5.1e-06 s moves -0.05539 V, which is not a rise".
+:Cause: the bench read the value the step starts from at the step instant
+   itself. At ff_hot the OTA, with its outputs no longer shorted and the
+   flip switches not yet closed, swings the output to +0.655 V in the
+   non-overlap gap, past the +0.6 V final value.
+:Fix: the step now starts from the value 10 ns before it, while the outputs
+   are still shorted. Only the direction check uses it; the settling time is
+   still counted from the step against the held final value, and tt, ss_cold
+   and ss_hot read the same figures as before (ff_hot reads 42.2 ns).

@@ -511,7 +511,7 @@ def write_figures(results, stream, checks=None):
     for name, value in (checks or {}).items():
         print(f"{name} = {value:.4f}", file=stream)
     for mrgc, mode, figures in by_mode(results):
-        print(f"mrgc {mrgc.path} ({mrgc.cell})" + (f", {mode} mode" if mode else ""), file=stream)
+        print(f"mrgc {mrgc.path} ({mrgc.cell}) on {mrgc.s}" + (f", {mode} mode" if mode else ""), file=stream)
         for name, value in figures.items():
             print(f"{name} = {value:.6g}", file=stream)
 

@@ -22,6 +22,8 @@ def parse_arguments(argv):
     parser.add_argument("--final-after", type=float, required=True,
                         help="the final value is read this long after each step start, with the clock held")
     parser.add_argument("--tolerance", type=float, default=settling.TOLERANCE, help="error band in V")
+    parser.add_argument("--initial-before", type=float, default=0.0,
+                        help="read the value the step starts from this long before each step, in s")
     return parser.parse_args(argv)
 
 
@@ -56,7 +58,8 @@ def main(argv=None):
 
             # judge the window against that final value
             result = settling.settling_time_ns(time, value, start, end, arguments.tolerance,
-                                               direction=direction, final=final)
+                                               direction=direction, final=final,
+                                               initial_at=start - arguments.initial_before)
             print(f"post_settling: {direction} at {start:.6g} s settles in {result:.3f} ns", file=sys.stderr)
             times.append(result)
             differences.append((window_value - final) * 1e6)

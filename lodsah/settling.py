@@ -24,13 +24,14 @@ def final_value(time, value, end, average=0.0):
 
 
 def settling_time_ns(time, value, start, end, tolerance=TOLERANCE, average=0.0, direction=None, hold=None,
-                     final=None):
+                     final=None, initial_at=None):
     """Time from start until the output last enters the band final +- tolerance, in ns.
 
     final is the settled value, read by the caller from a long hold after end. Without it the
     final value is read at end (or averaged over the window before it), and the output must then
     stay in the band for the last `hold` seconds before end (default a tenth of the window) and
-    over the averaging window. direction, when given as "rise" or "fall", must match the step.
+    over the averaging window. direction, when given as "rise" or "fall", must match the step,
+    which runs from the value at initial_at (default start) to the final value.
     """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
@@ -57,7 +58,10 @@ def settling_time_ns(time, value, start, end, tolerance=TOLERANCE, average=0.0, 
             raise ValueError(f"final value {final} is not finite")
         end_is_final = False
         hold = 0.0 if hold is None else hold
-    initial = float(np.interp(start, time, value))
+    initial_at = start if initial_at is None else initial_at
+    if not time[0] <= initial_at <= start:
+        raise ValueError(f"initial value at {initial_at:.6g} s lies outside the data or after the step")
+    initial = float(np.interp(initial_at, time, value))
     step = final - initial
     if abs(step) <= 10 * tolerance:
         raise ValueError(f"no step at {start:.6g} s: output moves {step * 1e3:.4g} mV, "

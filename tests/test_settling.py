@@ -194,3 +194,19 @@ def test_clock_held_and_dropped():
         settling.check_clock_held(time, clock, 101e-9, 900e-9)
     with pytest.raises(ValueError, match="never moves"):
         settling.check_clock_held(time, np.full(time.size, 1.8), 101e-9, 900e-9)
+
+
+def test_initial_value_read_before_an_excursion_at_the_step():
+    # the output sits at 0 V, swings past the final value in the gap before the step, then settles
+    start = 1.0e-6
+    time, value = exponential_step(start, 0.0, 0.6)
+    gap = (time > start - 5e-9) & (time <= start)
+    value = np.where(gap, 0.65, value)
+    with pytest.raises(ValueError, match="not a rise"):
+        settling_time_ns(time, value, start, start + 94e-9, final=0.6, direction="rise")
+    result = settling_time_ns(time, value, start, start + 94e-9, final=0.6, direction="rise",
+                              initial_at=start - 10e-9)
+    # the judged time still counts from the step and against the same final value
+    assert result == pytest.approx(TAU * math.log(0.6 / 0.6e-3) * 1e9, abs=0.01)
+    with pytest.raises(ValueError, match="after the step"):
+        settling_time_ns(time, value, start, start + 94e-9, final=0.6, initial_at=start + 1e-9)

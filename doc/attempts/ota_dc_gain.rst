@@ -1,10 +1,12 @@
 OTA DC gain at the hot corners
 ==============================
 
-The OTA's DC gain must be at least 85 dB at every corner. On the schematic it
-is 90.8 dB at tt, 97.1 dB at ss_cold, 80.3 dB at ss_hot and 66.0 dB at ff_hot
-(``signoff sim signoff/lodsah.toml ota_ac --corner CORNER``), so the row is
-missed at both hot corners and stays in ``signoff/pending``.
+The OTA's DC gain must be at least 85 dB at every corner. With the drawn core
+extracted it reads 93.9 dB at tt, 94.2 dB at ss_cold, 86.6 dB at ss_hot and
+83.3 dB at ff_hot (``signoff run signoff/lodsah.toml``, bench ``ota_ac``), so
+the row is still missed at ff_hot and stays in ``signoff/pending``. The first
+three attempts below were made on the earlier topology, whose figures the
+analysis gives; the fourth changed the topology and is kept.
 
 Analysis
 --------
@@ -54,7 +56,7 @@ and ``mrgc_condition`` at ss_cold. None was kept.
    a gain times an r_o and follows the booster over the corners. The booster
    pairs went to L = 2 um (``mrgc_n``) and L = 1 um (``mrgc_p``), the
    ``mrgc_n`` booster load to L = 3 um, the input pair to L = 0.5 um and the
-   sources to L = 2 um. rho then reads at least 1.9 in both modes at every
+   sources to L = 2 um. rho then reads at least 2.0 in both modes at every
    corner, and the gain rose to 93.8 dB at tt, 94.0 dB at ss_cold, 86.6 dB
    at ss_hot and 83.3 dB at ff_hot on the extracted core (``signoff run
    signoff/lodsah.toml``). At ff_hot rho reads 36.7 for ``mrgc_n``, with a
@@ -67,10 +69,13 @@ and ``mrgc_condition`` at ss_cold. None was kept.
 Best figure
 -----------
 
-The committed design is unchanged: 80.3 dB at ss_hot and 66.0 dB at ff_hot.
-The three attempts show that sizing within the present topology gains less
-than 3 dB of the 19 dB needed at ff_hot without breaking rho at ss_cold.
-Reaching the row needs a change of topology, for example a cascoded follower
-bias, which raises r_y by more than an order of magnitude and so leaves room
-to raise the booster gain and the fold-node resistance, together with
-headroom for the boosters at the hot corners.
+The committed design is attempt 4: 83.3 dB at ff_hot on the extracted core
+and 83.4 dB on the schematic (``signoff sim signoff/lodsah.toml ota_ac
+--corner ff_hot --schematic``), against 66.0 dB before the change. A fifth
+step was simulated on the schematic and not kept: the input pair at L = 1 um
+raises the gain at ff_hot to 85.2 dB and at ss_hot to 88.0 dB, but the
+settling time at ss_cold grows from 74.9 to 77.6 ns on the schematic, and
+the extracted core already needs 79.9 ns there against at most 80 ns. The
+gain at ff_hot is now set by the NMOS side, where r_o1 is mostly the input
+device's own output resistance and the follower gain of 0.90 leaves the
+MRGC no improvement over a plain regulated cascode.
