@@ -1,5 +1,6 @@
 LODSAH output resistance, MRGC against plain regulated cascodes
 .include bench/fixtures/lodsah_cells.spice
+.include netlist/bias_gen.spice
 .include netlist/ota_core_rgc.spice
 
 vdd vdd 0 {vdd}
