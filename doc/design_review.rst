@@ -3,11 +3,14 @@ Design review
 
 The plan was reviewed before design work by reviewers who saw only the
 requirements and the plan, and a second reading of the plan and the
-specification added three cases (R2-1 to R2-3). Each row gives the failing
-case, its severity, the fix and the testbench or run that covers it. The
-status column gives what the latest schematic runs showed (``signoff sim
-signoff/lodsah.toml BENCH --corner CORNER`` at tt, ss_cold, ss_hot and
-ff_hot); a row that is still open is also listed in ``signoff/pending``.
+specification added three cases (R2-1 to R2-3), and a review of the landed
+design added DR-15 to DR-22. Each row gives the failing case, its severity,
+the fix and the testbench or run that covers it. For DR-15 to DR-22 the status
+column gives what ``signoff run signoff/lodsah.toml`` showed with the drawn
+core extracted, at tt, ss_cold, ss_hot and ff_hot; the earlier rows keep the
+status of the schematic runs (``signoff sim signoff/lodsah.toml BENCH
+--corner CORNER``) unless they say otherwise. A row that is still open is
+also listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +113,9 @@ ff_hot); a row that is still open is also listed in ``signoff/pending``.
        isolated p-well.
      - Own rows ``switch_terminal_margin`` and ``switch_junction_margin``
        at every corner.
-     - Open. Terminal differences reach 25 mV above VDD and junctions 25 mV forward.
+     - Open. With the 6 um output switch cell, terminal differences reach
+       76 mV above VDD and junctions 76 mV forward at ss_hot (extracted core
+       in place).
    * - DR-12
      - The kit's skewed sections move N and P the other way from their
        names.
@@ -135,8 +140,46 @@ ff_hot); a row that is still open is also listed in ``signoff/pending``.
        ``bias_stack_margin`` at every corner.
      - Open. Every block starts at ss_cold on both ramps. Each stack is
        counted at the gate-source voltage of every device in it, and the
-       NMOS line stack (xmpc over the diode xmnc) leaves 0.132 V at
+       NMOS line stack (xmpc over the diode xmnc) leaves 0.134 V at
        ss_cold against 0.2 V. The beta-multiplier stack leaves 0.275 V there.
+   * - DR-15
+     - The OTA gain read 66.0 dB at ff_hot and 80.3 dB at ss_hot, because
+       rho = r_y / (gm2 r_x r_o1) moved from 1.2 at ss_cold to 5 to 8 at
+       ff_hot, so the MRGC added almost nothing where the gain was needed.
+     - serious
+     - Each follower source is a cascode on its own gate line, so r_y is a
+       gain times an r_o. The booster pairs, the ``mrgc_n`` booster load,
+       the input pair and the sources are longer, and the ``mrgc_n``
+       booster carries 20 uA so it recovers from a full slew within the
+       hold.
+     - ``ota_ac`` and ``ota_core_ac`` at every corner; ``mrgc_condition``
+       with the table in ``doc/mrgc_condition.rst``.
+     - Open. 93.9 dB at tt, 94.2 dB at ss_cold, 86.6 dB at ss_hot and
+       83.3 dB at ff_hot on the extracted core, four attempts recorded.
+   * - DR-16
+     - In the sample state the ``mrgc_n`` cascodes showed a negative
+       common-mode output resistance, since the tail degenerates the input
+       device in common mode and rho was sized for the differential mode.
+     - serious
+     - rho is sized for the larger, common-mode r_o1.
+     - ``mrgc_condition`` prints rho, the follower gain and the
+       improvement for both modes of every MRGC at every corner.
+     - Met. The smallest rho is 2.00 (ss_cold, common mode, extracted core), well above the follower gain of at most 0.99, so
+       every improvement, and with it the common-mode output resistance,
+       is positive.
+   * - DR-17
+     - As phi2 fell both outputs dropped together, and 10 ns into the next
+       hold the common mode was still about 120 mV low.
+     - serious
+     - The flip, short and ADC-load switches are their own 6 um cell
+       (at most 249 ohm, at ss_hot). The kick comes from the input switches: their
+       turn-off charge drops the floating bottom plates by about 0.4 V in
+       common mode before the flip switches close.
+     - ``sfdr`` prints the lowest and highest output over the run
+       (``output_rail_margin``) and the common mode 15 ns into each hold
+       (``hold_common_mode``), own rows at every corner.
+     - Open. The outputs stay at least 0.37 V from the rails, but the common
+       mode 15 ns into the hold is 81 to 121 mV low against 20 mV.
    * - DR-18
      - ``settling`` read its final value at 194 ns, inside the window it
        judges, so a slow doublet tail partly counted as final value.
@@ -149,6 +192,20 @@ ff_hot); a row that is still open is also listed in ``signoff/pending``.
        pytest feeds steps with a slow tail.
      - Met. The 194 ns values lie -6.1 and +1.3 uV from the held values at
        tt (settling 43.66 ns), and -14.0 and +0.9 uV at ss_cold (67.63 ns).
+   * - DR-19
+     - ``supply_current_ma`` read the bench supply, which also fed the
+       ADC-load switches.
+     - minor
+     - The ADC-load fixture has its own supply source, ``vdd_load``.
+     - ``sfdr`` reads the IP's own vdd.
+     - Met. 0.32 mA at tt.
+   * - DR-20
+     - The transistor SFDR at tt sits a few dB above a numerical floor.
+     - serious
+     - Show the figure converged and give the model the OTA's static
+       transfer curve.
+     - A recorded convergence run and ``model_check``.
+     - Open. It belongs to the behavioural model, which is not built yet.
    * - DR-21
      - ``lodsah/worst.py`` was used only by its own test.
      - minor
@@ -158,6 +215,14 @@ ff_hot); a row that is still open is also listed in ``signoff/pending``.
        output and ripple.
      - pytest feeds each pick unequal values in both orders.
      - Met.
+   * - DR-22
+     - The current-source drains read 0.243 to 0.296 V over the corners,
+       and ``mrgc_op`` had no mismatch run.
+     - serious
+     - An own row on ``mrgc_op`` over 5 fixed-seed samples.
+     - Own row ``current_source_drain_mismatch``.
+     - Open. The mismatch row is met (0.263 to 0.272 V over 5 samples at tt), but the drains are
+       not centred, because vref_n is 0.147 VDD and follows the supply.
    * - R2-1
      - A p-well tied to one terminal of an open switch is forward biased
        from the other terminal (0.6 V across the output short, up to

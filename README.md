@@ -21,48 +21,57 @@ over -40 to 125 C.
 
 ## Results
 
-Every figure below comes from the schematic, with estimated wire loads, and
-names the run that made it. A run is `signoff sim signoff/lodsah.toml BENCH
---corner CORNER`, with `--samples N` for the mismatch rows. The worst corner is
-given first.
+The OTA core is drawn, and every transistor row below is judged with its
+extracted netlist (capacitance only) in place of the schematic. The extracted
+figures come from `signoff run signoff/lodsah.toml`. The schematic figures come
+from `signoff sim signoff/lodsah.toml BENCH --schematic --samples 0` on the same
+netlists, where such a run was made; a dash marks a row whose schematic run was
+not repeated on this design. The worst corner is given first.
 
-| Row | Limit | Figure (schematic) | Run |
-|---|---|---|---|
-| sfdr_typical | at least 68 dB at tt | 108.2 dB | `sfdr`, tt |
-| sfdr | at least 68 dB | 84.3 dB at ss_hot (96.4 ff_hot, 108.1 ss_cold, 108.2 tt) | `sfdr`, each corner |
-| sfdr_mismatch | at least 68 dB | 106.5 dB, worst of 5 samples | `sfdr`, tt, 5 samples |
-| sfdr_stretch | at least 74 dB at tt (stretch) | 108.2 dB | `sfdr`, tt |
-| supply_current | at most 2 mA at tt | 0.30 mA | `sfdr`, tt |
-| settling | at most 80 ns to 0.05 % | 67.6 ns at ss_cold (52.8 ss_hot, 43.6 tt, 30.7 ff_hot) | `settling`, each corner |
-| ota_dc_gain | at least 85 dB | **66.0 dB at ff_hot, 80.3 dB at ss_hot, unmet** (90.8 tt, 97.1 ss_cold) | `ota_ac`, each corner |
-| hold_loop_phase_margin | at least 55 deg | 70.7 deg at ff_hot (71.5 ss_hot, 74.7 tt, 76.8 ss_cold) | `hold_loop`, each corner, outputs at 0 and +-0.3 V |
-| mrgc_loop_phase_margin | at least 45 deg | 50.0 deg at ff_hot (54.2 tt, 60.8 ss_hot, 62.8 ss_cold) | `mrgc_loops`, each corner |
-| cm_loop_phase_margin | at least 45 deg | 64.7 deg at ss_hot (66.0 ss_cold, 68.5 ff_hot, 69.2 tt) | `cm_loop`, each corner, both phases |
-| mrgc_condition | ratio at least 1 | 1.20 at ss_cold (1.48 tt, 2.29 ss_hot, 5.08 ff_hot) | `mrgc_condition`, each corner |
-| current_source_drain | 0.2 to 0.3 V | 0.243 V at ss_hot to 0.296 V at ff_hot | `mrgc_op`, each corner |
-| bias_stack_margin | at least 0.2 V | **0.132 V at ss_cold, unmet** (0.426 ss_hot, 0.503 tt, 0.896 ff_hot) | `bias_op`, each corner |
-| startup | 1 for every block and ramp | 1 for the bias generator, the four MRGCs and the CMFB, 1 us and 100 us ramps | `startup`, each corner |
-| output_common_mode | at most 20 mV from VDD/2 | 9.9 mV at ss_hot (3.4 ff_hot, 2.1 ss_cold, 2.0 tt) | `sfdr`, each corner |
-| output_common_mode_mismatch | at most 20 mV from VDD/2 | 11.2 mV, worst of 5 samples | `sfdr`, tt, 5 samples |
-| hold_loop_output_level | at most 10 mV | 0.21 mV at ss_hot | `hold_loop`, each corner |
-| switch_on_resistance | at most 35 ohm | 23.6 ohm at ss_hot (20.3 ff_hot, 15.5 ss_cold, 15.0 tt) | `switch`, each corner |
-| switch_flatness | at most 7 % | 3.6 % at ss_cold (3.2 ss_hot, 2.7 tt, 2.4 ff_hot) | `switch`, each corner |
-| switch_terminal_margin | at least 0 V | **-25 mV at ss_hot, unmet** (-24 ff_hot, -23 tt, -20 ss_cold) | `switch`, each corner |
-| switch_junction_margin | at least 0 V | **-25 mV at ss_hot, unmet** (-24 ff_hot, -23 tt, -20 ss_cold) | `switch`, each corner |
-| rout_ratio | at least 5 at tt (stretch) | 1.92, unmet | `rout`, tt |
-| offset | reported | -4.4 to +3.5 mV, sigma 2.1 mV over 10 samples | `offset`, tt, 10 samples |
-| snr | at least 66 dB (model) | not built, the model is pending | |
-| model_agreement | within 3 dB at tt | not built, the model is pending | |
-| core_area | reported | 68,409 um2, extracted layout (768.6 um by 89.0 um) | `signoff run signoff/ota_core.toml` |
+| Row | Limit | Extracted core | Schematic | Bench |
+|---|---|---|---|---|
+| sfdr_typical | at least 68 dB at tt | 108.7 dB | - | `sfdr`, tt |
+| sfdr | at least 68 dB | 91.9 dB at ss_hot (99.1 ss_cold, 105.6 ff_hot, 108.7 tt) | - | `sfdr`, each corner |
+| sfdr_mismatch | at least 68 dB | 111.6 dB, worst of 5 samples | - | `sfdr`, tt, 5 samples |
+| sfdr_stretch | at least 74 dB at tt (stretch) | 108.7 dB | - | `sfdr`, tt |
+| supply_current | at most 2 mA at tt | 0.32 mA | - | `sfdr`, tt |
+| settling | at most 80 ns to 0.05 % | 79.9 ns at ss_cold (61.1 ss_hot, 52.9 tt, 42.2 ff_hot) | 74.9 ns at ss_cold | `settling`, each corner |
+| ota_dc_gain | at least 85 dB | **83.4 dB at ff_hot, unmet** (86.7 ss_hot, 93.9 tt, 94.2 ss_cold) | 83.4 dB at ff_hot (86.6 ss_hot, 93.9 tt, 94.2 ss_cold) | `ota_ac`, each corner |
+| hold_loop_phase_margin | at least 55 deg | 58.4 deg at ff_hot (62.3 tt, 64.5 ss_hot, 66.6 ss_cold) | 59.5 deg at ff_hot (64.4 tt, 65.5 ss_hot, 69.0 ss_cold) | `hold_loop`, each corner, outputs at 0 and +-0.3 V |
+| mrgc_loop_phase_margin | at least 45 deg | 47.1 deg at ff_hot (50.1 tt, 55.4 ss_cold, 55.5 ss_hot) | 52.4 deg at ff_hot (55.7 tt, 60.3 ss_cold, 60.7 ss_hot) | `mrgc_loops`, each corner |
+| cm_loop_phase_margin | at least 45 deg | 49.6 deg at ss_cold (52.9 tt, 54.1 ss_hot, 54.6 ff_hot) | 47.6 deg at ss_cold (50.6 tt, 51.5 ss_hot, 52.5 ff_hot) | `cm_loop`, each corner, both phases |
+| mrgc_condition | ratio at least 1 | 2.00 at ss_cold (2.99 tt, 4.52 ss_hot, 14.1 ff_hot), both modes | 2.05 at ss_cold (2.99 tt, 4.59 ss_hot, 14.0 ff_hot) | `mrgc_condition`, each corner |
+| current_source_drain | 0.2 to 0.3 V | 0.238 V at ss_hot to 0.297 V at ff_hot | 0.238 to 0.296 V | `mrgc_op`, each corner |
+| current_source_drain_mismatch | 0.2 to 0.3 V | 0.263 to 0.272 V over 5 samples | - | `mrgc_op`, tt, 5 samples |
+| bias_stack_margin | at least 0.2 V | **0.134 V at ss_cold, unmet** (0.430 ss_hot, 0.507 tt, 0.902 ff_hot) | - | `bias_op`, each corner |
+| startup | 1 for every block and ramp | **0 at ss_hot, unmet**: the output common mode is 34 mV from VDD/2 2.19 us after the 1 us ramp, against 30 mV; every other block, ramp and corner reads 1 | - | `startup`, each corner |
+| output_common_mode | at most 20 mV from VDD/2 | 16.0 mV at ss_hot (7.5 tt, 6.7 ff_hot, 6.3 ss_cold) | - | `sfdr`, each corner |
+| output_common_mode_mismatch | at most 20 mV from VDD/2 | **22.5 mV, worst of 5 samples, unmet** | - | `sfdr`, tt, 5 samples |
+| hold_common_mode | at most 20 mV 15 ns into the hold | **120.9 mV at tt, unmet** (105.9 ss_cold, 100.6 ss_hot, 80.6 ff_hot) | - | `sfdr`, each corner |
+| output_rail_margin | at least 0 V | 0.375 V at ss_cold (0.388 ss_hot, 0.403 tt, 0.468 ff_hot) | - | `sfdr`, each corner |
+| hold_loop_output_level | at most 10 mV | 0.21 mV at ss_hot (0.20 ff_hot, 0.014 ss_cold, 0.010 tt) | - | `hold_loop`, each corner |
+| switch_on_resistance | at most 35 ohm | 23.6 ohm at ss_hot (20.2 ff_hot, 15.5 ss_cold, 15.0 tt) | - | `switch`, each corner |
+| output_switch_on_resistance | at most 300 ohm | 249 ohm at ss_hot (191 ff_hot, 164 ss_cold, 156 tt) | - | `switch`, each corner |
+| switch_flatness | at most 7 % | 3.6 % at ss_cold (3.2 ss_hot, 2.7 tt, 2.4 ff_hot) | - | `switch`, each corner |
+| switch_terminal_margin | at least 0 V | **-76 mV at ss_hot, unmet** (-51 ss_cold, -49 tt, -45 ff_hot) | - | `switch`, each corner |
+| switch_junction_margin | at least 0 V | **-76 mV at ss_hot, unmet** (-56 ss_cold, -49 tt, -47 ff_hot) | - | `switch`, each corner |
+| rout_ratio | at least 5 at tt (stretch) | **0.87, unmet** (MRGC 63 Mohm against 73 Mohm for the plain regulated cascode) | - | `rout`, tt, `signoff sim signoff/lodsah.toml rout --corner tt` |
+| offset | reported | -3.7 to +0.2 mV, mean -1.3 mV, sigma 1.3 mV over 10 samples | - | `offset`, tt, 10 samples |
+| snr | at least 66 dB (model) | not built, the model is pending | | |
+| model_agreement | within 3 dB at tt | not built, the model is pending | | |
+| core_area | reported | 68,409 um2 (768.6 um by 89.0 um) | | `signoff run signoff/ota_core.toml` |
 
 The rows that are not met, and the parts not built yet, are listed in
-`signoff/pending` with their reasons. Note that in the sample state the NMOS MRGCs
-show a negative common-mode output resistance, which the CMFB closes stably
-at every corner; `doc/design_failures.rst` gives the measurement. The three attempts at the OTA gain are in
-`doc/attempts/ota_dc_gain.rst`.
+`signoff/pending` with their reasons. The attempts at the OTA gain are in
+`doc/attempts/ota_dc_gain.rst`, the design condition of each MRGC at every corner
+in `doc/mrgc_condition.rst`, and the failures met on the way in
+`doc/design_failures.rst`. The circuit fault `tests/faults/swapped_booster_inputs.patch`
+swaps the `mrgc_n` booster inputs in the schematic and the layout alike, and
+`current_source_drain` catches it. The layout fault is in `signoff/ota_core.toml`.
 
-The spectrum below is the 64-point FFT of the held output at tt, from `make sim`
-(schematic, the `sfdr` run at tt).
+The spectrum below is the 64-point FFT of the held output at tt, from the `sfdr`
+run at tt of `signoff run signoff/lodsah.toml` (extracted core), drawn by
+`lodsah.post_sfdr --png`; `make sim` makes the same plot from a fresh run.
 
 ![Output spectrum at tt](doc/figures/spectrum_tt.png)
 
@@ -76,9 +85,9 @@ SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make sim` | Simulates the whole S/H at tt, prints SFDR and writes the spectrum to `doc/figures/spectrum_tt.png` |
-| `make test` | Runs pytest and `signoff run signoff/lodsah.toml` |
+| `make test` | Runs pytest, builds the layout and runs `signoff run` on `signoff/lodsah.toml` and `signoff/ota_core.toml` |
 | `make gmid` | Writes the gm/ID tables to `build/gmid/` |
-| `make fixtures` | Writes the probed copy of the top cell and the nodeset fixture for the loop testbenches |
+| `make fixtures` | Writes the flat view of the OTA core, the probed copy of the top cell and the nodeset fixture for the loop testbenches |
 | `make layout` | Writes the OTA core GDS to `build/gds/ota_core.gds` (needs gdstk) |
 | `make crossings` | Runs each block's shortest bench at the crossing corners of `bench/crossings.toml`, outside CI, and writes `doc/crossings.rst` from the logs (`CROSSINGS_DIR` sets where the runs go) |
 
@@ -103,12 +112,14 @@ instances.
 |---|---|---|---|
 | `clock_driver` | `netlist/clock_driver.spice` | Buffers phi1 and phi2 into the top-plate, input-switch and switch phases | Input switches open after the top plates |
 | `bootstrap_switch` | `netlist/bootstrap_switch.spice` | Bootstrapped NMOS switch, 60 um by 0.15 um, in an isolated p-well that follows the source only while it conducts | 14.6 to 15.0 ohm at tt, 22.9 to 23.6 ohm at ss_hot over +-0.3 V (`switch`) |
+| `output_switch` | `netlist/output_switch.spice` | Bootstrapped 6 um switch for the flips, the output short and the ADC-load fixture | At most 300 ohm over 0.51 to 1.11 V at ss_cold (`switch`) |
 | `sample_caps` | `netlist/sample_caps.spice` | Cs+ and Cs-, four 375 fF MIM units each | 1.50 pF per side |
 | `top_switches` | `netlist/top_switches.spice` | Top plates to vcmi during sampling, with half-size dummies | |
-| `ota_core` | `netlist/ota_core.spice` | Folded-cascode OTA, lvt PMOS input pair at 55 uA per side | 0.30 mA for the whole S/H at tt |
-| `mrgc_n`, `mrgc_p` | `netlist/mrgc_n.spice`, `netlist/mrgc_p.spice` | Modified regulated cascodes, each with its booster pair, follower and compensation | |
+| `ota_core` | `netlist/ota_core.spice` | Folded-cascode OTA, lvt PMOS input pair at 55 uA per side | 0.32 mA for the whole S/H at tt |
+| `mrgc_n`, `mrgc_p` | `netlist/mrgc_n.spice`, `netlist/mrgc_p.spice` | Modified regulated cascodes, each with its booster pair, follower, cascoded follower source and compensation | rho at least 2.0 in both modes (`doc/mrgc_condition.rst`) |
 | `bias_gen` | `netlist/bias_gen.spice` | Beta-multiplier reference with start-up, the bias lines, vref_n, vref_p, vcmi and vocm | |
 | `cmfb` | `netlist/cmfb.spice` | Switched-capacitor CMFB, 100 fF sense and 50 fF refresh capacitors | |
+| `ota_core` (flat) | `netlist/ota_core_flat.spice` | The four core files flattened, with inner nets named as the extraction names them (xcnp.t becomes xcnp_t), generated by `python3 -m lodsah.flat_core`; the benches probe the schematic and the drawn core by the same names | |
 | `ota_core_rgc` | `netlist/ota_core_rgc.spice` | The same OTA with plain regulated cascodes at equal current, for `rout` only | |
 
 ## Repository
