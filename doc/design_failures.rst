@@ -200,8 +200,9 @@ Hold loop short of margin on the first drawn core
    of its own fold, source and output nets next to each other, so those nets
    cross the channel as short jogs and the bias lines run its length. The
    fold nodes fell to 63 fF, the coupling between the halves to 0.15 fF in
-   all, and ``hold_loop`` rose to 61.9 deg at tt and 58.0 deg at ff_hot,
-   ``cm_loop`` to 53.2 and 54.6 deg.
+   all, and ``hold_loop`` rose to 62.3 deg at tt and 58.4 deg at ff_hot,
+   ``cm_loop`` to 52.9 and 54.6 deg (``signoff run signoff/lodsah.toml``, with the
+   widened vcbias replica of the previous entry in place).
 
 Settling bench misread the step at ff_hot
 -----------------------------------------

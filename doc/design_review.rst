@@ -154,8 +154,8 @@ also listed in ``signoff/pending``.
        hold.
      - ``ota_ac`` and ``ota_core_ac`` at every corner; ``mrgc_condition``
        with the table in ``doc/mrgc_condition.rst``.
-     - Open. 93.9 dB at tt, 94.2 dB at ss_cold, 86.6 dB at ss_hot and
-       83.3 dB at ff_hot on the extracted core, four attempts recorded.
+     - Open. 93.9 dB at tt, 94.2 dB at ss_cold, 86.7 dB at ss_hot and
+       83.4 dB at ff_hot on the extracted core, four attempts recorded.
    * - DR-16
      - In the sample state the ``mrgc_n`` cascodes showed a negative
        common-mode output resistance, since the tail degenerates the input

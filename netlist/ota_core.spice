@@ -16,8 +16,8 @@ xm1an foldn vcbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=20 ad=11.6 as=11.
 xm1bn foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 50 uA
 
 * sources
-xm2p srcp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=2 nf=12 ad=41.76 as=41.76 pd=289.16 ps=289.16 $ 45 uA, gm/ID 10, L 2 for r_o1 of the PMOS side
-xm2n srcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=2 nf=12 ad=41.76 as=41.76 pd=289.16 ps=289.16 $ 45 uA
+xm2p srcp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=2 nf=12 ad=41.76 as=41.76 pd=289.16 ps=289.16 $ 45 uA by its ratio to the L 1 PMOS line, 34 uA at tt, since L 2 carries less; L 2 for r_o1 of the PMOS side
+xm2n srcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=2 nf=12 ad=41.76 as=41.76 pd=289.16 ps=289.16 $ 45 uA by ratio, 34 uA at tt
 
 * cascodes
 xcnp outp foldp vref_n vbp vcas_p vdd vss mrgc_n

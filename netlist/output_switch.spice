@@ -3,7 +3,7 @@
 .subckt output_switch in out clk clk_n vdd vss
 
 * main switch, isolated p-well on deep n-well to vdd
-* 6 um gives 187 ohm at ss 1.62 V -40 C and 269 ohm at ss 1.62 V 125 C, against 300 ohm allowed.
+* 6 um gives 164 ohm at ss 1.62 V -40 C and 249 ohm at ss 1.62 V 125 C (switch bench), against 300 ohm allowed.
 * A tenth of the input switch, so its channel and overlap charge kick the outputs a tenth as much.
 xsw out gate in well sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 

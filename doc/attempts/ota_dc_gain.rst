@@ -2,8 +2,8 @@ OTA DC gain at the hot corners
 ==============================
 
 The OTA's DC gain must be at least 85 dB at every corner. With the drawn core
-extracted it reads 93.9 dB at tt, 94.2 dB at ss_cold, 86.6 dB at ss_hot and
-83.3 dB at ff_hot (``signoff run signoff/lodsah.toml``, bench ``ota_ac``), so
+extracted it reads 93.9 dB at tt, 94.2 dB at ss_cold, 86.7 dB at ss_hot and
+83.4 dB at ff_hot (``signoff run signoff/lodsah.toml``, bench ``ota_ac``), so
 the row is still missed at ff_hot and stays in ``signoff/pending``. The first
 three attempts below were made on the earlier topology, whose figures the
 analysis gives; the fourth changed the topology and is kept.
@@ -57,8 +57,8 @@ and ``mrgc_condition`` at ss_cold. None was kept.
    pairs went to L = 2 um (``mrgc_n``) and L = 1 um (``mrgc_p``), the
    ``mrgc_n`` booster load to L = 3 um, the input pair to L = 0.5 um and the
    sources to L = 2 um. rho then reads at least 2.0 in both modes at every
-   corner, and the gain rose to 93.8 dB at tt, 94.0 dB at ss_cold, 86.6 dB
-   at ss_hot and 83.3 dB at ff_hot on the extracted core (``signoff run
+   corner, and the gain rose to 93.9 dB at tt, 94.2 dB at ss_cold, 86.7 dB
+   at ss_hot and 83.4 dB at ff_hot on the extracted core (``signoff run
    signoff/lodsah.toml``). At ff_hot rho reads 36.7 for ``mrgc_n``, with a
    follower gain of 0.90 and a booster gain gm2 r_x of 23, so the MRGC
    improvement over a plain regulated cascode is 0.93 there. The NMOS side
@@ -69,7 +69,7 @@ and ``mrgc_condition`` at ss_cold. None was kept.
 Best figure
 -----------
 
-The committed design is attempt 4: 83.3 dB at ff_hot on the extracted core
+The committed design is attempt 4: 83.4 dB at ff_hot on the extracted core
 and 83.4 dB on the schematic (``signoff sim signoff/lodsah.toml ota_ac
 --corner ff_hot --schematic``), against 66.0 dB before the change. A fifth
 step was simulated on the schematic and not kept: the input pair at L = 1 um
