@@ -21,6 +21,7 @@ meas tran core_early find v(xdut.xota.xbias_core) at=1.19u
 meas tran vcbias find v(xdut.vcbias) at=1.59u
 meas tran vcbias_early find v(xdut.vcbias) at=1.19u
 meas tran tailr find v(xdut.xota.xbias_tailr) at=1.59u
+meas tran vbs find v(xdut.xota.vbs) at=1.59u
 
 * stop unless the core runs and has settled
 let pmos_vsg_v = vdd_level - vbp
@@ -46,6 +47,11 @@ let stack_margin_v = vdd_level - pmos_vsg_v - nmos_vgs_v
 print pmos_vsg_v nmos_vgs_v stack_margin_v
 echo "NMOS line, xmpc over xmnc"
 let nmos_vgs_v = vcbias
+let stack_margin_v = vdd_level - pmos_vsg_v - nmos_vgs_v
+print pmos_vsg_v nmos_vgs_v stack_margin_v
+echo "source line, xmpsb over xmnsb"
+let pmos_vsg_v = vdd_level - vbs
+let nmos_vgs_v = core
 let stack_margin_v = vdd_level - pmos_vsg_v - nmos_vgs_v
 print pmos_vsg_v nmos_vgs_v stack_margin_v
 

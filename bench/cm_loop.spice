@@ -26,11 +26,11 @@ foreach state 1 0
     echo "common-mode loop in the sample state"
   end
 
-  * clocked transient late in the 26th phase, after the CMFB has settled from power-up
+  * clocked transient late in the 16th phase, after the CMFB has settled from power-up
   if $state = 1
-    set window = ( 5.175u 5.19u )
+    set window = ( 3.175u 3.19u )
   else
-    set window = ( 5.035u 5.05u )
+    set window = ( 3.035u 3.05u )
   end
   tran 0.1n $window[2] 0 0.5n
   let last = length(time) - 1

@@ -22,17 +22,17 @@ xloads outp outn phi1 phi2 phi1_n phi2_n vdd_load 0 adc_loads
 foreach offset 0 0.3 -0.3
   echo "hold loop at output offset $offset V per side"
 
-  * clocked transient late in the 26th hold, after the CMFB has settled from power-up
+  * clocked transient late in the 16th hold, after the CMFB has settled from power-up
   alter voffset dc = $offset
   let target = 2*($offset)
   alter vtarget_diff dc = $&target
   alter vservo_enable dc = 1
-  tran 0.1n 5.19u 0 0.5n
+  tran 0.1n 3.19u 0 0.5n
   let last = length(time) - 1
   let tran_cm = (v(outp)[last] + v(outn)[last])/2
   set tran_cm_value = "$&tran_cm"
-  meas tran ripple_p pp v(outp) from=5.175u to=5.19u
-  meas tran ripple_n pp v(outn) from=5.175u to=5.19u
+  meas tran ripple_p pp v(outp) from=3.175u to=3.19u
+  meas tran ripple_n pp v(outn) from=3.175u to=3.19u
   let hold_ripple_mv = 1e3*(ripple_p + ripple_n)/2
   print hold_ripple_mv
   if hold_ripple_mv gt 10

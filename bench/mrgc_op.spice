@@ -12,8 +12,8 @@ xloads outp outn phi1 phi2 phi1_n phi2_n vdd_load 0 adc_loads
 .options method=gear
 
 .control
-* clocked transient late in the 26th hold, after the CMFB has settled from power-up
-tran 0.1n 5.19u 0 0.5n
+* clocked transient late in the 16th hold, after the CMFB has settled from power-up
+tran 0.1n 3.19u 0 0.5n
 let last = length(time) - 1
 let vdd_level = v(vdd)[0]
 

@@ -13,9 +13,9 @@ xloads outp outn phi1 phi2 phi1_n phi2_n vdd_load 0 adc_loads
 .save v(outp) v(outn)
 
 .control
-tran 0.1n 5.2u 0 0.5n
-meas tran held_p find v(outp) at=5.194u
-meas tran held_n find v(outn) at=5.194u
+tran 0.1n 3.2u 0 0.5n
+meas tran held_p find v(outp) at=3.194u
+meas tran held_n find v(outn) at=3.194u
 let offset_mv = (held_p - held_n)*1e3
 print offset_mv
 .endc

@@ -22,13 +22,13 @@ itest_n 0 xdut.top_n dc 0 ac -0.5
 .options method=gear
 
 .control
-* clocked transient late in the 26th hold, after the CMFB has settled from power-up
-tran 0.1n 5.19u 0 0.5n
+* clocked transient late in the 16th hold, after the CMFB has settled from power-up
+tran 0.1n 3.19u 0 0.5n
 let last = length(time) - 1
 let tran_cm = (v(outp)[last] + v(outn)[last])/2
 set tran_cm_value = "$&tran_cm"
-meas tran ripple_p pp v(outp) from=5.175u to=5.19u
-meas tran ripple_n pp v(outn) from=5.175u to=5.19u
+meas tran ripple_p pp v(outp) from=3.175u to=3.19u
+meas tran ripple_n pp v(outn) from=3.175u to=3.19u
 let hold_ripple_mv = 1e3*(ripple_p + ripple_n)/2
 print hold_ripple_mv
 if hold_ripple_mv gt 10

@@ -69,7 +69,9 @@ SIZE = {
     "bias_gen/xmsun": (10, 1, 2),
     "bias_gen/xmsuk": (1, 1, 1),
     "bias_gen/xmpc": (16, 1, 2),
-    "bias_gen/xmnc": (8.4, 2, 4),
+    "bias_gen/xmnc": (8.2, 2, 4),
+    "bias_gen/xmnsb": (10, 1, 2),
+    "bias_gen/xmpsb": (40, 2, 4),
     "bias_gen/xmpcn": (16, 1, 2),
     "bias_gen/xrcn": (0.69, 70, 1),
     "bias_gen/xmncd": (4, 0.5, 1),
@@ -430,7 +432,7 @@ def half(side):
     sinks = pair((f"ota_core/xm1a{side}", fold, "vcbias"), (f"ota_core/xm1b{side}", fold, "cmfb"), "n", False,
                  "vss", "vss", below=("drain A", "gate A"), above=("source", "gate B"), bare=("drain A", "drain B"))
     follower_above, follower_below = mrgc_p_parts(f"xcp{side}", out, source, "vref_p", "vcbias", "vcas_n")
-    current = device(f"ota_core/xm2{side}", "p", True, (source, "vbp", "vdd"), "vdd")
+    current = device(f"ota_core/xm2{side}", "p", True, (source, "vbs", "vdd"), "vdd")
     return [(cascode_above + [sinks], cascode_below),
             (follower_above, follower_below[:1] + [current] + follower_below[1:])]
 
@@ -457,6 +459,7 @@ def floorplan():
         device("bias_gen/xmnr", "n", False, ("vcmi", "vcbias", "vss"), "vss"),
         device("bias_gen/xmncd", "n", False, (diode_n, diode_n, "vss"), "vss"),
         device("bias_gen/xmncp", "n", False, ("vcas_p", "vcbias", "vss"), "vss"),
+        device("bias_gen/xmnsb", "n", True, ("vbs", core, "vss"), "vss"),
         device("bias_gen/xmsup", "p", True, (kick, "vss", "vdd"), "vdd"),
     ]
     bias_below = [
@@ -470,6 +473,7 @@ def floorplan():
         device("bias_gen/xmpr", "p", True, ("vcmi", "vcmi", tailr), tailr),
         device("bias_gen/xmpcn", "p", True, ("vcas_n", "vbp", "vdd"), "vdd"),
         device("bias_gen/xmpcd", "p", True, (diode_p, diode_p, "vdd"), "vdd"),
+        device("bias_gen/xmpsb", "p", True, ("vbs", "vbs", "vdd"), "vdd"),
     ]
     decoupling_above = [
         mim("bias_gen/xcvcb", "vcbias", "vss"),

@@ -39,8 +39,8 @@ xloads outp outn phi1 phi2 phi1_n phi2_n vdd 0 adc_loads
 
 # The hold_paths fixture supplies the 1 Gohm paths, the servos and the vhold sources.
 WHOLE_PRELUDE = """\
-* clocked transient late in the 26th hold, after the CMFB has settled from power-up
-tran 0.1n 5.19u 0 0.5n
+* clocked transient late in the 16th hold, after the CMFB has settled from power-up
+tran 0.1n 3.19u 0 0.5n
 let last = length(time) - 1
 let tran_cm = (v(outp)[last] + v(outn)[last])/2
 let tran_top = (v(xdut.top_p)[last] + v(xdut.top_n)[last])/2
@@ -52,8 +52,8 @@ set target_p = "$&tran_cm"
 set target_n = "$&tran_cm"
 
 * an output that still moves late in the hold gives no operating point to hold
-meas tran hold_ripple_p pp v(outp) from=5.17u to=5.19u
-meas tran hold_ripple_n pp v(outn) from=5.17u to=5.19u
+meas tran hold_ripple_p pp v(outp) from=3.17u to=3.19u
+meas tran hold_ripple_n pp v(outn) from=3.17u to=3.19u
 set ripple_p = "$&hold_ripple_p"
 set ripple_n = "$&hold_ripple_n"
 

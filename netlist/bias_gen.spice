@@ -1,6 +1,6 @@
 * Bias generator for the OTA
 
-.subckt bias_gen vbp vcbias vref_n vref_p vcas_n vcas_p vcmi vocm vdd vss
+.subckt bias_gen vbp vbs vcbias vref_n vref_p vcas_n vcas_p vcmi vocm vdd vss
 
 * beta multiplier core
 xmpa vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA, gm/ID 11, L 1, sets the PMOS line (5 uA per 8 um)
@@ -15,17 +15,21 @@ xmsun kick core vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 
 xmsuk vbp kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls vbp down until the core conducts
 
 * NMOS line and vcbias, a replica of the OTA sinks
-* The replica is 5 % wider than the sinks' density. The L = 2 um sources carry 20 to 30 % less
-* than their ratio to the L = 1 um PMOS line, so the sinks must carry less too, which leaves the
-* CMFB near vcbias and the static output common-mode error within about 10 mV.
 xmpc vcbias vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA
-xmnc vcbias vcbias vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=2 nf=4 ad=2.436 as=2.436 pd=17.38 ps=17.38 $ 10 uA, gm/ID 13, same L as the sinks
-
+* The sinks sit at 0.25 V of VDS and carry about 4 % less than this diode at 0.7 V. With the
+* exact width ratio the static output common mode read 12 mV high at tt, so the diode is 7 % narrower.
+xmnc vcbias vcbias vss vss sky130_fd_pr__nfet_01v8 w=8.2 l=2 nf=4 ad=2.378 as=2.378 pd=16.98 ps=16.98 $ 10 uA, gm/ID 13, the sinks' L
+* source line vbs
+* The OTA sources are L = 2 um for r_o1, and an L = 2 um device carries 20 to 30 % less than
+* its width ratio to the L = 1 um vbp line, so the sources get a diode of their own length.
+* Its current comes from the lvt core line, which keeps this stack well inside VDD.
+xmnsb vbs core vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA, mirror of xmn1
+xmpsb vbs vbs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 10 uA, 36 uA in each source by ratio
 * cascode gate lines, a diode and 0.2 V of res_high_po above each rail
 xmpcn vcas_n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA
 xrcn vcas_n cnd vss sky130_fd_pr__res_high_po w=0.69 l=70
 xmncd cnd cnd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA, the NMOS cascodes' kind and L
-xmncp vcas_p vcbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 9.5 uA, the vcbias replica is 5 % wider
+xmncp vcas_p vcbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 9.8 uA
 xrcp cpd vcas_p vss sky130_fd_pr__res_high_po w=0.69 l=70
 xmpcd cpd cpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA, the PMOS cascodes' kind and L
 

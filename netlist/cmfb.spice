@@ -5,9 +5,11 @@
 xsense_p outp cmfb sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xsense_n outn cmfb sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* refresh capacitors, 5x5 um (about 50 fF each)
-xrefresh_p top_p bottom_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xrefresh_n top_n bottom_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* refresh capacitors, equal to the sense capacitors
+* Equal capacitors halve the common-mode error every period, so the CMFB settles
+* within about 10 periods of power-up; 50 fF left a third of it each period.
+xrefresh_p top_p bottom_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xrefresh_n top_n bottom_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * Refresh while phi2s is high so that the hold phase sees only the sense
 * capacitors; the charge is shared back while phi1s is high, when the
