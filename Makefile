@@ -8,8 +8,12 @@ SIM_DIR = build/signoff/lodsah.sim.sfdr/spec/sfdr/tt
 CROSSINGS_CONFIG = bench/crossings.toml
 CROSSINGS_DIR ?= build/crossings
 CROSSINGS_BENCHES = switch mrgc_op ota_ac bias_op cm_loop clock_skew
+DATASHEET_CONFIG = bench/datasheet.toml
+DATASHEET_DIR ?= build/datasheet
+DATASHEET_CORNERS = tt ss_cold ss_hot ff_hot
+SETTLING_RUN ?= build/signoff/lodsah/spec/settling/tt
 
-.PHONY: all gmid fixtures sim test pytest signoff crossings clean layout
+.PHONY: all gmid fixtures sim test pytest signoff crossings datasheet-runs datasheet-plots datasheet-table clean layout
 
 all: gmid fixtures
 
@@ -53,6 +57,28 @@ crossings:
 	done
 	$(PYTHON) -m lodsah.crossings_table --config $(CROSSINGS_CONFIG) --runs $(CROSSINGS_DIR) \
 	  --benches $(CROSSINGS_BENCHES) --out doc/crossings.rst
+
+# MRGC against plain regulated cascodes, one corner at a time, outside CI
+# Every corner runs even when an earlier one fails; the table records the failure and make exits 1.
+datasheet-runs:
+	mkdir -p $(DATASHEET_DIR)
+	status=0; for corner in $(DATASHEET_CORNERS); do \
+	  echo "datasheet $$corner"; \
+	  signoff sim $(DATASHEET_CONFIG) cascode_compare --corner $$corner --out $(DATASHEET_DIR)/$$corner -j 1 \
+	    > $(DATASHEET_DIR)/$$corner.log 2>&1 || { echo "datasheet $$corner: signoff sim failed"; status=1; }; \
+	done; \
+	$(PYTHON) -m lodsah.cascode_table --runs $(DATASHEET_DIR) --corners $(DATASHEET_CORNERS) \
+	  --run-name "make datasheet-runs" --out doc/generated/cascode_table.rst || status=1; \
+	exit $$status
+
+# figures from the tt runs: a settling run of the sign-off and the comparison run above
+datasheet-plots:
+	$(PYTHON) -m lodsah.datasheet_plots --settling $(SETTLING_RUN) \
+	  --compare $(DATASHEET_DIR)/tt/spec/cascode_compare/tt --out doc/figures
+
+# row table from the last sign-off run
+datasheet-table:
+	$(PYTHON) -m lodsah.datasheet_table --values build/signoff/lodsah/spec/values.csv --out doc/generated/row_table.rst
 
 clean:
 	rm -rf build
