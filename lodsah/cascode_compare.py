@@ -26,6 +26,8 @@ OPEN_SUFFIX = "_open"
 RETURN_SUFFIX = "_follower"
 OUTPUT_ERROR_LIMIT_MV = 10.0
 RETURN_ERROR_LIMIT_NA = 10.0
+RETURN_ITERATIONS = 3
+FINAL_MARKER = "cascode_compare: last operating point"
 SWEEP = "ac dec 20 1m 10g"
 LOOP_SWEEP = "ac dec 20 100 100g"
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -181,78 +183,76 @@ def bench_text(kind, title, cell_name, ports, sides, hold_return=False):
                             sense="\n".join(sense), probes="\n".join(probes))
 
 
-def control_text(sides_by_kind, ports_by_kind):
-    """Operating point, impedance with and without the load, gain, and the Tian probes."""
-    lines = ["set num_threads=1", "set numdgt=10", "op"]
+def control_text(kind, sides, ports, hold_return):
+    """Operating point, impedance with and without the load, gain, and the Tian probes of one OTA."""
+    lines = ["set num_threads=1", "set numdgt=10"]
 
-    # set each constant return to its follower's current, twice, so the second op is consistent
-    held = [(kind, sides[(output, side)].source) for kind, cell, hold_return, _ in KINDS if hold_return
-            for sides in [sides_by_kind[kind]] for output in OUTPUTS for side in SIDES]
-    for _ in range(2):
-        for kind, source in held:
-            lines += [f"let follower = i(vfollow_{source}_{kind})", f"alter ireturn_{source}_{kind} dc = $&follower",
-                      f'set returned_{source}_{kind} = "$&follower"']
+    # set each constant return to its follower's current, then solve again
+    # Only the last operating point must converge without ngspice's transient fallback;
+    # the earlier ones only bring the returns close to their followers.
+    held = [sides[(output, side)].source for output in OUTPUTS for side in SIDES] if hold_return else []
+    for iteration in range(RETURN_ITERATIONS if hold_return else 1):
+        if iteration:
+            for source in held:
+                lines += [f"let follower = i(vfollow_{source}_{kind})",
+                          f"alter ireturn_{source}_{kind} dc = $&follower",
+                          f'set returned_{source}_{kind} = "$&follower"']
+        if iteration == (RETURN_ITERATIONS - 1 if hold_return else 0):
+            lines.append(f'echo "{FINAL_MARKER}"')
         lines.append("op")
-    for kind, source in held:
+    for source in held:
         lines += [f"let return_error_{source}_{kind}_na = 1e9*abs(i(vfollow_{source}_{kind}) - "
                   f"$returned_{source}_{kind})", f"print return_error_{source}_{kind}_na"]
-    for kind, *_ in KINDS:
-        lines += [f"let output_error_{kind}_mv = 1e3*max(abs(v(outp_{kind})-v(vdd_{kind})/2), "
-                  f"abs(v(outn_{kind})-v(vdd_{kind})/2))",
-                  f"print output_error_{kind}_mv",
-                  f"let supply_{kind}_ua = -1e6*i(vdd_{kind})",
-                  f"print supply_{kind}_ua"]
-        lines += [f"let output_branch_{kind}_ua = 1e6*abs(i(vsense_outp_n_{kind}))",
-                  f"print output_branch_{kind}_ua"]
+    lines += [f"let output_error_{kind}_mv = 1e3*max(abs(v(outp_{kind})-v(vdd_{kind})/2), "
+              f"abs(v(outn_{kind})-v(vdd_{kind})/2))",
+              f"print output_error_{kind}_mv",
+              f"let supply_{kind}_ua = -1e6*i(vdd_{kind})",
+              f"print supply_{kind}_ua",
+              f"let output_branch_{kind}_ua = 1e6*abs(i(vsense_outp_n_{kind}))",
+              f"print output_branch_{kind}_ua"]
 
     # differential output impedance, loaded, then with the loading capacitors removed
     for state in ("loaded", "unloaded"):
         if state == "unloaded":
-            for kind, *_ in KINDS:
-                lines += [f"alter {capacitor}_{kind} = 1e-21" for capacitor in LOAD_CAPACITORS]
-        for kind, *_ in KINDS:
-            lines += [f"alter itest_p_{kind} ac = 0.5", f"alter itest_n_{kind} ac = -0.5", SWEEP,
-                      f"let zout = v(outp_{kind}) - v(outn_{kind})", f"let output = v(outp_{kind})"]
-            saved = ["zout", "output"]
-            for side in SIDES:
-                found = sides_by_kind[kind][(OUTPUTS[0], side)]
-                source = f"{found.source}_{kind}" if found.source in ports_by_kind[kind] else f"x{kind}.{found.source}"
-                lines += [f"let current_{side} = i(vsense_outn_{side}_{kind}) - i(vsense_outp_{side}_{kind})",
-                          f"let source_{side} = v({source})",
-                          f"let booster_{side} = v({found.booster_output}_{kind})",
-                          f"let gate_{side} = v(x{kind}.{found.gate})"]
-                saved += [f"current_{side}", f"source_{side}", f"booster_{side}", f"gate_{side}"]
-            lines += [f"write impedance_{state}_{kind}.raw {' '.join(saved)}",
-                      f"alter itest_p_{kind} ac = 0", f"alter itest_n_{kind} ac = 0"]
+            lines += [f"alter {capacitor}_{kind} = 1e-21" for capacitor in LOAD_CAPACITORS]
+        lines += [f"alter itest_p_{kind} ac = 0.5", f"alter itest_n_{kind} ac = -0.5", SWEEP,
+                  f"let zout = v(outp_{kind}) - v(outn_{kind})", f"let output = v(outp_{kind})"]
+        saved = ["zout", "output"]
+        for side in SIDES:
+            found = sides[(OUTPUTS[0], side)]
+            source = f"{found.source}_{kind}" if found.source in ports else f"x{kind}.{found.source}"
+            lines += [f"let current_{side} = i(vsense_outn_{side}_{kind}) - i(vsense_outp_{side}_{kind})",
+                      f"let source_{side} = v({source})",
+                      f"let booster_{side} = v({found.booster_output}_{kind})",
+                      f"let gate_{side} = v(x{kind}.{found.gate})"]
+            saved += [f"current_{side}", f"source_{side}", f"booster_{side}", f"gate_{side}"]
+        lines += [f"write impedance_{state}_{kind}.raw {' '.join(saved)}",
+                  f"alter itest_p_{kind} ac = 0", f"alter itest_n_{kind} ac = 0"]
 
     # open-loop gain with the loading restored
-    for kind, *_ in KINDS:
-        lines += [f"alter {capacitor}_{kind} = {value}" for capacitor, value in
-                  zip(LOAD_CAPACITORS, ("1.5p", "1.5p", "1p", "1p", "0.1p", "0.1p"))]
-    for kind, *_ in KINDS:
-        lines += [f"alter vdrive_p_{kind} ac = 0.5", f"alter vdrive_n_{kind} ac = -0.5", SWEEP,
-                  f"let gain = (v(outp_{kind}) - v(outn_{kind}))/(v(inn_{kind}) - v(inp_{kind}))",
-                  f"write gain_{kind}.raw gain",
-                  f"alter vdrive_p_{kind} ac = 0", f"alter vdrive_n_{kind} ac = 0"]
+    lines += [f"alter {capacitor}_{kind} = {value}" for capacitor, value in
+              zip(LOAD_CAPACITORS, ("1.5p", "1.5p", "1p", "1p", "0.1p", "0.1p"))]
+    lines += [f"alter vdrive_p_{kind} ac = 0.5", f"alter vdrive_n_{kind} ac = -0.5", SWEEP,
+              f"let gain = (v(outp_{kind}) - v(outn_{kind}))/(v(inn_{kind}) - v(inp_{kind}))",
+              f"write gain_{kind}.raw gain",
+              f"alter vdrive_p_{kind} ac = 0", f"alter vdrive_n_{kind} ac = 0"]
 
     # Tian's injections at each outp follower gate, in the hold loop
     # The gates go to 1 Gohm so the flip capacitors close the hold loop above about 100 Hz.
     # An open-loop output is so stiff a load that the local loop has no gain at DC.
-    for kind, *_ in KINDS:
-        lines += [f"alter rgate_p_{kind} = 1e9", f"alter rgate_n_{kind} = 1e9"]
-    for kind, *_ in KINDS:
-        for side in SIDES:
-            found = sides_by_kind[kind][(OUTPUTS[0], side)]
-            drive, load = f"{found.booster_output}_{kind}", f"{found.follower_gate}_{kind}"
-            stem = f"loop_{kind}_{side}"
-            lines += [f"alter vloop_{side}_{kind} ac = 1", LOOP_SWEEP,
-                      f"let drive = v({drive})", f"let gate = v({load})",
-                      f"write {stem}_voltage.raw drive gate",
-                      f"alter vloop_{side}_{kind} ac = 0",
-                      f"alter iloop_{side}_{kind} ac = 1", LOOP_SWEEP,
-                      f"let into_gate = i(vloop_{side}_{kind})",
-                      f"write {stem}_current.raw into_gate",
-                      f"alter iloop_{side}_{kind} ac = 0"]
+    lines += [f"alter rgate_p_{kind} = 1e9", f"alter rgate_n_{kind} = 1e9"]
+    for side in SIDES:
+        found = sides[(OUTPUTS[0], side)]
+        drive, load = f"{found.booster_output}_{kind}", f"{found.follower_gate}_{kind}"
+        stem = f"loop_{kind}_{side}"
+        lines += [f"alter vloop_{side}_{kind} ac = 1", LOOP_SWEEP,
+                  f"let drive = v({drive})", f"let gate = v({load})",
+                  f"write {stem}_voltage.raw drive gate",
+                  f"alter vloop_{side}_{kind} ac = 0",
+                  f"alter iloop_{side}_{kind} ac = 1", LOOP_SWEEP,
+                  f"let into_gate = i(vloop_{side}_{kind})",
+                  f"write {stem}_current.raw into_gate",
+                  f"alter iloop_{side}_{kind} ac = 0"]
     return "\n".join(lines) + "\n"
 
 
@@ -266,30 +266,28 @@ def ota_cells(cells_path, root):
     return netlist
 
 
-def write_deck(directory, header, cells_path, root):
+def write_decks(directory, header, cells_path, root):
+    """One deck for each OTA, since ngspice finds the three operating points more surely apart."""
     netlist = ota_cells(cells_path, root)
-    copies, benches, sides_by_kind, ports_by_kind = [], [], {}, {}
+    decks = []
     for kind, cell_name, hold_return, title in KINDS:
         text, ports, sides = split_copy(netlist.subcircuits[cell_name], SPLIT_SUFFIX + kind, hold_return)
-        copies.append(text)
-        sides_by_kind[kind] = sides
-        ports_by_kind[kind] = ports
         for (output, side), found in sides.items():
             progress(f"{cell_name}: {side}MOS cascode on {output}, source {found.source}, gate {found.gate}, "
                      f"booster output {found.booster_output}")
-        benches.append(bench_text(kind, title, cell_name, ports, sides, hold_return))
-
-    copies_path = directory / "split_cells.spice"
-    copies_path.write_text("* OTAs with each cascode on its own output port and the outp followers opened\n"
-                           + "\n".join(copies))
-    deck = ["LODSAH MRGC against plain regulated cascodes",
-            f".include {header}", f".include {cells_path}",
-            f".include {root / 'netlist' / 'bias_gen.spice'}", f".include {root / 'netlist' / 'ota_core_rgc.spice'}",
-            f".include {copies_path}", "", *benches,
-            ".control", control_text(sides_by_kind, ports_by_kind), "quit 0", ".endc", ".end", ""]
-    deck_path = directory / "cascode_compare.cir"
-    deck_path.write_text("\n".join(deck))
-    return deck_path
+        copy_path = directory / f"split_{kind}.spice"
+        copy_path.write_text(f"* {cell_name} with each cascode on its own output port and the outp followers opened\n"
+                             + text)
+        deck = [f"LODSAH OTA with {title}",
+                f".include {header}", f".include {cells_path}",
+                f".include {root / 'netlist' / 'bias_gen.spice'}",
+                f".include {root / 'netlist' / 'ota_core_rgc.spice'}",
+                f".include {copy_path}", "", bench_text(kind, title, cell_name, ports, sides, hold_return),
+                ".control", control_text(kind, sides, ports, hold_return), "quit 0", ".endc", ".end", ""]
+        deck_path = directory / f"cascode_{kind}.cir"
+        deck_path.write_text("\n".join(deck))
+        decks.append(deck_path)
+    return decks
 
 
 def run(deck_path):
@@ -304,8 +302,11 @@ def run(deck_path):
     if result.returncode != 0 or errors:
         raise BenchError(f"ngspice failed (exit {result.returncode}): {'; '.join(errors[:3]) or 'no error line'}; "
                          f"see {log_path}")
-    if "transient op" in text.lower():
-        raise BenchError(f"the operating point in {log_path} came from ngspice's transient fallback")
+    final = text.split(FINAL_MARKER)
+    if len(final) != 2:
+        raise BenchError(f"{log_path} never reached the last operating point")
+    if "transient op" in final[-1].lower():
+        raise BenchError(f"the last operating point in {log_path} came from ngspice's transient fallback")
     values = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
@@ -403,6 +404,9 @@ def figures(directory, values):
     result["ratio"] = result["rout_mrgc_mohm"] / result["rout_rgc_mohm"]
     result["return_ratio"] = result["rout_mrgc_mohm"] / result["rout_held_mohm"]
     result["bandwidth_ratio"] = result["zout_bandwidth_mrgc_khz"] / result["zout_bandwidth_rgc_khz"]
+    bad = [name for name, value in result.items() if not math.isfinite(value)]
+    if bad:
+        raise BenchError(f"{', '.join(bad)} not finite")
     return result
 
 
@@ -415,17 +419,15 @@ def main():
         directory.mkdir(parents=True, exist_ok=True)
         for stale in directory.glob("*.raw"):
             stale.unlink()
-        deck_path = write_deck(directory, Path(os.environ["SIGNOFF_HEADER"]).resolve(),
-                               Path(os.environ["SIGNOFF_NETLIST"]).resolve(), Path.cwd().resolve())
-        result = figures(directory, run(deck_path))
+        values = {}
+        for deck_path in write_decks(directory, Path(os.environ["SIGNOFF_HEADER"]).resolve(),
+                                     Path(os.environ["SIGNOFF_NETLIST"]).resolve(), Path.cwd().resolve()):
+            values.update(run(deck_path))
+        result = figures(directory, values)
     except (BenchError, NetlistError, DeviceNotFound, OSError) as error:
         print(f"cascode_compare: error: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        if not math.isfinite(value):
-            print(f"cascode_compare: error: {name} is {value}", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
+    print("\n".join(f"{name} = {value:.6g}" for name, value in result.items()))
     return 0
 
 

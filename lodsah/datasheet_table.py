@@ -16,6 +16,7 @@ from lodsah.worst import pick_worst
 HEADER = ["row", "where", "value", "unit", "netlist"]
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 SAMPLE = re.compile(r"^(\S+) sample (\d+)$")
+NOT_SET = "not set"
 
 
 @dataclass
@@ -160,9 +161,9 @@ def limit_text(row):
 
 
 def cell_text(row, values):
-    """Worst figure of a place, or the range of a reported row; a dash where the row is not set."""
+    """Worst figure of a place, or the range of a reported row."""
     if not values:
-        return "-"
+        return NOT_SET
     picked = worst(row, values)
     if picked is not None:
         return number(picked)
@@ -224,7 +225,7 @@ def tables(rows, figures, source):
         if entry.elsewhere:
             cells = [cell_text(row, entry.by_corner.get(corner, [])) for corner in CORNERS]
             places = "; ".join(f"{cell_text(row, values)} ({where})" for where, values in entry.elsewhere.items())
-            cells[0] = "; ".join(item for item in (cells[0], places) if item != "-")
+            cells[0] = "; ".join(item for item in (cells[0], places) if item != NOT_SET)
         else:
             cells = [cell_text(row, entry.by_corner.get(corner, [])) for corner in CORNERS]
         corner_body.append([f"``{name}``", limit_text(row), *cells, unit, netlist])

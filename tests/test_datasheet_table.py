@@ -34,7 +34,7 @@ def test_known_values_give_their_table():
     rows = table_rows(text)
 
     # limit, tt, ss_cold, ss_hot, ff_hot, unit, netlist
-    assert rows["gain"] == ["at least 85", "91.20", "94.20", "-", "83.37", "dB", "schematic"]
+    assert rows["gain"] == ["at least 85", "91.20", "94.20", "not set", "83.37", "dB", "schematic"]
     assert rows["settling"][1:3] == ["52.90", "79.94"]
     assert rows["drain"][1] == "0.2963"
     assert rows["area"][1] == "68,409 (the bounding box of core)"
