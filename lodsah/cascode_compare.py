@@ -32,9 +32,11 @@ SWEEP = "ac dec 20 1m 10g"
 LOOP_SWEEP = "ac dec 20 100 100g"
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
-# Both OTAs get exactly this loading: the hold phase's flip capacitors, ADC loads and
+# Every OTA gets exactly this loading: the hold phase's flip capacitors, ADC loads and
 # CMFB sense capacitors, with the top plates and the CMFB input driven through 50 ohm.
 # The servos are integrators that set the outputs at VDD/2 and are open above 1 mHz.
+# Their reach is bounded by tanh, because an unbounded CMFB servo let ngspice settle
+# on an operating point with the CMFB input at hundreds of volts.
 OTA_BENCH = """\
 * OTA with {title}
 vdd_{k} vdd_{k} 0 {{vdd}}
@@ -42,17 +44,18 @@ x{k} inp_{k} inn_{k} outp_{k} outn_{k} cmfb_{k} vcmi_{k} vocm_{k} vcbias_{k} vdd
 {sense}
 bservo_d_{k} 0 servo_d_{k} i = 1e-9*(v(outp_{k})-v(outn_{k}))
 cservo_d_{k} servo_d_{k} 0 1
-rservo_d_{k} servo_d_{k} 0 1e18
+rservo_d_{k} servo_d_{k} 0 1e12
 bservo_c_{k} 0 servo_c_{k} i = 1e-9*((v(outp_{k})+v(outn_{k}))/2-v(vdd_{k})/2)
 cservo_c_{k} servo_c_{k} 0 1
-rservo_c_{k} servo_c_{k} 0 1e18
-bgate_p_{k} gate_p_{k} 0 v = v(vcmi_{k}) - v(servo_d_{k})/2
-bgate_n_{k} gate_n_{k} 0 v = v(vcmi_{k}) + v(servo_d_{k})/2
+rservo_c_{k} servo_c_{k} 0 1e12
+bgate_p_{k} gate_p_{k} 0 v = v(vcmi_{k}) - 0.05*tanh(10*v(servo_d_{k}))
+bgate_n_{k} gate_n_{k} 0 v = v(vcmi_{k}) + 0.05*tanh(10*v(servo_d_{k}))
 vdrive_p_{k} gate_p_{k} drive_p_{k} dc 0 ac 0
 vdrive_n_{k} gate_n_{k} drive_n_{k} dc 0 ac 0
 rgate_p_{k} drive_p_{k} inp_{k} 50
 rgate_n_{k} drive_n_{k} inn_{k} 50
-bcmfb_{k} cmfb_source_{k} 0 v = v(vcbias_{k}) + v(servo_c_{k})
+bcmfb_{k} cmfb_source_{k} 0 v = v(vcbias_{k}) + 0.4*tanh(2.5*v(servo_c_{k}))
+.nodeset v(servo_d_{k})=0 v(servo_c_{k})=0
 rcmfb_{k} cmfb_source_{k} cmfb_{k} 50
 
 * hold loading
@@ -209,7 +212,11 @@ def control_text(kind, sides, ports, hold_return):
               f"let supply_{kind}_ua = -1e6*i(vdd_{kind})",
               f"print supply_{kind}_ua",
               f"let output_branch_{kind}_ua = 1e6*abs(i(vsense_outp_n_{kind}))",
-              f"print output_branch_{kind}_ua"]
+              f"print output_branch_{kind}_ua",
+              f"let cmfb_level_{kind}_v = v(cmfb_{kind})",
+              f"print cmfb_level_{kind}_v",
+              f"let supply_{kind}_v = v(vdd_{kind})",
+              f"print supply_{kind}_v"]
 
     # differential output impedance, loaded, then with the loading capacitors removed
     for state in ("loaded", "unloaded"):
@@ -369,6 +376,10 @@ def figures(directory, values):
         if error is None or not error <= OUTPUT_ERROR_LIMIT_MV:
             raise BenchError(f"the {kind} OTA's outputs miss VDD/2 by {error} mV (limit {OUTPUT_ERROR_LIMIT_MV:g} mV)")
         result[f"output_error_{kind}_mv"] = error
+        level, supply = values.get(f"cmfb_level_{kind}_v"), values.get(f"supply_{kind}_v")
+        if level is None or supply is None or not 0 < level < supply:
+            raise BenchError(f"the {kind} OTA's CMFB input sits at {level} V, outside the supply")
+        result[f"cmfb_level_{kind}_v"] = level
         for name in (f"supply_{kind}_ua", f"output_branch_{kind}_ua"):
             if name not in values:
                 raise BenchError(f"ngspice printed no {name}")
