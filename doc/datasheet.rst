@@ -1,0 +1,511 @@
+LODSAH datasheet
+================
+
+LODSAH is a fully differential flip-around sample-and-hold for the front end of
+a 12-bit sensor ADC on SKY130 (sky130A). It samples a 1.2 Vppd input at
+5 MS/s on two 1.5 pF MIM capacitors through bootstrapped NMOS switches, then
+flips the capacitors around a folded-cascode OTA and drives the ADC's sampling
+capacitor with the held sample. The four cascodes of the OTA are modified
+regulated cascodes (MRGC), in which a source follower sits between each
+booster and its cascode gate and returns its drain current to the cascode
+source. A switched-capacitor CMFB holds the output common mode at VDD/2, and
+one self-starting bias generator feeds every block. The cell runs from one
+supply of 1.62 to 1.98 V over -40 to 125 C and has no trim.
+
+Block diagram
+-------------
+
+::
+
+             phi1d                 phi1e (top plates to vcmi)
+  inp --[bootstrap_switch]--+--||Cs+||--+-----------+
+                            |           |  ota_core |--+-- outp --> ADC load
+                            +--[output_switch, phi2]---+
+  inn --[bootstrap_switch]--+--||Cs-||--+-----------+--+-- outn --> ADC load
+                            +--[output_switch, phi2]---+
+  outp --[output_switch, phi1]-- outn          outp, outn --> cmfb --> ota_core
+  phi1, phi2 --> clock_driver --> phi1e, phi1d, phi1s, phi2s and complements
+
+``ota_core`` contains the input pair, the sinks and sources, two ``mrgc_n``,
+two ``mrgc_p`` and the bias generator ``bias_gen``. The other blocks are
+``clock_driver``, ``bootstrap_switch`` (input switches), ``output_switch``
+(flip and output-short switches), ``sample_caps``, ``top_switches`` and
+``cmfb``.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - inp, inn
+     - input
+     - 1.2 Vppd full scale, common mode VDD/2, from a 50 ohm source per side
+   * - outp, outn
+     - output
+     - Held output, common mode VDD/2, valid at 194 ns of each 200 ns period
+   * - phi1, phi2
+     - input
+     - Non-overlapping sample and hold phases, driven through 50 ohm with
+       0.2 ns edges
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Supply
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 125 C
+   * - Sample rate
+     - 5 MS/s (200 ns period)
+   * - Input and output range
+     - 1.2 Vppd, common mode VDD/2
+   * - Sample phase
+     - phi1 high from 0 to 95 ns of each period
+   * - Hold phase
+     - phi2 high from 100 to 195 ns, at least 5 ns of non-overlap
+   * - Load
+     - 1 pF MIM capacitor per side behind a switch of kit devices, connected
+       during phi2 and reset to the opposite full scale during phi1
+
+The cell makes the top-plate phase phi1e and the delayed input phase phi1d
+itself, so you supply only phi1 and phi2. The top plates open first and the
+input switches 0.5 to 2 ns later (bottom-plate sampling). Read the held output
+at the end of phi2. Every sign-off figure below comes from that bench
+arrangement.
+
+Area
+----
+
+The drawn OTA core (``ota_core`` with its MRGCs and the bias generator)
+measures 768.6 um by 89.0 um, 68,409 um2, from ``signoff run
+signoff/ota_core.toml`` at commit 188a00a. The other blocks are not drawn yet, so the area of
+the whole cell is not known.
+
+Performance
+-----------
+
+The table below gives the worst figure of every sign-off row at each corner.
+It is generated from the ``spec/values.csv`` of ``signoff run
+signoff/lodsah.toml`` at commit 188a00a. In that run the OTA core is its
+extracted layout (capacitance only) and every other block is schematic with
+estimated wire loads. The Netlist column repeats the label of the run's
+``values.csv``, which is ``schematic`` for every simulated row and
+``configured`` for the figures that the configuration itself supplies. The
+extracted OTA core was in the circuit nevertheless, and the run's notes name
+every other block as simulated from its SPICE netlist. The corners are tt
+(1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot
+(1.98 V, 125 C), with the passives high at the slow corners and low at the
+fast one. Rows with mismatch samples follow in their own table,
+each sample taken at its own worst figure.
+
+.. include:: generated/row_table.rst
+
+The table gives figures only. The rows that this run misses are listed with
+their causes in ``signoff/pending``: ``ota_dc_gain`` at ff_hot, ``startup`` at
+ss_hot, ``bias_stack_margin`` at ss_cold, ``output_common_mode_mismatch`` on
+one of its five samples, ``hold_common_mode``, ``switch_terminal_margin`` and
+``switch_junction_margin`` at every corner, and the stretch row
+``rout_ratio``. The SNR and the model agreement (``snr``,
+``model_agreement``) have no figure, because the behavioural model is not
+built yet.
+
+The same benches were run on the schematic of the OTA core, on the netlists of
+commit 188a00a (``signoff sim signoff/lodsah.toml BENCH --schematic --samples
+0``, at each row's corners), for the rows below only. Every other row was not
+repeated on the schematic of this design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Schematic, worst corner
+     - Extracted core, worst corner
+   * - ``settling``
+     - 74.9 ns at ss_cold
+     - 79.9 ns at ss_cold
+   * - ``ota_dc_gain``
+     - 83.4 dB at ff_hot
+     - 83.4 dB at ff_hot
+   * - ``hold_loop_phase_margin``
+     - 59.5 deg at ff_hot
+     - 58.4 deg at ff_hot
+   * - ``mrgc_loop_phase_margin``
+     - 52.4 deg at ff_hot
+     - 47.1 deg at ff_hot
+   * - ``cm_loop_phase_margin``
+     - 47.6 deg at ss_cold
+     - 49.6 deg at ss_cold
+   * - ``mrgc_condition``
+     - 2.05 at ss_cold
+     - 2.00 at ss_cold
+   * - ``current_source_drain``
+     - 0.238 to 0.296 V
+     - 0.238 to 0.297 V
+
+Settling
+~~~~~~~~
+
+.. figure:: figures/settling_step.png
+   :alt: Rising 1.2 V hold step at tt and its error against the held value
+
+   Rising step of the ``settling`` bench at tt, from the run folder of
+   ``signoff run signoff/lodsah.toml`` at commit 188a00a (extracted OTA core,
+   other blocks schematic), drawn by ``make datasheet-plots``. The lower panel
+   gives the error against the value held 2.09 us after the step, with the
+   0.05 % band (0.6 mV). It settles in 52.9 ns.
+
+Spectra
+~~~~~~~
+
+The transistor and model spectra at tt, side by side, will be drawn by the
+behavioural model's own script. That plot is pending, because the model is
+not built yet.
+
+Offset
+~~~~~~
+
+LODSAH has no trim, so its offset is given untrimmed. The ``offset`` row runs
+the whole sample-and-hold with shorted inputs over 10 fixed-seed mismatch
+samples at tt. The output offset lies between -3.7 and +0.2 mV, with a mean of
+-1.3 mV and a sigma of 1.3 mV (extracted OTA core, commit 188a00a). You must
+calibrate it out in the ADC if it matters to you.
+
+Start-up
+~~~~~~~~
+
+The ``startup`` bench ramps VDD from 0 V in 1 us and in 100 us, with the clocks
+running and the CMFB capacitors uncharged, and reads one figure for the bias
+generator, each MRGC and the CMFB on each ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Result (commit 188a00a, extracted OTA core)
+   * - tt
+     - every block starts on both ramps
+   * - ss_cold
+     - every block starts on both ramps
+   * - ss_hot
+     - every block starts, but 2.19 us after the 1 us ramp the output common
+       mode is still 34 mV from VDD/2 against the bench's 30 mV, so the row
+       reads 0 there and is unmet
+   * - ff_hot
+     - every block starts on both ramps
+
+The switched-capacitor CMFB closes only part of its error in each period, so
+the clocked sign-off benches warm up for 25 periods (5 us) before they read
+anything. Allow at least as long after power-up before you use the output.
+
+Corner crossings
+~~~~~~~~~~~~~~~~
+
+Each block's shortest bench is also run once outside CI at the crossings that
+the supply and temperature ranges allow: fast and cold at high supply, fast and
+hot at low supply, both skews at both supply and temperature ends, and the
+passives against the transistors. ``make crossings`` writes that table to
+``doc/crossings.rst``. It has not been run on the drawn core yet, so the table
+is pending.
+
+MRGC against the plain regulated cascode
+----------------------------------------
+
+How the comparison is made
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The command bench ``cascode_compare`` in ``bench/datasheet.toml`` simulates
+three OTAs, each in its own deck and in exactly the same loading:
+
+* the product OTA, ``ota_core``, as the configuration gives it (the extracted
+  core, or its schematic with ``--schematic``);
+* ``ota_core_rgc``, the plain regulated cascode cell of the ``rout`` row, a
+  schematic with estimated wire loads, in which each follower drains to a rail
+  and the sinks and sources are narrowed by the follower current;
+* a copy of the product OTA whose four followers drain into a bench node held
+  at the cascode source's voltage, while a bench current source returns their
+  DC current to the cascode source. This is a plain regulated cascode at
+  exactly equal current. Every device keeps the operating point of the MRGC,
+  and only the follower's signal current no longer returns to the cascode
+  source. Its currents are set from the follower currents and checked after
+  the last operating point, to within 10 nA.
+
+The loading is that of the hold phase: the 1.5 pF flip capacitors, the 1 pF ADC
+loads behind 100 ohm and the 0.1 pF CMFB sense capacitors on each output. The
+gates and the CMFB input are driven through 50 ohm by servos that set both
+outputs at VDD/2 and are open above 1 mHz. In a copy of each OTA the NMOS and
+the PMOS cascode of each output are brought out to their own port through a
+0 V source, so the bench reads the output resistance of each side. The local
+loops are opened at the gate of each outp follower and read by Tian's method,
+with the gates on 1 Gohm so that the flip capacitors close the hold loop.
+
+``make datasheet-runs`` runs ``signoff sim bench/datasheet.toml
+cascode_compare --corner CORNER`` at each corner in turn and writes the table
+below. In each cell the three figures are, in order, the MRGC, the plain
+regulated cascode cell and the MRGC with its followers on a constant return.
+Output resistance is for the differential mode, per side, at 1 mHz.
+
+.. include:: generated/cascode_table.rst
+
+.. figure:: figures/output_impedance.png
+   :alt: Differential output impedance against frequency for the three OTAs
+
+   Differential output impedance at tt, with the OTA alone and in the hold
+   loading, from ``make datasheet-runs`` (``signoff sim bench/datasheet.toml
+   cascode_compare --corner tt``) at commit cb82f9d. The MRGC and its
+   constant-return copy are the extracted core. The plain regulated cascode
+   cell is schematic with estimated wire loads.
+
+.. figure:: figures/ota_gain.png
+   :alt: Open-loop gain and phase of the MRGC OTA
+
+   Open-loop differential gain and phase of the product OTA in the hold
+   loading at tt, from the same run (extracted core). The gain rises again
+   above 1 GHz because the flip capacitors feed the gates straight through to
+   the outputs.
+
+What the figures show
+~~~~~~~~~~~~~~~~~~~~~
+
+At tt on the extracted core the MRGC OTA has 63.1 Mohm of differential output
+resistance, against 72.6 Mohm for the plain regulated cascode cell and
+58.1 Mohm for the same OTA with its followers on a constant return. The ratio
+of 0.87 that the ``rout`` row reads is therefore not the MRGC's own effect.
+The MRGC is 1.09 times its constant-return copy, and the plain cell is 1.25
+times that copy because it is sized differently.
+
+The NMOS side sets the output resistance. At tt it gives 94.3 Mohm against
+191 Mohm for the PMOS side, so it carries two thirds of the output
+conductance. Each side's resistance is the product of two terms that the bench
+reads at 1 mHz: the output voltage over the cascode source voltage (the
+cascode's own gain, raised by the booster loop) and the resistance that the
+output current meets at the cascode source.
+
+.. list-table:: Terms of the output resistance at tt (extracted core)
+   :header-rows: 1
+
+   * - Side and OTA
+     - Output over source
+     - Resistance at the source (kohm)
+     - Side resistance (Mohm)
+   * - NMOS, MRGC
+     - 4384
+     - 21.5
+     - 94.3
+   * - NMOS, constant return
+     - 4385
+     - 19.5
+     - 85.6
+   * - NMOS, plain cell
+     - 5164
+     - 19.9
+     - 103.0
+   * - PMOS, MRGC
+     - 1780
+     - 107.4
+     - 191.1
+   * - PMOS, constant return
+     - 1780
+     - 101.5
+     - 180.6
+   * - PMOS, plain cell
+     - 1877
+     - 131.2
+     - 246.3
+
+Removing the follower's signal return leaves the cascode's gain unchanged to
+four figures and lowers only the resistance at the source, from 21.5 to
+19.5 kohm on the NMOS side and from 107.4 to 101.5 kohm on the PMOS side. This
+is the mechanism of the MRGC paper: the returned current raises the source
+resistance by 1 / (1 - G/rho), with G the follower gain and rho = r_y /
+(gm2 r_x r_o1) in differential mode. With G = 0.921 and rho = 9.97 on the NMOS
+side, and G = 0.987 and rho = 17.8 on the PMOS side (``mrgc_condition`` at tt,
+MRGC design condition table), that factor is 1.10 and 1.06, as measured.
+
+The same holds at every corner. Over the four corners the MRGC gives 1.02
+(ff_hot) to 1.13 (ss_cold) over its constant-return copy, and each side's
+factor lies within 0.3 % of 1 / (1 - G/rho) from the design condition table.
+The factor is largest at ss_cold, where rho is smallest, and smallest at
+ff_hot, where rho is largest. The NMOS side has the lower resistance at every
+corner.
+
+The term that limits the improvement is therefore rho, and rho cannot come
+down towards G in this OTA. The design condition must hold in common mode
+too, where the tail degenerates the input device and r_o1 is 3.3 times larger
+(64.8 against 19.4 kohm at tt), so rho is 3.3 times smaller. rho also falls by
+a third from tt to ss_cold. The smallest rho of the whole design is 2.00, in
+common mode at ss_cold. To reach a factor of 5 in differential mode at tt, rho
+would have to be 1.15 there, which puts the common-mode rho near 0.23 at
+ss_cold, far below G, and turns the common-mode output resistance negative
+(the failing case of DR-16). Even with the common-mode rho at ss_cold brought
+down to G, and with the same ratios between modes and corners, the
+differential factor at tt would stay near 1.25. The stretch row of 5 is out
+of reach for this structure, and it stays printed as unmet.
+
+The plain regulated cascode cell of the ``rout`` row is not the MRGC less its
+return, so it is not at equal current either. Its NMOS-side booster tail is
+half the width of the one in ``mrgc_n`` (16 um in 2 fingers against 32 um in
+4), so that booster carries half the current and has more gain (65.6 against
+56.5). Its NMOS cascode is 16 by 0.7 um against 12 by 0.5 um. On the PMOS side
+its sources are narrowed by the follower current, so the resistance at the
+cascode source is 131 kohm against 101.5 kohm. Its output branch carries
+26.1 uA against 24.7 uA, and the cell draws 299.7 uA against 312.1 uA. These
+differences make the cell 1.20 times the constant-return copy on the NMOS side
+and 1.36 times on the PMOS side, more than the MRGC's own 1.10 and 1.06, and
+so the ``rout`` row reads 0.87.
+
+The bandwidth over which the output impedance holds improves a little. With
+the OTA unloaded the impedance falls 3 dB at 62.0 kHz for the MRGC and at
+54.9 kHz for its constant-return copy (extracted core), a factor of 1.13 at a
+resistance 1.09 times higher, so the MRGC also shows the smaller effective
+output capacitance that the paper predicts. Over the corners the bandwidth
+factor is 1.07 (ss_cold) to 1.21 (ff_hot). On the schematic, without the
+extracted wiring, it is 1.25 at tt (160 against 129 kHz, ``signoff sim
+bench/datasheet.toml cascode_compare --corner tt --schematic`` at commit
+cb82f9d). The plain cell's figure (36.9 kHz) carries estimated wire loads
+instead of extracted ones, so its bandwidth is not compared. In the hold
+loading the 2.6 pF on each output sets the bandwidth near 1 kHz for all three
+OTAs.
+
+The local loops keep their margin. In this bench's hold loading the MRGC loops
+read 54.4 deg (NMOS) and 50.1 deg (PMOS) at tt, the constant-return copy
+55.3 and 55.2 deg and the plain cell 63.2 and 59.8 deg. The sign-off row
+``mrgc_loop_phase_margin`` reads the MRGC loops in the whole sample-and-hold
+and is the binding figure (50.1 deg at tt, 47.1 deg at ff_hot).
+
+Against the paper
+~~~~~~~~~~~~~~~~~
+
+The MRGC paper (Ben-Esmael, Mathew, Hart and Hayatleh, Technique for
+increasing the output impedance of CMOS regulated cascode circuits, section 3
+and its Table 1) simulates one 10 uA current source on 0.35 um devices from a
+1 V supply. Its figures are those of a single cascode, while LODSAH's are those
+of the OTA's output, with the NMOS and the PMOS side in parallel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Paper, 0.35 um, 1 V
+     - LODSAH at tt, extracted core
+   * - Output resistance, regulated cascode
+     - 636 Mohm
+     - 58.1 Mohm (constant return)
+   * - Output resistance, MRGC
+     - 6.68 Gohm
+     - 63.1 Mohm
+   * - Improvement
+     - 10.5
+     - 1.09 (1.02 to 1.13 over the corners)
+   * - Impedance bandwidth, regulated cascode
+     - 55.6 kHz
+     - 54.9 kHz (OTA unloaded)
+   * - Impedance bandwidth, MRGC
+     - 389 kHz
+     - 62.0 kHz (OTA unloaded)
+   * - Local loop phase margin
+     - 47 deg
+     - 50.1 deg in the whole S/H (``mrgc_loops``), 47.1 deg at ff_hot
+   * - Supply and temperature
+     - 1 V, one temperature
+     - 1.62 to 1.98 V, -40 to 125 C
+
+The paper's tenfold improvement needs rho just above G at one supply and one
+temperature. LODSAH must keep rho above G in both modes at every corner, so
+the same mechanism gives 1.02 to 1.13 here over the corners.
+
+What changed on SKY130, and why
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Reason
+   * - Each booster senses its cascode source with a differential pair of the
+       opposite type, against vref_n or vref_p
+     - A common-source booster of the cascode's own type would hold the source
+       at one VGS. The opposite-type pair holds the current-source drains at
+       0.2 to 0.3 V (0.238 to 0.297 V measured), so the 0.3 V swing per side
+       survives 1.62 V at ss_cold.
+   * - Followers are lvt devices (pfet_01v8_lvt in ``mrgc_n``,
+       nfet_01v8_lvt in ``mrgc_p``)
+     - The ``mrgc_n`` booster output sits at s + VGS(M0) - VSG(M3). With a
+       pfet_01v8 follower it fell to about 0.09 V at tt and below 0 V at slow
+       PMOS and cold (DR-1), so the booster left saturation. With the lvt
+       follower it reads 0.25 V at ss_cold.
+   * - The ``mrgc_p`` follower sits in an isolated p-well in deep n-well, tied
+       to its source u
+     - An NMOS follower with its body on vss has G near 0.8, which caps the
+       improvement at 4 (DR-7). In its own p-well G is 0.987 at tt. The layout
+       rings the well with a p-tap on u inside the deep n-well and an n-well
+       ring on vdd at its edge.
+   * - Well ties: the ``mrgc_n`` follower's n-well on u, the ``mrgc_n``
+       booster pair's wells on vdd, the input pair's wells on the tail
+     - The follower's own well removes its body effect (G 0.921 at tt). The
+       booster pair keeps its wells on vdd rather than on its common source,
+       because the body effect then lifts that node and keeps the pair
+       saturated at ff_hot.
+   * - Each follower source is a cascode on its own gate line (vcas_n, vcas_p),
+       of the booster's device kind and length family
+     - With one device as r_y, rho moved from 1.2 at ss_cold to 5 to 8 at
+       ff_hot, because its numerator was one r_o and its denominator a gain
+       times an r_o (DR-15). A cascoded r_y is a gain times an r_o too. rho
+       now spans 2.00 (common mode, ss_cold) to 14.1 (common mode, ff_hot) on
+       the NMOS side, which still spreads it by a factor of 7.
+   * - rho is sized for the common-mode r_o1, and reads at least 2.00 at every
+       corner
+     - The tail degenerates the input device in common mode, and the paper
+       does not consider that mode. A common-mode rho below G gave a
+       negative output resistance in the sample state (DR-16).
+   * - Supply and temperature range
+     - 1.62 to 1.98 V and -40 to 125 C against the paper's 1 V at one
+       temperature. The booster gain rises as temperature falls, and the
+       condition must hold at the coldest corner, which is what holds the
+       improvement near 1.1 at tt.
+
+Design review
+-------------
+
+The design review's findings, their fixes and the runs that cover them are
+kept in the Design review page of this documentation. At commit 188a00a these
+findings are still open:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Status
+   * - DR-6, noise excess of the sinks and sources
+     - Open. It is judged by the model's SNR, and the model is not built.
+   * - DR-11, terminal and junction margins of the switches
+     - Open. Terminal differences exceed VDD and junctions are forward biased
+       by up to 76 mV at ss_hot.
+   * - DR-12, skewed corners
+     - Open. The crossing runs have not been made on the drawn core.
+   * - DR-14, bias stacks within VDD - 0.2 V
+     - Open. The NMOS line stack leaves 0.134 V at ss_cold, although every
+       block starts there on both ramps.
+   * - DR-15, OTA gain at the hot corners
+     - Open. 83.4 dB at ff_hot against 85 dB, after four recorded attempts.
+   * - DR-17, output common mode early in the hold
+     - Open. 81 to 121 mV from VDD/2 15 ns into the hold against 20 mV.
+   * - DR-20, transistor SFDR shown converged, model given the OTA's curve
+     - Open. It belongs to the model, which is not built.
+   * - DR-22, current-source drains centred near 0.25 V
+     - Half done. The mismatch row is met, but vref_n follows the supply, so
+       the drains are not centred.
+
+Every other finding (DR-1 to DR-5, DR-7 to DR-10, DR-13, DR-16, DR-18, DR-19,
+DR-21 and R2-1 to R2-3) is recorded there as met or fixed.
