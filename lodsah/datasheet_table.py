@@ -197,7 +197,7 @@ def list_table(header, body, widths=None):
     lines.append("")
     for row in [header, *body]:
         lines.append(f"   * - {row[0]}")
-        lines += [f"     - {item}" for item in row[1:]]
+        lines += [f"     - {item}".rstrip() for item in row[1:]]
     return lines
 
 
