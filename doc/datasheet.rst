@@ -252,7 +252,9 @@ with the gates on 1 Gohm so that the flip capacitors close the hold loop.
 
 ``make datasheet-runs`` runs ``signoff sim bench/datasheet.toml
 cascode_compare --corner CORNER`` at each corner in turn and writes the table
-below. In each cell the three figures are, in order, the MRGC, the plain
+below. The table comes from its run at commit cb82f9d, in which the MRGC and
+its constant-return copy are the extracted core and the plain cell is
+schematic with estimated wire loads. In each cell the three figures are, in order, the MRGC, the plain
 regulated cascode cell and the MRGC with its followers on a constant return.
 Output resistance is for the differential mode, per side, at 1 mHz.
 
