@@ -226,13 +226,15 @@ How the comparison is made
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The command bench ``cascode_compare`` in ``bench/datasheet.toml`` simulates
-three OTAs, each in its own deck and in exactly the same loading:
+three OTAs, each in its own deck and in exactly the same loading. It is a
+command rather than a plain deck because it works on copies of the configured
+netlist, as the MRGC sign-off benches do. The three OTAs are:
 
 * the product OTA, ``ota_core``, as the configuration gives it (the extracted
-  core, or its schematic with ``--schematic``);
+  core, or its schematic with ``--schematic``),
 * ``ota_core_rgc``, the plain regulated cascode cell of the ``rout`` row, a
   schematic with estimated wire loads, in which each follower drains to a rail
-  and the sinks and sources are narrowed by the follower current;
+  and the sinks and sources are narrowed by the follower current,
 * a copy of the product OTA whose four followers drain into a bench node held
   at the cascode source's voltage, while a bench current source returns their
   DC current to the cascode source. This is a plain regulated cascode at
