@@ -217,3 +217,38 @@ Settling bench misread the step at ff_hot
    are still shorted. Only the direction check uses it; the settling time is
    still counted from the step against the held final value, and tt, ss_cold
    and ss_hot read the same figures as before (ff_hot reads 42.2 ns).
+
+Sources mirrored from a line of another length
+----------------------------------------------
+
+:Seen: the static output common mode sat 7.5 mV from VDD/2 at tt and 16.0 mV
+   at ss_hot (``sfdr``), one mismatch sample read 22.5 mV against 20 mV, and
+   ``startup`` at ss_hot read 34 mV 2.19 us after the 1 us ramp. Settling at
+   ss_cold took 79.9 ns against 80 ns.
+:Cause: the L = 2 um sources took their gate from the L = 1 um vbp line and
+   carried 20 to 30 % less than their width ratio, by an amount that moved
+   with the corner. The sinks, mirrored from an L = 2 um replica, did not
+   follow, so the CMFB absorbed the difference as a static offset, and the
+   rising output slewed on about 30 uA at ss_cold.
+:Fix: the sources now mirror an L = 2 um diode of their own (``vbs``, fed
+   from the lvt core line), at 36 uA by ratio. The vcbias replica was set
+   from the measured balance (the sinks at 0.25 V of VDS carry about 4 % less
+   than their diode). Settling at ss_cold fell to 63.9 ns and the static
+   common mode to 2.1 mV at tt (``signoff sim signoff/lodsah.toml settling
+   --corner ss_cold`` and ``sfdr --corner tt``, extracted core, commit
+   c169faa). At the design ratio of 45 uA the core's gain at ff_hot fell to
+   80.1 dB (``signoff run signoff/ota_core.toml``), so 36 uA was kept.
+
+CMFB settling from power-up
+---------------------------
+
+:Seen: the output common mode needed about 25 periods after power-up to come
+   within a few millivolts, so every held-state testbench warmed up for
+   5.19 us, and ``startup`` at ss_hot read 34 mV after 2.19 us.
+:Cause: the 50 fF refresh capacitors against the 100 fF sense capacitors
+   closed only a third of the error each period.
+:Fix: the refresh capacitors now equal the sense capacitors, so half of the
+   error goes each period. ``startup`` at ss_hot now reads 13 mV after
+   2.19 us, the held-state testbenches warm up for 3.19 us, and the
+   common-mode loop keeps 47.8 deg at ss_cold (``cm_loop``, extracted core,
+   commit c169faa).

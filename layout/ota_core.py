@@ -32,8 +32,8 @@ GAP = 2.0
 # device sizes: total width, length, drawn fingers (MOS); w, l (MIM); w, l, count (poly resistor chains)
 SIZE = {
     "ota_core/xmtail": (176, 1, 22),
-    "ota_core/xminp": (216, 0.5, 16),
-    "ota_core/xminn": (216, 0.5, 16),
+    "ota_core/xminp": (432, 1, 32),
+    "ota_core/xminn": (432, 1, 32),
     "ota_core/xm1ap": (40, 2, 20),
     "ota_core/xm1bp": (40, 2, 20),
     "ota_core/xm1an": (40, 2, 20),
