@@ -8,8 +8,9 @@ SIM_DIR = build/signoff/lodsah.sim.sfdr/spec/sfdr/tt
 CROSSINGS_CONFIG = bench/crossings.toml
 CROSSINGS_DIR ?= build/crossings
 CROSSINGS_BENCHES = switch mrgc_op ota_ac bias_op cm_loop clock_skew
+CONVERGENCE_DIR ?= build/convergence/runs
 
-.PHONY: all gmid fixtures sim test pytest signoff crossings clean layout
+.PHONY: all gmid fixtures sim test pytest signoff crossings sfdr-convergence clean layout
 
 all: gmid fixtures
 
@@ -53,6 +54,12 @@ crossings:
 	done
 	$(PYTHON) -m lodsah.crossings_table --config $(CROSSINGS_CONFIG) --runs $(CROSSINGS_DIR) \
 	  --benches $(CROSSINGS_BENCHES) --out doc/crossings.rst
+
+# sfdr at tt as in CI and with reltol and the time step halved, outside CI
+sfdr-convergence: layout fixtures
+	$(PYTHON) -m lodsah.sfdr_convergence deck
+	signoff sim bench/convergence.toml sfdr sfdr_fine --corner tt --samples 0 --out $(CONVERGENCE_DIR) -j 1
+	$(PYTHON) -m lodsah.sfdr_convergence compare --runs $(CONVERGENCE_DIR)
 
 clean:
 	rm -rf build
