@@ -56,9 +56,11 @@ crossings:
 	  --benches $(CROSSINGS_BENCHES) --out doc/crossings.rst
 
 # sfdr at tt as in CI and with reltol and the time step halved, outside CI
+# A missed row does not stop the comparison, which fails by itself when a run left no waveform.
 sfdr-convergence: layout fixtures
 	$(PYTHON) -m lodsah.sfdr_convergence deck
-	signoff sim bench/convergence.toml sfdr sfdr_fine --corner tt --samples 0 --out $(CONVERGENCE_DIR) -j 1
+	signoff sim bench/convergence.toml sfdr sfdr_fine --corner tt --samples 0 --out $(CONVERGENCE_DIR) -j 1 \
+	  || echo "sfdr-convergence: signoff sim exited with $$?, so a row was missed or a run failed"
 	$(PYTHON) -m lodsah.sfdr_convergence compare --runs $(CONVERGENCE_DIR)
 
 clean:

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy import signal
+from scipy import interpolate, signal
 
 from lodsah import spectrum
 
@@ -115,8 +115,8 @@ def parameters_from(data, origin="parameters"):
         raise ParameterError(f"{origin}: switch_resistance_ohm must be positive")
     if not values["poles_hz"].size or np.any(values["poles_hz"].real >= 0):
         raise ParameterError(f"{origin}: poles_hz must hold at least one pole, every one in the left half-plane")
-    if values["zeros_hz"].size >= values["poles_hz"].size:
-        raise ParameterError(f"{origin}: the settling response needs fewer zeros than poles")
+    if values["zeros_hz"].size > values["poles_hz"].size:
+        raise ParameterError(f"{origin}: the settling response has more zeros than poles")
     return Parameters(**values)
 
 
@@ -185,14 +185,14 @@ def track(input_wave, instants, parameters):
     return level
 
 
-def charge_injection(level, parameters):
-    """Charge-referred step at the sampling edges, per side.
+def charge_injection(sampled, parameters):
+    """Differential charge-referred error added at the sampling edges.
 
-    dv = q_inj / Cs = offset + slope (v - VDD/2). Bottom-plate sampling leaves only the top-plate
-    switches' charge, which is near constant (Razavi, Design of Analog CMOS Integrated Circuits,
-    Switched-Capacitor Circuits, charge injection cancellation).
+    dv = q_inj / Cs = offset + slope vs. Bottom-plate sampling leaves the top-plate switches' charge,
+    which is near constant and common to both sides, so only a small linear part remains
+    (Razavi, Design of Analog CMOS Integrated Circuits, Switched-Capacitor Circuits, charge injection).
     """
-    return parameters.injection_offset_v + parameters.injection_slope * (level - parameters.vdd / 2)
+    return parameters.injection_offset_v + parameters.injection_slope * sampled
 
 
 def sampled_noise_variance(temperature_k, capacitance_f, beta=1.0):
@@ -213,10 +213,15 @@ def finite_gain(sampled, dc_gain_db, beta):
 def static_curve(output, parameters):
     """OTA input that holds a differential output, from the transfer curve in the hold configuration.
 
-    vin = f(vout), a degree-7 least-squares fit to the measured sweep.
+    vin = f(vout), a cubic spline through the measured sweep. A polynomial over the whole sweep
+    cannot follow both the near-linear middle and the compression at its ends.
     """
-    fit = np.polyfit(parameters.curve_output_v, parameters.curve_input_v, 7)
-    return np.polyval(fit, output)
+    output = np.asarray(output, dtype=float)
+    low, high = parameters.curve_output_v[0], parameters.curve_output_v[-1]
+    if np.any(output < low) or np.any(output > high):
+        raise ValueError(f"an output of {output.min():.4g} to {output.max():.4g} V lies outside "
+                         f"the measured transfer curve, {low:.4g} to {high:.4g} V")
+    return interpolate.CubicSpline(parameters.curve_output_v, parameters.curve_input_v)(output)
 
 
 def held_output(sampled, parameters, curve=static_curve):
@@ -299,11 +304,8 @@ def simulate(parameters, points=POINTS, signal_bin=SIGNAL_BIN, amplitude=AMPLITU
 
     # track and sample each side
     instants = np.arange(points) * parameters.period_s + parameters.sample_instant_s
-    sampled = []
-    for sign in (1, -1):
-        bottom = track(side(sign), instants, parameters)
-        sampled.append(bottom + charge_injection(bottom, parameters))
-    differential = sampled[0] - sampled[1]
+    differential = track(side(1), instants, parameters) - track(side(-1), instants, parameters)
+    differential = differential + charge_injection(differential, parameters)
 
     # add the sampled kT/C noise
     generator = np.random.default_rng(seed)

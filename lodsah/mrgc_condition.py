@@ -427,8 +427,11 @@ def common_mode_conductance(values, device, s, tail):
     return g_d / (1 + transconductance * 2 / g_tail)
 
 
-def run_ngspice(deck_path, log_path):
-    """Run one batch deck and return its log text, failing on any error."""
+def run_ngspice(deck_path, log_path, held=True):
+    """Run one batch deck and return its log text, failing on any error.
+
+    With held, the log must also show the held operating point, found by Newton.
+    """
     progress(f"running ngspice on {deck_path.name}")
     # Unbuffer ngspice so that its notes land after the marker they follow.
     command = ["ngspice", "-b", deck_path.name]
@@ -442,6 +445,8 @@ def run_ngspice(deck_path, log_path):
     if result.returncode != 0 or errors:
         shown = "; ".join(errors[:3]) or "no error line"
         raise BenchError(f"ngspice failed on {deck_path.name} (exit {result.returncode}): {shown}; see {log_path}")
+    if not held:
+        return text
     held = text.split(HELD_MARKER, 1)
     if len(held) != 2:
         raise BenchError(f"{log_path} never reached the held operating point")

@@ -5,7 +5,10 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from lodsah import spectrum
+from lodsah.model_bench import spice_number
 from lodsah.wrdata import read_wrdata
 
 SOURCE_DECK = Path("bench/sfdr.spice")
@@ -13,19 +16,10 @@ FINE_DECK = Path("build/convergence/sfdr_fine.spice")
 OPTIONS_LINE = re.compile(r"^\.options\b(.*)\breltol=([0-9.eE+-]+)(.*)$", re.MULTILINE)
 TRAN_LINE = re.compile(r"^tran[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]*$", re.MULTILINE)
 START, PERIOD, OFFSET, POINTS, SIGNAL_BIN = 5e-6, 200e-9, 194e-9, 64, 31
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 def progress(message):
     print(f"sfdr_convergence: {message}", file=sys.stderr, flush=True)
-
-
-def seconds(text):
-    """Value of a SPICE time such as 0.5n."""
-    match = re.fullmatch(r"([0-9.]+(?:[eE][+-]?[0-9]+)?)([fpnum]?)s?", text.lower())
-    if not match:
-        raise ValueError(f"cannot read the time {text!r}")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
 def fine_deck(text):
@@ -39,7 +33,7 @@ def fine_deck(text):
     text = OPTIONS_LINE.sub(lambda match: f".options{match.group(1)}reltol={reltol / 2:g}{match.group(3)}", text)
 
     step, stop, start, largest = trans[0]
-    fine = f"tran {seconds(step) / 2:g} {stop} {start} {seconds(largest) / 2:g}"
+    fine = f"tran {spice_number(step) / 2:g} {stop} {start} {spice_number(largest) / 2:g}"
     text = TRAN_LINE.sub(fine, text)
     title, body = text.split("\n", 1)
     header = (f"{title}, reltol and time step halved\n"
@@ -47,12 +41,16 @@ def fine_deck(text):
     return header + body, reltol, fine
 
 
-def measured_sfdr(folder, bench, corner="tt"):
-    """SFDR of one run's wave file, sampled as the sfdr bench's post script samples it."""
+def measured_spectrum(folder, bench, corner="tt"):
+    """SFDR, largest spur and median floor of one run's wave file, sampled as the sfdr bench samples it."""
     path = Path(folder) / "spec" / bench / corner / "sfdr_wave.txt"
     time, value = read_wrdata(path)
     samples = spectrum.sample_waveform(time, value, START, PERIOD, OFFSET, POINTS)
-    return spectrum.measure(samples, SIGNAL_BIN, points=POINTS)["sfdr_db"]
+    figures = spectrum.measure(samples, SIGNAL_BIN, points=POINTS)
+    bins, level = spectrum.spectrum_dbc(samples, SIGNAL_BIN)
+    harmonics = spectrum.harmonic_bins(SIGNAL_BIN, POINTS)
+    floor = [value for index, value in zip(bins, level) if index not in harmonics and index != SIGNAL_BIN]
+    return figures["sfdr_db"], figures["spur_bin"], float(np.median(floor))
 
 
 def main(argv=None):
@@ -74,13 +72,17 @@ def main(argv=None):
             return 0
 
         # compare the two runs
-        base = measured_sfdr(arguments.runs, "sfdr")
-        fine = measured_sfdr(arguments.runs, "sfdr_fine")
+        base, base_bin, base_floor = measured_spectrum(arguments.runs, "sfdr")
+        fine, fine_bin, fine_floor = measured_spectrum(arguments.runs, "sfdr_fine")
     except (OSError, ValueError) as error:
         print(f"sfdr_convergence: error: {error}", file=sys.stderr)
         return 1
     print(f"sfdr_db = {base:.4f}")
+    print(f"spur_bin = {base_bin}")
+    print(f"floor_median_dbc = {base_floor:.2f}")
     print(f"sfdr_fine_db = {fine:.4f}")
+    print(f"spur_bin_fine = {fine_bin}")
+    print(f"floor_median_fine_dbc = {fine_floor:.2f}")
     print(f"sfdr_change_db = {abs(fine - base):.4f}")
     return 0
 

@@ -1,0 +1,527 @@
+# Block runs that feed the behavioural model
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lodsah import model, netlist_find
+from lodsah.mrgc_condition import (KIT_PREFIXES, BenchError, ValueTable, check_names, check_outputs,
+                                   circuit_netlist, held_op_control, include_files, run_ngspice, setup)
+from lodsah.netlist_find import DeviceNotFound, NetlistError
+from lodsah.rawfile import RawFileError, read_vectors
+from lodsah.wrdata import read_wrdata
+
+PERIOD = 200e-9
+LEVELS = np.round(np.arange(-0.35, 0.351, 0.05), 3)
+RON_OFFSET = 0.01
+STEP_LOW_START = 4.6e-6
+STEP_HIGH_START = 4.8e-6
+QUIET_START = 5.0e-6
+HOLD_SAMPLE = 194e-9
+LINEAR_FROM = 120e-9
+STEP_V = 0.3
+CURVE_SWEEP = "dc vtarget_diff -1.26 1.26 0.06"
+CURVE_OPTIONS = "option reltol=1e-6 vntol=1e-10"
+AC_SWEEP = "ac dec 20 1 10g"
+# noise on the ADC load's sampling capacitors, which the next stage takes at the end of the hold
+NOISE_SWEEP = "noise v(xloads.xload_p.sample,xloads.xload_n.sample) itest_p dec 10 1k 10g 1"
+FIT_BAND = (1e4, 3e9)
+FIT_TOLERANCE = 0.01
+FIT_ORDERS = range(1, 8)
+SPICE_SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+                  "f": 1e-15, "a": 1e-18}
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+
+BLOCKS_CIRCUIT = """\
+* supply and clocks
+vdd vdd 0 {{vdd}}
+xphases phi1 phi2 phi1_n phi2_n phases
+
+* input switch on-resistance, one level a period from the third, out 10 mV above in
+vron_in ron_in 0 pwl({levels_in})
+vron_out ron_out 0 pwl({levels_out})
+xron ron_in ron_out phi1 phi1_n vdd 0 bootstrap_switch
+
+* sampling capacitors alone, one side driven
+vcap_top cap_top 0 dc 0 ac 0
+vcap_bottom cap_bottom 0 dc 0 ac 1
+xcaps cap_top cap_bottom cap_spare_top cap_spare_bottom 0 sample_caps
+vcap_spare_top cap_spare_top 0 dc 0
+vcap_spare_bottom cap_spare_bottom 0 dc 0
+"""
+
+BLOCKS_CONTROL = """\
+set num_threads=1
+
+* capacitance of one sampling capacitor
+ac lin 1 1meg 1meg
+let sampling_capacitance = abs(i(vcap_top))/(2*pi*1e6)
+print sampling_capacitance
+
+* on-resistance over the levels
+tran 0.05n {stop} 0 0.2n
+wrdata ron_wave.txt v(ron_in) v(ron_out) i(vron_out)
+"""
+
+HOLD_CIRCUIT = """\
+* supply, clocks, input steps and ADC load
+* The input is VDD/2 but for a full-scale negative sample in period 23 and a positive one in 24,
+* changed while the input switches are open, so the hold settles back to zero before the operating point.
+vdd vdd 0 {{vdd}}
+xphases phi1 phi2 phi1_n phi2_n phases phi1_dc=0 phi2_dc={{vdd}}
+vinp inp_source 0 dc {{vdd/2}} pwl(0 {{vdd/2}} 4.55u {{vdd/2}} 4.551u {{vdd/2-0.3}} 4.75u {{vdd/2-0.3}}
++ 4.751u {{vdd/2+0.3}} 4.95u {{vdd/2+0.3}} 4.951u {{vdd/2}})
+vinn inn_source 0 dc {{vdd/2}} pwl(0 {{vdd/2}} 4.55u {{vdd/2}} 4.551u {{vdd/2+0.3}} 4.75u {{vdd/2+0.3}}
++ 4.751u {{vdd/2-0.3}} 4.95u {{vdd/2-0.3}} 4.951u {{vdd/2}})
+rinp inp_source inp 50
+rinn inn_source inn 50
+xdut inp inn outp outn phi1 phi2 vdd 0 ota_outp ota_outn ota_cmfb cmfb {top}
+xloads outp outn phi1 phi2 phi1_n phi2_n vdd 0 adc_loads
+
+* differential test current into the top plates, for .ac and as the .noise input
+itest_p 0 xdut.top_p dc 0 ac 0.5
+itest_n 0 xdut.top_n dc 0 ac -0.5
+
+* The default sparse solver is used because KLU gives wrong .noise results.
+.options method=gear sparse
+"""
+
+HOLD_AFTER_OP = """\
+* clocked transient for the steps, sampling edges and injection
+setplot tran1
+let output_diff = v(outp) - v(outn)
+wrdata hold_wave.txt output_diff v(xdut.top_p) v(xdut.top_n) v(xdut.bottom_p) v(xdut.bottom_n) v(xdut.phi1e) v(xdut.phi2s)
+
+* gain and closed-loop response
+{ac}
+let output_ac = v(outp) - v(outn)
+let input_ac = v(xdut.top_n) - v(xdut.top_p)
+write model_ac.raw output_ac input_ac
+
+* hold-phase noise sampled by the ADC load, each device's share
+{noise}
+setplot noise2
+write model_noise.raw
+
+* static transfer curve of the OTA in the hold configuration
+{options}
+{curve}
+let output_dc = v(outp) - v(outn)
+let input_dc = v(xdut.top_n) - v(xdut.top_p)
+write model_curve.raw output_dc input_dc
+"""
+
+
+def progress(message):
+    print(f"model_bench: {message}", file=sys.stderr, flush=True)
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?[a-z]*", text.lower())
+    if not match:
+        raise NetlistError(f"cannot read the value {text!r}")
+    return float(match.group(1)) * SPICE_SUFFIXES.get(match.group(2) or "", 1.0)
+
+
+def write_deck(settings, name, title, body, control):
+    """Write a deck and its .spiceinit into the run folder."""
+    (settings.directory / ".spiceinit").write_text(SPICEINIT)
+    path = settings.directory / f"{name}.cir"
+    path.write_text("\n".join([title, body, ".control", control, "quit 0", ".endc", ".end", ""]))
+    return path
+
+
+def includes(settings, files):
+    return "\n".join([f".include {settings.header}"] + [f".include {path}" for path in files]) + "\n\n"
+
+
+# Switch and capacitors
+
+def level_pwl(offset, vdd):
+    """PWL points that hold each level for one period from the third, changed mid-hold."""
+    points = [(0.0, vdd / 2 + LEVELS[0] + offset)]
+    for index, level in enumerate(LEVELS):
+        change = 550e-9 + PERIOD * (index - 1)
+        if index:
+            points.append((change + 1e-9, vdd / 2 + level + offset))
+        points.append((change + PERIOD, vdd / 2 + level + offset))
+    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+
+
+def measure_blocks(settings, vdd):
+    files = [settings.cells, settings.root / "bench" / "fixtures" / "stimulus.spice"]
+    stop = 400e-9 + PERIOD * LEVELS.size
+    body = includes(settings, files) + BLOCKS_CIRCUIT.format(levels_in=level_pwl(0.0, vdd),
+                                                             levels_out=level_pwl(RON_OFFSET, vdd))
+    deck = write_deck(settings, "model_blocks", "LODSAH model: switch and sampling capacitor", body,
+                      BLOCKS_CONTROL.format(stop=f"{stop:.6g}"))
+    text = run_ngspice(deck, deck.with_suffix(".log"), held=False)
+    capacitance = printed_value(text, "sampling_capacitance")
+
+    # average Ron over the last 5 ns of each on phase
+    path = settings.directory / "ron_wave.txt"
+    try:
+        time, level_in = read_wrdata(path, 1)
+        _, level_out = read_wrdata(path, 2)
+        _, current = read_wrdata(path, 3)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+    resistance = []
+    for index in range(LEVELS.size):
+        start = 400e-9 + PERIOD * index + 85e-9
+        window = (time > start) & (time < start + 5e-9)
+        if window.sum() < 5:
+            raise BenchError(f"ron level {index}: only {window.sum()} points in its window")
+        flow = -current[window]
+        if not np.all(flow > 0):
+            raise BenchError(f"ron level {LEVELS[index]:+.2f} V: the test current is not positive")
+        resistance.append(float(np.mean((level_out[window] - level_in[window]) / flow)))
+    return capacitance, np.array(resistance)
+
+
+def printed_value(text, name):
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"ngspice printed {len(found)} values of {name}, expected one")
+    value = float(found[0])
+    if not math.isfinite(value):
+        raise BenchError(f"{name} is {value}")
+    return value
+
+
+# Hold configuration
+
+def top_parasitics(devices, net):
+    """Vectors and fixed capacitors that load one top plate, apart from the sampling capacitor."""
+    vectors, fixed = [], 0.0
+    for device in devices:
+        if device.is_mos:
+            if device.gate == net:
+                vectors += [device.vector("cgg"), device.vector("cgso"), device.vector("cgdo")]
+            if device.drain == net:
+                vectors += [device.vector("capbd"), device.vector("cgdo")]
+            if device.source == net:
+                vectors += [device.vector("capbs"), device.vector("cgso")]
+        elif device.element.letter == "c" and net in device.nets:
+            fixed += spice_number(device.element.rest.split()[0])
+    if not any(device.is_mos and device.gate == net for device in devices):
+        raise DeviceNotFound(f"no OTA input device has its gate on {net}")
+    return vectors, fixed
+
+
+def measure_hold(settings):
+    deck_path = settings.directory / "model_hold.cir"
+    files = include_files(settings)
+    body = includes(settings, files) + HOLD_CIRCUIT.format(top="lodsah_probed")
+    devices, _ = netlist_find.flatten(circuit_netlist(settings, body, deck_path), leaves=KIT_PREFIXES)
+    devices = netlist_find.merge_parallel(devices)
+
+    # ask for the operating point and the top-plate loads
+    table = ValueTable()
+    for name in check_names(settings):
+        table.add(name)
+    loads = {}
+    for side in ("p", "n"):
+        vectors, fixed = top_parasitics(devices, f"xdut.top_{side}")
+        loads[side] = ([table.add(vector) for vector in vectors], fixed, vectors)
+    control = (held_op_control(settings) + table.control()
+               + HOLD_AFTER_OP.format(ac=AC_SWEEP, noise=NOISE_SWEEP, options=CURVE_OPTIONS, curve=CURVE_SWEEP))
+    write_deck(settings, "model_hold", "LODSAH model: hold configuration", body, control)
+    for stale in settings.directory.glob("model_*.raw"):
+        stale.unlink()
+    values = table.read(run_ngspice(deck_path, settings.directory / "model_hold.log"))
+    checks = check_outputs(values)
+    parasitic = {}
+    for side, (_, fixed, vectors) in loads.items():
+        parasitic[side] = fixed + sum(abs(values[vector]) for vector in vectors)
+    return values, checks, parasitic, devices
+
+
+def read_raw_vectors(path, *names):
+    try:
+        vectors = read_vectors(path)
+    except RawFileError as error:
+        raise BenchError(str(error)) from None
+    missing = [name for name in names if name not in vectors]
+    if missing:
+        raise BenchError(f"{path} lacks {', '.join(missing)}")
+    return [vectors[name] for name in names]
+
+
+def crossing(time, wave, level, start, rising):
+    """First time after start at which wave crosses level."""
+    after = np.flatnonzero(time >= start)
+    for index in after[:-1]:
+        low, high = wave[index], wave[index + 1]
+        if (low < level <= high) if rising else (low > level >= high):
+            return time[index] + (level - low) / (high - low) * (time[index + 1] - time[index])
+    raise BenchError(f"no {'rising' if rising else 'falling'} crossing of {level:g} V after {start:g} s")
+
+
+def hold_timing(directory, vdd):
+    """Sampling instant, hold start, slew rate, feedback factor and held levels from the clocked transient."""
+    path = directory / "hold_wave.txt"
+    try:
+        time, output = read_wrdata(path, 1)
+        top_p, top_n, phi1e, phi2s = (read_wrdata(path, index)[1] for index in (2, 3, 6, 7))
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+    top = top_p - top_n
+
+    # sampling edge of the quiet period, flip of the rising step
+    sample_instant = crossing(time, phi1e, vdd / 2, QUIET_START, rising=False) - QUIET_START
+    flip = crossing(time, phi2s, vdd / 2, STEP_HIGH_START + 90e-9, rising=True)
+
+    # The rising step starts from the ADC load's kick just after the flip and slews to its level.
+    window = (time >= flip) & (time <= flip + 5e-9)
+    start_index = np.flatnonzero(window)[np.argmin(output[window])]
+    start_time, start_level = time[start_index], output[start_index]
+    final = float(np.interp(STEP_HIGH_START + HOLD_SAMPLE, time, output))
+    halfway = crossing(time, output, (start_level + final) / 2, start_time, rising=True)
+    slew_rate = (final - start_level) / 2 / (halfway - start_time)
+
+    # Charge on the floating top plates gives vout = vtop / beta - Q / Cs late in the hold.
+    moved_top = (np.interp(STEP_HIGH_START + HOLD_SAMPLE, time, top)
+                 - np.interp(STEP_HIGH_START + LINEAR_FROM, time, top))
+    moved_output = final - np.interp(STEP_HIGH_START + LINEAR_FROM, time, output)
+    if not abs(moved_output) > 1e-3:
+        raise BenchError("the output hardly moves late in the rising step, so beta cannot be read")
+    beta = moved_top / moved_output
+
+    levels = {level: float(np.interp(start + HOLD_SAMPLE, time, output))
+              for start, level in ((STEP_LOW_START, -2 * STEP_V), (STEP_HIGH_START, 2 * STEP_V), (QUIET_START, 0.0))}
+    return {
+        "sample_instant_s": sample_instant, "hold_time_s": STEP_HIGH_START + HOLD_SAMPLE - start_time,
+        "slew_rate_v_per_s": slew_rate, "hold_start_v": float(start_level), "beta": float(beta),
+        "held_levels": levels,
+    }
+
+
+def injection(levels, dc_gain_db, beta):
+    """Offset and slope of the charge-referred error, from the held levels less the finite-gain error."""
+    inputs = np.array(sorted(levels))
+    outputs = np.array([levels[level] for level in inputs])
+    slope, offset = np.polyfit(inputs, outputs, 1)
+    linear = model.finite_gain(1.0, dc_gain_db, beta)
+    return float(offset / linear), float(slope / linear - 1)
+
+
+def fit_rational(frequency, response, order):
+    """Poles and zeros (Hz) of H(s) = N(s)/D(s), D(0) = 1, by Sanathanan-Koerner iterations."""
+    scale = 2 * np.pi * np.sqrt(frequency[0] * frequency[-1])
+    s = 2j * np.pi * frequency / scale
+    weight = np.ones(frequency.size)
+    for _ in range(30):
+        # N(s) - H (D(s) - 1) = H, relative error weighted by the last denominator
+        columns = [s**k for k in range(order)] + [-response * s**k for k in range(1, order + 1)]
+        matrix = np.array(columns).T / (weight * np.abs(response))[:, None]
+        target = response / (weight * np.abs(response))
+        stacked = np.vstack([matrix.real, matrix.imag])
+        solution = np.linalg.lstsq(stacked, np.concatenate([target.real, target.imag]), rcond=None)[0]
+        numerator = solution[:order]
+        denominator = np.concatenate([[1.0], solution[order:]])
+        weight = np.abs(np.polyval(denominator[::-1], s))
+    fitted = np.polyval(numerator[::-1], s) / np.polyval(denominator[::-1], s)
+    error = np.max(np.abs(fitted / response - 1))
+    poles = np.roots(denominator[::-1]) * scale / (2 * np.pi)
+    zeros = np.roots(numerator[::-1]) * scale / (2 * np.pi) if order > 1 else np.zeros(0, complex)
+    return poles, zeros, numerator[0], error
+
+
+def loop_response(directory):
+    """OTA DC gain, unity-gain frequency and the hold loop's poles and zeros."""
+    path = directory / "model_ac.raw"
+    frequency, output, inputs = read_raw_vectors(path, "frequency", "output_ac", "input_ac")
+    frequency = frequency.real
+    gain = output / inputs
+    magnitude = np.abs(gain)
+    if not np.all(np.isfinite(gain)) or magnitude[0] <= 1:
+        raise BenchError(f"{path}: the OTA gain is not finite or not above 1 at {frequency[0]:g} Hz")
+    below = np.flatnonzero(magnitude < 1)
+    if not below.size:
+        raise BenchError(f"{path}: the OTA gain never falls below 1")
+    unity = float(frequency[below[0]])
+
+    # charge into the top plates to the output, normalised at the band's low end
+    band = (frequency >= FIT_BAND[0]) & (frequency <= FIT_BAND[1])
+    closed = output[band] * 2j * np.pi * frequency[band]
+    closed = closed / closed[0]
+    best = None
+    for order in FIT_ORDERS:
+        poles, zeros, _, error = fit_rational(frequency[band], closed, order)
+        stable = np.all(poles.real < 0)
+        progress(f"hold loop fit, {order} poles: largest error {100 * error:.3f} %"
+                 + ("" if stable else ", unstable pole, rejected"))
+        if stable and (best is None or error < best[2]):
+            best = (poles, zeros, error)
+        if stable and error < FIT_TOLERANCE:
+            break
+    if best is None or best[2] > FIT_TOLERANCE:
+        raise BenchError(f"no stable fit of the hold loop within {100 * FIT_TOLERANCE:g} %")
+    return 20 * math.log10(magnitude[0]), unity, best
+
+
+def hold_noise(directory):
+    """Integrated differential output noise and each device's share."""
+    path = directory / "model_noise.raw"
+    try:
+        vectors = read_vectors(path)
+    except RawFileError as error:
+        raise BenchError(str(error)) from None
+    total_name = "v(onoise_total)"
+    if total_name not in vectors:
+        raise BenchError(f"{path} has no onoise_total")
+    total = float(abs(vectors[total_name][0])) ** 2
+    if not (math.isfinite(total) and total > 0):
+        raise BenchError(f"{path}: onoise_total is {total}")
+
+    # A device's total is the name that its noise sources extend, by a dot or an underscore.
+    names = [name[2:-1] for name in vectors if name.startswith("v(onoise_total") and name != total_name]
+    stems = set(names)
+    devices = [name for name in names
+               if any(other.startswith((name + ".", name + "_")) for other in stems if other != name)]
+    shares = sorted(((name[len("onoise_total") + 1:], float(abs(vectors[f"v({name})"][0])) ** 2 / total)
+                     for name in devices), key=lambda item: -item[1])
+    return total, shares
+
+
+def check_poly_noise(shares, devices):
+    """Every poly resistor of the netlist must make noise in .noise."""
+    poly = [device.path for device in devices if re.search(r"res_x?high_po", device.model)]
+    if not poly:
+        raise BenchError("the netlist holds no poly resistor, so their noise cannot be shown")
+    found = []
+    for path in poly:
+        share = sum(value for name, value in shares if name.startswith(f"r.{path}."))
+        if not share > 0:
+            raise BenchError(f"the poly resistor {path} makes no noise in .noise")
+        found.append((path, share))
+    return found
+
+
+def static_curve(directory):
+    path = directory / "model_curve.raw"
+    output, inputs = read_raw_vectors(path, "output_dc", "input_dc")
+    order = np.argsort(output.real)
+    output, inputs = output.real[order], inputs.real[order]
+    if output.size < 20 or np.any(np.diff(output) <= 0):
+        raise BenchError(f"{path}: the output does not rise over the sweep")
+    return output, inputs
+
+
+# Bench
+
+def measure(settings, corner, temperature, vdd):
+    progress("running the switch and capacitor deck")
+    capacitance, resistance = measure_blocks(settings, vdd)
+    progress("running the hold deck (clocked warm-up, held operating point, .ac, .noise, DC sweep)")
+    values, checks, parasitic, devices = measure_hold(settings)
+    timing = hold_timing(settings.directory, vdd)
+    beta = timing["beta"]
+    if not 0.3 < beta < 1:
+        raise BenchError(f"the feedback factor reads {beta:.4f}, outside 0.3 to 1")
+    dc_gain_db, unity, (poles, zeros, fit_error) = loop_response(settings.directory)
+    offset, slope = injection(timing["held_levels"], dc_gain_db, beta)
+    noise_total, shares = hold_noise(settings.directory)
+    poly = check_poly_noise(shares, devices)
+    curve_output, curve_input = static_curve(settings.directory)
+
+    parameters = model.Parameters(
+        corner=corner, temperature_c=temperature, vdd=vdd, period_s=PERIOD,
+        sample_instant_s=timing["sample_instant_s"], hold_time_s=timing["hold_time_s"],
+        source_resistance_ohm=50.0, sampling_capacitance_f=capacitance,
+        top_parasitic_f=capacitance * (1 / beta - 1), switch_level_v=LEVELS, switch_resistance_ohm=resistance,
+        injection_offset_v=offset, injection_slope=slope, curve_output_v=curve_output, curve_input_v=curve_input,
+        dc_gain_db=dc_gain_db, poles_hz=poles, zeros_hz=zeros, slew_rise_v_per_s=timing["slew_rate_v_per_s"],
+        slew_fall_v_per_s=timing["slew_rate_v_per_s"], hold_start_v=timing["hold_start_v"],
+        hold_noise_v2=noise_total)
+    report = {
+        "checks": checks, "fit_error_pct": 100 * fit_error, "unity_gain_mhz": unity / 1e6,
+        "netlist_top_parasitic_f": (parasitic["p"] + parasitic["n"]) / 2, "held_levels": timing["held_levels"],
+        "shares": shares, "poly": poly,
+    }
+    return parameters, report
+
+
+def write_report(parameters, report, stream):
+    for name, value in report["checks"].items():
+        print(f"{name} = {value:.4f}", file=stream)
+    print(f"sampling_capacitance_pf = {parameters.sampling_capacitance_f * 1e12:.5g}", file=stream)
+    print(f"top_parasitic_pf = {parameters.top_parasitic_f * 1e12:.5g}", file=stream)
+    print(f"top_parasitic_netlist_pf = {report['netlist_top_parasitic_f'] * 1e12:.5g}", file=stream)
+    print(f"feedback_factor = {parameters.beta:.5g}", file=stream)
+    for level, held in report["held_levels"].items():
+        print(f"held_level_{'m' if level < 0 else 'p'}{abs(level) * 1e3:03.0f}mv_v = {held:.7g}", file=stream)
+    for level, resistance in zip(parameters.switch_level_v, parameters.switch_resistance_ohm):
+        print(f"switch_ron_{'m' if level < 0 else 'p'}{abs(level) * 1e3:03.0f}mv_ohm = {resistance:.5g}", file=stream)
+    print(f"injection_offset_mv = {parameters.injection_offset_v * 1e3:.5g}", file=stream)
+    print(f"injection_slope = {parameters.injection_slope:.5g}", file=stream)
+    print(f"ota_dc_gain_db = {parameters.dc_gain_db:.5g}", file=stream)
+    print(f"ota_unity_gain_mhz = {report['unity_gain_mhz']:.5g}", file=stream)
+    for kind, roots in (("pole", parameters.poles_hz), ("zero", parameters.zeros_hz)):
+        for index, root in enumerate(roots, start=1):
+            print(f"hold_loop_{kind}_{index}_real_mhz = {root.real / 1e6:.5g}", file=stream)
+            print(f"hold_loop_{kind}_{index}_imaginary_mhz = {root.imag / 1e6:.5g}", file=stream)
+    print(f"hold_loop_fit_error_pct = {report['fit_error_pct']:.4g}", file=stream)
+    print(f"slew_rate_v_per_us = {parameters.slew_rise_v_per_s / 1e6:.5g}", file=stream)
+    print(f"hold_start_v = {parameters.hold_start_v:.5g}", file=stream)
+    print(f"hold_time_ns = {parameters.hold_time_s * 1e9:.5g}", file=stream)
+    print(f"sample_instant_ns = {parameters.sample_instant_s * 1e9:.5g}", file=stream)
+    print(f"hold_noise_v2 = {parameters.hold_noise_v2:.5g}", file=stream)
+    groups = {}
+    for name, share in report["shares"]:
+        path = name.split(".", 1)[1] if "." in name else name
+        group = ".".join(path.split(".")[:2]) if path.startswith("xdut.") else path.split(".")[0]
+        groups[group] = groups.get(group, 0.0) + share
+    print("noise shares by block (share of the noise power on the ADC load's capacitors):", file=stream)
+    for group, share in sorted(groups.items(), key=lambda item: -item[1])[:8]:
+        print(f"  block share {100 * share:8.4f} %  {group}", file=stream)
+    print("noise shares by device, largest first:", file=stream)
+    for name, share in report["shares"][:25]:
+        print(f"  noise share {100 * share:8.4f} %  {name}", file=stream)
+    print(f"  ... {max(0, len(report['shares']) - 25)} more devices", file=stream)
+    print("poly resistors in .noise (their noise power on the ADC load's capacitors):", file=stream)
+    for name, share in report["poly"]:
+        print(f"  poly resistor noise {share * parameters.hold_noise_v2:.3e} V^2  {name}", file=stream)
+
+
+def environment_corner():
+    try:
+        return (os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
+    except KeyError as error:
+        raise BenchError(f"environment lacks {error.args[0]}") from None
+    except ValueError as error:
+        raise BenchError(f"cannot read the corner from the environment: {error}") from None
+
+
+def start(argv, prog, description):
+    """Read the arguments, the run folder and the corner of a model command bench."""
+    argparse.ArgumentParser(prog=prog, description=description).parse_args(argv)
+    return (setup(), *environment_corner())
+
+
+def main(argv=None):
+    try:
+        settings, corner, temperature, vdd = start(argv, "python3 -m lodsah.model_bench",
+                                                   "Model parameters from block runs, and the model's figures.")
+        parameters, report = measure(settings, corner, temperature, vdd)
+        path = settings.directory / "model_parameters.json"
+        model.save_parameters(parameters, path)
+        progress(f"wrote {path}")
+        result = model.figures(model.load_parameters(path))
+    except (BenchError, NetlistError, DeviceNotFound, OSError, ValueError) as error:
+        print(f"model_bench: error: {error}", file=sys.stderr)
+        return 1
+    write_report(parameters, report, sys.stdout)
+    print("snr_db is an estimate: .noise of the hold configuration plus kT/C, drawn with a fixed seed")
+    model.write_figures(result)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
