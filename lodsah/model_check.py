@@ -13,7 +13,6 @@ CELLS_INCLUDE = ".include bench/fixtures/lodsah_cells.spice"
 SOURCE_AMPLITUDE = "amplitude=0.3 "
 WAVE_FILE = "sfdr_wave.txt"
 CLEAR_AMPLITUDE_V = 1.1
-JUDGED_CASE = "full_scale"
 START = 5e-6
 PERIOD = 200e-9
 OFFSET = 194e-9
@@ -22,6 +21,9 @@ SIGNAL_BIN = 31
 # (name, differential peak in V): the sfdr bench's own input, and a larger one whose
 # harmonics stand clear of the simulator's floor at tt
 CASES = (("full_scale", 0.6), ("large", CLEAR_AMPLITUDE_V))
+# The row is judged on the large case, because halving reltol and the time step
+# moves the transistor SFDR of the full-scale case by 2.5 dB at tt.
+JUDGED_CASE = "large"
 
 
 def transistor_sfdr(settings, name, amplitude):
