@@ -74,8 +74,12 @@ also listed in ``signoff/pending``.
        6.4 and SNR below 66 dB at ff_hot.
      - serious
      - Input pair at gm/ID 15 to 20, sinks and sources at gm/ID 10 or less.
-     - ``model`` SNR (not built yet).
-     - Open. The model is not built.
+     - ``model`` SNR at every corner, with each device's share of ``.noise``
+       in the hold configuration.
+     - Not met. The model's SNR is 61.75 dB at ff_hot, 63.47 dB at ss_hot,
+       64.25 dB at tt and 66.60 dB at ss_cold. The OTA core makes 95 % of the
+       hold noise, a noise excess of about 6 at tt, and its sinks (43 %) and
+       sources (15 %) outweigh the input pair (7 %); ``doc/model.rst``.
    * - DR-7
      - The MRGC ratio rho falls about as 1/T towards the cold corner, so a
        design for an improvement of 5 at tt fails the condition at ss_cold.
@@ -205,7 +209,11 @@ also listed in ``signoff/pending``.
      - Show the figure converged and give the model the OTA's static
        transfer curve.
      - A recorded convergence run and ``model_check``.
-     - Open. It belongs to the behavioural model, which is not built yet.
+     - Not met. Halving reltol and the time step moves the tt figure from
+       108.74 to 111.22 dB (``doc/sfdr_convergence.rst``). The model has the
+       static transfer curve, the switch resistance and the settling from the
+       same corner; at 2.2 Vppd, where HD3 stands clear of the floor, it reads
+       99.14 dB against 93.45 dB on the transistors.
    * - DR-21
      - ``lodsah/worst.py`` was used only by its own test.
      - minor

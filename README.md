@@ -57,17 +57,21 @@ not repeated on this design. The worst corner is given first.
 | switch_junction_margin | at least 0 V | **-76 mV at ss_hot, unmet** (-56 ss_cold, -49 tt, -47 ff_hot) | - | `switch`, each corner |
 | rout_ratio | at least 5 at tt (stretch) | **0.87, unmet** (MRGC 63 Mohm against 73 Mohm for the plain regulated cascode) | - | `rout`, tt, `signoff sim signoff/lodsah.toml rout --corner tt` |
 | offset | reported | -3.7 to +0.2 mV, mean -1.3 mV, sigma 1.3 mV over 10 samples | - | `offset`, tt, 10 samples |
-| snr | at least 66 dB (model) | not built, the model is pending | | |
-| model_agreement | within 3 dB at tt | not built, the model is pending | | |
+| snr | at least 66 dB (model) | **61.75 dB at ff_hot, unmet** (63.47 ss_hot, 64.25 tt, 66.60 ss_cold), model with parameters from the extracted core, estimate from .noise plus kT/C | - | `model`, each corner |
+| model_agreement | within 3 dB at tt | **5.69 dB, unmet**, at 2.2 Vppd (model 99.14 dB, transistors 93.45 dB); at 1.2 Vppd the transistor figure is not converged (model 129.41 dB, transistors 108.74 dB) | - | `model_check`, tt |
 | core_area | reported | 68,409 um2 (768.6 um by 89.0 um) | | `signoff run signoff/ota_core.toml` |
 
 The rows that are not met, and the parts not built yet, are listed in
 `signoff/pending` with their reasons. The attempts at the OTA gain are in
 `doc/attempts/ota_dc_gain.rst`, the design condition of each MRGC at every corner
-in `doc/mrgc_condition.rst`, and the failures met on the way in
+in `doc/mrgc_condition.rst`, the behavioural model and its figures in `doc/model.rst`,
+the convergence of the transistor SFDR at tt in `doc/sfdr_convergence.rst`, and the failures met on the way in
 `doc/design_failures.rst`. The circuit fault `tests/faults/swapped_booster_inputs.patch`
 swaps the `mrgc_n` booster inputs in the schematic and the layout alike, and
-`current_source_drain` catches it. The layout fault is in `signoff/ota_core.toml`.
+`current_source_drain` catches it. The circuit fault `tests/faults/small_sampling_caps.patch`
+netlists the sampling-capacitor units at half their side and is aimed at `snr`; it lowers
+the model's SNR at tt from 64.25 to 61.37 dB, but cannot be shown caught while `snr` itself
+is unmet. The layout fault is in `signoff/ota_core.toml`.
 
 The spectrum below is the 64-point FFT of the held output at tt, from the `sfdr`
 run at tt of `signoff run signoff/lodsah.toml` (extracted core), drawn by
@@ -89,6 +93,7 @@ SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`.
 | `make gmid` | Writes the gm/ID tables to `build/gmid/` |
 | `make fixtures` | Writes the flat view of the OTA core, the probed copy of the top cell and the nodeset fixture for the loop testbenches |
 | `make layout` | Writes the OTA core GDS to `build/gds/ota_core.gds` (needs gdstk) |
+| `make sfdr-convergence` | Runs the `sfdr` bench at tt as in CI and with reltol and the time step halved, outside CI, and prints both SFDR figures (`doc/sfdr_convergence.rst`) |
 | `make crossings` | Runs each block's shortest bench at the crossing corners of `bench/crossings.toml`, outside CI, and writes `doc/crossings.rst` from the logs (`CROSSINGS_DIR` sets where the runs go) |
 
 `.ci/run` installs the Python packages in a fresh virtual environment, builds the
@@ -128,7 +133,7 @@ instances.
 |---|---|
 | `netlist/` | One block a file, sizing reasons beside the devices |
 | `bench/` | ngspice testbenches, with the stimulus, ADC load and hold-state fixtures in `bench/fixtures/` |
-| `lodsah/` | Raw-file reader, spectrum and settling measurements, gm/ID tables, MRGC testbench commands |
+| `lodsah/` | Raw-file reader, spectrum and settling measurements, gm/ID tables, MRGC testbench commands, behavioural model and its benches |
 | `signoff/` | Sign-off configuration, the copy of the locked limits and `pending` |
 | `tests/` | pytest, with its inputs in `tests/cases/` |
 | `layout/` | gdstk script of the OTA core and the script that renders its picture |
