@@ -1,0 +1,82 @@
+# Model bench measurement tests
+
+import numpy as np
+import pytest
+
+from lodsah import model_bench, sfdr_convergence
+from lodsah.mrgc_condition import BenchError
+from lodsah.netlist_find import NetlistError
+
+
+def test_fit_recovers_known_poles_and_zero():
+    print("model_bench: fitting a response with poles at -30 +-40j MHz and -500 MHz, zero at -200 MHz")
+    poles = np.array([-30e6 + 40e6j, -30e6 - 40e6j, -500e6])
+    zeros = np.array([-200e6])
+    frequency = np.logspace(4, 9.5, 120)
+    s = 2j * np.pi * frequency
+    response = np.prod(1 - s[:, None] / (2 * np.pi * zeros), axis=1) / np.prod(1 - s[:, None] / (2 * np.pi * poles), axis=1)
+    found_poles, found_zeros, gain, error = model_bench.fit_rational(frequency, response, 3)
+    assert error < 1e-6
+    assert gain == pytest.approx(1.0, rel=1e-6)
+    assert sorted(found_poles, key=lambda p: (p.real, p.imag)) == pytest.approx(
+        sorted(poles, key=lambda p: (p.real, p.imag)), rel=1e-5)
+    assert found_zeros == pytest.approx(zeros, rel=1e-5)
+
+
+def test_fit_of_too_low_an_order_shows_its_error():
+    frequency = np.logspace(4, 9.5, 120)
+    s = 2j * np.pi * frequency
+    response = 1 / ((1 + s / (2 * np.pi * 20e6)) * (1 + s / (2 * np.pi * 60e6)))
+    _, _, _, error = model_bench.fit_rational(frequency, response, 1)
+    assert error > 0.1
+
+
+def test_spice_numbers():
+    assert model_bench.spice_number("24f") == pytest.approx(24e-15)
+    assert model_bench.spice_number("1.5p") == pytest.approx(1.5e-12)
+    assert model_bench.spice_number("2meg") == pytest.approx(2e6)
+    assert model_bench.spice_number("1e-15") == pytest.approx(1e-15)
+    with pytest.raises(NetlistError):
+        model_bench.spice_number("{cval}")
+
+
+def test_injection_takes_out_the_finite_gain():
+    # a held gain of exactly 1/(1 + 1/(A beta)) leaves no injection slope
+    gain = 1 / (1 + 1 / (10 ** (80 / 20) * 0.8))
+    levels = {-0.6: -0.6 * gain + 1e-6, 0.0: 1e-6, 0.6: 0.6 * gain + 1e-6}
+    offset, slope = model_bench.injection(levels, 80.0, 0.8)
+    assert slope == pytest.approx(0.0, abs=1e-12)
+    assert offset == pytest.approx(1e-6 / gain, rel=1e-9)
+
+    # a 0.1 % larger held level reads as a 0.1 % slope, with its sign
+    levels = {key: value * 1.001 for key, value in levels.items()}
+    _, slope = model_bench.injection(levels, 80.0, 0.8)
+    assert slope == pytest.approx(1e-3, rel=1e-6)
+
+
+def test_missing_raw_files_fail(tmp_path):
+    for read in (model_bench.hold_noise, model_bench.static_curve, model_bench.loop_response):
+        with pytest.raises(BenchError):
+            read(tmp_path)
+
+
+def test_garbled_raw_file_fails(tmp_path):
+    (tmp_path / "model_noise.raw").write_text("Title: noise\nPlotname: Integrated Noise\nFlags: real\n")
+    with pytest.raises(BenchError):
+        model_bench.hold_noise(tmp_path)
+
+
+def test_fine_deck_halves_reltol_and_steps():
+    deck = "title\n.options reltol=1e-4 vntol=1e-7 method=gear\n.control\ntran 0.1n 17.8u 0 0.5n\n\nquit\n.endc\n"
+    text, reltol, tran = sfdr_convergence.fine_deck(deck)
+    assert reltol == 1e-4
+    assert ".options reltol=5e-05 vntol=1e-7 method=gear" in text
+    assert "tran 5e-11 17.8u 0 2.5e-10\n\nquit" in text
+    assert text.startswith("title, reltol and time step halved\n")
+
+
+def test_fine_deck_fails_without_its_lines():
+    with pytest.raises(ValueError, match="reltol"):
+        sfdr_convergence.fine_deck("title\n.options method=gear\ntran 0.1n 1u 0 0.5n\n")
+    with pytest.raises(ValueError):
+        sfdr_convergence.fine_deck("title\n.options reltol=1e-4\n")
