@@ -94,6 +94,11 @@ decks in its run folder, each with a ``.spiceinit`` that sets one thread.
        by Sanathanan-Koerner iterations, the lowest order whose largest error
        is under 1 %
 
+The bench also prints a second estimate of the top-plate load, from the
+operating-point capacitances of the devices on the top plates and the fixed
+capacitors there, as a cross-check of beta (0.314 pF against 0.388 pF from the
+transient at tt).
+
 The bench fails when a simulation fails, a value is missing or not finite, the
 fit finds no stable response within 1 %, or a poly resistor of the netlist
 makes no noise in ``.noise``. It prints each poly resistor's noise power so

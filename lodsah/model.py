@@ -237,7 +237,7 @@ def held_output(sampled, parameters, curve=static_curve):
     def residual(output):
         return output + curve(output, parameters) / beta - sampled
 
-    # Newton from the linear solution, then a check that every sample converged
+    # solve by Newton from the linear solution, then check that every sample converged
     output = finite_gain(sampled, parameters.dc_gain_db, beta)
     for _ in range(50):
         error = residual(output)

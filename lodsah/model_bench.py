@@ -228,7 +228,9 @@ def measure_hold(settings):
     loads = {}
     for side in ("p", "n"):
         vectors, fixed = top_parasitics(devices, f"xdut.top_{side}")
-        loads[side] = ([table.add(vector) for vector in vectors], fixed, vectors)
+        for vector in vectors:
+            table.add(vector)
+        loads[side] = (fixed, vectors)
     control = (held_op_control(settings) + table.control()
                + HOLD_AFTER_OP.format(ac=AC_SWEEP, noise=NOISE_SWEEP, options=CURVE_OPTIONS, curve=CURVE_SWEEP))
     write_deck(settings, "model_hold", "LODSAH model: hold configuration", body, control)
@@ -237,7 +239,7 @@ def measure_hold(settings):
     values = table.read(run_ngspice(deck_path, settings.directory / "model_hold.log"))
     checks = check_outputs(values)
     parasitic = {}
-    for side, (_, fixed, vectors) in loads.items():
+    for side, (fixed, vectors) in loads.items():
         parasitic[side] = fixed + sum(abs(values[vector]) for vector in vectors)
     return values, checks, parasitic, devices
 
@@ -273,7 +275,7 @@ def hold_timing(directory, vdd):
         raise BenchError(str(error)) from None
     top = top_p - top_n
 
-    # sampling edge of the quiet period, flip of the rising step
+    # find the sampling edge of the quiet period and the flip of the rising step
     sample_instant = crossing(time, phi1e, vdd / 2, QUIET_START, rising=False) - QUIET_START
     flip = crossing(time, phi2s, vdd / 2, STEP_HIGH_START + 90e-9, rising=True)
 
@@ -347,7 +349,7 @@ def loop_response(directory):
         raise BenchError(f"{path}: the OTA gain never falls below 1")
     unity = float(frequency[below[0]])
 
-    # charge into the top plates to the output, normalised at the band's low end
+    # normalise the charge-to-output response at the band's low end
     band = (frequency >= FIT_BAND[0]) & (frequency <= FIT_BAND[1])
     closed = output[band] * 2j * np.pi * frequency[band]
     closed = closed / closed[0]
