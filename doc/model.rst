@@ -161,8 +161,9 @@ record with both noise draws, bin 1983, 1.2 Vppd.
      - 128.3 dB
 
 Each row comes from ``signoff sim signoff/lodsah.toml model --corner CORNER``,
-one corner at a time: tt at commit 2950c21, ss_cold at commit edaef4a, ss_hot
-and ff_hot at commit 2950c21, whose model bench is the same as edaef4a's. The
+one corner at a time: tt at commit 2950c21 and again at 65ba9ef with the same
+figures, ss_cold at commit edaef4a, ss_hot and ff_hot at commit 2950c21, whose
+model bench is the same as edaef4a's. The
 column without noise is the model rerun on each run's parameter file with
 ``--no-noise``. A run took 6.3 to 8.8 minutes of one core on a shared machine.
 
@@ -245,4 +246,6 @@ capacitance. The ``[[fault]]`` entry expects the ``snr`` row to fail. At tt the
 beta = 0.497 and SNR 61.37 dB, against 1.50 pF, 0.795 and 64.25 dB without the
 fault. The fault check of signoff asks that the row pass without the fault,
 which it does not at tt, ss_hot and ff_hot, so the fault cannot show the row
-working until the noise is mended.
+working until the noise is mended. ``signoff run signoff/lodsah.toml --only
+faults`` was started and stopped before its end, because its run without faults
+simulates the whole specification; under the fault it had read 61.37 dB at tt.
