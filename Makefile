@@ -13,7 +13,9 @@ DATASHEET_DIR ?= build/datasheet
 DATASHEET_CORNERS = tt ss_cold ss_hot ff_hot
 SETTLING_RUN ?= build/signoff/lodsah/spec/settling/tt
 
-.PHONY: all gmid fixtures sim test pytest signoff crossings datasheet-runs datasheet-plots datasheet-table clean layout
+CONVERGENCE_DIR ?= build/convergence/runs
+
+.PHONY: all gmid fixtures sim test pytest signoff crossings datasheet-runs datasheet-plots datasheet-table sfdr-convergence clean layout
 
 all: gmid fixtures
 
@@ -79,6 +81,13 @@ datasheet-plots:
 # row table from the last sign-off run
 datasheet-table:
 	$(PYTHON) -m lodsah.datasheet_table --values build/signoff/lodsah/spec/values.csv --out doc/generated/row_table.rst
+# sfdr at tt as in CI and with reltol and the time step halved, outside CI
+# A missed row does not stop the comparison, which fails by itself when a run left no waveform.
+sfdr-convergence: layout fixtures
+	$(PYTHON) -m lodsah.sfdr_convergence deck
+	signoff sim bench/convergence.toml sfdr sfdr_fine --corner tt --samples 0 --out $(CONVERGENCE_DIR) -j 1 \
+	  || echo "sfdr-convergence: signoff sim exited with $$?, so a row was missed or a run failed"
+	$(PYTHON) -m lodsah.sfdr_convergence compare --runs $(CONVERGENCE_DIR)
 
 clean:
 	rm -rf build
