@@ -32,8 +32,8 @@ GAP = 2.0
 # device sizes: total width, length, drawn fingers (MOS); w, l (MIM); w, l, count (poly resistor chains)
 SIZE = {
     "ota_core/xmtail": (176, 1, 22),
-    "ota_core/xminp": (432, 1, 32),
-    "ota_core/xminn": (432, 1, 32),
+    "ota_core/xminp": (216, 0.5, 16),
+    "ota_core/xminn": (216, 0.5, 16),
     "ota_core/xm1ap": (40, 2, 20),
     "ota_core/xm1bp": (40, 2, 20),
     "ota_core/xm1an": (40, 2, 20),
@@ -429,7 +429,7 @@ def half(side):
     source node's."""
     fold, source, out = f"fold{side}", f"src{side}", f"out{side}"
     cascode_above, cascode_below = mrgc_n_parts(f"xcn{side}", out, fold, "vref_n", "vbp", "vcas_p")
-    sinks = pair((f"ota_core/xm1a{side}", fold, "vcbias"), (f"ota_core/xm1b{side}", fold, "cmfb"), "n", False,
+    sinks = pair((f"ota_core/xm1a{side}", fold, "cmfb"), (f"ota_core/xm1b{side}", fold, "cmfb"), "n", False,
                  "vss", "vss", below=("drain A", "gate A"), above=("source", "gate B"), bare=("drain A", "drain B"))
     follower_above, follower_below = mrgc_p_parts(f"xcp{side}", out, source, "vref_p", "vcbias", "vcas_n")
     current = device(f"ota_core/xm2{side}", "p", True, (source, "vbs", "vdd"), "vdd")

@@ -8,13 +8,13 @@ xbias vbp vbs vcbias vref_n vref_p vcas_n vcas_p vcmi vocm vdd vss bias_gen
 
 * input pair and tail
 xmtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=176 l=1 nf=22 ad=51.04 as=51.04 pd=352.58 ps=352.58
-xminp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=432 l=1 nf=32 ad=125.28 as=125.28 pd=864.58 ps=864.58
-xminn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=432 l=1 nf=32 ad=125.28 as=125.28 pd=864.58 ps=864.58
+xminp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=216 l=0.5 nf=16 ad=62.64 as=62.64 pd=432.58 ps=432.58
+xminn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=216 l=0.5 nf=16 ad=62.64 as=62.64 pd=432.58 ps=432.58
 
 * sinks, 10 uA short of ota_core's
-xm1ap foldp vcbias vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=18 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 42 uA
+xm1ap foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=18 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 42 uA
 xm1bp foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=18 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 42 uA
-xm1an foldn vcbias vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=18 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 42 uA
+xm1an foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=18 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 42 uA
 xm1bn foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=18 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 42 uA
 
 * sources, 10 uA short of ota_core's

@@ -66,16 +66,62 @@ and ``mrgc_condition`` at ss_cold. None was kept.
    input device's own output resistance (``signoff sim signoff/lodsah.toml
    mrgc_condition --corner ff_hot --schematic``). This change is kept.
 
+5. A bias line of its own for the sources, then a longer input pair. The
+   L = 2 um sources had taken their gate from the L = 1 um vbp line and
+   carried 20 to 30 % less than their ratio. They now mirror an L = 2 um
+   diode (``vbs``), and the source current was chosen from a sweep of the
+   diode width, because it sets both the gain at ff_hot and the slew of the
+   rising output at ss_cold:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Input pair
+        - Source current by ratio
+        - ``ota_core_ac`` at ff_hot
+        - ``ota_ac`` at ff_hot
+        - ``settling`` at ss_cold
+      * - L 0.5 um
+        - 45 uA
+        - 80.1 dB
+        - not run
+        - not run
+      * - L 0.5 um
+        - 36 uA
+        - 82.7 dB
+        - not run
+        - 63.9 ns
+      * - L 0.5 um
+        - 30 uA
+        - 84.6 dB (schematic)
+        - not run
+        - 82.3 ns
+      * - L 1 um
+        - 36 uA
+        - 85.4 dB
+        - 84.9 dB
+        - 75.7 ns
+      * - L 1 um
+        - 33 uA
+        - 86.6 dB
+        - 85.9 dB
+        - 82.2 ns
+
+   Each figure is from ``signoff run signoff/ota_core.toml`` or ``signoff
+   sim signoff/lodsah.toml BENCH --corner CORNER`` with the drawn core
+   extracted, except the one marked schematic. The last row meets the gain
+   and misses the settling limit. The fourth row keeps settling, but with
+   the longer pair the common-mode loop margin fell from 47.8 to 38.0 deg at ss_cold and to 41.1 deg
+   at tt (``cm_loop``), against at least 45 deg, and sense capacitors 28 %
+   smaller brought it back to 39.9 deg only. Longer ``mrgc_n`` booster loads
+   (L = 4 um) added only 0.14 dB to the core alone. None of these was kept,
+   so the input pair stays at L = 0.5 um with 36 uA in each source.
+
 Best figure
 -----------
 
-The committed design is attempt 4: 83.4 dB at ff_hot on the extracted core
-and 83.4 dB on the schematic (``signoff sim signoff/lodsah.toml ota_ac
---corner ff_hot --schematic``), against 66.0 dB before the change. A fifth
-step was simulated on the schematic and not kept: the input pair at L = 1 um
-raises the gain at ff_hot to 85.2 dB and at ss_hot to 88.0 dB, but the
-settling time at ss_cold grows from 74.9 to 77.6 ns on the schematic, and
-the extracted core already needs 79.9 ns there against at most 80 ns. The
-gain at ff_hot is now set by the NMOS side, where r_o1 is mostly the input
-device's own output resistance and the follower gain of 0.90 leaves the
-MRGC no improvement over a plain regulated cascode.
+The committed design is attempt 5 with the input pair at L = 0.5 um and
+36 uA in each source: 82.7 dB at ff_hot for the core alone (``signoff run
+signoff/ota_core.toml``, extracted core). The gain at ff_hot trades against
+the settling time at ss_cold through the source current, and against the
+common-mode loop margin through the length of the input pair, and no point of the sweep above meets all three.

@@ -1,0 +1,50 @@
+Output common mode over mismatch
+================================
+
+The own row ``output_common_mode_mismatch`` holds the output common mode at
+the end of every hold within 20 mV of VDD/2 over 5 fixed-seed mismatch samples
+at tt (``sfdr``). It is still missed on one sample and stays in
+``signoff/pending``.
+
+Analysis
+--------
+
+The switched-capacitor CMFB refreshes its sense capacitors to the difference
+between vocm and vcbias, so in steady state the output common mode sits away
+from vocm by the difference between the control voltage that balances the
+fold-node currents and vcbias. Any current error between the lines that feed
+the tail, the sinks and the sources therefore appears at the output as that
+error divided by the transconductance on cmfb. With half of each sink on cmfb, as in the first two attempts
+(about 0.55 mS a side), a current error of 1 uA a side moves the common mode
+by about 2 mV. The bias devices that set these lines are 16 to 20 um2 each,
+so their threshold mismatch gives current errors of 1 to 2 % a line, and a
+spread of several millivolts in the output common mode between samples, on
+top of the static error of the nominal design.
+
+Attempts
+--------
+
+1. The vcbias replica was widened by 5 %, because the L = 2 um sources, on
+   the L = 1 um vbp line, carried 20 to 30 % less than their ratio. The
+   nominal error read 7.5 mV at tt and the worst of 5 samples 22.5 mV
+   (``signoff run signoff/lodsah.toml``, commit 7fba7bf).
+2. The sources got an L = 2 um diode line of their own (``vbs``), and the
+   vcbias replica was set from the measured balance at tt. The nominal error
+   fell to 2.1 mV, and the 5 samples read 12.0, 2.0, 1.6, 20.2 and 2.7 mV
+   (``signoff sim signoff/lodsah.toml sfdr --corner tt --samples 5``,
+   extracted core, commit c169faa). This change is kept.
+3. Every sink on cmfb, which doubles the transconductance on the control
+   node and so halves the common-mode error for a given current error. With
+   the input pair at L = 1 um, which was being tried for the gain at the same
+   time, the common-mode loop margin read 36.8 deg at ss_cold, and 38.0 deg
+   with half the sinks on cmfb, so the longer pair, not this change, cost the
+   margin. With the pair at L = 0.5 um the margin reads 46.8 deg at ss_cold
+   and 49.9 deg at tt (``signoff sim signoff/lodsah.toml cm_loop --corner
+   tt,ss_cold``, extracted core), against at least 45 deg. This change is
+   kept.
+
+Best figure
+-----------
+
+The figure of the committed design, attempt 3 on top of attempt 2, is given
+by the sign-off run in the README's results table.
