@@ -182,8 +182,13 @@ also listed in ``signoff/pending``.
      - ``sfdr`` prints the lowest and highest output over the run
        (``output_rail_margin``) and the common mode 15 ns into each hold
        (``hold_common_mode``), own rows at every corner.
-     - Open. The outputs stay at least 0.37 V from the rails, but the common
-       mode 15 ns into the hold is 81 to 121 mV low against 20 mV.
+     - Open. The outputs stay clear of the rails, but the common mode 15 ns
+       into the hold is still about 90 to 110 mV low at tt against 20 mV. The
+       flip lowers it by about 90 mV in every hold, the hold-phase
+       common-mode loop closes that with a time constant of about 10 ns, and
+       where the output rises from the ADC load's opposite full scale the
+       slower rising side holds it low until the slew ends about 20 ns into
+       the hold (``sfdr`` waveform at tt, commit f142245).
    * - DR-18
      - ``settling`` read its final value at 194 ns, inside the window it
        judges, so a slow doublet tail partly counted as final value.

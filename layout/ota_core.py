@@ -429,7 +429,7 @@ def half(side):
     source node's."""
     fold, source, out = f"fold{side}", f"src{side}", f"out{side}"
     cascode_above, cascode_below = mrgc_n_parts(f"xcn{side}", out, fold, "vref_n", "vbp", "vcas_p")
-    sinks = pair((f"ota_core/xm1a{side}", fold, "cmfb"), (f"ota_core/xm1b{side}", fold, "cmfb"), "n", False,
+    sinks = pair((f"ota_core/xm1a{side}", fold, "vcbias"), (f"ota_core/xm1b{side}", fold, "cmfb"), "n", False,
                  "vss", "vss", below=("drain A", "gate A"), above=("source", "gate B"), bare=("drain A", "drain B"))
     follower_above, follower_below = mrgc_p_parts(f"xcp{side}", out, source, "vref_p", "vcbias", "vcas_n")
     current = device(f"ota_core/xm2{side}", "p", True, (source, "vbs", "vdd"), "vdd")

@@ -9,12 +9,10 @@ xmtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=176 l=1 nf=22 ad=51.04 as=
 xminp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=216 l=0.5 nf=16 ad=62.64 as=62.64 pd=432.58 ps=432.58 $ 55 uA, gm/ID 15, L 0.5 for the fold-node resistance
 xminn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=216 l=0.5 nf=16 ad=62.64 as=62.64 pd=432.58 ps=432.58 $ 55 uA, gm/ID 15
 
-* sinks, all on the CMFB control
-* Every sink takes its gate from cmfb, so a current error between the bias lines moves cmfb,
-* and with it the output common mode, half as far as with half the sinks on vcbias.
-xm1ap foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 47 uA at 0.25 V of VDS, gm/ID 12, L 2 for r_o1
-xm1bp foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 47 uA
-xm1an foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 47 uA
+* sinks, half on the CMFB control
+xm1ap foldp vcbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 47 uA at 0.25 V of VDS, gm/ID 12, L 2 for r_o1
+xm1bp foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 47 uA, same as xm1ap so cmfb settles near vcbias
+xm1an foldn vcbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 47 uA
 xm1bn foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 47 uA
 
 * sources

@@ -12,9 +12,9 @@ xminp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=216 l=0.5 nf=16 ad=62.64
 xminn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=216 l=0.5 nf=16 ad=62.64 as=62.64 pd=432.58 ps=432.58
 
 * sinks, 10 uA short of ota_core's
-xm1ap foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=18 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 42 uA
+xm1ap foldp vcbias vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=18 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 42 uA
 xm1bp foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=18 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 42 uA
-xm1an foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=18 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 42 uA
+xm1an foldn vcbias vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=18 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 42 uA
 xm1bn foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=18 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 42 uA
 
 * sources, 10 uA short of ota_core's

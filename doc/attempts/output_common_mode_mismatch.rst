@@ -37,14 +37,20 @@ Attempts
    node and so halves the common-mode error for a given current error. With
    the input pair at L = 1 um, which was being tried for the gain at the same
    time, the common-mode loop margin read 36.8 deg at ss_cold, and 38.0 deg
-   with half the sinks on cmfb, so the longer pair, not this change, cost the
-   margin. With the pair at L = 0.5 um the margin reads 46.8 deg at ss_cold
-   and 49.9 deg at tt (``signoff sim signoff/lodsah.toml cm_loop --corner
-   tt,ss_cold``, extracted core), against at least 45 deg. This change is
-   kept.
+   with half the sinks on cmfb, so the longer pair cost that margin. With the
+   pair at L = 0.5 um the margin read 46.8 deg at ss_cold and 49.9 deg at tt,
+   and the 4 samples that finished read 8.9, 2.0, 3.6 and 13.1 mV. But with
+   every sink off while the uncharged CMFB starts, the output common mode was
+   still 32 mV from VDD/2 2.19 us after the 1 us ramp at tt, against the
+   ``startup`` bench's 30 mV, and the CMFB read 0 at every corner. The
+   ``mrgc_n`` drains also rose to 0.305 V at ff_hot, against at most 0.3 V.
+   (``signoff run signoff/lodsah.toml``, stopped before it finished, on
+   commit f5f3881.) This change was not kept.
 
 Best figure
 -----------
 
-The figure of the committed design, attempt 3 on top of attempt 2, is given
-by the sign-off run in the README's results table.
+20.2 mV on one of 5 samples at tt, attempt 2, which is the committed design.
+Larger bias devices, at four times the area and four times the line current so
+that the mirror ratios stay, would halve the spread without touching the
+start-up; they were not tried.
