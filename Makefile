@@ -46,6 +46,7 @@ test: pytest signoff
 # A corner whose rows are missed or whose run fails is recorded in the table, not fatal here.
 crossings:
 	mkdir -p $(CROSSINGS_DIR)
+	{ git rev-parse HEAD; git diff --quiet HEAD || echo "with uncommitted changes"; } > $(CROSSINGS_DIR)/commit
 	for corner in $$($(PYTHON) -m lodsah.crossings_table --config $(CROSSINGS_CONFIG) --list-corners); do \
 	  echo "crossing $$corner"; \
 	  signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $$corner --out $(CROSSINGS_DIR)/$$corner -j $(JOBS) \

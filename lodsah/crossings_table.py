@@ -15,7 +15,9 @@ BLOCKS = {
     "clock_skew": "clock_driver",
 }
 ROW_LINE = re.compile(r"^row (?P<name>[\w/]+), (?P<status>[^:]+): (?P<detail>.*)$")
-FIGURE = re.compile(r"^(?P<value>[-+0-9.eE]+)(?: (?P<unit>[^ (]+))? \((?P<limit>[^)]*)\) at (?P<where>\S+?)(?:;|$)")
+FIGURE = re.compile(r"^(?P<value>[-+0-9.eE]+)(?: (?P<unit>[^ (]+))? \((?P<limit>[^)]*)\) at (?P<where>[^;]+?)(?:;|$)")
+CLOSING_LINE = "Not a sign-off."
+EXTRACTED_MARK = "extracted by Magic"
 PASSIVES = {"low": "low", "high": "high", None: "typical"}
 
 
@@ -24,7 +26,7 @@ class TableError(Exception):
 
 
 def load_config(path, root):
-    """Corners and rows of a configuration and everything that it includes."""
+    """Corners, rows and cells of a configuration and everything that it includes."""
     path = Path(path)
     try:
         data = tomllib.loads((root / path).read_text())
@@ -32,21 +34,54 @@ def load_config(path, root):
         raise TableError(f"{path}: {error}") from None
     corners = list(data.get("corner", []))
     rows = {spec["name"]: spec for spec in data.get("spec", [])}
+    cells = {cell["name"]: cell for cell in data.get("cell", [])}
     included = data.get("include")
     for name in [included] if isinstance(included, str) else (included or []):
-        _, more_rows = load_config(name, root)
+        _, more_rows, more_cells = load_config(name, root)
         rows.update(more_rows)
-    return corners, rows
+        cells.update(more_cells)
+    return corners, rows, cells
 
 
-def read_log(path):
-    """Rows that one signoff sim log judged: name -> (status, detail)."""
+def read_run(path):
+    """Verdicts of one signoff sim log, and why it ended early, or None when it ran to its closing line."""
     verdicts = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = ROW_LINE.match(line.strip())
+    lines = [line.strip() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    for line in lines:
+        match = ROW_LINE.match(line)
         if match:
             verdicts[match["name"]] = (match["status"].strip(), match["detail"].strip())
-    return verdicts
+    if any(line.startswith(CLOSING_LINE) for line in lines):
+        return verdicts, None
+    ending = f"its last line is: {lines[-1]}" if lines else "it is empty"
+    return verdicts, f"the run ended before signoff's closing line, and {ending}"
+
+
+def read_commit(runs):
+    """Commit that the crossing runs were made on, as the make target recorded it."""
+    path = Path(runs) / "commit"
+    try:
+        lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise TableError(f"no record of the commit the runs were made on: {error}") from None
+    if not lines or not re.fullmatch(r"[0-9a-f]{40}", lines[0]):
+        raise TableError(f"{path}: the first line is not a commit")
+    return " ".join([lines[0][:12], *lines[1:]])
+
+
+def run_view(runs, corner, bench, layouts):
+    """Which netlist of each drawn cell a bench ran on at one corner, read from the cells it was given."""
+    cells = Path(runs) / corner / "spec" / bench / corner / "cells.spice"
+    if not cells.exists():
+        return "no netlist found"
+    text = cells.read_text(errors="replace")
+    drawn = [name for name in layouts if re.search(rf"^\.subckt {name}\b", text, re.MULTILINE | re.IGNORECASE)]
+    if not drawn:
+        return "schematic"
+    extracted = [name for name in drawn if re.search(rf"^\* {name}, {EXTRACTED_MARK}", text, re.MULTILINE)]
+    if extracted == drawn:
+        return "extracted " + ", ".join(drawn) + ", other blocks schematic"
+    return "schematic " + ", ".join(drawn) + " (the drawn layout was not used)"
 
 
 def figure_cells(status, detail):
@@ -56,6 +91,15 @@ def figure_cells(status, detail):
         return detail, ""
     value = match["value"] + (f" {match['unit']}" if match["unit"] else "")
     return value, match["limit"]
+
+
+def limit_text(spec):
+    bounds = []
+    if "min" in spec:
+        bounds.append(f"at least {spec['min']:g}")
+    if "max" in spec:
+        bounds.append(f"at most {spec['max']:g}")
+    return ", ".join(bounds)
 
 
 def escape(text):
@@ -76,9 +120,10 @@ def corner_description(corner):
 
 
 def build_table(config, runs, benches, root):
-    corners, rows = load_config(config, root)
+    corners, rows, cells = load_config(config, root)
     if not corners:
         raise TableError(f"{config} defines no corner of its own")
+    layouts = [name for name, cell in cells.items() if cell.get("layout")]
     bench_of = {name: spec["figure"].split(".")[0] for name, spec in rows.items()}
     wanted = [name for name, bench in bench_of.items() if bench in benches]
 
@@ -87,37 +132,48 @@ def build_table(config, runs, benches, root):
     misses = []
     for corner in corners:
         log = Path(runs) / f"{corner['name']}.log"
-        verdicts = read_log(log) if log.exists() else {}
+        verdicts, ended_early = read_run(log) if log.exists() else ({}, None)
         for name in wanted:
             if not log.exists():
                 status, detail = "not run", f"no log at {log}"
-            elif name not in verdicts:
-                status, detail = "no verdict", "the run printed no line for this row"
-            else:
+            elif name in verdicts:
                 status, detail = verdicts[name]
+            elif ended_early:
+                status, detail = "run did not finish", ended_early
+            else:
+                status, detail = "no verdict", "the run printed no line for this row"
             value, limit = figure_cells(status, detail)
+            limit = limit or limit_text(rows[name])
             block = BLOCKS.get(bench_of[name], bench_of[name])
-            results.append((block, name, corner["name"], value, limit, status))
+            view = run_view(runs, corner["name"], bench_of[name], layouts) if log.exists() else "not run"
+            results.append((block, name, corner["name"], value, limit, status, view))
             if not status.startswith("met"):
-                misses.append((block, name, corner["name"], value, limit, status))
+                misses.append((block, name, corner["name"], value, limit, status, view))
     return corners, results, misses
 
 
 def render(config, runs, benches, root):
     corners, results, misses = build_table(config, runs, benches, root)
+    commit = read_commit(runs)
     command = f"signoff sim {config} {' '.join(benches)} --corner CORNER -j 2"
     lines = [
+        f".. Generated by python3 -m lodsah.crossings_table from the logs of make crossings, run on commit {commit}.",
+        "   Do not edit by hand.",
+        "",
         "Crossing runs",
         "=============",
         "",
         "This file is generated by ``python3 -m lodsah.crossings_table`` from the logs",
-        "of ``make crossings``, which runs",
+        f"of ``make crossings``, run on commit {commit}. The target runs",
         "",
         f"   ``{command}``",
         "",
         "once for each corner below and keeps each log. Do not edit it by hand.",
-        "Every figure comes from the schematic, with estimated wire loads. The status",
-        "is the sign-off command's own verdict on each row at that corner.",
+        "The OTA core, with its MRGCs and bias generator, is simulated as its extracted",
+        "layout, and every other block as its schematic with estimated wire loads. The",
+        "View column gives what each run was actually given. The status is the sign-off",
+        "command's own verdict on each row at that corner, and its words name the",
+        "schematic for every row because each bench also holds schematic blocks.",
         "",
         "Corners",
         "-------",
@@ -126,14 +182,14 @@ def render(config, runs, benches, root):
     lines += list_table(["Corner", "Kit section", "VDD (V)", "Temperature (C)", "Passives"],
                         [corner_description(corner) for corner in corners], [30, 12, 10, 14, 10])
     lines += ["", "Rows not met", "------------", ""]
+    header = ["Block", "Row", "Corner", "Worst", "Limit", "Status", "View"]
+    widths = [12, 18, 20, 16, 12, 12, 14]
     if misses:
-        lines += list_table(["Block", "Row", "Corner", "Worst", "Limit", "Status"],
-                            [[escape(cell) for cell in row] for row in misses], [14, 20, 24, 18, 14, 14])
+        lines += list_table(header, [[escape(cell) for cell in row] for row in misses], widths)
     else:
         lines.append("Every row was met at every crossing corner.")
     lines += ["", "All results", "-----------", ""]
-    lines += list_table(["Block", "Row", "Corner", "Worst", "Limit", "Status"],
-                        [[escape(cell) for cell in row] for row in results], [14, 20, 24, 18, 14, 14])
+    lines += list_table(header, [[escape(cell) for cell in row] for row in results], widths)
     return "\n".join(lines) + "\n", len(results), len(misses)
 
 
@@ -153,7 +209,7 @@ def main(argv=None):
     root = Path(".")
     try:
         if arguments.list_corners:
-            corners, _ = load_config(arguments.config, root)
+            corners, _, _ = load_config(arguments.config, root)
             print(" ".join(corner["name"] for corner in corners))
             return 0
         text, count, missed = render(arguments.config, arguments.runs, arguments.benches, root)
