@@ -12,10 +12,12 @@ DATASHEET_CONFIG = bench/datasheet.toml
 DATASHEET_DIR ?= build/datasheet
 DATASHEET_CORNERS = tt ss_cold ss_hot ff_hot
 SETTLING_RUN ?= build/signoff/lodsah/spec/settling/tt
+SFDR_RUN ?= build/signoff/lodsah/spec/sfdr/tt
+MODEL_RUN ?= build/signoff/lodsah/spec/model/tt
 
 CONVERGENCE_DIR ?= build/convergence/runs
 
-.PHONY: all gmid fixtures sim test pytest signoff crossings datasheet-runs datasheet-plots datasheet-table sfdr-convergence clean layout
+.PHONY: all gmid fixtures sim test pytest signoff crossings datasheet-runs datasheet-plots datasheet-spectra datasheet-table sfdr-convergence clean layout
 
 all: gmid fixtures
 
@@ -78,6 +80,10 @@ datasheet-runs:
 datasheet-plots:
 	$(PYTHON) -m lodsah.datasheet_plots --settling $(SETTLING_RUN) \
 	  --compare $(DATASHEET_DIR)/tt/spec/cascode_compare/tt --out doc/figures
+
+# transistor and model spectra at tt from the last sign-off run
+datasheet-spectra:
+	$(PYTHON) -m lodsah.datasheet_plots --sfdr $(SFDR_RUN) --model $(MODEL_RUN)/model_parameters.json --out doc/figures
 
 # row table from the last sign-off run
 datasheet-table:

@@ -89,8 +89,8 @@ Area
 ----
 
 The drawn OTA core (``ota_core`` with its MRGCs and the bias generator)
-measures 768.6 um by 89.0 um, 68,409 um2, from ``signoff run
-signoff/ota_core.toml`` at commit 188a00a. The other blocks are not drawn yet, so the area of
+measures 786.6 um by 89.0 um, 70,011 um2, from ``signoff run
+signoff/ota_core.toml`` at commit f4a05ce. The other blocks are not drawn yet, so the area of
 the whole cell is not known.
 
 Performance
@@ -98,7 +98,7 @@ Performance
 
 The table below gives the worst figure of every sign-off row at each corner.
 It is generated from the ``spec/values.csv`` of ``signoff run
-signoff/lodsah.toml`` at commit 188a00a. In that run the OTA core is its
+signoff/lodsah.toml`` at commit f4a05ce. In that run the OTA core is its
 extracted layout (capacitance only) and every other block is schematic with
 estimated wire loads. The Netlist column repeats the label of the run's
 ``values.csv``, which is ``schematic`` for every simulated row and
@@ -113,46 +113,15 @@ each sample taken at its own worst figure.
 .. include:: generated/row_table.rst
 
 The table gives figures only. The rows that this run misses are listed with
-their causes in ``signoff/pending``: ``ota_dc_gain`` at ff_hot, ``startup`` at
-ss_hot, ``bias_stack_margin`` at ss_cold, ``output_common_mode_mismatch`` on
-one of its five samples, ``hold_common_mode``, ``switch_terminal_margin`` and
-``switch_junction_margin`` at every corner, and the stretch row
-``rout_ratio``. The SNR and the model agreement (``snr``,
-``model_agreement``) have no figure, because the behavioural model is not
-built yet.
+their causes in ``signoff/pending``: ``ota_dc_gain`` at ff_hot, ``snr`` at
+every corner but ss_cold, ``model_agreement``, ``bias_stack_margin`` at
+ss_cold, ``output_common_mode_mismatch`` on one of its five samples,
+``hold_common_mode``, ``switch_terminal_margin`` and ``switch_junction_margin``
+at every corner, and the stretch row ``rout_ratio``.
 
-The same benches were run on the schematic of the OTA core, on the netlists of
-commit 188a00a (``signoff sim signoff/lodsah.toml BENCH --schematic --samples
-0``, at each row's corners), for the rows below only. Every other row was not
-repeated on the schematic of this design.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Schematic, worst corner
-     - Extracted core, worst corner
-   * - ``settling``
-     - 74.9 ns at ss_cold
-     - 79.9 ns at ss_cold
-   * - ``ota_dc_gain``
-     - 83.4 dB at ff_hot
-     - 83.4 dB at ff_hot
-   * - ``hold_loop_phase_margin``
-     - 59.5 deg at ff_hot
-     - 58.4 deg at ff_hot
-   * - ``mrgc_loop_phase_margin``
-     - 52.4 deg at ff_hot
-     - 47.1 deg at ff_hot
-   * - ``cm_loop_phase_margin``
-     - 47.6 deg at ss_cold
-     - 49.6 deg at ss_cold
-   * - ``mrgc_condition``
-     - 2.05 at ss_cold
-     - 2.00 at ss_cold
-   * - ``current_source_drain``
-     - 0.238 to 0.296 V
-     - 0.238 to 0.297 V
+The schematic of the OTA core was not rerun on this design. The last schematic
+figures were made at commit 188a00a, before the sources got their own bias line,
+and they are kept in the history of the README rather than here.
 
 Settling
 ~~~~~~~~
@@ -161,25 +130,36 @@ Settling
    :alt: Rising 1.2 V hold step at tt and its error against the held value
 
    Rising step of the ``settling`` bench at tt, from the run folder of
-   ``signoff run signoff/lodsah.toml`` at commit 188a00a (extracted OTA core,
+   ``signoff run signoff/lodsah.toml`` at commit f4a05ce (extracted OTA core,
    other blocks schematic), drawn by ``make datasheet-plots``. The lower panel
    gives the error against the value held 2.09 us after the step, with the
-   0.05 % band (0.6 mV). It settles in 52.9 ns.
+   0.05 % band (0.6 mV). It settles in 47.4 ns.
 
 Spectra
 ~~~~~~~
 
-The transistor and model spectra at tt, side by side, will be drawn by the
-behavioural model's own script. That plot is pending, because the model is
-not built yet.
+.. figure:: figures/spectra_tt.png
+   :alt: Transistor and model output spectra at tt
+
+   Output spectra at tt for a 1.2 Vppd input at 2.42 MHz. The transistor
+   spectrum is the 64-point record of the ``sfdr`` bench and the model
+   spectrum the behavioural model's 4096-point record. The transistor record
+   is from ``signoff run signoff/lodsah.toml`` at commit f4a05ce (extracted
+   OTA core, other blocks schematic). The model's parameters are from the
+   ``model`` bench at tt on commit 2950c21, an earlier design with its
+   sources on the vbp line, because the bench does not finish on this one
+   (see the Behavioural model page). Both are drawn by
+   ``make datasheet-spectra``. The transistor transient has no device noise,
+   so its floor is numerical. The model's floor is its .noise plus kT/C
+   estimate spread over 2048 bins.
 
 Offset
 ~~~~~~
 
 LODSAH has no trim, so its offset is given untrimmed. The ``offset`` row runs
 the whole sample-and-hold with shorted inputs over 10 fixed-seed mismatch
-samples at tt. The output offset lies between -3.7 and +0.2 mV, with a mean of
--1.3 mV and a sigma of 1.3 mV (extracted OTA core, commit 188a00a). You must
+samples at tt. The output offset lies between -5.3 and +3.3 mV, with a mean of
+-0.36 mV and a sigma of 2.5 mV (extracted OTA core, commit f4a05ce). You must
 calibrate it out in the ADC if it matters to you.
 
 Start-up
@@ -189,25 +169,15 @@ The ``startup`` bench ramps VDD from 0 V in 1 us and in 100 us, with the clocks
 running and the CMFB capacitors uncharged, and reads one figure for the bias
 generator, each MRGC and the CMFB on each ramp.
 
-.. list-table::
-   :header-rows: 1
+Every block starts on both ramps at every corner (tt, ss_cold, ss_hot and
+ff_hot), from ``signoff run signoff/lodsah.toml`` at commit f4a05ce with the
+OTA core extracted.
 
-   * - Corner
-     - Result (commit 188a00a, extracted OTA core)
-   * - tt
-     - every block starts on both ramps
-   * - ss_cold
-     - every block starts on both ramps
-   * - ss_hot
-     - every block starts, but 2.19 us after the 1 us ramp the output common
-       mode is still 34 mV from VDD/2 against the bench's 30 mV, so the row
-       reads 0 there and is unmet
-   * - ff_hot
-     - every block starts on both ramps
-
-The switched-capacitor CMFB closes only part of its error in each period, so
-the clocked sign-off benches warm up for 25 periods (5 us) before they read
-anything. Allow at least as long after power-up before you use the output.
+The switched-capacitor CMFB halves its error in each period, because its refresh
+capacitors equal its sense capacitors. The clocked sign-off benches that read a
+held operating point warm up for 16 periods (3.19 us), and ``sfdr`` for 25
+periods (5 us), before they read anything. Allow at least 3 us after power-up
+before you use the output.
 
 Corner crossings
 ~~~~~~~~~~~~~~~~
@@ -215,9 +185,13 @@ Corner crossings
 Each block's shortest bench is also run once outside CI at the crossings that
 the supply and temperature ranges allow: fast and cold at high supply, fast and
 hot at low supply, both skews at both supply and temperature ends, and the
-passives against the transistors. ``make crossings`` writes that table to
-``doc/crossings.rst``. It has not been run on the drawn core yet, so the table
-is pending.
+passives against the transistors. ``make crossings`` writes the table to
+``doc/crossings.rst``, and ``doc/crossings_notes.rst`` explains each miss. The
+runs were made at commit c169faa, whose circuit is the one described here, at 12
+of the 13 crossing corners (``tt_high_passives`` was not run). You should read
+those misses before you use the cell outside the four sign-off corners. The
+largest is the OTA gain with slow NMOS and fast PMOS when hot (64.5 dB at 1.62 V),
+where the ``mrgc_p`` booster load leaves saturation.
 
 MRGC against the plain regulated cascode
 ----------------------------------------
@@ -256,7 +230,11 @@ with the gates on 1 Gohm so that the flip capacitors close the hold loop.
 cascode_compare --corner CORNER`` at each corner in turn and writes the table
 below. The table comes from its run at commit cb82f9d, in which the MRGC and
 its constant-return copy are the extracted core and the plain cell is
-schematic with estimated wire loads. In each cell the three figures are, in order, the MRGC, the plain
+schematic with estimated wire loads. That commit precedes the design described
+here: its sources took their gate from the vbp line, its CMFB refresh
+capacitors were 50 fF, and its plain cell was sized apart from the product.
+The comparison was not rerun on this design, whose ``rout`` row reads 0.91 at
+tt with the plain cell rebuilt at the product's sizes and current. In each cell the three figures are, in order, the MRGC, the plain
 regulated cascode cell and the MRGC with its followers on a constant return.
 Output resistance is for the differential mode, per side, at 1 mHz.
 
@@ -483,7 +461,7 @@ Design review
 -------------
 
 The design review's findings, their fixes and the runs that cover them are
-kept in the Design review page of this documentation. At commit 188a00a these
+kept in the Design review page of this documentation. At commit f4a05ce these
 findings are still open:
 
 .. list-table::
@@ -492,24 +470,28 @@ findings are still open:
    * - Finding
      - Status
    * - DR-6, noise excess of the sinks and sources
-     - Open. It is judged by the model's SNR, and the model is not built.
+     - Open. The model's SNR read 61.75 dB at ff_hot on commit 2950c21, and
+       the model bench does not finish on this design.
    * - DR-11, terminal and junction margins of the switches
      - Open. Terminal differences exceed VDD and junctions are forward biased
        by up to 76 mV at ss_hot.
    * - DR-12, skewed corners
-     - Open. The crossing runs have not been made on the drawn core.
+     - Run at 12 of 13 crossing corners. The misses are listed in
+       ``doc/crossings_notes.rst``.
    * - DR-14, bias stacks within VDD - 0.2 V
-     - Open. The NMOS line stack leaves 0.134 V at ss_cold, although every
+     - Open. The NMOS line stack leaves 0.132 V at ss_cold, although every
        block starts there on both ramps.
    * - DR-15, OTA gain at the hot corners
-     - Open. 83.4 dB at ff_hot against 85 dB, after four recorded attempts.
+     - Open. 82.2 dB at ff_hot against 85 dB, after five recorded attempts.
    * - DR-17, output common mode early in the hold
-     - Open. 81 to 121 mV from VDD/2 15 ns into the hold against 20 mV.
+     - Open. 91 to 107 mV from VDD/2 15 ns into the hold against 20 mV.
    * - DR-20, transistor SFDR shown converged, model given the OTA's curve
-     - Open. It belongs to the model, which is not built.
+     - Open. The 1.2 Vppd figure at tt moves 2.47 dB when reltol and the
+       time step are halved, and the model missed the transistors by 5.69 dB
+       at 2.2 Vppd on commit 2950c21.
    * - DR-22, current-source drains centred near 0.25 V
      - Half done. The mismatch row is met, but vref_n follows the supply, so
-       the drains are not centred.
+       the drains are not centred (0.231 to 0.298 V).
 
 Every other finding (DR-1 to DR-5, DR-7 to DR-10, DR-13, DR-16, DR-18, DR-19,
 DR-21 and R2-1 to R2-3) is recorded there as met or fixed.

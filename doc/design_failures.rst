@@ -233,11 +233,11 @@ Sources mirrored from a line of another length
 :Fix: the sources now mirror an L = 2 um diode of their own (``vbs``, fed
    from the lvt core line), at 36 uA by ratio. The vcbias replica was set
    from the measured balance (the sinks at 0.25 V of VDS carry about 4 % less
-   than their diode). Settling at ss_cold fell to 63.9 ns and the static
-   common mode to 2.1 mV at tt (``signoff sim signoff/lodsah.toml settling
-   --corner ss_cold`` and ``sfdr --corner tt``, extracted core, commit
-   c169faa). At the design ratio of 45 uA the core's gain at ff_hot fell to
-   80.1 dB (``signoff run signoff/ota_core.toml``), so 36 uA was kept.
+   than their diode). Settling at ss_cold fell to 64.2 ns and the static
+   common mode to 2.1 mV at tt (``signoff run signoff/lodsah.toml`` on a
+   clean clone at commit f4a05ce, extracted core). At the design ratio of
+   45 uA the core's gain at ff_hot fell to 80.1 dB (``signoff run
+   signoff/ota_core.toml``), so 36 uA was kept.
 
 CMFB settling from power-up
 ---------------------------
@@ -248,7 +248,7 @@ CMFB settling from power-up
 :Cause: the 50 fF refresh capacitors against the 100 fF sense capacitors
    closed only a third of the error each period.
 :Fix: the refresh capacitors now equal the sense capacitors, so half of the
-   error goes each period. ``startup`` at ss_hot now reads 13 mV after
-   2.19 us, the held-state testbenches warm up for 3.19 us, and the
-   common-mode loop keeps 47.8 deg at ss_cold (``cm_loop``, extracted core,
-   commit c169faa).
+   error goes each period. ``startup`` reads 1 for every block on both ramps
+   at every corner, the held-state testbenches warm up for 3.19 us, and the
+   common-mode loop keeps 47.8 deg at ss_cold (``signoff run
+   signoff/lodsah.toml`` on a clean clone at commit f4a05ce, extracted core).

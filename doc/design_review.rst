@@ -87,7 +87,7 @@ also listed in ``signoff/pending``.
      - rho at least 1.1 at the coldest corner, ``mrgc_p`` follower in an
        isolated p-well on u, stretch row printed met or not.
      - ``mrgc_condition`` at every corner.
-     - Met. rho is 1.20 at ss_cold. The stretch row reads 1.92 at tt.
+     - Met. rho is at least 2.14 at ss_cold (``mrgc_condition``, commit f4a05ce). The stretch row reads 0.91 at tt.
    * - DR-8
      - One ``started`` figure for two ramps lets a slow-ramp failure pass,
        and the CMFB start with uncharged capacitors is not covered.
@@ -125,8 +125,12 @@ also listed in ``signoff/pending``.
        names.
      - minor
      - Both skews are run and named by effect.
-     - Crossing runs (not run yet).
-     - Open. The crossing runs are not run yet.
+     - Crossing runs (``make crossings``, ``doc/crossings.rst``).
+     - Run at 12 of the 13 crossing corners, both skews at both supply and
+       temperature ends, on commit c169faa. Several rows miss there, most of
+       all the OTA gain with slow NMOS and fast PMOS when hot (64.5 dB at
+       1.62 V); each miss is in ``doc/crossings_notes.rst`` and
+       ``signoff/pending``.
    * - DR-13
      - The ``mrgc_p`` booster pair over a pfet_01v8 mirror has negative VDS
        at 1.62 V.
@@ -144,8 +148,9 @@ also listed in ``signoff/pending``.
        ``bias_stack_margin`` at every corner.
      - Open. Every block starts at ss_cold on both ramps. Each stack is
        counted at the gate-source voltage of every device in it, and the
-       NMOS line stack (xmpc over the diode xmnc) leaves 0.134 V at
-       ss_cold against 0.2 V. The beta-multiplier stack leaves 0.275 V there.
+       NMOS line stack (xmpc over the diode xmnc) leaves 0.132 V at
+       ss_cold against 0.2 V (commit f4a05ce). The beta-multiplier stack and
+       the source line (xmpsb over xmnsb) leave more.
    * - DR-15
      - The OTA gain read 66.0 dB at ff_hot and 80.3 dB at ss_hot, because
        rho = r_y / (gm2 r_x r_o1) moved from 1.2 at ss_cold to 5 to 8 at
@@ -158,8 +163,9 @@ also listed in ``signoff/pending``.
        hold.
      - ``ota_ac`` and ``ota_core_ac`` at every corner; ``mrgc_condition``
        with the table in ``doc/mrgc_condition.rst``.
-     - Open. 93.9 dB at tt, 94.2 dB at ss_cold, 86.7 dB at ss_hot and
-       83.4 dB at ff_hot on the extracted core, four attempts recorded.
+     - Open. 93.1 dB at tt, 94.1 dB at ss_cold, 86.7 dB at ss_hot and
+       82.2 dB at ff_hot on the extracted core (``signoff run`` at commit
+       f4a05ce), five attempts recorded.
    * - DR-16
      - In the sample state the ``mrgc_n`` cascodes showed a negative
        common-mode output resistance, since the tail degenerates the input
@@ -168,7 +174,7 @@ also listed in ``signoff/pending``.
      - rho is sized for the larger, common-mode r_o1.
      - ``mrgc_condition`` prints rho, the follower gain and the
        improvement for both modes of every MRGC at every corner.
-     - Met. The smallest rho is 2.00 (ss_cold, common mode, extracted core), well above the follower gain of at most 0.99, so
+     - Met. The smallest rho is 2.14 (ss_cold, extracted core, commit f4a05ce), well above the follower gain of at most 0.99, so
        every improvement, and with it the common-mode output resistance,
        is positive.
    * - DR-17
@@ -182,13 +188,14 @@ also listed in ``signoff/pending``.
      - ``sfdr`` prints the lowest and highest output over the run
        (``output_rail_margin``) and the common mode 15 ns into each hold
        (``hold_common_mode``), own rows at every corner.
-     - Open. The outputs stay clear of the rails, but the common mode 15 ns
-       into the hold is still about 90 to 110 mV low at tt against 20 mV. The
-       flip lowers it by about 90 mV in every hold, the hold-phase
-       common-mode loop closes that with a time constant of about 10 ns, and
-       where the output rises from the ADC load's opposite full scale the
-       slower rising side holds it low until the slew ends about 20 ns into
-       the hold (``sfdr`` waveform at tt, commit f142245).
+     - Open. The outputs stay at least 0.36 V from the rails, but the common
+       mode 15 ns into the hold is 91 to 107 mV from VDD/2 (ff_hot to tt)
+       against 20 mV. The flip lowers it by about 90 mV in every hold, the
+       hold-phase common-mode loop closes that with a time constant of about
+       10 ns, and where the output rises from the ADC load's opposite full
+       scale the slower rising side holds it low until the slew ends about
+       20 to 25 ns into the hold (read from the ``sfdr`` waveform at tt of
+       ``signoff run signoff/lodsah.toml`` at commit f4a05ce).
    * - DR-18
      - ``settling`` read its final value at 194 ns, inside the window it
        judges, so a slow doublet tail partly counted as final value.
@@ -234,7 +241,7 @@ also listed in ``signoff/pending``.
      - serious
      - An own row on ``mrgc_op`` over 5 fixed-seed samples.
      - Own row ``current_source_drain_mismatch``.
-     - Open. The mismatch row is met (0.263 to 0.272 V over 5 samples at tt), but the drains are
+     - Open. The mismatch row is met (0.263 to 0.274 V over 5 samples at tt, commit f4a05ce), but the drains are
        not centred, because vref_n is 0.147 VDD and follows the supply.
    * - R2-1
      - A p-well tied to one terminal of an open switch is forward biased

@@ -11,6 +11,16 @@ parameters and figures::
 
     signoff sim signoff/lodsah.toml model --corner tt
 
+Note that the ``model`` bench does not finish on the current design. At tt its
+hold deck reaches its held operating point only through ngspice's transient
+fallback, which the bench rejects (``signoff sim signoff/lodsah.toml model
+--corner tt`` on the netlists of commit f4a05ce). In the clean-clone run at
+that commit it also stopped at the other corners, because its input steps lay
+after the 3.19 us warm-up that it shares with ``mrgc_condition``; the steps now
+lie inside it. Every figure below therefore comes from commit 2950c21, whose
+circuit had its sources on the vbp line and 50 fF CMFB refresh capacitors, and
+the ``snr`` and ``model_agreement`` rows stay in ``signoff/pending``.
+
 You can rerun the model alone on a parameter file, for example at another
 amplitude or without its noise draws::
 

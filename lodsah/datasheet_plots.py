@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from lodsah import settling  # noqa: E402
+from lodsah import model, settling, spectrum  # noqa: E402
 from lodsah.mrgc_loops import vector  # noqa: E402
 from lodsah.rawfile import RawFileError, read_vectors  # noqa: E402
 from lodsah.wrdata import read_wrdata  # noqa: E402
@@ -111,6 +111,29 @@ def impedance_plot(folder, out):
     save(figure, out / "output_impedance.png")
 
 
+def spectra_plot(sfdr_folder, parameters_path, out, start=5e-6, period=200e-9, offset=194e-9):
+    """Transistor spectrum (64 points) beside the model's (4096 points), both at bin 31 of 64 in frequency."""
+    time, value = read_wrdata(sfdr_folder / "sfdr_wave.txt", 1)
+    samples = spectrum.sample_waveform(time, value, start, period, offset, 64)
+    transistor_bins, transistor_dbc = spectrum.spectrum_dbc(samples, 31)
+    parameters = model.load_parameters(parameters_path)
+    output = model.simulate(parameters, 4096, 1983, noise=True)
+    model_bins, model_dbc = spectrum.spectrum_dbc(output, 1983)
+
+    # plot both against frequency
+    figure, axes = plt.subplots(figsize=SIZE_INCHES)
+    axes.plot(model_bins / 4096 / period / 1e6, model_dbc, color="tab:orange", linewidth=0.6,
+              label="model, 4096 points, bin 1983")
+    axes.plot(transistor_bins / 64 / period / 1e6, transistor_dbc, "o-", color="tab:blue", markersize=3,
+              label="transistors, 64 points, bin 31")
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("power (dBc)")
+    axes.set_ylim(-180, 5)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    save(figure, out / "spectra_tt.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the datasheet's figures from run folders.")
     parser.add_argument("--settling", type=Path, help="a settling run folder (settle_wave.txt)")
@@ -118,10 +141,14 @@ def main(argv=None):
     parser.add_argument("--final-after", type=float, default=2.09e-6)
     parser.add_argument("--initial-before", type=float, default=10e-9)
     parser.add_argument("--compare", type=Path, help="a cascode_compare run folder")
+    parser.add_argument("--sfdr", type=Path, help="an sfdr run folder (sfdr_wave.txt)")
+    parser.add_argument("--model", type=Path, help="a model run's model_parameters.json, for the spectra with --sfdr")
     parser.add_argument("--out", type=Path, default=Path("doc/figures"))
     args = parser.parse_args(argv)
-    if not args.settling and not args.compare:
-        parser.error("give --settling, --compare or both")
+    if not args.settling and not args.compare and not args.sfdr:
+        parser.error("give --settling, --compare or --sfdr with --model")
+    if bool(args.sfdr) != bool(args.model):
+        parser.error("--sfdr and --model go together")
     args.out.mkdir(parents=True, exist_ok=True)
     try:
         if args.settling:
@@ -129,6 +156,8 @@ def main(argv=None):
         if args.compare:
             gain_plot(args.compare, args.out)
             impedance_plot(args.compare, args.out)
+        if args.sfdr:
+            spectra_plot(args.sfdr, args.model, args.out)
     except (OSError, ValueError) as error:
         print(f"datasheet_plots: error: {error}", file=sys.stderr)
         return 1

@@ -19,9 +19,9 @@ from lodsah.wrdata import read_wrdata
 PERIOD = 200e-9
 LEVELS = np.round(np.arange(-0.35, 0.351, 0.05), 3)
 RON_OFFSET = 0.01
-STEP_LOW_START = 4.6e-6
-STEP_HIGH_START = 4.8e-6
-QUIET_START = 5.0e-6
+STEP_LOW_START = 2.6e-6
+STEP_HIGH_START = 2.8e-6
+QUIET_START = 3.0e-6
 HOLD_SAMPLE = 194e-9
 LINEAR_FROM = 120e-9
 STEP_V = 0.3
@@ -70,14 +70,15 @@ wrdata ron_wave.txt v(ron_in) v(ron_out) i(vron_out)
 
 HOLD_CIRCUIT = """\
 * supply, clocks, input steps and ADC load
-* The input is VDD/2 but for a full-scale negative sample in period 23 and a positive one in 24,
-* changed while the input switches are open, so the hold settles back to zero before the operating point.
+* The input is VDD/2 but for a full-scale negative sample in period 13 and a positive one in 14,
+* changed while the input switches are open, so the hold settles back to zero before the operating point
+* late in period 16, where the shared warm-up ends.
 vdd vdd 0 {{vdd}}
 xphases phi1 phi2 phi1_n phi2_n phases phi1_dc=0 phi2_dc={{vdd}}
-vinp inp_source 0 dc {{vdd/2}} pwl(0 {{vdd/2}} 4.55u {{vdd/2}} 4.551u {{vdd/2-0.3}} 4.75u {{vdd/2-0.3}}
-+ 4.751u {{vdd/2+0.3}} 4.95u {{vdd/2+0.3}} 4.951u {{vdd/2}})
-vinn inn_source 0 dc {{vdd/2}} pwl(0 {{vdd/2}} 4.55u {{vdd/2}} 4.551u {{vdd/2+0.3}} 4.75u {{vdd/2+0.3}}
-+ 4.751u {{vdd/2-0.3}} 4.95u {{vdd/2-0.3}} 4.951u {{vdd/2}})
+vinp inp_source 0 dc {{vdd/2}} pwl(0 {{vdd/2}} 2.55u {{vdd/2}} 2.551u {{vdd/2-0.3}} 2.75u {{vdd/2-0.3}}
++ 2.751u {{vdd/2+0.3}} 2.95u {{vdd/2+0.3}} 2.951u {{vdd/2}})
+vinn inn_source 0 dc {{vdd/2}} pwl(0 {{vdd/2}} 2.55u {{vdd/2}} 2.551u {{vdd/2+0.3}} 2.75u {{vdd/2+0.3}}
++ 2.751u {{vdd/2-0.3}} 2.95u {{vdd/2-0.3}} 2.951u {{vdd/2}})
 rinp inp_source inp 50
 rinn inn_source inn 50
 xdut inp inn outp outn phi1 phi2 vdd 0 ota_outp ota_outn ota_cmfb cmfb {top}

@@ -2,11 +2,12 @@ OTA DC gain at the hot corners
 ==============================
 
 The OTA's DC gain must be at least 85 dB at every corner. With the drawn core
-extracted it reads 93.9 dB at tt, 94.2 dB at ss_cold, 86.7 dB at ss_hot and
-83.4 dB at ff_hot (``signoff run signoff/lodsah.toml``, bench ``ota_ac``), so
-the row is still missed at ff_hot and stays in ``signoff/pending``. The first
-three attempts below were made on the earlier topology, whose figures the
-analysis gives; the fourth changed the topology and is kept.
+extracted it reads 93.1 dB at tt, 94.1 dB at ss_cold, 86.7 dB at ss_hot and
+82.2 dB at ff_hot (``signoff run signoff/lodsah.toml`` at commit f4a05ce, bench
+``ota_ac``), so the row is still missed at ff_hot and stays in
+``signoff/pending``. The first three attempts below were made on an earlier
+topology, whose figures the analysis gives. The fourth changed the topology
+and the fifth the bias of the sources, and both are kept.
 
 Analysis
 --------
@@ -88,9 +89,9 @@ and ``mrgc_condition`` at ss_cold. None was kept.
         - not run
       * - L 0.5 um
         - 36 uA
-        - 82.7 dB
-        - not run
-        - 63.9 ns
+        - 82.8 dB
+        - 82.2 dB
+        - 64.2 ns
       * - L 0.5 um
         - 30 uA
         - 84.6 dB (schematic)
@@ -109,7 +110,8 @@ and ``mrgc_condition`` at ss_cold. None was kept.
 
    Each figure is from ``signoff run signoff/ota_core.toml`` or ``signoff
    sim signoff/lodsah.toml BENCH --corner CORNER`` with the drawn core
-   extracted, except the one marked schematic. The last row meets the gain
+   extracted, except the one marked schematic. The row that is kept was read
+   from the clean-clone sign-off run at commit f4a05ce. The last row meets the gain
    and misses the settling limit. The fourth row keeps settling, but with
    the longer pair the common-mode loop margin fell from 47.8 to 38.0 deg at ss_cold and to 41.1 deg
    at tt (``cm_loop``), against at least 45 deg, and sense capacitors 28 %
@@ -121,7 +123,7 @@ Best figure
 -----------
 
 The committed design is attempt 5 with the input pair at L = 0.5 um and
-36 uA in each source: 82.7 dB at ff_hot for the core alone (``signoff run
+36 uA in each source: 82.2 dB at ff_hot in the hold loading and 82.8 dB for the core alone (``signoff run
 signoff/ota_core.toml``, extracted core). The gain at ff_hot trades against
 the settling time at ss_cold through the source current, and against the
 common-mode loop margin through the length of the input pair, and no point of the sweep above meets all three.

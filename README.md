@@ -23,43 +23,42 @@ over -40 to 125 C.
 
 The OTA core is drawn, and every transistor row below is judged with its
 extracted netlist (capacitance only) in place of the schematic. The extracted
-figures come from `signoff run signoff/lodsah.toml`. The schematic figures come
-from `signoff sim signoff/lodsah.toml BENCH --schematic --samples 0` on the same
-netlists, where such a run was made; a dash marks a row whose schematic run was
-not repeated on this design. The worst corner is given first.
+figures come from `signoff run signoff/lodsah.toml` in the clean-clone CI run at
+commit f4a05ce. The schematic of the core was not rerun on this design, so the
+Schematic column is a dash throughout. The worst corner is given first.
 
 | Row | Limit | Extracted core | Schematic | Bench |
 |---|---|---|---|---|
-| sfdr_typical | at least 68 dB at tt | 108.7 dB | - | `sfdr`, tt |
-| sfdr | at least 68 dB | 91.9 dB at ss_hot (99.1 ss_cold, 105.6 ff_hot, 108.7 tt) | - | `sfdr`, each corner |
-| sfdr_mismatch | at least 68 dB | 111.6 dB, worst of 5 samples | - | `sfdr`, tt, 5 samples |
-| sfdr_stretch | at least 74 dB at tt (stretch) | 108.7 dB | - | `sfdr`, tt |
-| supply_current | at most 2 mA at tt | 0.32 mA | - | `sfdr`, tt |
-| settling | at most 80 ns to 0.05 % | 79.9 ns at ss_cold (61.1 ss_hot, 52.9 tt, 42.2 ff_hot) | 74.9 ns at ss_cold | `settling`, each corner |
-| ota_dc_gain | at least 85 dB | **83.4 dB at ff_hot, unmet** (86.7 ss_hot, 93.9 tt, 94.2 ss_cold) | 83.4 dB at ff_hot (86.6 ss_hot, 93.9 tt, 94.2 ss_cold) | `ota_ac`, each corner |
-| hold_loop_phase_margin | at least 55 deg | 58.4 deg at ff_hot (62.3 tt, 64.5 ss_hot, 66.6 ss_cold) | 59.5 deg at ff_hot (64.4 tt, 65.5 ss_hot, 69.0 ss_cold) | `hold_loop`, each corner, outputs at 0 and +-0.3 V |
-| mrgc_loop_phase_margin | at least 45 deg | 47.1 deg at ff_hot (50.1 tt, 55.4 ss_cold, 55.5 ss_hot) | 52.4 deg at ff_hot (55.7 tt, 60.3 ss_cold, 60.7 ss_hot) | `mrgc_loops`, each corner |
-| cm_loop_phase_margin | at least 45 deg | 49.6 deg at ss_cold (52.9 tt, 54.1 ss_hot, 54.6 ff_hot) | 47.6 deg at ss_cold (50.6 tt, 51.5 ss_hot, 52.5 ff_hot) | `cm_loop`, each corner, both phases |
-| mrgc_condition | ratio at least 1 | 2.00 at ss_cold (2.99 tt, 4.52 ss_hot, 14.1 ff_hot), both modes | 2.05 at ss_cold (2.99 tt, 4.59 ss_hot, 14.0 ff_hot) | `mrgc_condition`, each corner |
-| current_source_drain | 0.2 to 0.3 V | 0.238 V at ss_hot to 0.297 V at ff_hot | 0.238 to 0.296 V | `mrgc_op`, each corner |
-| current_source_drain_mismatch | 0.2 to 0.3 V | 0.263 to 0.272 V over 5 samples | - | `mrgc_op`, tt, 5 samples |
-| bias_stack_margin | at least 0.2 V | **0.134 V at ss_cold, unmet** (0.430 ss_hot, 0.507 tt, 0.902 ff_hot) | - | `bias_op`, each corner |
-| startup | 1 for every block and ramp | **0 at ss_hot, unmet**: the output common mode is 34 mV from VDD/2 2.19 us after the 1 us ramp, against 30 mV; every other block, ramp and corner reads 1 | - | `startup`, each corner |
-| output_common_mode | at most 20 mV from VDD/2 | 16.0 mV at ss_hot (7.5 tt, 6.7 ff_hot, 6.3 ss_cold) | - | `sfdr`, each corner |
-| output_common_mode_mismatch | at most 20 mV from VDD/2 | **22.5 mV, worst of 5 samples, unmet** | - | `sfdr`, tt, 5 samples |
-| hold_common_mode | at most 20 mV 15 ns into the hold | **120.9 mV at tt, unmet** (105.9 ss_cold, 100.6 ss_hot, 80.6 ff_hot) | - | `sfdr`, each corner |
-| output_rail_margin | at least 0 V | 0.375 V at ss_cold (0.388 ss_hot, 0.403 tt, 0.468 ff_hot) | - | `sfdr`, each corner |
-| hold_loop_output_level | at most 10 mV | 0.21 mV at ss_hot (0.20 ff_hot, 0.014 ss_cold, 0.010 tt) | - | `hold_loop`, each corner |
+| sfdr_typical | at least 68 dB at tt | 112.6 dB at tt | - | `sfdr`, tt |
+| sfdr | at least 68 dB | 92.8 dB at ss_hot (104.8 ff_hot, 112.6 tt, 113.6 ss_cold) | - | `sfdr`, each corner |
+| sfdr_mismatch | at least 68 dB | 109.6 dB, worst of 5 samples | - | `sfdr`, tt, 5 samples |
+| sfdr_stretch | at least 74 dB at tt (stretch) | 112.6 dB at tt | - | `sfdr`, tt |
+| supply_current | at most 2 mA at tt | 0.346 mA at tt | - | `sfdr`, tt |
+| settling | at most 80 ns to 0.05 % | 64.2 ns at ss_cold (61.4 ss_hot, 47.4 tt, 40.0 ff_hot) | - | `settling`, each corner |
+| ota_dc_gain | at least 85 dB | **82.2 dB at ff_hot, unmet** (86.7 ss_hot, 93.1 tt, 94.1 ss_cold) | - | `ota_ac`, each corner |
+| hold_loop_phase_margin | at least 55 deg | 60.9 deg at ff_hot (64.0 ss_hot, 66.1 tt, 70.1 ss_cold) | - | `hold_loop`, each corner, outputs at 0 and +-0.3 V |
+| mrgc_loop_phase_margin | at least 45 deg | 48.1 deg at ff_hot (51.4 tt, 55.5 ss_hot, 56.5 ss_cold) | - | `mrgc_loops`, each corner |
+| cm_loop_phase_margin | at least 45 deg | 47.8 deg at ss_cold (50.1 ss_hot, 50.9 tt, 53.1 ff_hot) | - | `cm_loop`, each corner, both phases |
+| mrgc_condition | ratio at least 1 | 2.14 at ss_cold (3.33 tt, 4.61 ss_hot, 16.8 ff_hot) | - | `mrgc_condition`, each corner |
+| current_source_drain | 0.2 to 0.3 V | 0.231 V at ss_hot to 0.298 V at ff_hot | - | `mrgc_op`, each corner |
+| current_source_drain_mismatch | 0.2 to 0.3 V | 0.263 to 0.274 V over 5 samples | - | `mrgc_op`, tt, 5 samples |
+| bias_stack_margin | at least 0.2 V | **0.132 V at ss_cold, unmet** (0.427 ss_hot, 0.505 tt, 0.900 ff_hot) | - | `bias_op`, each corner |
+| startup | 1 for every block and ramp | 1 for the bias generator, every MRGC and the CMFB on both ramps at every corner | - | `startup`, each corner |
+| output_common_mode | at most 20 mV from VDD/2 | 4.50 mV at ss_hot (2.74 ss_cold, 2.06 tt, 0.813 ff_hot) | - | `sfdr`, each corner |
+| output_common_mode_mismatch | at most 20 mV from VDD/2 | **20.2 mV, worst of 5 samples, unmet** | - | `sfdr`, tt, 5 samples |
+| hold_common_mode | at most 20 mV 15 ns into the hold | **107.1 mV at tt, unmet** (104.8 ss_hot, 96.7 ss_cold, 91.1 ff_hot) | - | `sfdr`, each corner |
+| output_rail_margin | at least 0 V | 0.357 V at ss_cold (0.396 ss_hot, 0.402 tt, 0.462 ff_hot) | - | `sfdr`, each corner |
+| hold_loop_output_level | at most 10 mV | 0.208 mV at ss_hot (0.199 ff_hot, 0.010 ss_cold, 0.009 tt) | - | `hold_loop`, each corner |
 | switch_on_resistance | at most 35 ohm | 23.6 ohm at ss_hot (20.2 ff_hot, 15.5 ss_cold, 15.0 tt) | - | `switch`, each corner |
-| output_switch_on_resistance | at most 300 ohm | 249 ohm at ss_hot (191 ff_hot, 164 ss_cold, 156 tt) | - | `switch`, each corner |
-| switch_flatness | at most 7 % | 3.6 % at ss_cold (3.2 ss_hot, 2.7 tt, 2.4 ff_hot) | - | `switch`, each corner |
-| switch_terminal_margin | at least 0 V | **-76 mV at ss_hot, unmet** (-51 ss_cold, -49 tt, -45 ff_hot) | - | `switch`, each corner |
-| switch_junction_margin | at least 0 V | **-76 mV at ss_hot, unmet** (-56 ss_cold, -49 tt, -47 ff_hot) | - | `switch`, each corner |
-| rout_ratio | at least 5 at tt (stretch) | **0.87, unmet** (MRGC 63 Mohm against 73 Mohm for the plain regulated cascode) | - | `rout`, tt, `signoff sim signoff/lodsah.toml rout --corner tt` |
-| offset | reported | -3.7 to +0.2 mV, mean -1.3 mV, sigma 1.3 mV over 10 samples | - | `offset`, tt, 10 samples |
-| snr | at least 66 dB (model) | **61.75 dB at ff_hot, unmet** (63.47 ss_hot, 64.25 tt, 66.60 ss_cold), model with parameters from the extracted core, estimate from .noise plus kT/C | - | `model`, each corner |
-| model_agreement | within 3 dB at tt | **5.69 dB, unmet**, at 2.2 Vppd (model 99.14 dB, transistors 93.45 dB); at 1.2 Vppd the transistor figure is not converged (model 129.41 dB, transistors 108.74 dB) | - | `model_check`, tt |
-| core_area | reported | 68,409 um2 (768.6 um by 89.0 um) | | `signoff run signoff/ota_core.toml` |
+| output_switch_on_resistance | at most 300 ohm | 249.1 ohm at ss_hot (190.6 ff_hot, 163.6 ss_cold, 156.1 tt) | - | `switch`, each corner |
+| switch_flatness | at most 7 % | 3.58 % at ss_cold (3.21 ss_hot, 2.71 tt, 2.42 ff_hot) | - | `switch`, each corner |
+| switch_terminal_margin | at least 0 V | **-0.076 V at ss_hot, unmet** (-0.051 ss_cold, -0.049 tt, -0.045 ff_hot) | - | `switch`, each corner |
+| switch_junction_margin | at least 0 V | **-0.076 V at ss_hot, unmet** (-0.056 ss_cold, -0.049 tt, -0.047 ff_hot) | - | `switch`, each corner |
+| rout_ratio | at least 5 at tt (stretch) | **0.91, unmet** (MRGC 57.1 Mohm against 62.6 Mohm for the plain regulated cascode at the product's sizes and current) | - | `rout`, tt |
+| offset | reported | -5.3 to +3.3 mV, mean -0.36 mV, sigma 2.5 mV over 10 samples | - | `offset`, tt, 10 samples |
+| snr | at least 66 dB (model) | **not measured on this design**: the `model` bench stops (its held operating point at tt comes only from the transient fallback); on commit 2950c21, an earlier design, 61.75 dB at ff_hot (63.47 ss_hot, 64.25 tt, 66.60 ss_cold) | - | `model`, each corner |
+| model_agreement | within 3 dB at tt | **not measured on this design**, for the same reason; on commit 2950c21, 5.69 dB at 2.2 Vppd (model 99.14 dB, transistors 93.45 dB) | - | `model_check`, tt |
+| core_area | reported | 70,011 um2 (786.6 um by 89.0 um) | | `signoff run signoff/ota_core.toml` |
 
 The rows that are not met, and the parts not built yet, are listed in
 `signoff/pending` with their reasons. The attempts at the OTA gain are in
@@ -95,6 +94,7 @@ SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`.
 | `make layout` | Writes the OTA core GDS to `build/gds/ota_core.gds` (needs gdstk) |
 | `make datasheet-runs` | Runs the MRGC against plain regulated cascode comparison of `bench/datasheet.toml` at every corner, outside CI, and writes `doc/generated/cascode_table.rst` |
 | `make datasheet-plots` | Draws the settling step, the OTA gain and the output impedance plots into `doc/figures/` from run folders |
+| `make datasheet-spectra` | Draws the transistor spectrum of the last sign-off run's `sfdr` at tt beside the model's 4096-point spectrum from its `model` run at tt (`doc/figures/spectra_tt.png`) |
 | `make datasheet-table` | Writes `doc/generated/row_table.rst` from the last sign-off run's `spec/values.csv` |
 | `make sfdr-convergence` | Runs the `sfdr` bench at tt as in CI and with reltol and the time step halved, outside CI, and prints both SFDR figures (`doc/sfdr_convergence.rst`) |
 | `make crossings` | Runs each block's shortest bench at the crossing corners of `bench/crossings.toml`, outside CI, and writes `doc/crossings.rst` from the logs (`CROSSINGS_DIR` sets where the runs go) |
@@ -123,7 +123,7 @@ instances.
 | `output_switch` | `netlist/output_switch.spice` | Bootstrapped 6 um switch for the flips, the output short and the ADC-load fixture | At most 300 ohm over 0.51 to 1.11 V at ss_cold (`switch`) |
 | `sample_caps` | `netlist/sample_caps.spice` | Cs+ and Cs-, four 375 fF MIM units each | 1.50 pF per side |
 | `top_switches` | `netlist/top_switches.spice` | Top plates to vcmi during sampling, with half-size dummies | |
-| `ota_core` | `netlist/ota_core.spice` | Folded-cascode OTA, lvt PMOS input pair at 55 uA per side | 0.32 mA for the whole S/H at tt |
+| `ota_core` | `netlist/ota_core.spice` | Folded-cascode OTA, lvt PMOS input pair at 55 uA per side, sources at 36 uA on their own L = 2 um line | 0.35 mA for the whole S/H at tt |
 | `mrgc_n`, `mrgc_p` | `netlist/mrgc_n.spice`, `netlist/mrgc_p.spice` | Modified regulated cascodes, each with its booster pair, follower, cascoded follower source and compensation | rho at least 2.0 in both modes (`doc/mrgc_condition.rst`) |
 | `bias_gen` | `netlist/bias_gen.spice` | Beta-multiplier reference with start-up, the bias lines (vbp, the L = 2 um source line vbs, vcbias and the cascode lines), vref_n, vref_p, vcmi and vocm | |
 | `cmfb` | `netlist/cmfb.spice` | Switched-capacitor CMFB, 100 fF sense and 100 fF refresh capacitors, driving the gates of every sink | |
