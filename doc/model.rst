@@ -17,7 +17,9 @@ fallback, which the bench rejects (``signoff sim signoff/lodsah.toml model
 --corner tt`` on the netlists of commit f4a05ce). In the clean-clone run at
 that commit it also stopped at the other corners, because its input steps lay
 after the 3.19 us warm-up that it shares with ``mrgc_condition``; the steps now
-lie inside it. Every figure below therefore comes from commit 2950c21, whose
+lie inside it, and at ss_cold the bench then finishes with an SNR estimate of
+66.53 dB (``signoff sim signoff/lodsah.toml model --corner ss_cold`` at commit
+f7fe4e3). The other corners were not rerun. Every figure below therefore comes from commit 2950c21, whose
 circuit had its sources on the vbp line and 50 fF CMFB refresh capacitors, and
 the ``snr`` and ``model_agreement`` rows stay in ``signoff/pending``.
 
