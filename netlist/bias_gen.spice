@@ -22,7 +22,7 @@ xmnc vcbias vcbias vss vss sky130_fd_pr__nfet_01v8 w=8.2 l=2 nf=4 ad=2.378 as=2.
 * source line vbs
 * The OTA sources are L = 2 um for r_o1, and an L = 2 um device carries 20 to 30 % less than
 * its width ratio to the L = 1 um vbp line, so the sources get a diode of their own length.
-* Its current comes from the lvt core line, which keeps this stack well inside VDD.
+* Its current comes from the lvt core line, so this stack leaves 0.26 V of VDD at ss_cold.
 xmnsb vbs core vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA, mirror of xmn1
 xmpsb vbs vbs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 10 uA, 36 uA in each source by ratio
 * cascode gate lines, a diode and 0.2 V of res_high_po above each rail

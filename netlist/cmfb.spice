@@ -6,8 +6,8 @@ xsense_p outp cmfb sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xsense_n outn cmfb sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * refresh capacitors, equal to the sense capacitors
-* Equal capacitors halve the common-mode error every period, so the CMFB settles
-* within about 10 periods of power-up; 50 fF left a third of it each period.
+* Equal capacitors close half of the common-mode error every period, where 50 fF
+* closed a third, so the CMFB settles from power-up within the startup bench's 2.19 us.
 xrefresh_p top_p bottom_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xrefresh_n top_n bottom_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 

@@ -187,7 +187,7 @@ doc/figures/ota_core_layout.png`.
 | Matched group | Arrangement |
 |---|---|
 | Input pair xminp, xminn | One diffusion on the centre line, 16 fingers each in common centroid (ABBA in two-finger units), dummies at both ends, n-tap guard ring on the tail in the pair's own n-well. The foldn drains leave on the channel side to the right and the foldp drains on the far side to the left, so the two fold nodes never run side by side |
-| Sinks xm1ap, xm1bp and xm1an, xm1bn | One common-centroid array for each fold node, the two mirrored about the centre line. Both halves take their gate from cmfb, through one gate bar on each side of the array |
+| Sinks xm1ap, xm1bp and xm1an, xm1bn | One common-centroid array for each fold node, the two mirrored about the centre line. The vcbias gate bar lies on one side of the array and the cmfb gate bar on the other |
 | Sources xm2p, xm2n | One array each, 12 fingers, mirrored about the centre line beside the cascode of their own `mrgc_p` |
 | Booster pairs and their mirror loads | One common-centroid array each, 4 fingers a device |
 | MRGCs | The devices of xcnp and xcpp are mirrored about the centre line onto those of xcnn and xcpn |
@@ -207,8 +207,8 @@ four drawn netlists, because the extraction now carries the wiring.
 | Check | Result | Run time |
 |---|---|---|
 | Magic DRC (full rules) and KLayout DRC | no violation | 13 to 18 s |
-| LVS (Magic and netgen) | 90 devices (parallel fingers merged), 46 nets and 10 ports match | 4 to 6 s |
-| Extraction | 2,633 fF of wiring | 3 to 5 s |
+| LVS (Magic and netgen) | 92 devices (parallel fingers merged), 47 nets and 10 ports match | 4 to 6 s |
+| Extraction | 2,635 fF of wiring | 3 to 5 s |
 | Layout fault (crossed input-pair drains) | caught by LVS | 6 to 7 s |
 
 The wiring of a net below is the sum of the extracted capacitors on it. No net of one half
@@ -216,11 +216,11 @@ couples more than 0.2 fF to a net of the other half.
 
 | Net | Wiring (each side) | Largest coupling to another signal net |
 |---|---|---|
-| foldp, foldn | 63 fF | 13.4 fF to tail, inside the input pair |
+| foldp, foldn | 63 fF | 13.4 fF to tail, inside the input pair, and 5.9 fF to vcbias |
 | srcp, srcn | 44 fF | 11.0 fF to vbs, the gate line of its own source, and 6.7 fF to u of its own `mrgc_p` |
 | outp, outn | 37 fF, of which 29 fF to the supplies | 2.2 fF to its own fold node, 0.3 fF to the bias lines |
 | tail | 174 fF | 17.9 fF to inn, inside the input pair |
-| cmfb | 139 fF | 9.0 fF to vcbias and 8.6 fF to each fold node |
+| cmfb | 76 fF | 11.3 fF to vcbias and 2.9 fF to each fold node |
 | vbs | 202 fF | 52 fF to vocm and 50 fF to vbp, its neighbours in the channel |
 
 About 49 fF of each fold node's wiring lies inside its devices (18 fF in the input pair,
@@ -228,7 +228,7 @@ About 49 fF of each fold node's wiring lies inside its devices (18 fF in the inp
 their neighbours, so the channel adds about 14 fF.
 
 Figures come from `signoff run signoff/ota_core.toml` and `signoff extract
-signoff/ota_core.toml ota_core`, on the extracted layout at commit f5f3881. The same run
+signoff/ota_core.toml ota_core`, on the extracted layout at commit 6671662. The same run
 gives the core's DC gain on its own bench, which is pending because ff_hot misses the
 85 dB limit (the attempts are in `doc/attempts/ota_dc_gain.rst`). The schematic was not
 rerun on this design.
