@@ -35,6 +35,7 @@ FIT_TOLERANCE = 0.01
 FIT_ORDERS = range(1, 8)
 SPICE_SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
                   "f": 1e-15, "a": 1e-18}
+CURVE_MARKER = "model bench: static transfer curve"
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 BLOCKS_CIRCUIT = """\
@@ -110,6 +111,7 @@ setplot noise2
 write model_noise.raw
 
 * static transfer curve of the OTA in the hold configuration
+echo "{curve_marker}"
 {options}
 {curve}
 let output_dc = v(outp) - v(outn)
@@ -233,12 +235,19 @@ def measure_hold(settings):
             table.add(vector)
         loads[side] = (fixed, vectors)
     control = (held_op_control(settings) + table.control()
-               + HOLD_AFTER_OP.format(ac=AC_SWEEP, noise=NOISE_SWEEP, options=CURVE_OPTIONS, curve=CURVE_SWEEP))
+               + HOLD_AFTER_OP.format(ac=AC_SWEEP, noise=NOISE_SWEEP, curve_marker=CURVE_MARKER,
+                                   options=CURVE_OPTIONS, curve=CURVE_SWEEP))
     write_deck(settings, "model_hold", "LODSAH model: hold configuration", body, control)
     for stale in settings.directory.glob("model_*.raw"):
         stale.unlink()
-    values = table.read(run_ngspice(deck_path, settings.directory / "model_hold.log"))
+    text = run_ngspice(deck_path, settings.directory / "model_hold.log")
+    values = table.read(text)
     checks = check_outputs(values)
+
+    # A curve point that Newton misses comes from the transient fallback, so count them.
+    if CURVE_MARKER not in text:
+        raise BenchError("the hold deck never reached the static transfer curve")
+    checks["curve_points_from_transient_op"] = text.split(CURVE_MARKER, 1)[1].lower().count("transient op started")
     parasitic = {}
     for side, (fixed, vectors) in loads.items():
         parasitic[side] = fixed + sum(abs(values[vector]) for vector in vectors)

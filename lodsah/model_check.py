@@ -18,13 +18,10 @@ PERIOD = 200e-9
 OFFSET = 194e-9
 POINTS = 64
 SIGNAL_BIN = 31
-# (name, differential peak in V): an input larger than full scale, whose harmonics
-# stand clear of the simulator's floor at tt
-# The full-scale case is left to the sfdr bench, because halving reltol and the time
-# step moves its transistor SFDR by 2.5 dB at tt, and a second 20-minute run of it
-# would judge nothing.
-CASES = (("large", CLEAR_AMPLITUDE_V),)
-JUDGED_CASE = "large"
+# The input is larger than full scale, so its harmonics stand clear of the simulator's
+# floor at tt. The full-scale case is left to the sfdr bench, because halving reltol and
+# the time step moves its transistor SFDR by 2.5 dB at tt.
+CASE = "large"
 
 
 def transistor_sfdr(settings, name, amplitude):
@@ -63,31 +60,23 @@ def main(argv=None):
     try:
         settings, corner, temperature, vdd = start(argv, "python3 -m lodsah.model_check",
                                                    "Model SFDR against the transistor SFDR on the same input.")
-        transistor = {}
-        for name, amplitude in CASES:
-            transistor[name] = transistor_sfdr(settings, name, amplitude)
-            progress(f"{name}: transistor SFDR {transistor[name]['sfdr_db']:.3f} dB")
+        transistor = transistor_sfdr(settings, CASE, CLEAR_AMPLITUDE_V)
+        progress(f"{CASE}: transistor SFDR {transistor['sfdr_db']:.3f} dB")
         parameters, report = measure(settings, corner, temperature, vdd)
 
         # the transistors' transient is noiseless, so the model runs without its noise draws
         path = settings.directory / "model_parameters.json"
         model.save_parameters(parameters, path)
-        loaded = model.load_parameters(path)
-        behavioural = {name: model.figures(loaded, POINTS, SIGNAL_BIN, amplitude, noise=False)
-                       for name, amplitude in CASES}
+        behavioural = model.figures(model.load_parameters(path), POINTS, SIGNAL_BIN, CLEAR_AMPLITUDE_V, noise=False)
     except (BenchError, NetlistError, DeviceNotFound, OSError, ValueError) as error:
         print(f"model_check: error: {error}", file=sys.stderr)
         return 1
     write_report(parameters, report, sys.stdout)
-    for name, amplitude in CASES:
-        print(f"case {name}: {2 * amplitude:g} Vppd at bin {SIGNAL_BIN} of {POINTS}")
-        for source, figures in (("transistor", transistor[name]), ("model", behavioural[name])):
-            for figure in ("sfdr_db", "thd_db"):
-                print(f"{name}_{source}_{figure} = {figures[figure]:.4f}")
-        difference = abs(behavioural[name]["sfdr_db"] - transistor[name]["sfdr_db"])
-        print(f"{name}_sfdr_difference_db = {difference:.4f}")
-    judged = JUDGED_CASE
-    print(f"sfdr_difference_db = {abs(behavioural[judged]['sfdr_db'] - transistor[judged]['sfdr_db']):.4f}")
+    print(f"case {CASE}: {2 * CLEAR_AMPLITUDE_V:g} Vppd at bin {SIGNAL_BIN} of {POINTS}")
+    for source, figures in (("transistor", transistor), ("model", behavioural)):
+        for figure in ("sfdr_db", "thd_db"):
+            print(f"{CASE}_{source}_{figure} = {figures[figure]:.4f}")
+    print(f"sfdr_difference_db = {abs(behavioural['sfdr_db'] - transistor['sfdr_db']):.4f}")
     return 0
 
 

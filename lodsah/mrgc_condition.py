@@ -21,6 +21,7 @@ EXPECTED_MRGCS = 4
 OUTPUT_ERROR_LIMIT_MV = 10.0
 RIPPLE_LIMIT_MV = 10.0
 HELD_MARKER = "mrgc bench: held operating point"
+HELD_END_MARKER = "mrgc bench: operating point done"
 VALUE_LINE = re.compile(r"^\s*(value_\d+)\s*=\s*(\S+)\s*$")
 
 WHOLE_CIRCUIT = """\
@@ -189,6 +190,7 @@ def held_op_control(settings):
         lines.append(WHOLE_PRELUDE)
     lines.append(f'echo "{HELD_MARKER}"')
     lines.append("op")
+    lines.append(f'echo "{HELD_END_MARKER}"')
     if settings.ota_alone:
         lines.append("let target_p = v(vocm)\nlet target_n = v(vocm)")
     else:
@@ -445,14 +447,20 @@ def run_ngspice(deck_path, log_path, held=True):
     if result.returncode != 0 or errors:
         shown = "; ".join(errors[:3]) or "no error line"
         raise BenchError(f"ngspice failed on {deck_path.name} (exit {result.returncode}): {shown}; see {log_path}")
-    if not held:
-        return text
-    held = text.split(HELD_MARKER, 1)
-    if len(held) != 2:
-        raise BenchError(f"{log_path} never reached the held operating point")
-    if "transient op" in held[1].lower():
-        raise BenchError(f"the held operating point in {log_path} came from ngspice's transient fallback")
+    if held:
+        check_held_log(text, log_path)
     return text
+
+
+def check_held_log(text, log_path):
+    """Fail unless Newton found the held operating point, without the transient fallback."""
+    held = text.split(HELD_MARKER, 1)
+    if len(held) != 2 or HELD_END_MARKER not in held[1]:
+        raise BenchError(f"{log_path} never reached the held operating point")
+
+    # Later analyses may use the fallback, and are judged on their own.
+    if "transient op" in held[1].split(HELD_END_MARKER, 1)[0].lower():
+        raise BenchError(f"the held operating point in {log_path} came from ngspice's transient fallback")
 
 
 def check_names(settings):

@@ -2,7 +2,7 @@
 
 import pytest
 
-from lodsah.mrgc_condition import BenchError, check_outputs
+from lodsah.mrgc_condition import HELD_END_MARKER, HELD_MARKER, BenchError, check_held_log, check_outputs
 
 
 def levels(error_p, error_n, ripple_p=None, ripple_n=None):
@@ -40,3 +40,24 @@ def test_missing_level_fails():
     del values["output_n"]
     with pytest.raises(KeyError):
         check_outputs(values)
+
+
+# Held operating point in the ngspice log
+
+def held_log(during, after):
+    return f"warm-up\n{HELD_MARKER}\n{during}\n{HELD_END_MARKER}\n{after}\n"
+
+
+def test_newton_operating_point_passes_with_a_later_fallback():
+    check_held_log(held_log("Note: Dynamic gmin stepping completed", "Note: Transient op started"), "hold.log")
+
+
+def test_transient_fallback_at_the_held_operating_point_stops_the_bench():
+    with pytest.raises(BenchError, match="transient fallback"):
+        check_held_log(held_log("Note: Transient op started", ""), "hold.log")
+
+
+@pytest.mark.parametrize("text", ["warm-up only\n", f"{HELD_MARKER}\nno end\n"])
+def test_log_cut_before_the_held_operating_point_stops_the_bench(text):
+    with pytest.raises(BenchError, match="never reached"):
+        check_held_log(text, "hold.log")
