@@ -8,6 +8,7 @@ SIM_DIR = build/signoff/lodsah.sim.sfdr/spec/sfdr/tt
 CROSSINGS_CONFIG = bench/crossings.toml
 CROSSINGS_DIR ?= build/crossings
 CROSSINGS_BENCHES = switch mrgc_op ota_ac bias_op cm_loop clock_skew
+CROSSINGS_CORNERS ?= $(shell $(PYTHON) -m lodsah.crossings_table --config $(CROSSINGS_CONFIG) --list-corners)
 DATASHEET_CONFIG = bench/datasheet.toml
 DATASHEET_DIR ?= build/datasheet
 DATASHEET_CORNERS = tt ss_cold ss_hot ff_hot
@@ -52,11 +53,12 @@ test: pytest signoff
 
 # each block's shortest bench once at every crossing corner, outside CI
 # A corner whose rows are missed or whose run fails is recorded in the table, not fatal here.
+# CROSSINGS_CORNERS picks corners to rerun; the table still reads every corner's log in CROSSINGS_DIR.
 crossings:
 	mkdir -p $(CROSSINGS_DIR)
-	{ git rev-parse HEAD; git diff --quiet HEAD || echo "with uncommitted changes"; } > $(CROSSINGS_DIR)/commit
-	for corner in $$($(PYTHON) -m lodsah.crossings_table --config $(CROSSINGS_CONFIG) --list-corners); do \
+	for corner in $(CROSSINGS_CORNERS); do \
 	  echo "crossing $$corner"; \
+	  { git rev-parse HEAD; git diff --quiet HEAD || echo "with uncommitted changes"; } > $(CROSSINGS_DIR)/$$corner.commit; \
 	  signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $$corner --out $(CROSSINGS_DIR)/$$corner -j $(JOBS) \
 	    > $(CROSSINGS_DIR)/$$corner.log 2>&1 || echo "crossing $$corner: signoff sim exited with $$?"; \
 	done
