@@ -69,6 +69,7 @@ crossings:
 # Every corner runs even when an earlier one fails; the table records the failure and make exits 1.
 datasheet-runs:
 	mkdir -p $(DATASHEET_DIR)
+	{ git rev-parse HEAD; git diff --quiet HEAD || echo "with uncommitted changes"; } > $(DATASHEET_DIR)/commit
 	status=0; for corner in $(DATASHEET_CORNERS); do \
 	  echo "datasheet $$corner"; \
 	  signoff sim $(DATASHEET_CONFIG) cascode_compare --corner $$corner --out $(DATASHEET_DIR)/$$corner -j 1 \

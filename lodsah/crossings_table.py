@@ -6,6 +6,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from lodsah.generated import CommitRecordError, read_commit_record
+
 BLOCKS = {
     "switch": "bootstrap_switch",
     "mrgc_op": "ota_core, MRGCs",
@@ -66,12 +68,9 @@ def read_commit(runs, corner):
     if not path.exists():
         path = Path(runs) / "commit"
     try:
-        lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise TableError(f"no record of the commit that {corner} was run on: {error}") from None
-    if not lines or not re.fullmatch(r"[0-9a-f]{40}", lines[0]):
-        raise TableError(f"{path}: the first line is not a commit")
-    return " ".join([lines[0][:12], *lines[1:]])
+        return read_commit_record(path)
+    except CommitRecordError as error:
+        raise TableError(f"{corner}: {error}") from None
 
 
 def run_view(runs, corner, bench, layouts):
