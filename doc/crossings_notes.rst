@@ -3,22 +3,32 @@ Crossing corners: rows not met
 
 The crossing corners sit between the four sign-off corners: fast and cold at
 high supply, fast and hot at low supply, each skewed kit section at both
-supply and temperature ends, and slow transistors against low passives. Each
-block's shortest testbench runs once at each of them, with the five
-fixed-seed mismatch samples of its own mismatch row. The results are in the
-generated table of Crossing runs, which also lists every row that was met.
+supply and temperature ends, slow transistors against low passives, and
+typical transistors against high passives. Each block's shortest testbench
+runs once at each of them, with the five fixed-seed mismatch samples of its
+own mismatch row. The results are in the generated table of Crossing runs,
+which also lists every row that was met.
 
-Every figure below comes from ``make crossings JOBS=2`` on commit
-c169faac829c, which runs ``signoff sim bench/crossings.toml switch mrgc_op
-ota_ac bias_op cm_loop clock_skew --corner CORNER -j 2`` for each corner. The
-OTA core, with its MRGCs and bias generator, is the extracted layout in those
-runs, and every other block is its schematic with estimated wire loads. The
-``switch`` testbench holds the switch schematics alone.
+Every figure below comes from ``make crossings``, which runs ``signoff sim
+bench/crossings.toml switch mrgc_op ota_ac bias_op cm_loop clock_skew --corner
+CORNER -j 2`` for each corner. Twelve corners were run by ``make crossings
+JOBS=2`` on commit c169faac829c, and ``tt_high_passives`` by ``make crossings
+CROSSINGS_CORNERS=tt_high_passives JOBS=2`` on commit 9a286b1d48d0. The
+circuit, the layout and the six testbenches differ between the two commits in
+comments only. The OTA core, with its MRGCs and bias generator, is the
+extracted layout in those runs, and every other block is its schematic with
+estimated wire loads. The ``switch`` testbench holds the switch schematics
+alone.
 
 Corners run
 -----------
 
-The corner loop of ``make crossings JOBS=2`` was stopped for time while ``ss_cold_low_passives`` ran, and that corner ran to its end. ``ss_hot_low_passives`` was then run alone with the same ``signoff sim`` command, and ``tt_high_passives`` was not run.
+The corner loop of ``make crossings JOBS=2`` on commit c169faac829c was
+stopped for time while ``ss_cold_low_passives`` ran, and that corner ran to
+its end. ``ss_hot_low_passives`` was then run alone with the same ``signoff
+sim`` command. ``tt_high_passives`` was run later, alone, by ``make crossings
+CROSSINGS_CORNERS=tt_high_passives JOBS=2`` on commit 9a286b1d48d0, and the
+table was written again from all 13 logs.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +61,7 @@ The corner loop of ``make crossings JOBS=2`` was stopped for time while ``ss_col
    * - ``ss_hot_low_passives``
      - ran to the end
    * - ``tt_high_passives``
-     - not run, the corner loop was stopped for time
+     - ran to the end, alone, on commit 9a286b1d48d0
 
 Rows not met
 ------------
@@ -135,12 +145,12 @@ was unable to serve its corner.
      - at least 85
    * - bootstrap_switch
      - switch_terminal_margin
-     - every corner run, worst ``ss_hot_low_passives``
+     - every corner, worst ``ss_hot_low_passives``
      - -0.078122 V
      - at least 0
    * - bootstrap_switch
      - switch_junction_margin
-     - every corner run, worst ``ss_hot_low_passives``
+     - every corner, worst ``ss_hot_low_passives``
      - -0.0781195 V
      - at least 0
 
@@ -224,18 +234,30 @@ At ``ff_cold_1v98`` phi1d falls 0.462 ns after phi1e, against the plan's 0.5
 to 2 ns for bottom-plate sampling. The lag is set by a long-channel inverter
 (L = 1 um) charging a 3 x 3 um MIM capacitor, and the fast section, the high
 supply, -40 C and the low capacitance corner all shorten it. At the other
-corners run it reads 0.58 to 0.86 ns. The phase gaps are met everywhere (at
+corners it reads 0.58 to 1.22 ns. The phase gaps are met everywhere (at
 least 4.2 ns).
 
 Switch terminal and junction margins
 ------------------------------------
 
-Every corner run misses both switch margins, by 44 to 78 mV. The largest
+Every corner misses both switch margins, by 44 to 78 mV. The largest
 terminal difference is the gate-drain voltage of a bootstrapped switch device,
 and the largest forward bias is a junction of the switch instances, as at the
 sign-off corners (Design review, DR-11). The worst case is
 ``ss_hot_low_passives``, with -78 mV of terminal margin and -78 mV of
 junction margin.
+
+Typical transistors with high passives
+--------------------------------------
+
+At ``tt_high_passives`` every row is met except the two switch margins, which
+read -47.9 mV (terminal) and -48.2 mV (junction). The other figures stay close
+to those at tt in ``signoff run signoff/lodsah.toml`` at commit f4a05ce, whose
+circuit differs in comments only (tt in parentheses). The OTA DC gain reads 93.5 dB
+(93.1 dB), the bias stack margin 0.527 V (0.505 V), the common-mode loop
+50.8 deg (50.9 deg) and the switch on-resistance 14.7 ohm (15.0 ohm). The
+current-source drains read 0.265 to 0.269 V, and 0.260 to 0.271 V over the
+mismatch samples. The clock skew is 0.878 ns.
 
 What the crossing runs leave out
 --------------------------------

@@ -185,13 +185,16 @@ Corner crossings
 Each block's shortest bench is also run once outside CI at the crossings that
 the supply and temperature ranges allow: fast and cold at high supply, fast and
 hot at low supply, both skews at both supply and temperature ends, and the
-passives against the transistors. ``make crossings`` writes the table to
-``doc/crossings.rst``, and ``doc/crossings_notes.rst`` explains each miss. The
-runs were made at commit c169faa, whose circuit is the one described here, at 12
-of the 13 crossing corners (``tt_high_passives`` was not run). You should read
-those misses before you use the cell outside the four sign-off corners. The
-largest is the OTA gain with slow NMOS and fast PMOS when hot (64.5 dB at 1.62 V),
-where the ``mrgc_p`` booster load leaves saturation.
+passives against the transistors. ``make crossings`` writes the Crossing runs
+table, and the Crossing corners: rows not met page explains each miss. All
+13 crossing corners have been run on the circuit described here, twelve at
+commit c169faa and ``tt_high_passives`` alone at commit 9a286b1 (``make
+crossings CROSSINGS_CORNERS=tt_high_passives``), with the OTA core extracted.
+You should read those misses before you use the cell outside the four
+sign-off corners. The largest is the OTA gain with slow NMOS and fast PMOS
+when hot (64.5 dB at 1.62 V), where the ``mrgc_p`` booster load leaves
+saturation. At ``tt_high_passives`` only the two switch margins miss, as at
+every corner.
 
 MRGC against the plain regulated cascode
 ----------------------------------------
@@ -207,8 +210,9 @@ netlist, as the MRGC sign-off benches do. The three OTAs are:
 * the product OTA, ``ota_core``, as the configuration gives it (the extracted
   core, or its schematic with ``--schematic``),
 * ``ota_core_rgc``, the plain regulated cascode cell of the ``rout`` row, a
-  schematic with estimated wire loads, in which each follower drains to a rail
-  and the sinks and sources are narrowed by the follower current,
+  schematic with estimated wire loads, in which each follower drains to a
+  rail, the sinks and sources are narrowed by the follower current, and every
+  other device is sized as in the product,
 * a copy of the product OTA whose four followers drain into a bench node held
   at the cascode source's voltage, while a bench current source returns their
   DC current to the cascode source. This is a plain regulated cascode at
@@ -228,15 +232,12 @@ with the gates on 1 Gohm so that the flip capacitors close the hold loop.
 
 ``make datasheet-runs`` runs ``signoff sim bench/datasheet.toml
 cascode_compare --corner CORNER`` at each corner in turn and writes the table
-below. The table comes from its run at commit cb82f9d, in which the MRGC and
-its constant-return copy are the extracted core and the plain cell is
-schematic with estimated wire loads. That commit precedes the design described
-here: its sources took their gate from the vbp line, its CMFB refresh
-capacitors were 50 fF, and its plain cell was sized apart from the product.
-The comparison was not rerun on this design, whose ``rout`` row reads 0.91 at
-tt with the plain cell rebuilt at the product's sizes and current. In each cell the three figures are, in order, the MRGC, the plain
-regulated cascode cell and the MRGC with its followers on a constant return.
-Output resistance is for the differential mode, per side, at 1 mHz.
+below. The table comes from its run at commit 102dbf7, in which the MRGC and
+its constant-return copy are the extracted core at every corner and the plain
+cell is schematic with estimated wire loads. In each cell the three figures
+are, in order, the MRGC, the plain regulated cascode cell and the MRGC with
+its followers on a constant return. Output resistance is for the differential
+mode, per side, at 1 mHz.
 
 .. include:: generated/cascode_table.rst
 
@@ -245,7 +246,7 @@ Output resistance is for the differential mode, per side, at 1 mHz.
 
    Differential output impedance at tt, with the OTA alone and in the hold
    loading, from ``make datasheet-runs`` (``signoff sim bench/datasheet.toml
-   cascode_compare --corner tt``) at commit cb82f9d. The MRGC and its
+   cascode_compare --corner tt``) at commit 102dbf7. The MRGC and its
    constant-return copy are the extracted core. The plain regulated cascode
    cell is schematic with estimated wire loads.
 
@@ -260,21 +261,21 @@ Output resistance is for the differential mode, per side, at 1 mHz.
 What the figures show
 ~~~~~~~~~~~~~~~~~~~~~
 
-At tt on the extracted core the MRGC OTA has 63.1 Mohm of differential output
-resistance, against 72.6 Mohm for the plain regulated cascode cell and
-58.1 Mohm for the same OTA with its followers on a constant return. The ratio
-of 0.87 that the ``rout`` row reads is therefore not the MRGC's own effect.
-The MRGC is 1.09 times its constant-return copy, and the plain cell is 1.25
-times that copy because it is sized differently.
+At tt on the extracted core the MRGC OTA has 57.1 Mohm of differential output
+resistance, against 62.6 Mohm for the plain regulated cascode cell and
+53.0 Mohm for the same OTA with its followers on a constant return. The ratio
+of 0.91 that the ``rout`` row reads is therefore not the MRGC's own effect.
+The MRGC is 1.08 times its constant-return copy, and the plain cell is 1.18
+times that copy because its sinks and sources carry less current.
 
-The NMOS side sets the output resistance. At tt it gives 94.3 Mohm against
-191 Mohm for the PMOS side, so it carries two thirds of the output
-conductance. Each side's resistance is the product of two terms that the bench
-reads at 1 mHz: the output voltage over the cascode source voltage (the
-cascode's own gain, raised by the booster loop) and the resistance that the
-output current meets at the cascode source.
+The NMOS side sets the output resistance. At tt it gives 92.2 Mohm against
+150.3 Mohm for the PMOS side, so it carries 62 % of the output conductance.
+Each side's resistance is the product of two terms that the bench reads at
+1 mHz: the output voltage over the cascode source voltage (the cascode's own
+gain, raised by the booster loop) and the resistance that the output current
+meets at the cascode source.
 
-.. list-table:: Terms of the output resistance at tt (extracted core)
+.. list-table:: Terms of the output resistance at tt (extracted core, commit 102dbf7)
    :header-rows: 1
 
    * - Side and OTA
@@ -282,89 +283,97 @@ output current meets at the cascode source.
      - Resistance at the source (kohm)
      - Side resistance (Mohm)
    * - NMOS, MRGC
-     - 4384
-     - 21.5
-     - 94.3
+     - 4425
+     - 20.8
+     - 92.2
    * - NMOS, constant return
-     - 4385
-     - 19.5
-     - 85.6
+     - 4426
+     - 19.0
+     - 84.2
    * - NMOS, plain cell
-     - 5164
-     - 19.9
-     - 103.0
+     - 4523
+     - 19.8
+     - 89.7
    * - PMOS, MRGC
-     - 1780
-     - 107.4
-     - 191.1
+     - 1802
+     - 83.4
+     - 150.3
    * - PMOS, constant return
-     - 1780
-     - 101.5
-     - 180.6
+     - 1802
+     - 79.5
+     - 143.3
    * - PMOS, plain cell
-     - 1877
-     - 131.2
-     - 246.3
+     - 1800
+     - 115.1
+     - 207.1
 
-Removing the follower's signal return leaves the cascode's gain unchanged to
-four figures and lowers only the resistance at the source, from 21.5 to
-19.5 kohm on the NMOS side and from 107.4 to 101.5 kohm on the PMOS side. This
-is the mechanism of the MRGC paper: the returned current raises the source
-resistance by 1 / (1 - G/rho), with G the follower gain and rho = r_y /
-(gm2 r_x r_o1) in differential mode. With G = 0.921 and rho = 9.97 on the NMOS
-side, and G = 0.987 and rho = 17.8 on the PMOS side (``mrgc_condition`` at tt,
-MRGC design condition table), that factor is 1.10 and 1.06, as measured.
+The resistance at the source is the side resistance divided by the output over
+source, both from the table above. Removing the follower's signal return
+leaves the cascode's gain unchanged to four figures and lowers only the
+resistance at the source, from 20.8 to 19.0 kohm on the NMOS side and from
+83.4 to 79.5 kohm on the PMOS side. This is the mechanism of the MRGC paper:
+the returned current raises the source resistance by 1 / (1 - G/rho), with G
+the follower gain and rho = r_y / (gm2 r_x r_o1) in differential mode. The
+``mrgc_condition`` bench of ``signoff run signoff/lodsah.toml`` at commit
+f4a05ce (extracted core), whose circuit differs from that of commit 102dbf7
+only in comments, reads G = 0.924 and rho = 10.47 on the NMOS side and
+G = 0.987 and rho = 20.9 on the PMOS side at tt. That factor is then 1.097
+and 1.050, against 1.096 and 1.049 measured.
 
 The same holds at every corner. Over the four corners the MRGC gives 1.02
 (ff_hot) to 1.13 (ss_cold) over its constant-return copy, and each side's
-factor lies within 0.3 % of 1 / (1 - G/rho) from the design condition table.
-The factor is largest at ss_cold, where rho is smallest, and smallest at
+factor lies within 0.3 % of 1 / (1 - G/rho) from those ``mrgc_condition``
+runs. The factor is largest at ss_cold, where rho is smallest, and smallest at
 ff_hot, where rho is largest. The NMOS side has the lower resistance at every
 corner.
 
 The term that limits the improvement is therefore rho, and rho cannot come
 down towards G in this OTA. The design condition must hold in common mode
-too, where the tail degenerates the input device and r_o1 is 3.3 times larger
-(64.8 against 19.4 kohm at tt), so rho is 3.3 times smaller. rho also falls by
-a third from tt to ss_cold. The smallest rho of the whole design is 2.00, in
+too, where the tail degenerates the input device and r_o1 is 3.1 times larger
+(59.8 against 19.0 kohm at tt), so rho is 3.1 times smaller. rho also falls by
+a quarter from tt to ss_cold. The smallest rho of the whole design is 2.14, in
 common mode at ss_cold. To reach a factor of 5 in differential mode at tt, rho
-would have to be 1.15 there, which puts the common-mode rho near 0.23 at
+would have to be 1.15 there, which puts the common-mode rho near 0.24 at
 ss_cold, far below G, and turns the common-mode output resistance negative
 (the failing case of DR-16). Even with the common-mode rho at ss_cold brought
 down to G, and with the same ratios between modes and corners, the
 differential factor at tt would stay near 1.25. The stretch row of 5 is out
 of reach for this structure, and it stays printed as unmet.
 
-The plain regulated cascode cell of the ``rout`` row is not the MRGC less its
-return, so it is not at equal current either. Its NMOS-side booster tail is
-half the width of the one in ``mrgc_n`` (16 um in 2 fingers against 32 um in
-4), so that booster carries half the current and has more gain (65.6 against
-56.5). Its NMOS cascode is 16 by 0.7 um against 12 by 0.5 um. On the PMOS side
-its sources are narrowed by the follower current, so the resistance at the
-cascode source is 131 kohm against 101.5 kohm. Its output branch carries
-26.1 uA against 24.7 uA, and the cell draws 299.7 uA against 312.1 uA. These
-differences make the cell 1.20 times the constant-return copy on the NMOS side
-and 1.36 times on the PMOS side, more than the MRGC's own 1.10 and 1.06, and
-so the ``rout`` row reads 0.87.
+The plain regulated cascode cell of the ``rout`` row keeps the product's size
+for every device except its sinks (36 um against 40 um) and sources (100 um
+against 144 um), which are narrowed by the follower current because each
+follower drains to a rail. It is therefore not at equal current. Its output
+branch carries 27.5 uA against 30.4 uA, and the cell draws 330.6 uA against
+336.3 uA. The narrower sources raise the resistance at the PMOS cascode source
+to 115.1 kohm against 79.5 kohm for the constant-return copy, and the narrower
+sinks that at the NMOS cascode source to 19.8 kohm against 19.0 kohm. These
+differences make the cell 1.07 times the constant-return copy on the NMOS side
+and 1.45 times on the PMOS side, against the MRGC's own 1.10 and 1.05. The
+MRGC is thus ahead of the plain cell on the NMOS side (92.2 against 89.7 Mohm)
+and behind it on the PMOS side (150.3 against 207.1 Mohm), and the ``rout``
+row reads 0.91. Over the corners that ratio is 0.88 (ss_hot) to 0.99
+(ss_cold).
 
 The bandwidth over which the output impedance holds improves a little. With
-the OTA unloaded the impedance falls 3 dB at 62.0 kHz for the MRGC and at
-54.9 kHz for its constant-return copy (extracted core), a factor of 1.13 at a
-resistance 1.09 times higher, so the MRGC also shows the smaller effective
+the OTA unloaded the impedance falls 3 dB at 68.1 kHz for the MRGC and at
+59.6 kHz for its constant-return copy (extracted core), a factor of 1.14 at a
+resistance 1.08 times higher, so the MRGC also shows the smaller effective
 output capacitance that the paper predicts. Over the corners the bandwidth
-factor is 1.07 (ss_cold) to 1.21 (ff_hot). On the schematic, without the
-extracted wiring, it is 1.25 at tt (160 against 129 kHz, ``signoff sim
+factor is 1.08 (ss_cold) to 1.22 (ff_hot). On the schematic, without the
+extracted wiring, it is 1.26 at tt (175.4 against 139.0 kHz, ``signoff sim
 bench/datasheet.toml cascode_compare --corner tt --schematic`` at commit
-cb82f9d). The plain cell's figure (36.9 kHz) carries estimated wire loads
+102dbf7). The plain cell's figure (45.6 kHz) carries estimated wire loads
 instead of extracted ones, so its bandwidth is not compared. In the hold
 loading the 2.6 pF on each output sets the bandwidth near 1 kHz for all three
-OTAs.
+OTAs (0.94 to 1.11 kHz at tt).
 
 The local loops keep their margin. In this bench's hold loading the MRGC loops
-read 54.4 deg (NMOS) and 50.1 deg (PMOS) at tt, the constant-return copy
-55.3 and 55.2 deg and the plain cell 63.2 and 59.8 deg. The sign-off row
+read 55.0 deg (NMOS) and 51.5 deg (PMOS) at tt, the constant-return copy
+55.8 and 56.0 deg and the plain cell 60.2 and 60.4 deg. The sign-off row
 ``mrgc_loop_phase_margin`` reads the MRGC loops in the whole sample-and-hold
-and is the binding figure (50.1 deg at tt, 47.1 deg at ff_hot).
+and is the binding figure (51.4 deg at tt and 48.1 deg at ff_hot, from
+``signoff run signoff/lodsah.toml`` at commit f4a05ce, extracted core).
 
 Against the paper
 ~~~~~~~~~~~~~~~~~
@@ -373,7 +382,10 @@ The MRGC paper (Ben-Esmael, Mathew, Hart and Hayatleh, Technique for
 increasing the output impedance of CMOS regulated cascode circuits, section 3
 and its Table 1) simulates one 10 uA current source on 0.35 um devices from a
 1 V supply. Its figures are those of a single cascode, while LODSAH's are those
-of the OTA's output, with the NMOS and the PMOS side in parallel.
+of the OTA's output, with the NMOS and the PMOS side in parallel. The LODSAH
+figures below come from ``make datasheet-runs`` at commit 102dbf7, except
+the loop margins, which come from ``signoff run signoff/lodsah.toml`` at commit
+f4a05ce. Both runs have the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -383,22 +395,22 @@ of the OTA's output, with the NMOS and the PMOS side in parallel.
      - LODSAH at tt, extracted core
    * - Output resistance, regulated cascode
      - 636 Mohm
-     - 58.1 Mohm (constant return)
+     - 53.0 Mohm (constant return)
    * - Output resistance, MRGC
      - 6.68 Gohm
-     - 63.1 Mohm
+     - 57.1 Mohm
    * - Improvement
      - 10.5
-     - 1.09 (1.02 to 1.13 over the corners)
+     - 1.08 (1.02 to 1.13 over the corners)
    * - Impedance bandwidth, regulated cascode
      - 55.6 kHz
-     - 54.9 kHz (OTA unloaded)
+     - 59.6 kHz (OTA unloaded)
    * - Impedance bandwidth, MRGC
      - 389 kHz
-     - 62.0 kHz (OTA unloaded)
+     - 68.1 kHz (OTA unloaded)
    * - Local loop phase margin
      - 47 deg
-     - 50.1 deg in the whole S/H (``mrgc_loops``), 47.1 deg at ff_hot
+     - 51.4 deg in the whole S/H (``mrgc_loops``), 48.1 deg at ff_hot
    * - Supply and temperature
      - 1 V, one temperature
      - 1.62 to 1.98 V, -40 to 125 C
@@ -419,23 +431,24 @@ What changed on SKY130, and why
        opposite type, against vref_n or vref_p
      - A common-source booster of the cascode's own type would hold the source
        at one VGS. The opposite-type pair holds the current-source drains at
-       0.2 to 0.3 V (0.238 to 0.297 V measured), so the 0.3 V swing per side
-       survives 1.62 V at ss_cold.
+       0.2 to 0.3 V (0.231 to 0.298 V in ``signoff run`` at commit f4a05ce),
+       so the 0.3 V swing per side survives 1.62 V at ss_cold.
    * - Followers are lvt devices (pfet_01v8_lvt in ``mrgc_n``,
        nfet_01v8_lvt in ``mrgc_p``)
      - The ``mrgc_n`` booster output sits at s + VGS(M0) - VSG(M3). With a
        pfet_01v8 follower it fell to about 0.09 V at tt and below 0 V at slow
        PMOS and cold (DR-1), so the booster left saturation. With the lvt
-       follower it reads 0.25 V at ss_cold.
+       follower it reads 0.260 V at ss_cold (``mrgc_op``, commit f4a05ce).
    * - The ``mrgc_p`` follower sits in an isolated p-well in deep n-well, tied
        to its source u
      - An NMOS follower with its body on vss has G near 0.8, which caps the
-       improvement at 4 (DR-7). In its own p-well G is 0.987 at tt. The layout
+       improvement at 4 (DR-7). In its own p-well G is 0.987 at tt
+       (``mrgc_condition``, commit f4a05ce). The layout
        rings the well with a p-tap on u inside the deep n-well and an n-well
        ring on vdd at its edge.
    * - Well ties: the ``mrgc_n`` follower's n-well on u, the ``mrgc_n``
        booster pair's wells on vdd, the input pair's wells on the tail
-     - The follower's own well removes its body effect (G 0.921 at tt). The
+     - The follower's own well removes its body effect (G 0.924 at tt). The
        booster pair keeps its wells on vdd rather than on its common source,
        because the body effect then lifts that node and keeps the pair
        saturated at ff_hot.
@@ -444,18 +457,19 @@ What changed on SKY130, and why
      - With one device as r_y, rho moved from 1.2 at ss_cold to 5 to 8 at
        ff_hot, because its numerator was one r_o and its denominator a gain
        times an r_o (DR-15). A cascoded r_y is a gain times an r_o too. rho
-       now spans 2.00 (common mode, ss_cold) to 14.1 (common mode, ff_hot) on
-       the NMOS side, which still spreads it by a factor of 7.
-   * - rho is sized for the common-mode r_o1, and reads at least 2.00 at every
+       now spans 2.14 (common mode, ss_cold) to 16.8 (common mode, ff_hot) on
+       the NMOS side (``mrgc_condition``, commit f4a05ce), which still spreads
+       it by a factor of 8.
+   * - rho is sized for the common-mode r_o1, and reads at least 2.14 at every
        corner
      - The tail degenerates the input device in common mode, and the paper
        does not consider that mode. A common-mode rho below G gave a
        negative output resistance in the sample state (DR-16).
    * - Supply and temperature range
      - 1.62 to 1.98 V and -40 to 125 C against the paper's 1 V at one
-       temperature. The booster gain rises as temperature falls, and the
-       condition must hold at the coldest corner, which is what holds the
-       improvement near 1.1 at tt.
+       temperature. rho falls by a quarter from tt to ss_cold, and the
+       condition must hold at ss_cold, which is what holds the improvement
+       near 1.1 at tt.
 
 Design review
 -------------
@@ -476,8 +490,8 @@ findings are still open:
      - Open. Terminal differences exceed VDD and junctions are forward biased
        by up to 76 mV at ss_hot.
    * - DR-12, skewed corners
-     - Run at 12 of 13 crossing corners. The misses are listed in
-       ``doc/crossings_notes.rst``.
+     - Run at all 13 crossing corners. The misses are listed on the
+       Crossing corners: rows not met page.
    * - DR-14, bias stacks within VDD - 0.2 V
      - Open. The NMOS line stack leaves 0.132 V at ss_cold, although every
        block starts there on both ramps.

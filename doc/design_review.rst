@@ -126,11 +126,13 @@ also listed in ``signoff/pending``.
      - minor
      - Both skews are run and named by effect.
      - Crossing runs (``make crossings``, ``doc/crossings.rst``).
-     - Run at 12 of the 13 crossing corners, both skews at both supply and
-       temperature ends, on commit c169faa. Several rows miss there, most of
-       all the OTA gain with slow NMOS and fast PMOS when hot (64.5 dB at
-       1.62 V); each miss is in ``doc/crossings_notes.rst`` and
-       ``signoff/pending``.
+     - Run at all 13 crossing corners, both skews at both supply and
+       temperature ends, twelve on commit c169faa and
+       ``tt_high_passives`` on commit 9a286b1, whose circuit differs in
+       comments only. Several rows miss there, most of all the OTA gain
+       with slow NMOS and fast PMOS when hot (64.5 dB at 1.62 V). Each
+       miss is explained on the Crossing corners: rows not met page and
+       listed in the pending list.
    * - DR-13
      - The ``mrgc_p`` booster pair over a pfet_01v8 mirror has negative VDS
        at 1.62 V.

@@ -97,7 +97,7 @@ SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`.
 | `make datasheet-spectra` | Draws the transistor spectrum of the last sign-off run's `sfdr` at tt beside the model's 4096-point spectrum from its `model` run at tt (`doc/figures/spectra_tt.png`) |
 | `make datasheet-table` | Writes `doc/generated/row_table.rst` from the last sign-off run's `spec/values.csv` |
 | `make sfdr-convergence` | Runs the `sfdr` bench at tt as in CI and with reltol and the time step halved, outside CI, and prints both SFDR figures (`doc/sfdr_convergence.rst`) |
-| `make crossings` | Runs each block's shortest bench at the crossing corners of `bench/crossings.toml`, outside CI, and writes `doc/crossings.rst` from the logs (`CROSSINGS_DIR` sets where the runs go) |
+| `make crossings` | Runs each block's shortest bench at the crossing corners of `bench/crossings.toml`, outside CI, and writes `doc/crossings.rst` from the logs (`CROSSINGS_DIR` sets where the runs go, and `CROSSINGS_CORNERS` reruns chosen corners only) |
 
 `.ci/run` installs the Python packages in a fresh virtual environment, builds the
 tables and runs `make test`.
