@@ -2,16 +2,11 @@
 
 .subckt output_switch in out clk clk_n vdd vss
 
-* main switch, isolated p-well on deep n-well to vdd
-* 6 um gives 164 ohm at ss 1.62 V -40 C and 249 ohm at ss 1.62 V 125 C (switch bench), against 300 ohm allowed.
-* A tenth of the input switch, so its channel and overlap charge kick the outputs a tenth as much.
-xsw out gate in well sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-
-* switched p-well
-* The long well-on device lets the main switch equalise in and out before the well reaches in,
-* so the well never lifts above the lower terminal at turn-on.
-xwell_on well gate in well sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xwell_off well clk_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* main switch on the substrate
+* The body sits at vss, so every junction stays reverse biased whichever way current flows.
+* A switched well tied to one terminal forward-biases the other by the I*R drop when the output
+* short carries current. 8 um offsets the body effect and gives 252 ohm at ss 1.62 V 125 C.
+xsw out gate in vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * boot capacitor, capm plate on the boost node
 * 0.16 pF against about 20 fF on the gate node
@@ -56,7 +51,6 @@ cwire_pump_a clk vss 1f
 cwire_pump_b clk_n vss 1f
 cwire_gate gate vss 5f
 cwire_boost boost vss 5f
-cwire_well well vdd 8f
 cwire_in in vss 3f
 cwire_out out vss 3f
 .ends output_switch
