@@ -154,13 +154,13 @@ set clk_ns = ( phi1_n phi1_n phi1_n phi2_n phi1_n )
 * The output switch cell has no switched well, so its main device sits on vss and the two well
 * devices are masked out of it.
 set cells = ( 0 1 0 1 1 )
-set devices = ( sw well_on well_off bottom_reset bottom_start bottom_input gate_precharge gate_cascode gate_discharge gate_on gate_off control_up control_up_b control_start control_hold charge pump_a pump_b )
-set drains = ( out well well bottom in in vdd gate discharge gate gate control pullup control control vdd vdd vdd )
-set gates = ( gate gate clk_n clk_n clk gate clk vdd clk_n control control clk clk clk gate pump_b pump_b pump_a )
-set sources = ( in in vss vss bottom bottom discharge discharge vss boost bottom pullup vdd bottom bottom boost pump_a pump_b )
-set bodies = ( well well vss vss vss vss vss vss vss boost vss vdd vdd vss vss vss vss vss )
-set polarities = ( 1 1 1 1 1 1 1 1 1 -1 1 -1 -1 1 1 1 1 1 )
-set in_output_cell = ( 1 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 )
+set devices = ( sw well_on well_off bottom_reset bottom_start bottom_input gate_precharge gate_cascode gate_discharge gate_on gate_off control_up control_start control_hold charge pump_a pump_b )
+set drains = ( out well well bottom in in vdd gate discharge gate gate control control control vdd vdd vdd )
+set gates = ( gate gate clk_n clk_n clk gate clk vdd clk_n control control clk clk gate pump_b pump_b pump_a )
+set sources = ( in in vss vss bottom bottom discharge discharge vss boost bottom vdd bottom bottom boost pump_a pump_b )
+set bodies = ( well well vss vss vss vss vss vss vss boost vss vdd vss vss vss vss vss )
+set polarities = ( 1 1 1 1 1 1 1 1 1 -1 1 -1 1 1 1 1 1 )
+set in_output_cell = ( 1 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 )
 set pairs = ( vgs vgd vds junction_drain junction_source )
 
 * skip two periods, while the boot capacitors and pumps settle from the operating point
@@ -180,14 +180,14 @@ foreach i 1 2 3 4 5
   let n_clk_n = v($clk_ns[$i])
   let n_vdd = v(vdd)
   let n_vss = 0*time
-  foreach node gate bottom boost control pullup pump_a pump_b discharge
+  foreach node gate bottom boost control pump_a pump_b discharge
     let n_$node = v($instances[$i].$node)
   end
   let n_well = 0*time
   if $cells[$i] eq 0
     let n_well = v($instances[$i].well)
   end
-  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
+  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
     let present = 1 - $cells[$i]*(1 - $in_output_cell[$k])
     if present eq 1
       let node_drain = n_$drains[$k]
