@@ -46,9 +46,10 @@ xcontrol_start control clk bottom vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74
 xcontrol_hold control gate bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * feedthrough compensation
-* The rising clk lifts control about 45 mV above vdd through the overlap capacitance of the two
-* clk-gated devices. A small capacitor from clk_n cancels most of it.
-xcap_feedthrough control clk_n sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
+* The rising clk lifts control above vdd through the pull-up's overlap and channel charge, and
+* the falling clk_n pulls it back through this capacitor. 1.8 um leaves control below vdd at tt
+* and ff_hot, and 1.2 um left it 10 to 19 mV above.
+xcap_feedthrough control clk_n sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
 
 * boost recharge
 * An NMOS charger with a pumped gate replaces the usual PMOS, whose n-well on the boost node would

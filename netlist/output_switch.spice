@@ -34,8 +34,8 @@ xcontrol_up control clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.
 xcontrol_start control clk bottom vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcontrol_hold control gate bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* feedthrough compensation
-xcap_feedthrough control clk_n sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+* feedthrough compensation, scaled to the smaller pull-up
+xcap_feedthrough control clk_n sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15
 
 * boost recharge, as in the input switch
 xcharge vdd pump_b boost vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
