@@ -151,17 +151,28 @@ set clks = ( phi1 phi1 phi1 phi2 phi1 )
 set clk_ns = ( phi1_n phi1_n phi1_n phi2_n phi1_n )
 
 * device terminals, one column a device, pmos marked -1
+* The output switch cell has no switched well, so its main device sits on vss and the two well
+* devices are masked out of it.
+set cells = ( 0 1 0 1 1 )
 set devices = ( sw well_on well_off bottom_reset bottom_start bottom_input gate_precharge gate_cascode gate_discharge gate_on gate_off control_up control_start control_hold charge pump_a pump_b )
 set drains = ( out well well bottom in in vdd gate discharge gate gate control control control vdd vdd vdd )
 set gates = ( gate gate clk_n clk_n clk gate clk vdd clk_n control control clk clk gate pump_b pump_b pump_a )
 set sources = ( in in vss vss bottom bottom discharge discharge vss boost bottom vdd bottom bottom boost pump_a pump_b )
 set bodies = ( well well vss vss vss vss vss vss vss boost vss vdd vss vss vss vss vss )
 set polarities = ( 1 1 1 1 1 1 1 1 1 -1 1 -1 1 1 1 1 1 )
+set in_output_cell = ( 1 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 )
+set pairs = ( vgs vgd vds junction_drain junction_source )
 
+* skip two periods, while the boot capacitors and pumps settle from the operating point
+let settled = time ge 400n
 let vgs_worst = 0*time
 let vgd_worst = 0*time
 let vds_worst = 0*time
 let junction_worst = -v(vdd)
+let terminal_peak = 0
+let junction_peak = -10
+set terminal_where = "none"
+set junction_where = "none"
 foreach i 1 2 3 4 5
   let n_in = v($ins[$i])
   let n_out = v($outs[$i])
@@ -169,24 +180,58 @@ foreach i 1 2 3 4 5
   let n_clk_n = v($clk_ns[$i])
   let n_vdd = v(vdd)
   let n_vss = 0*time
-  foreach node gate well bottom boost control pump_a pump_b discharge
+  foreach node gate bottom boost control pump_a pump_b discharge
     let n_$node = v($instances[$i].$node)
   end
+  let n_well = 0*time
+  if $cells[$i] eq 0
+    let n_well = v($instances[$i].well)
+  end
   foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
-    let node_drain = n_$drains[$k]
-    let node_gate = n_$gates[$k]
-    let node_source = n_$sources[$k]
-    let node_body = n_$bodies[$k]
-    let spread = abs(node_gate - node_source)
-    let vgs_worst = (vgs_worst + spread + abs(vgs_worst - spread))/2
-    let spread = abs(node_gate - node_drain)
-    let vgd_worst = (vgd_worst + spread + abs(vgd_worst - spread))/2
-    let spread = abs(node_drain - node_source)
-    let vds_worst = (vds_worst + spread + abs(vds_worst - spread))/2
-    let spread = $polarities[$k]*(node_body - node_drain)
-    let junction_worst = (junction_worst + spread + abs(junction_worst - spread))/2
-    let spread = $polarities[$k]*(node_body - node_source)
-    let junction_worst = (junction_worst + spread + abs(junction_worst - spread))/2
+    let present = 1 - $cells[$i]*(1 - $in_output_cell[$k])
+    if present eq 1
+      let node_drain = n_$drains[$k]
+      let node_gate = n_$gates[$k]
+      let node_source = n_$sources[$k]
+      let node_body = n_$bodies[$k]
+      foreach q 1 2 3 4 5
+        if $q eq 1
+          let spread = abs(node_gate - node_source)
+          let vgs_worst = (vgs_worst + spread + abs(vgs_worst - spread))/2
+        end
+        if $q eq 2
+          let spread = abs(node_gate - node_drain)
+          let vgd_worst = (vgd_worst + spread + abs(vgd_worst - spread))/2
+        end
+        if $q eq 3
+          let spread = abs(node_drain - node_source)
+          let vds_worst = (vds_worst + spread + abs(vds_worst - spread))/2
+        end
+        if $q eq 4
+          let spread = $polarities[$k]*(node_body - node_drain)
+          let junction_worst = (junction_worst + spread + abs(junction_worst - spread))/2
+        end
+        if $q eq 5
+          let spread = $polarities[$k]*(node_body - node_source)
+          let junction_worst = (junction_worst + spread + abs(junction_worst - spread))/2
+        end
+
+* name the device and instant of each worst figure
+        let peak = vecmax(spread*settled - 10*(1 - settled))
+        let at_ns = 1e9*vecmax(time*(spread*settled - 10*(1 - settled) ge peak))
+        if $q le 3
+          if peak gt terminal_peak
+            let terminal_peak = peak
+            set terminal_where = "$instances[$i] $devices[$k] $pairs[$q] at $&at_ns ns"
+          end
+        else
+          if peak gt junction_peak
+            let junction_peak = peak
+            set junction_where = "$instances[$i] $devices[$k] $pairs[$q] at $&at_ns ns"
+          end
+        end
+      end
+    end
   end
 
 * p-well on deep n-well, lvt PMOS n-well on the substrate
@@ -196,8 +241,6 @@ foreach i 1 2 3 4 5
   let junction_worst = (junction_worst + spread + abs(junction_worst - spread))/2
 end
 
-* skip two periods, while the boot capacitors and pumps settle from the operating point
-let settled = time ge 400n
 let vgs_max = vecmax(vgs_worst*settled)
 let vgd_max = vecmax(vgd_worst*settled)
 let vds_max = vecmax(vds_worst*settled)
@@ -217,5 +260,7 @@ let junction_margin = -junction_max
 echo "terminal_margin_v = $&terminal_margin"
 echo "junction_reverse_margin_v = $&junction_margin"
 echo "gate_boost_max_v = $&boost_max"
+echo "largest terminal difference: $terminal_where"
+echo "most forward junction: $junction_where"
 .endc
 .end

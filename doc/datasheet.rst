@@ -162,6 +162,14 @@ samples at tt. The output offset lies between -5.3 and +3.3 mV, with a mean of
 -0.36 mV and a sigma of 2.5 mV (extracted OTA core, commit f4a05ce). You must
 calibrate it out in the ADC if it matters to you.
 
+The bench reads the offset in the 16th hold. Read again in the 26th hold, on
+the same 10 samples, it moves by at most 2.5 uV, so the figure is settled
+(a copy of the bench that reads both holds, ``signoff sim
+signoff/lodsah.toml offset --corner tt --samples 10`` on the circuit of
+commit f311cc4). The sigma was 1.3 mV before the OTA's sources got their own
+bias line and the CMFB its larger refresh capacitors. The rise comes from
+those circuit changes, not from the shorter warm-up that came with them.
+
 Start-up
 ~~~~~~~~
 

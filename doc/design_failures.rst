@@ -137,6 +137,21 @@ Output switch cell leaked into the OTA outputs
 :Fix: the pull-up became two PMOS in series, as in the input switch.
    ``ota_ac`` at ff_hot read 83.6 dB again.
 
+Series control pull-up lifted above the supply
+----------------------------------------------
+
+:Seen: a hand run of the switch bench's deck showed the node between the two
+   series pull-up PMOS of the control node 0.24 V above vdd at tt, a forward
+   biased junction that the ``switch`` bench did not count.
+:Cause: the node floats while clk is high, and the rising clk lifts it through
+   the overlap capacitance of both devices.
+:Fix: one pull-up PMOS at L = 0.35 um in both switch cells, which leaks 14 pA
+   at ff 1.98 V 125 C, with a larger clk_n feedthrough capacitor on the
+   control node, so the middle node is gone. The ``switch`` bench now names
+   the device and instant of each worst figure. The output switch also moved to the substrate, so no switched well forward
+   biases one terminal by the I*R drop of the output short (Switch terminal and
+   junction margins, attempt 3).
+
 NMOS MRGC booster too slow to recover from a full slew
 ------------------------------------------------------
 

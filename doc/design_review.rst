@@ -117,9 +117,12 @@ also listed in ``signoff/pending``.
        isolated p-well.
      - Own rows ``switch_terminal_margin`` and ``switch_junction_margin``
        at every corner.
-     - Open. With the 6 um output switch cell, terminal differences reach
-       76 mV above VDD and junctions 76 mV forward at ss_hot (extracted core
-       in place).
+     - Open after three recorded attempts (Switch terminal and junction
+       margins). The output switch now sits on the substrate and both cells
+       have one long control pull-up, which brings the worst terminal
+       difference and forward bias from 76 mV to about 20 mV (``switch`` at
+       four corners, commit 122cc87). The rest comes from the input cell's
+       p-well at turn-off and the bench clocks' 2 mV excursions.
    * - DR-12
      - The kit's skewed sections move N and P the other way from their
        names.
@@ -183,8 +186,8 @@ also listed in ``signoff/pending``.
      - As phi2 fell both outputs dropped together, and 10 ns into the next
        hold the common mode was still about 120 mV low.
      - serious
-     - The flip, short and ADC-load switches are their own 6 um cell
-       (at most 249 ohm, at ss_hot). The kick comes from the input switches: their
+     - The flip, short and ADC-load switches are their own 8 um cell
+       (at most 237 ohm, at ss_hot). The kick comes from the input switches: their
        turn-off charge drops the floating bottom plates by about 0.4 V in
        common mode before the flip switches close.
      - ``sfdr`` prints the lowest and highest output over the run

@@ -20,7 +20,7 @@ xboot boost bottom sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * The clock-gated device lifts the bottom plate at turn-on, while the boost charges the gate.
 * Without it the floating plate is pulled below vss. The reset is weak on purpose, so the gate
 * falls ahead of the boost node at turn-off and never forward-biases the lvt PMOS drain.
-xbottom_reset bottom clk_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbottom_reset bottom clk_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xbottom_start in clk bottom vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbottom_input in gate bottom vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -38,17 +38,18 @@ xgate_discharge discharge clk_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.
 
 * control node
 * The hold device only follows the bottom plate, so it is weak and the pull-up wins at turn-off.
-* The pull-up is two devices in series. A single short PMOS leaks about 80 nA into the held
-* input at 125 C, which loads the OTA outputs through the flip switch with about 6 Mohm.
-xcontrol_up control clk pullup vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xcontrol_up_b pullup clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* The pull-up is one PMOS at L = 0.35 um. At L = 0.15 um it leaks about 80 nA into the held input
+* at 125 C, and two in series leave a floating middle node that the rising clk lifts 0.24 V above
+* vdd. At 0.35 um one w = 1 device leaks 14 pA at ff 1.98 V 125 C.
+xcontrol_up control clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcontrol_start control clk bottom vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xcontrol_hold control gate bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * feedthrough compensation
-* The rising clk lifts control about 45 mV above vdd through the overlap capacitance of the two
-* clk-gated devices. A small capacitor from clk_n cancels most of it.
-xcap_feedthrough control clk_n sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
+* The rising clk lifts control above vdd through the pull-up's overlap and channel charge, and
+* the falling clk_n pulls it back through this capacitor. 1.8 um leaves control below vdd at tt
+* and ff_hot, and 1.2 um left it 10 to 19 mV above.
+xcap_feedthrough control clk_n sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
 
 * boost recharge
 * An NMOS charger with a pumped gate replaces the usual PMOS, whose n-well on the boost node would

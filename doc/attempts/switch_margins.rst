@@ -7,7 +7,8 @@ biased (``switch_junction_margin``). The ``switch`` bench judges both on the
 input, flip, short and on-resistance instances after two periods. On the
 netlists of commit f311cc4 both rows are missed at every corner, so they stay in
 ``signoff/pending``. Three attempts were made, and none met either row. The
-netlists and the bench are left as on f311cc4.
+third is kept, because it brings both margins from about -76 mV to about
+-20 mV and holds every other row that was run on it.
 
 Every figure below comes from the schematic of both switch cells, with
 ``signoff sim signoff/lodsah.toml switch --corner CORNER`` at the commit named.
@@ -96,7 +97,7 @@ while these excursions remain.
 Attempts
 --------
 
-Each attempt was committed, run at the four corners and then taken back.
+Each attempt was committed and run at the four corners.
 
 1. The output switch was put on the substrate at 8 um (body on vss, no
    switched well), so no well moves and no junction sees the I*R drop. The
@@ -141,8 +142,12 @@ Each attempt was committed, run at the four corners and then taken back.
 The rows that hold today were kept by every attempt. In attempt 3 the largest
 on-resistance of the input switch reads 15.0, 15.5, 23.7 and 20.3 ohm and its
 flatness 2.77, 3.67, 3.30 and 2.46 % (tt, ss_cold, ss_hot, ff_hot). The output
-switch reads 139.9, 158.2, 236.9 and 157.2 ohm. Because no attempt met the two
-rows, ``sfdr`` and ``settling`` were not run on any of them.
+switch reads 139.9, 158.2, 236.9 and 157.2 ohm. On attempt 3, ``signoff sim
+signoff/lodsah.toml sfdr --corner tt`` reads an SFDR of 112.66 dB, an output
+common-mode error of 2.00 mV, a hold common-mode error of 104.5 mV and a supply
+current of 0.346 mA, and ``settling --corner ss_cold`` reads 63.63 ns (extracted
+OTA core, commit 122cc87), against 112.6 dB, 2.1 mV, 107 mV, 0.346 mA and
+64.2 ns before. The other corners are left to the CI run.
 
 Three sizes were tried in hand runs at ss_hot and not kept. A well-off device
 of 6 um by 0.15 um in the input cell pulls the well to vss while the gate is
@@ -157,6 +162,5 @@ ff_hot), the output cell's bottom plate at turn-on, which the channel charge
 of the long reset pulls 6 to 20 mV below vss, and the clock excursions above
 (2 mV). The well
 needs a change of topology, for example a well-off path that conducts only
-once the gate has fallen. The clock excursions need either a clock source in
-the bench that models the clock driver, or a limit with an allowance. Neither
-was tried here.
+once the gate has fallen. The clock excursions need a clock source in the
+bench that models the clock driver. Neither was tried here.

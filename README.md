@@ -120,7 +120,7 @@ instances.
 |---|---|---|---|
 | `clock_driver` | `netlist/clock_driver.spice` | Buffers phi1 and phi2 into the top-plate, input-switch and switch phases | Input switches open after the top plates |
 | `bootstrap_switch` | `netlist/bootstrap_switch.spice` | Bootstrapped NMOS switch, 60 um by 0.15 um, in an isolated p-well that follows the source only while it conducts | 14.6 to 15.0 ohm at tt, 22.9 to 23.6 ohm at ss_hot over +-0.3 V (`switch`) |
-| `output_switch` | `netlist/output_switch.spice` | Bootstrapped 6 um switch for the flips, the output short and the ADC-load fixture | At most 300 ohm over 0.51 to 1.11 V at ss_cold (`switch`) |
+| `output_switch` | `netlist/output_switch.spice` | Bootstrapped 8 um switch on the substrate for the flips, the output short and the ADC-load fixture | At most 300 ohm over 0.51 to 1.11 V at ss_cold (`switch`) |
 | `sample_caps` | `netlist/sample_caps.spice` | Cs+ and Cs-, four 375 fF MIM units each | 1.50 pF per side |
 | `top_switches` | `netlist/top_switches.spice` | Top plates to vcmi during sampling, with half-size dummies | |
 | `ota_core` | `netlist/ota_core.spice` | Folded-cascode OTA, lvt PMOS input pair at 55 uA per side, sources at 36 uA on their own L = 2 um line | 0.35 mA for the whole S/H at tt |
