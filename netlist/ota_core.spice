@@ -6,8 +6,8 @@ xbias vbp vbs vcbias vref_n vref_p vcas_n vcas_p vcmi vocm vdd vss bias_gen
 
 * input pair and tail
 xmtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=176 l=1 nf=22 ad=51.04 as=51.04 pd=352.58 ps=352.58 $ 110 uA, gm/ID 9, L 1
-xminp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=216 l=0.5 nf=16 ad=62.64 as=62.64 pd=432.58 ps=432.58 $ 55 uA, gm/ID 15, L 0.5 for the fold-node resistance
-xminn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=216 l=0.5 nf=16 ad=62.64 as=62.64 pd=432.58 ps=432.58 $ 55 uA, gm/ID 15
+xminp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=432 l=0.5 nf=32 ad=125.28 as=125.28 pd=865.16 ps=865.16 $ 55 uA, gm/ID 15, L 0.5 for the fold-node resistance
+xminn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=432 l=0.5 nf=32 ad=125.28 as=125.28 pd=865.16 ps=865.16 $ 55 uA, gm/ID 15
 
 * sinks, half on the CMFB control
 xm1ap foldp vcbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 47 uA at 0.25 V of VDS, gm/ID 12, L 2 for r_o1
