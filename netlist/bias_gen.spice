@@ -18,7 +18,7 @@ xmsuk vbp kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 xmpc vcbias vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA
 * The sinks sit at 0.25 V of VDS and carry about 4 % less than this diode at 0.7 V. With the
 * exact width ratio the static output common mode read 12 mV high at tt, so the diode is 7 % narrower.
-xmnc vcbias vcbias vss vss sky130_fd_pr__nfet_01v8 w=4.1 l=2 nf=2 ad=1.189 as=1.189 pd=8.49 ps=8.49 $ 10 uA, gm/ID 13, the sinks' L
+xmnc vcbias vcbias vss vss sky130_fd_pr__nfet_01v8 w=8.2 l=2 nf=4 ad=2.378 as=2.378 pd=16.98 ps=16.98 $ 10 uA, gm/ID 13, the sinks' L
 * source line vbs
 * The OTA sources are L = 2 um for r_o1, and an L = 2 um device carries 20 to 30 % less than
 * its width ratio to the L = 1 um vbp line, so the sources get a diode of their own length.
@@ -29,14 +29,14 @@ xmpsb vbs vbs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 
 xmpcn vcas_n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA
 xrcn vcas_n cnd vss sky130_fd_pr__res_high_po w=0.69 l=70
 xmncd cnd cnd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA, the NMOS cascodes' kind and L
-xmncp vcas_p vcbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=8.29 ps=8.29 $ 9.8 uA
+xmncp vcas_p vcbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 9.8 uA
 xrcp cpd vcas_p vss sky130_fd_pr__res_high_po w=0.69 l=70
 xmpcd cpd cpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA, the PMOS cascodes' kind and L
 
 * input common mode from a tail and pair replica
 xmpt tailr vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.5 uA, 1/44 of the tail
 xmpr vcmi vcmi tailr tailr sky130_fd_pr__pfet_01v8_lvt w=9.7 l=0.5 ad=2.813 as=2.813 pd=20 ps=20 $ 2.5 uA, 1/22 of one pair device
-xmnr vcmi vcbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.29 ps=2.29 $ 2.4 uA
+xmnr vcmi vcbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.4 uA
 
 * tail replica node divider
 * Hold the replica tail node near 0.55 VDD. A plain diode stack puts vcmi above 1.3 V at ff_hot.
