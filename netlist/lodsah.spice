@@ -21,8 +21,6 @@ xshort outp outn phi1s phi1s_n vdd vss output_switch
 
 * OTA, top_p on the inverting input so that Cs+ feeds outp back negatively
 xota top_n top_p outp outn cmfb vcmi vocm vcbias vdd vss ota_core
-xload_p outp vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
-xload_n outn vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 * common-mode feedback
 xcmfb outp outn cmfb vocm vcbias phi1s phi1s_n phi2s phi2s_n vdd vss cmfb
