@@ -18,7 +18,7 @@ MODEL_RUN ?= build/signoff/lodsah/spec/model/tt
 
 CONVERGENCE_DIR ?= build/convergence/runs
 
-.PHONY: all gmid fixtures sim test pytest signoff crossings datasheet-runs datasheet-plots datasheet-spectra datasheet-table sfdr-convergence clean layout
+.PHONY: all gmid fixtures sim test pytest signoff crossings datasheet-runs datasheet-plots datasheet-spectra datasheet-table sfdr-convergence sfdr-convergence-large clean layout
 
 all: gmid fixtures
 
@@ -98,6 +98,13 @@ sfdr-convergence: layout fixtures
 	signoff sim bench/convergence.toml sfdr sfdr_fine --corner tt --samples 0 --out $(CONVERGENCE_DIR) -j 1 \
 	  || echo "sfdr-convergence: signoff sim exited with $$?, so a row was missed or a run failed"
 	$(PYTHON) -m lodsah.sfdr_convergence compare --runs $(CONVERGENCE_DIR)
+
+# the same at 2.2 Vppd, the amplitude that model_check judges
+sfdr-convergence-large: layout fixtures
+	$(PYTHON) -m lodsah.sfdr_convergence deck --name sfdr_large --amplitude 0.55
+	signoff sim bench/convergence.toml sfdr_large sfdr_large_fine --corner tt --samples 0 --out $(CONVERGENCE_DIR) -j 2 \
+	  || echo "sfdr-convergence-large: signoff sim exited with $$?, so a row was missed or a run failed"
+	$(PYTHON) -m lodsah.sfdr_convergence compare --runs $(CONVERGENCE_DIR) --name sfdr_large
 
 clean:
 	rm -rf build

@@ -80,3 +80,12 @@ def test_fine_deck_fails_without_its_lines():
         sfdr_convergence.fine_deck("title\n.options method=gear\ntran 0.1n 1u 0 0.5n\n")
     with pytest.raises(ValueError):
         sfdr_convergence.fine_deck("title\n.options reltol=1e-4\n")
+
+
+def test_scaled_deck_sets_the_amplitude_once():
+    deck = "title\nxsource inp inn sine_source amplitude=0.3 frequency=2.4e6\n.end\n"
+    text = sfdr_convergence.scaled_deck(deck, 0.55)
+    assert "amplitude=0.55 frequency=2.4e6" in text
+    assert text.startswith("title, 2.2 Vppd\n")
+    with pytest.raises(ValueError, match="exactly once"):
+        sfdr_convergence.scaled_deck("title\n.end\n", 0.55)
