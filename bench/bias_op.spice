@@ -20,6 +20,7 @@ meas tran core find v(xdut.xota.xbias_core) at=1.59u
 meas tran core_early find v(xdut.xota.xbias_core) at=1.19u
 meas tran vcbias find v(xdut.vcbias) at=1.59u
 meas tran vcbias_early find v(xdut.vcbias) at=1.19u
+meas tran vbc find v(xdut.xota.xbias_vbc) at=1.59u
 meas tran tailr find v(xdut.xota.xbias_tailr) at=1.59u
 meas tran vbs find v(xdut.xota.vbs) at=1.59u
 
@@ -42,6 +43,11 @@ end
 * mirror devices included, so a margin of 0.2 V leaves each mirror 0.2 V more
 * than its diode's VDS.
 echo "beta multiplier, xmpa over xmn2 and xmpb over xmn1"
+let nmos_vgs_v = core
+let stack_margin_v = vdd_level - pmos_vsg_v - nmos_vgs_v
+print pmos_vsg_v nmos_vgs_v stack_margin_v
+echo "NMOS line feed, xmpcb over xmncb"
+let pmos_vsg_v = vdd_level - vbc
 let nmos_vgs_v = core
 let stack_margin_v = vdd_level - pmos_vsg_v - nmos_vgs_v
 print pmos_vsg_v nmos_vgs_v stack_margin_v

@@ -68,7 +68,10 @@ SIZE = {
     "bias_gen/xmsup": (0.42, 20, 1),
     "bias_gen/xmsun": (10, 1, 2),
     "bias_gen/xmsuk": (1, 1, 1),
-    "bias_gen/xmpc": (16, 1, 2),
+    "bias_gen/xmncb": (40, 1, 8),
+    "bias_gen/xrcb": (0.69, 15, 1),
+    "bias_gen/xmpcb": (80, 1, 10),
+    "bias_gen/xmpc": (73.2, 1, 10),
     "bias_gen/xmnc": (8.2, 2, 4),
     "bias_gen/xmnsb": (10, 1, 2),
     "bias_gen/xmpsb": (40, 2, 4),
@@ -445,6 +448,7 @@ def floorplan():
     half; the groups of the two halves are mirror images."""
     core, deg, kick, tailr = "xbias.core", "xbias.deg", "xbias.kick", "xbias.tailr"
     diode_n, diode_p = "xbias.cnd", "xbias.cpd"
+    feed, feed_deg = "xbias.vbc", "xbias.degc"
     span = [
         resistors("bias_gen/xrl", {0: "vss", 5: "vref_n", 17: "vocm", 29: "vref_p", 34: "vdd"}),
         resistors("bias_gen/xrcn", {0: "vcas_n", 1: diode_n}),
@@ -455,6 +459,7 @@ def floorplan():
         device("bias_gen/xmn2", "n", True, ("vbp", core, deg), "vss"),
         device("bias_gen/xmsun", "n", True, (kick, core, "vss"), "vss"),
         device("bias_gen/xmsuk", "n", False, ("vbp", kick, "vss"), "vss"),
+        device("bias_gen/xmncb", "n", True, (feed, core, feed_deg), "vss"),
         device("bias_gen/xmnc", "n", False, ("vcbias", "vcbias", "vss"), "vss"),
         device("bias_gen/xmnr", "n", False, ("vcmi", "vcbias", "vss"), "vss"),
         device("bias_gen/xmncd", "n", False, (diode_n, diode_n, "vss"), "vss"),
@@ -464,11 +469,13 @@ def floorplan():
     ]
     bias_below = [
         resistors("bias_gen/xrdeg", {0: deg, 1: "vss"}),
+        resistors("bias_gen/xrcb", {0: feed_deg, 1: "vss"}),
         resistors("bias_gen/xrt", {0: "vdd", 5: tailr, 11: "vss"}),
         mim("bias_gen/xcvcmi", "vcmi", "vss"),
         device("bias_gen/xmpa", "p", True, ("vbp", "vbp", "vdd"), "vdd"),
         device("bias_gen/xmpb", "p", True, (core, "vbp", "vdd"), "vdd"),
-        device("bias_gen/xmpc", "p", True, ("vcbias", "vbp", "vdd"), "vdd"),
+        device("bias_gen/xmpcb", "p", True, (feed, feed, "vdd"), "vdd"),
+        device("bias_gen/xmpc", "p", True, ("vcbias", feed, "vdd"), "vdd"),
         device("bias_gen/xmpt", "p", True, (tailr, "vbp", "vdd"), "vdd"),
         device("bias_gen/xmpr", "p", True, ("vcmi", "vcmi", tailr), tailr),
         device("bias_gen/xmpcn", "p", True, ("vcas_n", "vbp", "vdd"), "vdd"),

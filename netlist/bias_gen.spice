@@ -15,7 +15,15 @@ xmsun kick core vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 
 xmsuk vbp kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls vbp down until the core conducts
 
 * NMOS line and vcbias, a replica of the OTA sinks
-xmpc vcbias vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA
+* Feed the NMOS line from a diode of its own at a fifth of xmpa's current density, because a vbp
+* mirror over xmnc left only 0.13 V of VDD at ss_cold. The diode's current comes from a copy of xmn2
+* and its resistor, whose drain sits 0.1 to 0.15 V above vbp, so it carries xmpa's current within 1.5 %.
+xmncb vbc core degc vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 10 uA, copy of xmn2
+xrcb degc vss vss sky130_fd_pr__res_high_po w=0.69 l=15 $ equal to xrdeg
+xmpcb vbc vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=10 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 10 uA, gm/ID 16, 0.09 V less VSG than xmpa at ss_cold
+* At equal width xmpc carried 9 % more than the vbp mirror at tt, because it sits about 0.6 V above
+* its diode's VSD there, so it is 9 % narrower and the sinks keep their current at tt.
+xmpc vcbias vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=73.2 l=1 nf=10 ad=21.228 as=21.228 pd=146.98 ps=146.98 $ 10 uA
 * The sinks sit at 0.25 V of VDS and carry about 4 % less than this diode at 0.7 V. With the
 * exact width ratio the static output common mode read 12 mV high at tt, so the diode is 7 % narrower.
 xmnc vcbias vcbias vss vss sky130_fd_pr__nfet_01v8 w=8.2 l=2 nf=4 ad=2.378 as=2.378 pd=16.98 ps=16.98 $ 10 uA, gm/ID 13, the sinks' L
