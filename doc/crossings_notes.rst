@@ -196,6 +196,12 @@ every gate-source voltage of the stack; the core current itself was not read. Th
 has settled in both runs (drifts below 0.2 mV), but ``startup`` was not run at
 these corners.
 
+Since commit 82b43b0 the NMOS line takes its current from a low-density diode of
+its own, and ``signoff sim bench/crossings.toml bias_op --corner CORNER`` on that
+commit reads 0.206 V at ``fast_n_slow_p_cold_1v62`` and 0.190 V at
+``ss_cold_low_passives``, so the second still misses 0.2 V
+(``doc/attempts/bias_stack_margin.rst``).
+
 MRGC_N booster output with slow PMOS, cold, at low supply
 ---------------------------------------------------------
 

@@ -479,8 +479,9 @@ findings are still open:
      - Run at 12 of 13 crossing corners. The misses are listed in
        ``doc/crossings_notes.rst``.
    * - DR-14, bias stacks within VDD - 0.2 V
-     - Open. The NMOS line stack leaves 0.132 V at ss_cold, although every
-       block starts there on both ramps.
+     - Met at the four corners since commit 82b43b0, with 0.225 V at ss_cold
+       on the NMOS line's own diode. The crossing corner ss_cold_low_passives
+       reads 0.190 V.
    * - DR-15, OTA gain at the hot corners
      - Open. 82.2 dB at ff_hot against 85 dB, after five recorded attempts.
    * - DR-17, output common mode early in the hold

@@ -146,11 +146,13 @@ also listed in ``signoff/pending``.
      - ``startup`` at ss_cold on both ramps; ``bias_op`` prints each
        stack's margin from node voltages, held by the own row
        ``bias_stack_margin`` at every corner.
-     - Open. Every block starts at ss_cold on both ramps. Each stack is
-       counted at the gate-source voltage of every device in it, and the
-       NMOS line stack (xmpc over the diode xmnc) leaves 0.132 V at
-       ss_cold against 0.2 V (commit f4a05ce). The beta-multiplier stack and
-       the source line (xmpsb over xmnsb) leave more.
+     - Met at the four corners. The NMOS line now takes its current from a
+       low-density lvt diode of its own, fed by a copy of xmn2, and its stack
+       leaves 0.225 V at ss_cold, where xmpc on vbp left 0.132 V. Every block
+       starts at ss_cold and ff_hot on both ramps (``bias_op`` and
+       ``startup``, extracted core, commit 82b43b0). At the crossing corner
+       ss_cold_low_passives the stack still leaves only 0.190 V
+       (``doc/attempts/bias_stack_margin.rst``).
    * - DR-15
      - The OTA gain read 66.0 dB at ff_hot and 80.3 dB at ss_hot, because
        rho = r_y / (gm2 r_x r_o1) moved from 1.2 at ss_cold to 5 to 8 at

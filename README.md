@@ -24,8 +24,13 @@ over -40 to 125 C.
 The OTA core is drawn, and every transistor row below is judged with its
 extracted netlist (capacitance only) in place of the schematic. The extracted
 figures come from `signoff run signoff/lodsah.toml` in the clean-clone CI run at
-commit f4a05ce. The schematic of the core was not rerun on this design, so the
-Schematic column is a dash throughout. The worst corner is given first.
+commit f4a05ce. Since then the NMOS line of the bias generator got a diode of its
+own, and on that design (commit 82b43b0) `bias_stack_margin` was rerun at every
+corner, `startup` at ss_cold and ff_hot, `current_source_drain` at tt and ff_hot and
+`sfdr` at tt, each with `signoff sim`. Those figures are in
+`doc/attempts/bias_stack_margin.rst`, and the table keeps the CI run's except in the
+`bias_stack_margin` and `core_area` rows. The schematic of the core was not rerun on this design, so the Schematic column is a
+dash throughout. The worst corner is given first.
 
 | Row | Limit | Extracted core | Schematic | Bench |
 |---|---|---|---|---|
@@ -42,7 +47,7 @@ Schematic column is a dash throughout. The worst corner is given first.
 | mrgc_condition | ratio at least 1 | 2.14 at ss_cold (3.33 tt, 4.61 ss_hot, 16.8 ff_hot) | - | `mrgc_condition`, each corner |
 | current_source_drain | 0.2 to 0.3 V | 0.231 V at ss_hot to 0.298 V at ff_hot | - | `mrgc_op`, each corner |
 | current_source_drain_mismatch | 0.2 to 0.3 V | 0.263 to 0.274 V over 5 samples | - | `mrgc_op`, tt, 5 samples |
-| bias_stack_margin | at least 0.2 V | **0.132 V at ss_cold, unmet** (0.427 ss_hot, 0.505 tt, 0.900 ff_hot) | - | `bias_op`, each corner |
+| bias_stack_margin | at least 0.2 V | 0.225 V at ss_cold (0.561 ss_hot, 0.622 tt, 1.049 ff_hot), commit 82b43b0 | - | `bias_op`, each corner |
 | startup | 1 for every block and ramp | 1 for the bias generator, every MRGC and the CMFB on both ramps at every corner | - | `startup`, each corner |
 | output_common_mode | at most 20 mV from VDD/2 | 4.50 mV at ss_hot (2.74 ss_cold, 2.06 tt, 0.813 ff_hot) | - | `sfdr`, each corner |
 | output_common_mode_mismatch | at most 20 mV from VDD/2 | **20.2 mV, worst of 5 samples, unmet** | - | `sfdr`, tt, 5 samples |
@@ -58,11 +63,12 @@ Schematic column is a dash throughout. The worst corner is given first.
 | offset | reported | -5.3 to +3.3 mV, mean -0.36 mV, sigma 2.5 mV over 10 samples | - | `offset`, tt, 10 samples |
 | snr | at least 66 dB (model) | **not measured on this design**: the `model` bench stops (its held operating point at tt comes only from the transient fallback); on commit 2950c21, an earlier design, 61.75 dB at ff_hot (63.47 ss_hot, 64.25 tt, 66.60 ss_cold) | - | `model`, each corner |
 | model_agreement | within 3 dB at tt | **not measured on this design**, for the same reason; on commit 2950c21, 5.69 dB at 2.2 Vppd (model 99.14 dB, transistors 93.45 dB) | - | `model_check`, tt |
-| core_area | reported | 70,011 um2 (786.6 um by 89.0 um) | | `signoff run signoff/ota_core.toml` |
+| core_area | reported | 73,429 um2 (825.0 um by 89.0 um), commit 82b43b0 | | `signoff run signoff/ota_core.toml` |
 
 The rows that are not met, and the parts not built yet, are listed in
 `signoff/pending` with their reasons. The attempts at the OTA gain are in
-`doc/attempts/ota_dc_gain.rst`, the design condition of each MRGC at every corner
+`doc/attempts/ota_dc_gain.rst`, those at the bias stack margin in
+`doc/attempts/bias_stack_margin.rst`, the design condition of each MRGC at every corner
 in `doc/mrgc_condition.rst`, the behavioural model and its figures in `doc/model.rst`,
 the convergence of the transistor SFDR at tt in `doc/sfdr_convergence.rst`, and the failures met on the way in
 `doc/design_failures.rst`. The circuit fault `tests/faults/swapped_booster_inputs.patch`
@@ -125,7 +131,7 @@ instances.
 | `top_switches` | `netlist/top_switches.spice` | Top plates to vcmi during sampling, with half-size dummies | |
 | `ota_core` | `netlist/ota_core.spice` | Folded-cascode OTA, lvt PMOS input pair at 55 uA per side, sources at 36 uA on their own L = 2 um line | 0.35 mA for the whole S/H at tt |
 | `mrgc_n`, `mrgc_p` | `netlist/mrgc_n.spice`, `netlist/mrgc_p.spice` | Modified regulated cascodes, each with its booster pair, follower, cascoded follower source and compensation | rho at least 2.0 in both modes (`doc/mrgc_condition.rst`) |
-| `bias_gen` | `netlist/bias_gen.spice` | Beta-multiplier reference with start-up, the bias lines (vbp, the L = 2 um source line vbs, vcbias and the cascode lines), vref_n, vref_p, vcmi and vocm | |
+| `bias_gen` | `netlist/bias_gen.spice` | Beta-multiplier reference with start-up, the bias lines (vbp, the L = 2 um source line vbs, vcbias on a low-density diode line of its own, and the cascode lines), vref_n, vref_p, vcmi and vocm | |
 | `cmfb` | `netlist/cmfb.spice` | Switched-capacitor CMFB, 100 fF sense and 100 fF refresh capacitors, driving the gates of every sink | |
 | `ota_core` (flat) | `netlist/ota_core_flat.spice` | The four core files flattened, with inner nets named as the extraction names them (xcnp.t becomes xcnp_t), generated by `python3 -m lodsah.flat_core`; the benches probe the schematic and the drawn core by the same names | |
 | `ota_core_rgc` | `netlist/ota_core_rgc.spice` | The same OTA with plain regulated cascodes at equal current, for `rout` only | |
@@ -207,8 +213,8 @@ four drawn netlists, because the extraction now carries the wiring.
 | Check | Result | Run time |
 |---|---|---|
 | Magic DRC (full rules) and KLayout DRC | no violation | 13 to 18 s |
-| LVS (Magic and netgen) | 92 devices (parallel fingers merged), 47 nets and 10 ports match | 4 to 6 s |
-| Extraction | 2,635 fF of wiring | 3 to 5 s |
+| LVS (Magic and netgen) | 95 devices (parallel fingers merged), 49 nets and 10 ports match | 4 to 6 s |
+| Extraction | 2,791 fF of wiring | 3 to 5 s |
 | Layout fault (crossed input-pair drains) | caught by LVS | 6 to 7 s |
 
 The wiring of a net below is the sum of the extracted capacitors on it. No net of one half
@@ -221,16 +227,20 @@ couples more than 0.2 fF to a net of the other half.
 | outp, outn | 37 fF, of which 29 fF to the supplies | 2.2 fF to its own fold node, 0.3 fF to the bias lines |
 | tail | 174 fF | 17.9 fF to inn, inside the input pair |
 | cmfb | 76 fF | 11.3 fF to vcbias and 2.9 fF to each fold node |
-| vbs | 202 fF | 52 fF to vocm and 50 fF to vbp, its neighbours in the channel |
+| vbs | 209 fF | 56 fF to vocm and 54 fF to vbp, its neighbours in the channel |
 
 About 49 fF of each fold node's wiring lies inside its devices (18 fF in the input pair,
 17 fF in the sinks and 14 fF in its `mrgc_n`), mostly between the li of the drain stripes and
 their neighbours, so the channel adds about 14 fF.
 
 Figures come from `signoff run signoff/ota_core.toml` and `signoff extract
-signoff/ota_core.toml ota_core`, on the extracted layout at commit 6671662. The same run
+signoff/ota_core.toml ota_core`, on the extracted layout at commit 6671662. The checks,
+the area and the vbs row were read again at commit 82b43b0 (`signoff run
+signoff/ota_core.toml --only drc,lvs,pex`), after the NMOS line got its own diode, and
+the other nets of the table did not change. The run at commit 6671662 also
 gives the core's DC gain on its own bench, which is pending because ff_hot misses the
-85 dB limit (the attempts are in `doc/attempts/ota_dc_gain.rst`). The schematic was not
+85 dB limit (the attempts are in `doc/attempts/ota_dc_gain.rst`). The gain was not
+rerun at commit 82b43b0. The schematic was not
 rerun on this design.
 
 | Corner | Extracted |
