@@ -12,13 +12,15 @@ CROSSINGS_CORNERS ?= $(shell $(PYTHON) -m lodsah.crossings_table --config $(CROS
 DATASHEET_CONFIG = bench/datasheet.toml
 DATASHEET_DIR ?= build/datasheet
 DATASHEET_CORNERS = tt ss_cold ss_hot ff_hot
+SCHEMATIC_DIR ?= build/schematic
+SCHEMATIC_BENCHES = model_check startup sfdr model settling hold_loop cm_loop mrgc_loops mrgc_condition ota_ac mrgc_op bias_op switch rout
 SETTLING_RUN ?= build/signoff/lodsah/spec/settling/tt
 SFDR_RUN ?= build/signoff/lodsah/spec/sfdr/tt
 MODEL_RUN ?= build/signoff/lodsah/spec/model/tt
 
 CONVERGENCE_DIR ?= build/convergence/runs
 
-.PHONY: all gmid fixtures sim test pytest signoff crossings datasheet-runs datasheet-plots datasheet-spectra datasheet-table sfdr-convergence sfdr-convergence-large clean layout
+.PHONY: all gmid fixtures sim test pytest signoff crossings datasheet-runs datasheet-plots datasheet-spectra datasheet-table sfdr-convergence sfdr-convergence-large schematic-runs clean layout
 
 all: gmid fixtures
 
@@ -91,6 +93,16 @@ datasheet-spectra:
 # row table from the last sign-off run
 datasheet-table:
 	$(PYTHON) -m lodsah.datasheet_table --values build/signoff/lodsah/spec/values.csv --out doc/generated/row_table.rst
+
+# every bench at its corners with the OTA core from its schematic, no mismatch samples
+schematic-runs: layout fixtures
+	mkdir -p $(SCHEMATIC_DIR)
+	{ git rev-parse HEAD; git diff --quiet HEAD || echo "with uncommitted changes"; } > $(SCHEMATIC_DIR)/commit
+	signoff sim signoff/lodsah.toml $(SCHEMATIC_BENCHES) --schematic --samples 0 -j $(JOBS) --out $(SCHEMATIC_DIR)/runs \
+	  || echo "schematic-runs: signoff sim exited with $$?, so a row was missed or a run failed"
+	$(PYTHON) -m lodsah.datasheet_table --values $(SCHEMATIC_DIR)/runs/spec/values.csv \
+	  --source "make schematic-runs at commit $$(head -1 $(SCHEMATIC_DIR)/commit | cut -c1-7), every block from its schematic" \
+	  --out doc/generated/row_table_schematic.rst
 # sfdr at tt as in CI and with reltol and the time step halved, outside CI
 # A missed row does not stop the comparison, which fails by itself when a run left no waveform.
 sfdr-convergence: layout fixtures

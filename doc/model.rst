@@ -11,17 +11,14 @@ parameters and figures::
 
     signoff sim signoff/lodsah.toml model --corner tt
 
-Note that the ``model`` bench does not finish on the current design. At tt its
-hold deck reaches its held operating point only through ngspice's transient
-fallback, which the bench rejects (``signoff sim signoff/lodsah.toml model
---corner tt`` on the netlists of commit f4a05ce). In the clean-clone run at
-that commit it also stopped at the other corners, because its input steps lay
-after the 3.19 us warm-up that it shares with ``mrgc_condition``; the steps now
-lie inside it, and at ss_cold the bench then finishes with an SNR estimate of
-66.53 dB (``signoff sim signoff/lodsah.toml model --corner ss_cold`` at commit
-f7fe4e3). The other corners were not rerun. Every figure below therefore comes from commit 2950c21, whose
-circuit had its sources on the vbp line and 50 fF CMFB refresh capacitors, and
-the ``snr`` and ``model_agreement`` rows stay in ``signoff/pending``.
+The bench judges the held operating point alone for ngspice's transient
+fallback. A point of the static transfer curve that Newton misses may still
+come from the fallback, and the bench prints how many did
+(``curve_points_from_transient_op``), while the curve must still rise over the
+whole sweep. On this design the model reads an SNR estimate of 64.22 dB at tt
+(``signoff sim signoff/lodsah.toml model --corner tt`` at commit 48a0b12, one
+curve point from the fallback), against at least 66 dB. The results table
+below comes from the earlier design of commit 2950c21, as its heading says.
 
 You can rerun the model alone on a parameter file, for example at another
 amplitude or without its noise draws::
