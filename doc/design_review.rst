@@ -76,10 +76,12 @@ also listed in ``signoff/pending``.
      - Input pair at gm/ID 15 to 20, sinks and sources at gm/ID 10 or less.
      - ``model`` SNR at every corner, with each device's share of ``.noise``
        in the hold configuration.
-     - Not met. The model's SNR is 61.75 dB at ff_hot, 63.47 dB at ss_hot,
-       64.25 dB at tt and 66.60 dB at ss_cold. The OTA core makes 95 % of the
-       hold noise, a noise excess of about 6 at tt, and its sinks (43 %) and
-       sources (15 %) outweigh the input pair (7 %); ``doc/model.rst``.
+     - Not met after three recorded attempts (SNR of the model). The model
+       reads 64.22 dB at tt (``model``, commit 48a0b12). The OTA core makes
+       95 % of the hold noise, about 13 times the noise of its input pair
+       alone, and its sinks (40 %) and MRGCs (27 %) outweigh the pair (7 %). A
+       1 pF load on each output reached 66.29 dB at tt but slowed settling past
+       its limit.
    * - DR-7
      - The MRGC ratio rho falls about as 1/T towards the cold corner, so a
        design for an improvement of 5 at tt fails the condition at ss_cold.
@@ -228,11 +230,14 @@ also listed in ``signoff/pending``.
      - Show the figure converged and give the model the OTA's static
        transfer curve.
      - A recorded convergence run and ``model_check``.
-     - Not met. Halving reltol and the time step moves the tt figure from
-       108.74 to 111.22 dB (``doc/sfdr_convergence.rst``). The model has the
-       static transfer curve, the switch resistance and the settling from the
-       same corner; at 2.2 Vppd, where HD3 stands clear of the floor, it reads
-       99.14 dB against 93.45 dB on the transistors.
+     - Converged at the judged amplitude, agreement not met. At 1.2 Vppd
+       halving reltol and the time step moves the tt figure by 2.47 dB, so
+       that figure sits on the simulator's floor; at 2.2 Vppd it moves by
+       0.44 dB (SFDR convergence at tt, commit bfdd5ae), and ``model_check``
+       judges there. The model has the static transfer curve, the switch
+       resistance and the settling from the same corner, and reads 96.74 dB
+       against 92.96 dB on the transistors, 3.78 dB apart against at most
+       3 dB (commit 48a0b12).
    * - DR-21
      - ``lodsah/worst.py`` was used only by its own test.
      - minor

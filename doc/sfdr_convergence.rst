@@ -61,5 +61,44 @@ not run.
 
 Because of this, ``model_check`` judges the model against the transistors at
 2.2 Vppd (1.1 V differential peak), bin 31 of 64, where the OTA's compression
-puts HD3 well clear of the floor, and prints the 1.2 Vppd comparison beside
-it. The convergence of the 2.2 Vppd case was not run.
+puts HD3 well clear of the floor.
+
+The 2.2 Vppd case
+-----------------
+
+``make sfdr-convergence-large`` runs the same pair of decks at 2.2 Vppd, the
+input of ``model_check``. It writes both decks into ``build/convergence`` and
+runs::
+
+    signoff sim bench/convergence.toml sfdr_large sfdr_large_fine --corner tt --samples 0 --out build/convergence/runs -j 2
+    python3 -m lodsah.sfdr_convergence compare --runs build/convergence/runs --name sfdr_large
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - reltol
+     - Print step, largest step
+     - SFDR
+     - Largest spur
+     - Median of the other bins
+   * - ``sfdr_large``
+     - 1e-4
+     - 0.1 ns, 0.5 ns
+     - 92.96 dB
+     - bin 29 (HD3)
+     - -122.5 dBc
+   * - ``sfdr_large_fine``
+     - 5e-5
+     - 0.05 ns, 0.25 ns
+     - 93.40 dB
+     - bin 29 (HD3)
+     - -130.9 dBc
+
+The figure moves by 0.44 dB, less than 1 dB, while the median of the other
+bins falls by 8.4 dB, so HD3 at 2.2 Vppd is set by the circuit and not by the
+simulator. Both runs are on the extracted OTA core with every other block
+from its schematic, from ``make sfdr-convergence-large`` at commit bfdd5ae,
+with ``CONVERGENCE_DIR`` set to a folder outside the project. The first figure equals the
+transistor figure that ``model_check`` read at tt on the same circuit
+(92.96 dB).
