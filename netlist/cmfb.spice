@@ -35,6 +35,13 @@ xson_p top_n phi1s_n outn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=
 xscn_n bottom_n phi1s cmfb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xscn_p bottom_n phi1s_n cmfb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* kick compensation
+* The flip switch and the ADC load's track switch, both bootstrapped from the output side, draw
+* their boot charge (about 57 fC each) from the outputs as phi2 rises, which left the common mode
+* about 115 mV low at the start of the hold. 5.6 um squares (63 fF) on phi2s return 113 fC.
+xkick_p outp phi2s sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xkick_n outn phi2s sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+
 * wire loads (estimated)
 * met3 bottom plates of the four capacitors, about 3 fF each, modelled by small MIM units to vss
 xwire_cmfb cmfb vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
