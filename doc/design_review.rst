@@ -191,20 +191,19 @@ also listed in ``signoff/pending``.
        hold the common mode was still about 120 mV low.
      - serious
      - The flip, short and ADC-load switches are their own 8 um cell
-       (at most 237 ohm, at ss_hot). The kick comes from the input switches: their
-       turn-off charge drops the floating bottom plates by about 0.4 V in
-       common mode before the flip switches close.
+       (at most 237 ohm, at ss_hot). Most of the kick is the boot charge that
+       the flip and ADC track switches draw from the outputs as they turn on.
      - ``sfdr`` prints the lowest and highest output over the run
        (``output_rail_margin``) and the common mode 15 ns into each hold
        (``hold_common_mode``), own rows at every corner.
-     - Open. The outputs stay at least 0.36 V from the rails, but the common
-       mode 15 ns into the hold is 91 to 107 mV from VDD/2 (ff_hot to tt)
-       against 20 mV. The flip lowers it by about 90 mV in every hold, the
-       hold-phase common-mode loop closes that with a time constant of about
-       10 ns, and where the output rises from the ADC load's opposite full
-       scale the slower rising side holds it low until the slew ends about
-       20 to 25 ns into the hold (read from the ``sfdr`` waveform at tt of
-       ``signoff run signoff/lodsah.toml`` at commit f4a05ce).
+     - Open after three recorded attempts (Hold common mode). The outputs
+       stay at least 0.36 V from the rails (commit f4a05ce), but the common
+       mode 15 ns into the hold reads 104.5 mV from VDD/2 at tt against 20 mV (``sfdr``, commit
+       d5b425e). Returning the switches' boot charge through a 63 fF capacitor
+       from each output to phi2s, with a faster hold-phase CMFB, brought it to
+       49.0 mV; the rest is the rising output slewing on the 36 uA source
+       current and the ``mrgc_n`` booster recovering after the slew, both
+       inside the OTA core.
    * - DR-18
      - ``settling`` read its final value at 194 ns, inside the window it
        judges, so a slow doublet tail partly counted as final value.

@@ -3,8 +3,8 @@ Output common mode over mismatch
 
 The own row ``output_common_mode_mismatch`` holds the output common mode at
 the end of every hold within 20 mV of VDD/2 over 5 fixed-seed mismatch samples
-at tt (``sfdr``). It is still missed on one sample and stays in
-``signoff/pending``.
+at tt (``sfdr``). It was missed on one sample after the three attempts below,
+and is met since the switch and bias-line changes that came after them.
 
 Analysis
 --------
@@ -47,10 +47,14 @@ Attempts
    (``signoff run signoff/lodsah.toml``, stopped before it finished, on
    commit f5f3881.) This change was not kept.
 
-Best figure
------------
+Present figure
+--------------
 
-20.2 mV on one of 5 samples at tt, attempt 2, which is the committed design.
-Larger bias devices, at four times the area and four times the line current so
-that the mirror ratios stay, would halve the spread without touching the
-start-up; they were not tried.
+The 5 samples read 1.86, 12.87, 6.13, 15.32 and 1.74 mV, nominal 1.67 mV
+(``signoff sim signoff/lodsah.toml sfdr --corner tt --samples 5``, extracted
+core, commit 9b63277). That commit has the output switch on the substrate,
+one long control pull-up in the switch cells and the NMOS line on a diode of
+its own, and the row is met with 4.7 mV to spare. Larger bias devices, at
+four times the area and four times the line current so that the mirror
+ratios stay, would halve the spread without touching the start-up; they were
+not tried.
