@@ -267,3 +267,16 @@ CMFB settling from power-up
    at every corner, the held-state testbenches warm up for 3.19 us, and the
    common-mode loop keeps 47.8 deg at ss_cold (``signoff run
    signoff/lodsah.toml`` on a clean clone at commit f4a05ce, extracted core).
+
+Model bench's transfer curve held false points
+----------------------------------------------
+
+:Seen: on the schematic at ss_cold the model stopped with a held output of
+   -94 to 49 V, and its static transfer curve held points near 0 V output
+   whose input read up to 2 mV (``make schematic-runs`` at commit 235a017).
+:Cause: the DC sweep ran from -1.26 V, far from the held state, and 14 of its
+   points came from ngspice's transient fallback, several at false solutions
+   where the servo had lost the output. The bench sorted the points by output,
+   so its check that the output rises could not see them.
+:Fix: each half of the curve is swept out from the held point, and every
+   point must hold its servo target within 1 mV.

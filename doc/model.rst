@@ -14,8 +14,12 @@ parameters and figures::
 The bench judges the held operating point alone for ngspice's transient
 fallback. A point of the static transfer curve that Newton misses may still
 come from the fallback, and the bench prints how many did
-(``curve_points_from_transient_op``), while the curve must still rise over the
-whole sweep. On this design the model reads an SNR estimate of 64.22 dB at tt
+(``curve_points_from_transient_op``), while every point must still hold its
+servo target and the curve must rise over the whole sweep. A single sweep from
+-1.26 V started far from the held state, and on the schematic at ss_cold 14 of
+its points came from the fallback, several of them false solutions near 0 V
+output that the earlier check let through (``make schematic-runs`` at commit
+235a017), so each half is now swept out from the held point. On this design the model reads an SNR estimate of 64.22 dB at tt
 (``signoff sim signoff/lodsah.toml model --corner tt`` at commit 48a0b12, one
 curve point from the fallback), against at least 66 dB. The results table
 below comes from the earlier design of commit 2950c21, as its heading says.
@@ -95,9 +99,11 @@ decks in its run folder, each with a ``.spiceinit`` that sets one thread.
        Then ``.ac`` with a differential test current into the top plates
        gives the OTA gain and the loop's response, ``.noise`` (sparse solver,
        because KLU breaks ``.noise``) gives the noise on the ADC load's
-       capacitors with each device's share, and a DC sweep of the held
-       differential output from -1.26 to +1.26 V gives the static transfer
-       curve
+       capacitors with each device's share, and two DC sweeps of the held
+       differential output, each from 0 V out to +1.26 or -1.26 V, give the
+       static transfer curve. Every point must hold the output within 1 mV of
+       its servo target, because a point where the sweep lost the held state
+       is a false solution
    * - fit
      - Poles and zeros of the charge-to-output response from 10 kHz to 3 GHz,
        by Sanathanan-Koerner iterations, the lowest order whose largest error

@@ -242,6 +242,8 @@ def tables(rows, figures, source):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the datasheet's row table from a spec/values.csv.")
     parser.add_argument("--values", required=True, type=Path, help="spec/values.csv of a sign-off run")
+    parser.add_argument("--rerun", type=Path, action="append", default=[],
+                        help="spec/values.csv of a later run of some benches, whose rows replace the first run's")
     parser.add_argument("--config", default="signoff/lodsah.toml", type=Path)
     parser.add_argument("--root", default=".", type=Path, help="the project's root, where includes are found")
     parser.add_argument("--source", help="how the run is named in the file's first line (default: the path)")
@@ -252,6 +254,9 @@ def main(argv=None):
         rows = read_rows(args.config, args.root)
         progress(f"reading {args.values}")
         figures = read_values(args.values)
+        for path in args.rerun:
+            progress(f"reading {path}, whose rows replace those above")
+            figures.update(read_values(path))
         text, missing = tables(rows, figures, args.source or str(args.values))
     except (OSError, ValueError) as error:
         print(f"datasheet_table: error: {error}", file=sys.stderr)

@@ -25,7 +25,9 @@ QUIET_START = 3.0e-6
 HOLD_SAMPLE = 194e-9
 LINEAR_FROM = 120e-9
 STEP_V = 0.3
-CURVE_SWEEP = "dc vtarget_diff -1.26 1.26 0.06"
+CURVE_END_V = 1.26
+CURVE_STEP_V = 0.06
+CURVE_TARGET_TOLERANCE_V = 1e-3
 CURVE_OPTIONS = "option reltol=1e-6 vntol=1e-10"
 AC_SWEEP = "ac dec 20 1 10g"
 # noise on the ADC load's sampling capacitors, which the next stage takes at the end of the hold
@@ -111,12 +113,17 @@ setplot noise2
 write model_noise.raw
 
 * static transfer curve of the OTA in the hold configuration
+* Each half is swept out from the held point, so that Newton starts every point next to its solution.
 echo "{curve_marker}"
 {options}
-{curve}
+dc vtarget_diff 0 {end} {step}
 let output_dc = v(outp) - v(outn)
 let input_dc = v(xdut.top_n) - v(xdut.top_p)
-write model_curve.raw output_dc input_dc
+write model_curve_rising.raw output_dc input_dc
+dc vtarget_diff 0 -{end} -{step}
+let output_dc = v(outp) - v(outn)
+let input_dc = v(xdut.top_n) - v(xdut.top_p)
+write model_curve_falling.raw output_dc input_dc
 """
 
 
@@ -236,7 +243,7 @@ def measure_hold(settings):
         loads[side] = (fixed, vectors)
     control = (held_op_control(settings) + table.control()
                + HOLD_AFTER_OP.format(ac=AC_SWEEP, noise=NOISE_SWEEP, curve_marker=CURVE_MARKER,
-                                   options=CURVE_OPTIONS, curve=CURVE_SWEEP))
+                                   options=CURVE_OPTIONS, end=CURVE_END_V, step=CURVE_STEP_V))
     write_deck(settings, "model_hold", "LODSAH model: hold configuration", body, control)
     for stale in settings.directory.glob("model_*.raw"):
         stale.unlink()
@@ -417,12 +424,23 @@ def check_poly_noise(shares, devices):
 
 
 def static_curve(directory):
-    path = directory / "model_curve.raw"
-    output, inputs = read_raw_vectors(path, "output_dc", "input_dc")
-    order = np.argsort(output.real)
-    output, inputs = output.real[order], inputs.real[order]
+    """Held differential output and the OTA input that holds it, from both halves of the DC sweep."""
+    halves = []
+    for name in ("falling", "rising"):
+        path = directory / f"model_curve_{name}.raw"
+        target, output, inputs = (vector.real for vector in read_raw_vectors(path, "v(v-sweep)", "output_dc", "input_dc"))
+
+        # a point that lost the servo is a false solution of the sweep, not a point of the curve
+        miss = np.abs(output - target)
+        if not np.all(miss <= CURVE_TARGET_TOLERANCE_V):
+            raise BenchError(f"{path}: the output misses its target by up to {1e3 * np.max(miss):.3g} mV "
+                             f"at {int(np.sum(miss > CURVE_TARGET_TOLERANCE_V))} points, so the sweep lost the held state")
+        halves.append((output, inputs))
+    (falling, falling_input), (rising, rising_input) = halves
+    output = np.concatenate([falling[::-1], rising[1:]])
+    inputs = np.concatenate([falling_input[::-1], rising_input[1:]])
     if output.size < 20 or np.any(np.diff(output) <= 0):
-        raise BenchError(f"{path}: the output does not rise over the sweep")
+        raise BenchError(f"{directory}: the output does not rise over the sweep")
     return output, inputs
 
 

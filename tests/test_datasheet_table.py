@@ -126,3 +126,13 @@ def test_command_writes_the_table_and_fails_on_a_bad_file(tmp_path):
     bad = write_copy(tmp_path, "row,where,value,unit,netlist\r\ngain,tt,93")
     assert datasheet_table.main(["--values", str(bad), "--config", str(CONFIG),
                                  "--root", str(CASES), "--out", str(out)]) == 1
+
+
+def test_rerun_replaces_whole_rows(tmp_path):
+    out = tmp_path / "table.rst"
+    rerun = write_copy(tmp_path, "row,where,value,unit,netlist\ngain,ff_hot,86.5,dB,schematic\n")
+    assert datasheet_table.main(["--values", str(VALUES), "--rerun", str(rerun), "--config", str(CONFIG),
+                                 "--root", str(CASES), "--out", str(out)]) == 0
+    rows = table_rows(out.read_text())
+    assert rows["gain"][1:5] == ["not set", "not set", "not set", "86.50"]
+    assert rows["settling"][1:3] == ["52.90", "79.94"]

@@ -88,6 +88,24 @@ def test_first_order_settling_is_exponential():
     assert model.step_response([-20e6 + 0j], [], tau) == pytest.approx(1 - math.exp(-1), rel=1e-9)
 
 
+def test_second_order_settling_matches_its_closed_form():
+    # two real poles at 10 and 40 MHz: s(t) = 1 - (p2 e^(p1 t) - p1 e^(p2 t)) / (p2 - p1)
+    p1, p2 = -2 * math.pi * 10e6, -2 * math.pi * 40e6
+    t = 30e-9
+    expected = 1 - (p2 * math.exp(p1 * t) - p1 * math.exp(p2 * t)) / (p2 - p1)
+    assert model.step_response([-10e6 + 0j, -40e6 + 0j], [], t) == pytest.approx(expected, rel=1e-12)
+
+
+def test_widely_spread_poles_settle_to_one():
+    # seven poles from 40 MHz to 25 GHz with a right-half-plane zero, as a hold-loop fit gives
+    poles = [-2.47e10, -2.15e9, -1.34e8 + 1.58e8j, -1.34e8 - 1.58e8j, -4.06e7 + 5.79e7j, -4.06e7 - 5.79e7j, -4.98e7]
+    zeros = [-9.46e8, -1.81e8 + 1.72e8j, -1.81e8 - 1.72e8j, 5.36e7, -3.90e7 + 4.62e7j, -3.90e7 - 4.62e7j]
+    response = model.step_response(poles, zeros, [0.0, 200e-9, 1e-6])
+    assert response[0] == pytest.approx(0.0, abs=1e-9)
+    assert response[2] == pytest.approx(1.0, abs=1e-9)
+    assert abs(response[1] - 1) < 1e-3
+
+
 def test_slewing_delays_the_settling():
     tau = 1 / (2 * np.pi * 20e6)
     rate = 50e6

@@ -89,3 +89,34 @@ def test_scaled_deck_sets_the_amplitude_once():
     assert text.startswith("title, 2.2 Vppd\n")
     with pytest.raises(ValueError, match="exactly once"):
         sfdr_convergence.scaled_deck("title\n.end\n", 0.55)
+
+
+def write_curve(path, targets, outputs):
+    lines = ["Title: curve", "Date: today", "Plotname: DC transfer characteristic", "Flags: real",
+             "No. Variables: 3", f"No. Points: {len(targets)}", "Variables:",
+             "\t0\tv(v-sweep)\tvoltage", "\t1\toutput_dc\tnotype", "\t2\tinput_dc\tnotype",
+             "Values:"]
+    for index, (target, output) in enumerate(zip(targets, outputs)):
+        lines += [f" {index}\t{target:.9e}", f"\t{output:.9e}", f"\t{output * 1e-5:.9e}"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_static_curve_joins_both_halves_in_order(tmp_path):
+    print("model_bench: curve swept out from zero each way")
+    rising = np.round(np.arange(0, 1.2601, 0.06), 4)
+    write_curve(tmp_path / "model_curve_rising.raw", rising, rising)
+    write_curve(tmp_path / "model_curve_falling.raw", -rising, -rising)
+    output, inputs = model_bench.static_curve(tmp_path)
+    assert output.size == 2 * rising.size - 1
+    assert np.all(np.diff(output) > 0)
+    assert inputs == pytest.approx(output * 1e-5)
+
+
+def test_static_curve_fails_on_a_point_that_lost_the_servo(tmp_path):
+    rising = np.round(np.arange(0, 1.2601, 0.06), 4)
+    outputs = rising.copy()
+    outputs[7] = 0.0
+    write_curve(tmp_path / "model_curve_rising.raw", rising, outputs)
+    write_curve(tmp_path / "model_curve_falling.raw", -rising, -rising)
+    with pytest.raises(BenchError, match="lost the held state"):
+        model_bench.static_curve(tmp_path)
