@@ -119,9 +119,15 @@ ss_cold, ``output_common_mode_mismatch`` on one of its five samples,
 ``hold_common_mode``, ``switch_terminal_margin`` and ``switch_junction_margin``
 at every corner, and the stretch row ``rout_ratio``.
 
-The schematic of the OTA core was not rerun on this design. The last schematic
-figures were made at commit 188a00a, before the sources got their own bias line,
-and they are kept in the history of the README rather than here.
+The same rows on the schematic follow, with every block, the OTA core too,
+from its SPICE netlist with estimated wire loads. They come from ``make
+schematic-runs``, which runs every bench at its corners with ``--schematic``
+and no mismatch samples, so the mismatch rows and the offset have no figure
+there. On the schematic at ss_cold the ``model`` bench stopped, because its
+DC sweep of the transfer curve lost the held state, so ``snr`` has no figure
+at that corner.
+
+.. include:: generated/row_table_schematic.rst
 
 Settling
 ~~~~~~~~
