@@ -89,8 +89,8 @@ Area
 ----
 
 The drawn OTA core (``ota_core`` with its MRGCs and the bias generator)
-measures 786.6 um by 89.0 um, 70,011 um2, from ``signoff run
-signoff/ota_core.toml`` at commit f4a05ce. The other blocks are not drawn yet, so the area of
+measures 825.0 um by 89.0 um, 73,429 um2, from ``signoff run
+signoff/ota_core.toml`` in the clean-clone CI run at commit 91f7817. The other blocks are not drawn yet, so the area of
 the whole cell is not known.
 
 Performance
@@ -98,7 +98,7 @@ Performance
 
 The table below gives the worst figure of every sign-off row at each corner.
 It is generated from the ``spec/values.csv`` of ``signoff run
-signoff/lodsah.toml`` at commit f4a05ce. In that run the OTA core is its
+signoff/lodsah.toml`` in the clean-clone CI run at commit 91f7817. In that run the OTA core is its
 extracted layout (capacitance only) and every other block is schematic with
 estimated wire loads. The Netlist column repeats the label of the run's
 ``values.csv``, which is ``schematic`` for every simulated row and
@@ -113,11 +113,14 @@ each sample taken at its own worst figure.
 .. include:: generated/row_table.rst
 
 The table gives figures only. The rows that this run misses are listed with
-their causes in ``signoff/pending``: ``ota_dc_gain`` at ff_hot, ``snr`` at
-every corner but ss_cold, ``model_agreement``, ``bias_stack_margin`` at
-ss_cold, ``output_common_mode_mismatch`` on one of its five samples,
-``hold_common_mode``, ``switch_terminal_margin`` and ``switch_junction_margin``
-at every corner, and the stretch row ``rout_ratio``.
+their causes in ``signoff/pending``: ``ota_dc_gain`` at ff_hot,
+``model_agreement``, ``hold_common_mode``, ``switch_terminal_margin`` and
+``switch_junction_margin`` at every corner, and the stretch row
+``rout_ratio``. The ``snr`` row has no figure in the table, because the
+``model`` bench did not finish at ss_cold, and signoff then leaves the whole
+row without values. At the other corners the bench read 64.22 dB at tt,
+63.48 dB at ss_hot and 61.73 dB at ff_hot, against at least 66 dB (see the
+Behavioural model page).
 
 The same rows on the schematic follow, with every block, the OTA core too,
 from its SPICE netlist with estimated wire loads. They come from ``make
@@ -136,10 +139,11 @@ Settling
    :alt: Rising 1.2 V hold step at tt and its error against the held value
 
    Rising step of the ``settling`` bench at tt, from the run folder of
-   ``signoff run signoff/lodsah.toml`` at commit f4a05ce (extracted OTA core,
-   other blocks schematic), drawn by ``make datasheet-plots``. The lower panel
-   gives the error against the value held 2.09 us after the step, with the
-   0.05 % band (0.6 mV). It settles in 47.4 ns.
+   ``signoff run signoff/lodsah.toml`` in the clean-clone CI run at commit
+   91f7817 (extracted OTA core, other blocks schematic), drawn by ``make
+   datasheet-plots``. The lower panel gives the error against the value held
+   2.09 us after the step, with the 0.05 % band (0.6 mV). It settles in
+   47.1 ns.
 
 Spectra
 ~~~~~~~
@@ -150,11 +154,9 @@ Spectra
    Output spectra at tt for a 1.2 Vppd input at 2.42 MHz. The transistor
    spectrum is the 64-point record of the ``sfdr`` bench and the model
    spectrum the behavioural model's 4096-point record. The transistor record
-   is from ``signoff run signoff/lodsah.toml`` at commit f4a05ce (extracted
-   OTA core, other blocks schematic). The model's parameters are from the
-   ``model`` bench at tt on commit 2950c21, an earlier design with its
-   sources on the vbp line, because the bench does not finish on this one
-   (see the Behavioural model page). Both are drawn by
+   and the model's parameters are both from ``signoff run
+   signoff/lodsah.toml`` in the clean-clone CI run at commit 91f7817
+   (extracted OTA core, other blocks schematic). Both are drawn by
    ``make datasheet-spectra``. The transistor transient has no device noise,
    so its floor is numerical. The model's floor is its .noise plus kT/C
    estimate spread over 2048 bins.
@@ -164,17 +166,19 @@ Offset
 
 LODSAH has no trim, so its offset is given untrimmed. The ``offset`` row runs
 the whole sample-and-hold with shorted inputs over 10 fixed-seed mismatch
-samples at tt. The output offset lies between -5.3 and +3.3 mV, with a mean of
--0.36 mV and a sigma of 2.5 mV (extracted OTA core, commit f4a05ce). You must
-calibrate it out in the ADC if it matters to you.
+samples at tt. The output offset lies between -2.96 and +1.01 mV, with a mean
+of -0.34 mV and a sigma of 1.48 mV (extracted OTA core, clean-clone CI run at
+commit 91f7817). You must calibrate it out in the ADC if it matters to you.
 
 The bench reads the offset in the 16th hold. Read again in the 26th hold, on
 the same 10 samples, it moves by at most 2.5 uV, so the figure is settled
 (a copy of the bench that reads both holds, ``signoff sim
 signoff/lodsah.toml offset --corner tt --samples 10`` on the circuit of
-commit f311cc4). The sigma was 1.3 mV before the OTA's sources got their own
-bias line and the CMFB its larger refresh capacitors. The rise comes from
-those circuit changes, not from the shorter warm-up that came with them.
+commit f311cc4). On that circuit the sigma read 2.5 mV, against 1.3 mV before
+the OTA's sources got their own bias line and the CMFB its larger refresh
+capacitors, so that rise came from those circuit changes and not from the
+shorter warm-up that came with them. The NMOS line's own diode and the switch
+changes since have brought it back to 1.48 mV.
 
 Start-up
 ~~~~~~~~
@@ -184,8 +188,8 @@ running and the CMFB capacitors uncharged, and reads one figure for the bias
 generator, each MRGC and the CMFB on each ramp.
 
 Every block starts on both ramps at every corner (tt, ss_cold, ss_hot and
-ff_hot), from ``signoff run signoff/lodsah.toml`` at commit f4a05ce with the
-OTA core extracted.
+ff_hot), from ``signoff run signoff/lodsah.toml`` in the clean-clone CI run
+at commit 91f7817 with the OTA core extracted.
 
 The switched-capacitor CMFB halves its error in each period, because its refresh
 capacitors equal its sense capacitors. The clocked sign-off benches that read a
@@ -489,8 +493,9 @@ Design review
 -------------
 
 The design review's findings, their fixes and the runs that cover them are
-kept in the Design review page of this documentation. At commit f4a05ce these
-findings are still open:
+kept in the Design review page of this documentation. At commit 91f7817 these
+findings are still open, with figures from its clean-clone CI run (extracted
+OTA core):
 
 .. list-table::
    :header-rows: 1
@@ -498,26 +503,27 @@ findings are still open:
    * - Finding
      - Status
    * - DR-6, noise excess of the sinks and sources
-     - Open. The model's SNR read 61.75 dB at ff_hot on commit 2950c21, and
-       the model bench does not finish on this design.
+     - Open after three recorded attempts. The model's SNR reads 61.73 dB at
+       ff_hot, 63.48 dB at ss_hot and 64.22 dB at tt, and the model bench
+       does not finish at ss_cold.
    * - DR-11, terminal and junction margins of the switches
-     - Open. Terminal differences exceed VDD and junctions are forward biased
-       by up to 76 mV at ss_hot.
+     - Open after three recorded attempts. Terminal differences exceed VDD
+       and junctions are forward biased by up to 20 mV.
    * - DR-12, skewed corners
      - Run at all 13 crossing corners. The misses are listed on the
        Crossing corners: rows not met page.
    * - DR-14, bias stacks within VDD - 0.2 V
-     - Met at the four corners since commit 82b43b0, with 0.225 V at ss_cold
-       on the NMOS line's own diode. The crossing corner ss_cold_low_passives
-       reads 0.190 V.
+     - Met at the four corners, with 0.225 V at ss_cold on the NMOS line's
+       own diode. The crossing corner ss_cold_low_passives reads 0.190 V.
    * - DR-15, OTA gain at the hot corners
-     - Open. 82.2 dB at ff_hot against 85 dB, after five recorded attempts.
+     - Open. 82.6 dB at ff_hot against 85 dB, after five recorded attempts.
    * - DR-17, output common mode early in the hold
-     - Open. 91 to 107 mV from VDD/2 15 ns into the hold against 20 mV.
+     - Open after three recorded attempts. 89.9 to 103.4 mV from VDD/2 15 ns
+       into the hold against 20 mV.
    * - DR-20, transistor SFDR shown converged, model given the OTA's curve
-     - Open. The 1.2 Vppd figure at tt moves 2.47 dB when reltol and the
-       time step are halved, and the model missed the transistors by 5.69 dB
-       at 2.2 Vppd on commit 2950c21.
+     - Converged at 2.2 Vppd (0.44 dB when reltol and the time step are
+       halved), where ``model_check`` judges, but the model misses the
+       transistors by 3.40 dB there against 3 dB.
    * - DR-22, current-source drains centred near 0.25 V
      - Half done. The mismatch row is met, but vref_n follows the supply, so
        the drains are not centred (0.231 to 0.298 V).

@@ -89,7 +89,7 @@ also listed in ``signoff/pending``.
      - rho at least 1.1 at the coldest corner, ``mrgc_p`` follower in an
        isolated p-well on u, stretch row printed met or not.
      - ``mrgc_condition`` at every corner.
-     - Met. rho is at least 2.14 at ss_cold (``mrgc_condition``, commit f4a05ce). The stretch row reads 0.91 at tt.
+     - Met. rho is at least 1.98 at ss_cold (``mrgc_condition``, clean-clone CI run at commit 91f7817). The stretch row reads 0.91 at tt.
    * - DR-8
      - One ``started`` figure for two ramps lets a slow-ramp failure pass,
        and the CMFB start with uncharged capacitors is not covered.
@@ -173,8 +173,8 @@ also listed in ``signoff/pending``.
      - ``ota_ac`` and ``ota_core_ac`` at every corner; ``mrgc_condition``
        with the table in ``doc/mrgc_condition.rst``.
      - Open. 93.1 dB at tt, 94.1 dB at ss_cold, 86.7 dB at ss_hot and
-       82.2 dB at ff_hot on the extracted core (``signoff run`` at commit
-       f4a05ce), five attempts recorded.
+       82.6 dB at ff_hot on the extracted core (``signoff run`` in the
+       clean-clone CI run at commit 91f7817), five attempts recorded.
    * - DR-16
      - In the sample state the ``mrgc_n`` cascodes showed a negative
        common-mode output resistance, since the tail degenerates the input
@@ -183,7 +183,7 @@ also listed in ``signoff/pending``.
      - rho is sized for the larger, common-mode r_o1.
      - ``mrgc_condition`` prints rho, the follower gain and the
        improvement for both modes of every MRGC at every corner.
-     - Met. The smallest rho is 2.14 (ss_cold, extracted core, commit f4a05ce), well above the follower gain of at most 0.99, so
+     - Met. The smallest rho is 1.98 (ss_cold, extracted core, clean-clone CI run at commit 91f7817), well above the follower gain of at most 0.99, so
        every improvement, and with it the common-mode output resistance,
        is positive.
    * - DR-17
@@ -197,9 +197,9 @@ also listed in ``signoff/pending``.
        (``output_rail_margin``) and the common mode 15 ns into each hold
        (``hold_common_mode``), own rows at every corner.
      - Open after three recorded attempts (Hold common mode). The outputs
-       stay at least 0.36 V from the rails (commit f4a05ce), but the common
-       mode 15 ns into the hold reads 104.5 mV from VDD/2 at tt against 20 mV (``sfdr``, commit
-       d5b425e). Returning the switches' boot charge through a 63 fF capacitor
+       stay at least 0.42 V from the rails, but the common mode 15 ns into the
+       hold reads 103.4 mV from VDD/2 at tt against 20 mV (``sfdr``,
+       clean-clone CI run at commit 91f7817). Returning the switches' boot charge through a 63 fF capacitor
        from each output to phi2s, with a faster hold-phase CMFB, brought it to
        49.0 mV; the rest is the rising output slewing on the 36 uA source
        current and the ``mrgc_n`` booster recovering after the slew, both
@@ -252,7 +252,7 @@ also listed in ``signoff/pending``.
      - serious
      - An own row on ``mrgc_op`` over 5 fixed-seed samples.
      - Own row ``current_source_drain_mismatch``.
-     - Open. The mismatch row is met (0.263 to 0.274 V over 5 samples at tt, commit f4a05ce), but the drains are
+     - Open. The mismatch row is met (0.263 to 0.275 V over 5 samples at tt, clean-clone CI run at commit 91f7817), but the drains are
        not centred, because vref_n is 0.147 VDD and follows the supply.
    * - R2-1
      - A p-well tied to one terminal of an open switch is forward biased

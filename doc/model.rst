@@ -139,56 +139,58 @@ record with both noise draws, bin 1983, 1.2 Vppd.
      - beta
      - SFDR without noise
    * - ff_hot
-     - **61.75 dB, unmet**
-     - 61.74 dB
+     - **61.73 dB, unmet**
+     - 61.72 dB
      - 85.3 dB
      - 9.96
-     - 1.13e-7 V2
-     - 1.09e-8 V2
-     - 0.763
-     - 116.0 dB
+     - 1.14e-7 V2
+     - 1.06e-8 V2
+     - 0.785
+     - 114.0 dB
    * - ss_hot
-     - **63.47 dB, unmet**
-     - 63.46 dB
+     - **63.48 dB, unmet**
+     - 63.47 dB
      - 87.1 dB
      - 10.25
-     - 7.58e-8 V2
-     - 8.01e-9 V2
-     - 0.809
-     - 110.5 dB
+     - 7.55e-8 V2
+     - 8.02e-9 V2
+     - 0.808
+     - 110.9 dB
    * - tt
-     - **64.25 dB, unmet**
-     - 64.24 dB
+     - **64.22 dB, unmet**
+     - 64.21 dB
      - 87.8 dB
-     - 10.38
-     - 6.31e-8 V2
-     - 6.94e-9 V2
-     - 0.795
-     - 129.4 dB
+     - 10.37
+     - 6.37e-8 V2
+     - 6.86e-9 V2
+     - 0.805
+     - 126.8 dB
    * - ss_cold
-     - 66.60 dB
-     - 66.59 dB
-     - 90.2 dB
-     - 10.77
-     - 3.59e-8 V2
-     - 4.86e-9 V2
-     - 0.781
-     - 128.3 dB
+     - **not measured**
+     -
+     -
+     -
+     -
+     -
+     -
+     -
 
-Each row comes from ``signoff sim signoff/lodsah.toml model --corner CORNER``,
-one corner at a time: tt at commit 2950c21 and again at 65ba9ef with the same
-figures, ss_cold at commit edaef4a, ss_hot and ff_hot at commit 2950c21, whose
-model bench is the same as edaef4a's. The
-column without noise is the model rerun on each run's parameter file with
-``--no-noise``. A run took 6.3 to 8.8 minutes of one core on a shared machine.
+Each row comes from the ``model`` bench of ``signoff run signoff/lodsah.toml``
+in the clean-clone CI run at commit 91f7817. The column without noise is the
+model rerun on each run's parameter file with ``--no-noise``. At ss_cold the
+bench stops, because the falling half of the transfer-curve sweep lost the
+held state at 5 points (false solutions from ngspice's transient fallback,
+which the bench rejects). On the earlier design of commit f7fe4e3 it read
+66.53 dB there.
 
-SNR misses the specification's 66 dB at tt, ss_hot and ff_hot. The OTA core
-makes 95 % of the hold noise at every corner. At tt the noise density on the
-ADC load's capacitors is about 17.6 nV/sqrt(Hz) differential up to 100 MHz.
-Referred to the OTA input through 1/beta this is about 14 nV/sqrt(Hz), a noise
-excess X of about 6 rather than the 1.8 of the architecture's budget. That is
-the case that the design review's DR-6 warned of. Grouped by gate net, the
-shares at tt are:
+SNR misses the specification's 66 dB at every corner where it is measured.
+The OTA core makes 95 % of the hold noise. At tt the noise density on the
+ADC load's capacitors is about 18 nV/sqrt(Hz) differential up to 30 MHz, with
+a peak near 63 MHz, and the OTA makes about 13 times the noise of its input
+pair alone, against the architecture's noise excess of 1.8. That is the case
+that the design review's DR-6 warned of. Grouped by the gate and drain nets of
+the extracted devices (a hand run of the bench's hold deck at tt with its
+spectrum written out), the shares at tt are:
 
 .. list-table::
    :header-rows: 1
@@ -196,19 +198,19 @@ shares at tt are:
    * - Devices
      - Share of the hold noise at tt
    * - NMOS sinks (gates on vcbias and cmfb)
-     - 43 %
-   * - PMOS sources (gates on vbp)
-     - 15 %
-   * - Input pair
-     - 7.3 %
+     - 39.6 %
    * - MRGC boosters, followers and follower sources
-     - about 30 %
-   * - Flip switches, ADC-load fixture and the bench's 1 Gohm hold paths
+     - about 27 %
+   * - PMOS sources (gates on vbs)
+     - 6.7 %
+   * - Input pair
+     - 7.1 %
+   * - Tail and other vbp-gated devices
      - 4.5 %
 
-The sinks and sources, not the input pair, set the noise, so the cure lies in
-their sizing (a lower gm/ID, or less current in them against the input pair's
-gm), which is a netlist change and has not been made.
+The three attempts at a lower noise are on the attempts page SNR of the
+model. A 1 pF load on each output reached 66.29 dB at tt but slowed
+settling at ss_cold to 81.7 ns, against at most 80 ns.
 
 Agreement with the transistors
 ------------------------------
@@ -217,52 +219,51 @@ The ``model_check`` bench runs at tt only. It runs the ``sfdr`` deck on the
 whole S/H (64 points, bin 31, extracted core) at 2.2 Vppd, then the model
 bench's block runs and the model without noise on the same input, and prints
 both SFDR figures and their difference. The transistor figure at 1.2 Vppd
-moves by 2.47 dB when reltol and the time step are halved
-(``doc/sfdr_convergence.rst``), so the row is judged at 2.2 Vppd (1.1 V
-differential peak), where the OTA's compression puts HD3 well above the
-simulator's floor. The 1.2 Vppd case below was run by an earlier version of
-the bench that ran both inputs; the bench now leaves the full-scale
-transistor run to ``sfdr``, which saves 20 minutes of CI.
+moves by 2.47 dB when reltol and the time step are halved, and the one at
+2.2 Vppd by 0.44 dB (SFDR convergence at tt), so the row is judged at
+2.2 Vppd (1.1 V differential peak), where the OTA's compression puts HD3 well
+above the simulator's floor.
 
 .. list-table::
    :header-rows: 1
 
-   * - Case
+   * - Run
      - Transistor SFDR
      - Model SFDR
      - Difference
-   * - 2.2 Vppd, bin 31 of 64 (judged)
+   * - Extracted core, clean-clone CI run at commit 91f7817 (judged)
+     - 93.35 dB
+     - 96.74 dB
+     - **3.40 dB, unmet**
+   * - Every block from its schematic, ``make schematic-runs`` at commit 235a017
+     -
+     -
+     - 2.91 dB
+   * - Extracted core, earlier design of commit 2950c21
      - 93.45 dB
      - 99.14 dB
-     - **5.69 dB, unmet**
-   * - 1.2 Vppd, bin 31 of 64
-     - 108.74 dB
-     - 129.41 dB
-     - 20.67 dB
+     - 5.69 dB
 
-The figures come from ``signoff sim signoff/lodsah.toml model_check --corner
-tt`` at commit 2950c21, which took 40 minutes of one core. At 2.2 Vppd both
-spectra show HD3, HD5 and HD7 in the same order, but the transistors' are 4 to
-6 dB higher, and the transistors also show HD2 at -103 dBc, which the model's
-odd-symmetric transfer curve cannot make. The switch resistance stays between
-14.5 and 15.2 ohm out to 0.6 V from VDD/2 (the model's switch deck run once at tt
-with its levels widened to 0.6 V, a run that the bench does not repeat), so
-the tracking term does not explain the gap. Terms that the model leaves out
-are the nonlinear junction capacitance on the bottom plates, the forward bias
-of the switch junctions that the ``switch`` bench reports, and the large-signal
-recovery of the MRGC boosters within the hold. None of them has been measured
-on its own.
+At 2.2 Vppd on commit 2950c21 both spectra showed HD3, HD5 and HD7 in the
+same order, but the transistors' were 4 to 6 dB higher, and the transistors
+also showed HD2 at -103 dBc, which the model's odd-symmetric transfer curve
+cannot make. The switch resistance stays between 14.5 and 15.2 ohm out to
+0.6 V from VDD/2 (the model's switch deck run once at tt with its levels
+widened to 0.6 V, a run that the bench does not repeat), so the tracking term
+does not explain the gap. Terms that the model leaves out are the nonlinear
+junction capacitance on the bottom plates, the forward bias of the switch
+junctions that the ``switch`` bench reports, and the large-signal recovery of
+the MRGC boosters within the hold. None of them has been measured on its own.
 
 Planted fault
 -------------
 
 ``tests/faults/small_sampling_caps.patch`` netlists every sampling-capacitor
 unit at half its side, a slip that leaves each side at a quarter of its
-capacitance. The ``[[fault]]`` entry expects the ``snr`` row to fail. At tt the
-``model`` bench on a patched copy at commit 2950c21 read Cs = 0.384 pF,
-beta = 0.497 and SNR 61.37 dB, against 1.50 pF, 0.795 and 64.25 dB without the
-fault. The fault check of signoff asks that the row pass without the fault,
-which it does not at tt, ss_hot and ff_hot, so the fault cannot show the row
-working until the noise is mended. ``signoff run signoff/lodsah.toml --only
-faults`` was started and stopped before its end, because its run without faults
-simulates the whole specification; under the fault it had read 61.37 dB at tt.
+capacitance. The ``[[fault]]`` entry expects the ``snr`` row to fail. In the
+clean-clone CI run at commit 91f7817 the ``model`` bench on the patched copy
+read Cs = 0.384 pF, beta = 0.503 and SNR 61.34 dB at tt, against 1.50 pF,
+0.805 and 64.22 dB without the fault. The fault check of signoff asks that the
+row pass without the fault, which it does not at any corner, so the check
+reports that the fault can catch nothing, and it stays pending until the noise
+is mended.

@@ -22,61 +22,58 @@ over -40 to 125 C.
 ## Results
 
 The OTA core is drawn, and every transistor row below is judged with its
-extracted netlist (capacitance only) in place of the schematic. The extracted
-figures come from `signoff run signoff/lodsah.toml` in the clean-clone CI run at
-commit f4a05ce. Since then the NMOS line of the bias generator got a diode of its
-own, and on that design (commit 82b43b0) `bias_stack_margin` was rerun at every
-corner, `startup` at ss_cold and ff_hot, `current_source_drain` at tt and ff_hot and
-`sfdr` at tt, each with `signoff sim`. Those figures are in
-`doc/attempts/bias_stack_margin.rst`, and the table keeps the CI run's except in the
-`bias_stack_margin` and `core_area` rows. The schematic of the core was not rerun on this design, so the Schematic column is a
-dash throughout. The worst corner is given first.
+extracted netlist (capacitance only) in place of the schematic. The Extracted
+core column comes from `signoff run signoff/lodsah.toml` in the clean-clone CI
+run at commit 91f7817. The Schematic column comes from `make schematic-runs` at
+commit 235a017, whose circuit is the same, with every block, the OTA core too,
+from its SPICE netlist with estimated wire loads and no mismatch samples. The
+worst corner is given first, and the datasheet gives every corner.
 
 | Row | Limit | Extracted core | Schematic | Bench |
 |---|---|---|---|---|
-| sfdr_typical | at least 68 dB at tt | 112.6 dB at tt | - | `sfdr`, tt |
-| sfdr | at least 68 dB | 92.8 dB at ss_hot (104.8 ff_hot, 112.6 tt, 113.6 ss_cold) | - | `sfdr`, each corner |
-| sfdr_mismatch | at least 68 dB | 109.6 dB, worst of 5 samples | - | `sfdr`, tt, 5 samples |
-| sfdr_stretch | at least 74 dB at tt (stretch) | 112.6 dB at tt | - | `sfdr`, tt |
-| supply_current | at most 2 mA at tt | 0.346 mA at tt | - | `sfdr`, tt |
-| settling | at most 80 ns to 0.05 % | 64.2 ns at ss_cold (61.4 ss_hot, 47.4 tt, 40.0 ff_hot) | - | `settling`, each corner |
-| ota_dc_gain | at least 85 dB | **82.2 dB at ff_hot, unmet** (86.7 ss_hot, 93.1 tt, 94.1 ss_cold) | - | `ota_ac`, each corner |
-| hold_loop_phase_margin | at least 55 deg | 60.9 deg at ff_hot (64.0 ss_hot, 66.1 tt, 70.1 ss_cold) | - | `hold_loop`, each corner, outputs at 0 and +-0.3 V |
-| mrgc_loop_phase_margin | at least 45 deg | 48.1 deg at ff_hot (51.4 tt, 55.5 ss_hot, 56.5 ss_cold) | - | `mrgc_loops`, each corner |
-| cm_loop_phase_margin | at least 45 deg | 47.8 deg at ss_cold (50.1 ss_hot, 50.9 tt, 53.1 ff_hot) | - | `cm_loop`, each corner, both phases |
-| mrgc_condition | ratio at least 1 | 2.14 at ss_cold (3.33 tt, 4.61 ss_hot, 16.8 ff_hot) | - | `mrgc_condition`, each corner |
-| current_source_drain | 0.2 to 0.3 V | 0.231 V at ss_hot to 0.298 V at ff_hot | - | `mrgc_op`, each corner |
-| current_source_drain_mismatch | 0.2 to 0.3 V | 0.263 to 0.274 V over 5 samples | - | `mrgc_op`, tt, 5 samples |
-| bias_stack_margin | at least 0.2 V | 0.225 V at ss_cold (0.561 ss_hot, 0.622 tt, 1.049 ff_hot), commit 82b43b0 | - | `bias_op`, each corner |
-| startup | 1 for every block and ramp | 1 for the bias generator, every MRGC and the CMFB on both ramps at every corner | - | `startup`, each corner |
-| output_common_mode | at most 20 mV from VDD/2 | 4.50 mV at ss_hot (2.74 ss_cold, 2.06 tt, 0.813 ff_hot) | - | `sfdr`, each corner |
-| output_common_mode_mismatch | at most 20 mV from VDD/2 | **20.2 mV, worst of 5 samples, unmet** | - | `sfdr`, tt, 5 samples |
-| hold_common_mode | at most 20 mV 15 ns into the hold | **107.1 mV at tt, unmet** (104.8 ss_hot, 96.7 ss_cold, 91.1 ff_hot) | - | `sfdr`, each corner |
-| output_rail_margin | at least 0 V | 0.357 V at ss_cold (0.396 ss_hot, 0.402 tt, 0.462 ff_hot) | - | `sfdr`, each corner |
-| hold_loop_output_level | at most 10 mV | 0.208 mV at ss_hot (0.199 ff_hot, 0.010 ss_cold, 0.009 tt) | - | `hold_loop`, each corner |
-| switch_on_resistance | at most 35 ohm | 23.6 ohm at ss_hot (20.2 ff_hot, 15.5 ss_cold, 15.0 tt) | - | `switch`, each corner |
-| output_switch_on_resistance | at most 300 ohm | 249.1 ohm at ss_hot (190.6 ff_hot, 163.6 ss_cold, 156.1 tt) | - | `switch`, each corner |
-| switch_flatness | at most 7 % | 3.58 % at ss_cold (3.21 ss_hot, 2.71 tt, 2.42 ff_hot) | - | `switch`, each corner |
-| switch_terminal_margin | at least 0 V | **-0.076 V at ss_hot, unmet** (-0.051 ss_cold, -0.049 tt, -0.045 ff_hot) | - | `switch`, each corner |
-| switch_junction_margin | at least 0 V | **-0.076 V at ss_hot, unmet** (-0.056 ss_cold, -0.049 tt, -0.047 ff_hot) | - | `switch`, each corner |
-| rout_ratio | at least 5 at tt (stretch) | **0.91, unmet** (MRGC 57.1 Mohm against 62.6 Mohm for the plain regulated cascode at the product's sizes and current) | - | `rout`, tt |
-| offset | reported | -5.3 to +3.3 mV, mean -0.36 mV, sigma 2.5 mV over 10 samples | - | `offset`, tt, 10 samples |
-| snr | at least 66 dB (model) | **not measured on this design**: the `model` bench stops (its held operating point at tt comes only from the transient fallback); on commit 2950c21, an earlier design, 61.75 dB at ff_hot (63.47 ss_hot, 64.25 tt, 66.60 ss_cold) | - | `model`, each corner |
-| model_agreement | within 3 dB at tt | **not measured on this design**, for the same reason; on commit 2950c21, 5.69 dB at 2.2 Vppd (model 99.14 dB, transistors 93.45 dB) | - | `model_check`, tt |
-| core_area | reported | 73,429 um2 (825.0 um by 89.0 um), commit 82b43b0 | | `signoff run signoff/ota_core.toml` |
+| sfdr_typical | at least 68 dB at tt | 113.8 dB at tt | 112.1 dB | `sfdr`, tt |
+| sfdr | at least 68 dB | 93.1 dB at ss_hot (105.3 ff_hot, 112.4 ss_cold, 113.8 tt) | 92.9 dB at ss_hot | `sfdr`, each corner |
+| sfdr_mismatch | at least 68 dB | 112.7 dB, worst of 5 samples | - | `sfdr`, tt, 5 samples |
+| sfdr_stretch | at least 74 dB at tt (stretch) | 113.8 dB at tt | 112.1 dB | `sfdr`, tt |
+| supply_current | at most 2 mA at tt | 0.355 mA at tt | 0.355 mA | `sfdr`, tt |
+| settling | at most 80 ns to 0.05 % | 63.5 ns at ss_cold (61.2 ss_hot, 47.1 tt, 39.9 ff_hot) | 59.9 ns at ss_cold | `settling`, each corner |
+| ota_dc_gain | at least 85 dB | **82.6 dB at ff_hot, unmet** (86.8 ss_hot, 93.1 tt, 94.2 ss_cold) | **82.6 dB at ff_hot, unmet** | `ota_ac`, each corner |
+| hold_loop_phase_margin | at least 55 deg | 60.5 deg at ff_hot (64.0 ss_hot, 65.9 tt, 70.2 ss_cold) | 61.8 deg at ff_hot | `hold_loop`, each corner, outputs at 0 and +-0.3 V |
+| mrgc_loop_phase_margin | at least 45 deg | 47.9 deg at ff_hot (51.4 tt, 55.6 ss_hot, 56.8 ss_cold) | 52.8 deg at ff_hot | `mrgc_loops`, each corner |
+| cm_loop_phase_margin | at least 45 deg | 47.9 deg at ss_cold (50.1 ss_hot, 51.1 tt, 53.2 ff_hot) | 47.1 deg at ss_cold | `cm_loop`, each corner, both phases |
+| mrgc_condition | ratio at least 1 | 1.98 at ss_cold (3.33 tt, 4.55 ss_hot, 17.2 ff_hot) | 2.04 at ss_cold | `mrgc_condition`, each corner |
+| current_source_drain | 0.2 to 0.3 V | 0.231 V at ss_hot to 0.298 V at ff_hot | 0.233 to 0.297 V | `mrgc_op`, each corner |
+| current_source_drain_mismatch | 0.2 to 0.3 V | 0.263 to 0.275 V over 5 samples | - | `mrgc_op`, tt, 5 samples |
+| bias_stack_margin | at least 0.2 V | 0.225 V at ss_cold (0.561 ss_hot, 0.622 tt, 1.05 ff_hot) | 0.227 V at ss_cold | `bias_op`, each corner |
+| startup | 1 for every block and ramp | 1 for the bias generator, every MRGC and the CMFB on both ramps at every corner | 1 at every corner | `startup`, each corner |
+| output_common_mode | at most 20 mV from VDD/2 | 7.49 mV at ff_hot (7.21 ss_hot, 6.84 ss_cold, 1.67 tt) | 6.52 mV at ff_hot | `sfdr`, each corner |
+| output_common_mode_mismatch | at most 20 mV from VDD/2 | 15.3 mV, worst of 5 samples | - | `sfdr`, tt, 5 samples |
+| hold_common_mode | at most 20 mV 15 ns into the hold | **103.4 mV at tt, unmet** (100.6 ss_hot, 90.7 ss_cold, 89.9 ff_hot) | **97.6 mV at ff_hot, unmet** | `sfdr`, each corner |
+| output_rail_margin | at least 0 V | 0.420 V at ss_cold (0.427 ss_hot, 0.477 tt, 0.498 ff_hot) | 0.407 V at ss_cold | `sfdr`, each corner |
+| hold_loop_output_level | at most 10 mV | 0.208 mV at ss_hot (0.199 ff_hot, 0.009 ss_cold, 0.008 tt) | 0.207 mV at ss_hot | `hold_loop`, each corner |
+| switch_on_resistance | at most 35 ohm | 23.7 ohm at ss_hot (20.3 ff_hot, 15.5 ss_cold, 15.0 tt) | 23.7 ohm at ss_hot | `switch`, each corner |
+| output_switch_on_resistance | at most 300 ohm | 236.9 ohm at ss_hot (158.2 ss_cold, 157.2 ff_hot, 139.9 tt) | 236.9 ohm at ss_hot | `switch`, each corner |
+| switch_flatness | at most 7 % | 3.67 % at ss_cold (3.30 ss_hot, 2.77 tt, 2.46 ff_hot) | 3.67 % at ss_cold | `switch`, each corner |
+| switch_terminal_margin | at least 0 V | **-0.020 V at ff_hot, unmet** (-0.020 ss_cold, -0.019 tt, -0.016 ss_hot) | **-0.020 V, unmet** | `switch`, each corner |
+| switch_junction_margin | at least 0 V | **-0.020 V at ff_hot, unmet** (-0.020 ss_cold, -0.020 tt, -0.017 ss_hot) | **-0.020 V, unmet** | `switch`, each corner |
+| rout_ratio | at least 5 at tt (stretch) | **0.91, unmet** (MRGC 57.1 Mohm against 62.6 Mohm for the plain regulated cascode at the product's sizes and current) | 0.91 | `rout`, tt |
+| offset | reported | -2.96 to +1.01 mV, mean -0.34 mV, sigma 1.48 mV over 10 samples | - | `offset`, tt, 10 samples |
+| snr | at least 66 dB (model) | **61.73 dB at ff_hot, unmet** (63.48 ss_hot, 64.22 tt); the bench did not finish at ss_cold, so signoff gives the row no figure | **61.07 dB at ff_hot, unmet** (63.00 ss_hot, 63.71 tt; ss_cold stopped) | `model`, each corner |
+| model_agreement | within 3 dB at tt | **3.40 dB, unmet** (model 96.74 dB, transistors 93.35 dB at 2.2 Vppd) | 2.91 dB | `model_check`, tt |
+| core_area | reported | 73,429 um2 (825.0 um by 89.0 um) | | `signoff run signoff/ota_core.toml` |
 
 The rows that are not met, and the parts not built yet, are listed in
-`signoff/pending` with their reasons. The attempts at the OTA gain are in
-`doc/attempts/ota_dc_gain.rst`, those at the bias stack margin in
-`doc/attempts/bias_stack_margin.rst`, the design condition of each MRGC at every corner
-in `doc/mrgc_condition.rst`, the behavioural model and its figures in `doc/model.rst`,
-the convergence of the transistor SFDR at tt in `doc/sfdr_convergence.rst`, and the failures met on the way in
-`doc/design_failures.rst`. The circuit fault `tests/faults/swapped_booster_inputs.patch`
+`signoff/pending` with their reasons. The attempts at each unmet row are under
+`doc/attempts/`, the design condition of each MRGC at every corner is on the
+MRGC design condition page, the behavioural model and its figures on the
+Behavioural model page, the convergence of the transistor SFDR on the SFDR
+convergence page, and the failures met on the way on the Design failures page,
+all under `doc/`. The circuit fault `tests/faults/swapped_booster_inputs.patch`
 swaps the `mrgc_n` booster inputs in the schematic and the layout alike, and
 `current_source_drain` catches it. The circuit fault `tests/faults/small_sampling_caps.patch`
-netlists the sampling-capacitor units at half their side and is aimed at `snr`; it lowers
-the model's SNR at tt from 64.25 to 61.37 dB, but cannot be shown caught while `snr` itself
-is unmet. The layout fault is in `signoff/ota_core.toml`.
+netlists the sampling-capacitor units at half their side and is aimed at `snr`; it lowered
+the model's SNR at tt from 64.22 to 61.34 dB (clean-clone CI run at commit 91f7817), but cannot be shown
+caught while `snr` itself is unmet. The layout fault is in `signoff/ota_core.toml`.
 
 The spectrum below is the 64-point FFT of the held output at tt, from the `sfdr`
 run at tt of `signoff run signoff/lodsah.toml` (extracted core), drawn by
@@ -103,6 +100,8 @@ SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`.
 | `make datasheet-spectra` | Draws the transistor spectrum of the last sign-off run's `sfdr` at tt beside the model's 4096-point spectrum from its `model` run at tt (`doc/figures/spectra_tt.png`) |
 | `make datasheet-table` | Writes `doc/generated/row_table.rst` from the last sign-off run's `spec/values.csv` |
 | `make sfdr-convergence` | Runs the `sfdr` bench at tt as in CI and with reltol and the time step halved, outside CI, and prints both SFDR figures (`doc/sfdr_convergence.rst`) |
+| `make sfdr-convergence-large` | The same at 2.2 Vppd, the input that `model_check` judges |
+| `make schematic-runs` | Runs every bench at its corners with every block from its schematic, outside CI, and writes `doc/generated/row_table_schematic.rst` |
 | `make crossings` | Runs each block's shortest bench at the crossing corners of `bench/crossings.toml`, outside CI, and writes `doc/crossings.rst` from the logs (`CROSSINGS_DIR` sets where the runs go, and `CROSSINGS_CORNERS` reruns chosen corners only) |
 
 `.ci/run` installs the Python packages in a fresh virtual environment, builds the
@@ -130,7 +129,7 @@ instances.
 | `sample_caps` | `netlist/sample_caps.spice` | Cs+ and Cs-, four 375 fF MIM units each | 1.50 pF per side |
 | `top_switches` | `netlist/top_switches.spice` | Top plates to vcmi during sampling, with half-size dummies | |
 | `ota_core` | `netlist/ota_core.spice` | Folded-cascode OTA, lvt PMOS input pair at 55 uA per side, sources at 36 uA on their own L = 2 um line | 0.35 mA for the whole S/H at tt |
-| `mrgc_n`, `mrgc_p` | `netlist/mrgc_n.spice`, `netlist/mrgc_p.spice` | Modified regulated cascodes, each with its booster pair, follower, cascoded follower source and compensation | rho at least 2.0 in both modes (`doc/mrgc_condition.rst`) |
+| `mrgc_n`, `mrgc_p` | `netlist/mrgc_n.spice`, `netlist/mrgc_p.spice` | Modified regulated cascodes, each with its booster pair, follower, cascoded follower source and compensation | rho at least 1.98 in both modes (MRGC design condition page) |
 | `bias_gen` | `netlist/bias_gen.spice` | Beta-multiplier reference with start-up, the bias lines (vbp, the L = 2 um source line vbs, vcbias on a low-density diode line of its own, and the cascode lines), vref_n, vref_p, vcmi and vocm | |
 | `cmfb` | `netlist/cmfb.spice` | Switched-capacitor CMFB, 100 fF sense and 100 fF refresh capacitors, driving the gates of every sink | |
 | `ota_core` (flat) | `netlist/ota_core_flat.spice` | The four core files flattened, with inner nets named as the extraction names them (xcnp.t becomes xcnp_t), generated by `python3 -m lodsah.flat_core`; the benches probe the schematic and the drawn core by the same names | |
@@ -237,15 +236,13 @@ Figures come from `signoff run signoff/ota_core.toml` and `signoff extract
 signoff/ota_core.toml ota_core`, on the extracted layout at commit 6671662. The checks,
 the area and the vbs row were read again at commit 82b43b0 (`signoff run
 signoff/ota_core.toml --only drc,lvs,pex`), after the NMOS line got its own diode, and
-the other nets of the table did not change. The run at commit 6671662 also
-gives the core's DC gain on its own bench, which is pending because ff_hot misses the
-85 dB limit (the attempts are in `doc/attempts/ota_dc_gain.rst`). The gain was not
-rerun at commit 82b43b0. The schematic was not
-rerun on this design.
+the other nets of the table did not change. The core's DC gain on its own bench below
+comes from the clean-clone CI run at commit 91f7817; it is pending because ff_hot misses
+the 85 dB limit (attempts page OTA DC gain at the hot corners).
 
 | Corner | Extracted |
 |---|---|
-| tt | 93.1 dB |
-| ss_cold | 94.1 dB |
-| ss_hot | 86.9 dB |
-| ff_hot | 82.8 dB |
+| tt | 93.09 dB |
+| ss_cold | 94.14 dB |
+| ss_hot | 86.95 dB |
+| ff_hot | 82.79 dB |
