@@ -177,8 +177,9 @@ signoff/lodsah.toml offset --corner tt --samples 10`` on the circuit of
 commit f311cc4). On that circuit the sigma read 2.5 mV, against 1.3 mV before
 the OTA's sources got their own bias line and the CMFB its larger refresh
 capacitors, so that rise came from those circuit changes and not from the
-shorter warm-up that came with them. The NMOS line's own diode and the switch
-changes since have brought it back to 1.48 mV.
+shorter warm-up that came with them. With the NMOS line's own diode and the
+switch changes since, it reads 1.48 mV; which of the two lowered it was not
+run apart.
 
 Start-up
 ~~~~~~~~

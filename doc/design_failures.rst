@@ -279,4 +279,8 @@ Model bench's transfer curve held false points
    where the servo had lost the output. The bench sorted the points by output,
    so its check that the output rises could not see them.
 :Fix: each half of the curve is swept out from the held point, and every
-   point must hold its servo target within 1 mV.
+   point must hold its servo target within 1 mV. At ss_cold the falling half
+   still loses the held state at 5 points on the extracted core, so the bench
+   stops there instead of giving a false curve. A sweep without the servo,
+   of the OTA's input in its hold loading, would remove the false solutions
+   at their source; it has not been built.

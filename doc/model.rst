@@ -185,7 +185,7 @@ which the bench rejects). On the earlier design of commit f7fe4e3 it read
 
 SNR misses the specification's 66 dB at every corner where it is measured.
 The OTA core makes 95 % of the hold noise. At tt the noise density on the
-ADC load's capacitors is about 18 nV/sqrt(Hz) differential up to 30 MHz, with
+ADC load's capacitors is 18 to 21 nV/sqrt(Hz) differential from 1 to 30 MHz, with
 a peak near 63 MHz, and the OTA makes about 13 times the noise of its input
 pair alone, against the architecture's noise excess of 1.8. That is the case
 that the design review's DR-6 warned of. Grouped by the gate and drain nets of

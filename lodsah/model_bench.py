@@ -116,15 +116,15 @@ write model_noise.raw
 * Each half is swept out from the held point, so that Newton starts every point next to its solution.
 echo "{curve_marker}"
 {options}
-dc vtarget_diff 0 {end} {step}
+{curve}"""
+
+CURVE_HALF = """\
+dc vtarget_diff 0 {end:g} {step:g}
 let output_dc = v(outp) - v(outn)
 let input_dc = v(xdut.top_n) - v(xdut.top_p)
-write model_curve_rising.raw output_dc input_dc
-dc vtarget_diff 0 -{end} -{step}
-let output_dc = v(outp) - v(outn)
-let input_dc = v(xdut.top_n) - v(xdut.top_p)
-write model_curve_falling.raw output_dc input_dc
+write model_curve_{name}.raw output_dc input_dc
 """
+CURVE_HALVES = {"rising": 1, "falling": -1}
 
 
 def progress(message):
@@ -224,6 +224,11 @@ def top_parasitics(devices, net):
     return vectors, fixed
 
 
+def curve_sweeps():
+    return "".join(CURVE_HALF.format(end=sign * CURVE_END_V, step=sign * CURVE_STEP_V, name=name)
+                   for name, sign in CURVE_HALVES.items())
+
+
 def measure_hold(settings):
     deck_path = settings.directory / "model_hold.cir"
     files = include_files(settings)
@@ -243,7 +248,7 @@ def measure_hold(settings):
         loads[side] = (fixed, vectors)
     control = (held_op_control(settings) + table.control()
                + HOLD_AFTER_OP.format(ac=AC_SWEEP, noise=NOISE_SWEEP, curve_marker=CURVE_MARKER,
-                                   options=CURVE_OPTIONS, end=CURVE_END_V, step=CURVE_STEP_V))
+                                   options=CURVE_OPTIONS, curve=curve_sweeps()))
     write_deck(settings, "model_hold", "LODSAH model: hold configuration", body, control)
     for stale in settings.directory.glob("model_*.raw"):
         stale.unlink()

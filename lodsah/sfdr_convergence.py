@@ -77,11 +77,11 @@ def main(argv=None):
 
     try:
         if arguments.command == "deck":
+            if (arguments.name == "sfdr") != (arguments.amplitude is None):
+                raise ValueError("--amplitude goes with a --name other than sfdr, and only with one")
             text = SOURCE_DECK.read_text()
             DECK_FOLDER.mkdir(parents=True, exist_ok=True)
             if arguments.name != "sfdr":
-                if arguments.amplitude is None:
-                    raise ValueError(f"--name {arguments.name} needs --amplitude")
                 text = scaled_deck(text, arguments.amplitude)
                 (DECK_FOLDER / f"{arguments.name}.spice").write_text(text)
             fine, reltol, tran = fine_deck(text)

@@ -40,7 +40,7 @@ xgate_discharge discharge clk_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.
 * The hold device only follows the bottom plate, so it is weak and the pull-up wins at turn-off.
 * The pull-up is one PMOS at L = 0.35 um. At L = 0.15 um it leaks about 80 nA into the held input
 * at 125 C, and two in series leave a floating middle node that the rising clk lifts 0.24 V above
-* vdd. At 0.35 um one w = 1 device leaks 14 pA at ff 1.98 V 125 C.
+* vdd. At 0.35 um it leaks 14 pA per um of width at ff 1.98 V 125 C, about 42 pA here.
 xcontrol_up control clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcontrol_start control clk bottom vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xcontrol_hold control gate bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

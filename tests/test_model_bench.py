@@ -120,3 +120,8 @@ def test_static_curve_fails_on_a_point_that_lost_the_servo(tmp_path):
     write_curve(tmp_path / "model_curve_falling.raw", -rising, -rising)
     with pytest.raises(BenchError, match="lost the held state"):
         model_bench.static_curve(tmp_path)
+
+
+@pytest.mark.parametrize("arguments", [["deck", "--amplitude", "0.55"], ["deck", "--name", "sfdr_large"]])
+def test_convergence_deck_needs_its_amplitude_with_its_name(arguments):
+    assert sfdr_convergence.main(arguments) == 1

@@ -45,7 +45,7 @@ more noise for their transconductance was not traced further. The OTA makes
 about 13 times the noise of its input pair alone, a noise excess X of about 9
 against the architecture's budget of 1.8.
 
-The output noise density is flat at 18 nV/sqrt(Hz) from 1 to 30 MHz, peaks at
+The output noise density lies between 18 and 21 nV/sqrt(Hz) from 1 to 30 MHz, peaks at
 21 nV/sqrt(Hz) near 63 MHz and falls above 200 MHz. Three quarters of the
 noise power lies between 30 and 250 MHz. A single-pole loop gives a noise
 power of kT X / (beta C_L), independent of the OTA's transconductance, so
