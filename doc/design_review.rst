@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who saw only the
 requirements and the plan, and a second reading of the plan and the
-specification added three cases (R2-1 to R2-3), and a review of the landed
-design added DR-15 to DR-22. Each row gives the failing case, its severity,
+specification added three cases (R2-1 to R2-3), a review of the landed
+design added DR-15 to DR-22, and a review of the drawn core and the model
+added DR-23 to DR-29, whose rows are added here as each is worked on. Each
+row gives the failing case, its severity,
 the fix and the testbench or run that covers it. For DR-15 to DR-22 the status
 column gives what ``signoff run signoff/lodsah.toml`` showed with the drawn
 core extracted, at tt, ss_cold, ss_hot and ff_hot; the earlier rows keep the
@@ -254,6 +256,22 @@ also listed in ``signoff/pending``.
      - Own row ``current_source_drain_mismatch``.
      - Open. The mismatch row is met (0.263 to 0.275 V over 5 samples at tt, clean-clone CI run at commit 91f7817), but the drains are
        not centred, because vref_n is 0.147 VDD and follows the supply.
+   * - DR-28
+     - ``tests/test_model_bench.py::test_fit_recovers_known_poles_and_zero``
+       passed with numpy 2.5.5 and scipy 1.18.1 but failed with numpy 2.4.6
+       and scipy 1.17.1: the top numerator coefficient of the fit came out
+       exactly 0 with the first and at rounding level with the second, which
+       gave a zero at -2.3e22 Hz besides the true one. ``.ci/run`` installed
+       whatever versions pip gave.
+     - minor
+     - The Python packages are pinned in ``requirements.txt``, which
+       ``.ci/run`` and the README's Use section install, and the fit leaves
+       out zeros more than 1000 times beyond the top of its band, which move
+       the response in the band by 0.1 % at most.
+     - pytest in a fresh environment from ``requirements.txt``.
+     - Met. pytest passes whole (296 tests) in a fresh environment of the
+       system Python 3.13 from ``requirements.txt``, and in one of Python
+       3.11.7 with numpy 2.4.6 and scipy 1.17.1.
    * - R2-1
      - A p-well tied to one terminal of an open switch is forward biased
        from the other terminal (0.6 V across the output short, up to

@@ -107,7 +107,9 @@ decks in its run folder, each with a ``.spiceinit`` that sets one thread.
    * - fit
      - Poles and zeros of the charge-to-output response from 10 kHz to 3 GHz,
        by Sanathanan-Koerner iterations, the lowest order whose largest error
-       is under 1 %
+       is under 1 %. A zero more than 1000 times beyond 3 GHz is left out: it
+       comes from a top numerator coefficient at rounding level, which one
+       numpy build gives and another does not
 
 The bench also prints a second estimate of the top-plate load, from the
 operating-point capacitances of the devices on the top plates and the fixed

@@ -35,6 +35,8 @@ NOISE_SWEEP = "noise v(xloads.xload_p.sample,xloads.xload_n.sample) itest_p dec 
 FIT_BAND = (1e4, 3e9)
 FIT_TOLERANCE = 0.01
 FIT_ORDERS = range(1, 8)
+# A zero this many times beyond the band's top moves the response in the band by 0.1 % at most.
+FIT_FAR_ZERO = 1e3
 SPICE_SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
                   "f": 1e-15, "a": 1e-18}
 CURVE_MARKER = "model bench: static transfer curve"
@@ -350,10 +352,16 @@ def fit_rational(frequency, response, order):
         numerator = solution[:order]
         denominator = np.concatenate([[1.0], solution[order:]])
         weight = np.abs(np.polyval(denominator[::-1], s))
-    fitted = np.polyval(numerator[::-1], s) / np.polyval(denominator[::-1], s)
-    error = np.max(np.abs(fitted / response - 1))
     poles = np.roots(denominator[::-1]) * scale / (2 * np.pi)
     zeros = np.roots(numerator[::-1]) * scale / (2 * np.pi) if order > 1 else np.zeros(0, complex)
+
+    # A top numerator coefficient at rounding level gives a zero far beyond the band, or none where it
+    # comes out exactly 0, depending on the numpy build, so such zeros are left out and the error is
+    # that of the pole-zero form kept.
+    zeros = zeros[np.abs(zeros) <= FIT_FAR_ZERO * frequency[-1]]
+    fitted = numerator[0] * np.prod(1 - 1j * frequency[:, None] / zeros, axis=1) \
+        / np.prod(1 - 1j * frequency[:, None] / poles, axis=1)
+    error = np.max(np.abs(fitted / response - 1))
     return poles, zeros, numerator[0], error
 
 

@@ -83,10 +83,18 @@ run at tt of `signoff run signoff/lodsah.toml` (extracted core), drawn by
 
 ## Use
 
-You need ngspice 45, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3 with
-numpy, scipy and matplotlib, and the sign-off command `signoff`, which judges every
-row of the specification. Only a run whose last line is SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`.
+You need ngspice 45, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3.12 or later
+with the packages of `requirements.txt` at the versions pinned there, and the sign-off
+command `signoff`, which judges every row of the specification. Only a run whose last
+line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
+pending list, `signoff/pending`. Install the packages in a virtual environment of your
+own and put it first on `PATH`, as `.ci/run` does:
+
+```
+python3 -m venv build/venv
+build/venv/bin/pip install -r requirements.txt
+export PATH="$PWD/build/venv/bin:$PATH"
+```
 
 | Command | What it does |
 |---|---|
@@ -104,8 +112,8 @@ SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`.
 | `make schematic-runs` | Runs every bench at its corners with every block from its schematic, outside CI, and writes `doc/generated/row_table_schematic.rst` |
 | `make crossings` | Runs each block's shortest bench at the crossing corners of `bench/crossings.toml`, outside CI, and writes `doc/crossings.rst` from the logs (`CROSSINGS_DIR` sets where the runs go, and `CROSSINGS_CORNERS` reruns chosen corners only) |
 
-`.ci/run` installs the Python packages in a fresh virtual environment, builds the
-tables and runs `make test`.
+`.ci/run` installs the Python packages of `requirements.txt` in a fresh virtual
+environment, builds the tables and runs `make test`.
 
 ## Ports
 
