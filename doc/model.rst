@@ -12,17 +12,24 @@ parameters and figures::
     signoff sim signoff/lodsah.toml model --corner tt
 
 The bench judges the held operating point alone for ngspice's transient
-fallback. A point of the static transfer curve that Newton misses may still
-come from the fallback, and the bench prints how many did
-(``curve_points_from_transient_op``), while every point must still hold its
-servo target and the curve must rise over the whole sweep. A single sweep from
--1.26 V started far from the held state, and on the schematic at ss_cold 14 of
-its points came from the fallback, several of them false solutions near 0 V
-output that the earlier check let through (``make schematic-runs`` at commit
-235a017), so each half is now swept out from the held point. On this design the model reads an SNR estimate of 64.22 dB at tt
-(``signoff sim signoff/lodsah.toml model --corner tt`` at commit 48a0b12, one
-curve point from the fallback), against at least 66 dB. The results table
-below comes from the earlier design of commit 2950c21, as its heading says.
+fallback. Every point of the static transfer curve must hold its servo target
+within 1 mV and the curve must rise over the whole sweep, and the bench prints
+how many points came from the fallback (``curve_points_from_transient_op``).
+In the HSPICE compatibility that the bench runs ngspice in (``ngbehavior=hsa``)
+a DC sweep does not start a point from the one before: its log shows gmin
+stepping begun afresh at every point, so neither the step nor the start of a
+sweep carries the held state from point to point. At reltol 1e-6 and vntol
+1e-10, the tolerances the curve was swept at before, gmin stepping failed at
+some points at ss_cold, and every point that the transient fallback then gave
+had lost the held state, with its output near 0 V: 15 of the 44 points on the
+schematic and 11 on the extracted core, whose run took 8 minutes
+(``signoff sim signoff/lodsah.toml model --corner ss_cold``, with and without
+``--schematic``, at commit 0fab50d). The curve is now swept at reltol 1e-5 and
+vntol 1e-9. There gmin stepping found every point of the schematic at ss_cold,
+and wherever both settings held the state the OTA input read the same within
+0.01 nV (a hand run of the bench's hold deck at commit 0fab50d with the new
+tolerances). The sweep costs about 1 s a point on the schematic and 2.5 s on
+the extracted core, with three runs at once on the machine.
 
 You can rerun the model alone on a parameter file, for example at another
 amplitude or without its noise draws::
@@ -106,18 +113,26 @@ decks in its run folder, each with a ``.spiceinit`` that sets one thread.
        is a false solution
    * - fit
      - Poles and zeros of the charge-to-output response from 10 kHz to 3 GHz,
-       by Sanathanan-Koerner iterations, the lowest order whose largest error
-       is under 1 %. A zero more than 1000 times beyond 3 GHz is left out: it
-       comes from a top numerator coefficient at rounding level, which one
-       numpy build gives and another does not
+       scaled by a real factor to 1 at 10 kHz, by vector fitting (Gustavsen
+       and Semlyen, Rational approximation of frequency domain responses by
+       vector fitting) with 1 to 16 poles, the first order whose largest error
+       is under 1 %. The charge reaches the output at once through the
+       capacitors, inverted, so the response keeps a level of about -1 above
+       the loop's band, and the fits have as many zeros as poles, with a zero
+       in the right half-plane at 50 to 70 MHz. The fit allows both, and
+       mirrors a pole that lands in the right half-plane into the left. It
+       leaves out zeros more than 1000 times beyond 3 GHz and pole-zero pairs
+       within 1 % of each other, and judges the pole-zero form that is left,
+       which the model uses
 
 The bench also prints a second estimate of the top-plate load, from the
 operating-point capacitances of the devices on the top plates and the fixed
 capacitors there, as a cross-check of beta (0.314 pF against 0.388 pF from the
 transient at tt).
 
-The bench fails when a simulation fails, a value is missing or not finite, the
-fit finds no stable response within 1 %, or a poly resistor of the netlist
+The bench fails when a simulation fails, a value is missing or not finite, a
+point of the transfer curve misses its target, the fit finds no stable
+response within 1 % from 1 to 16 poles, or a poly resistor of the netlist
 makes no noise in ``.noise``. It prints each poly resistor's noise power so
 that you can see that they make noise.
 

@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy import linalg
 
 from lodsah import model, netlist_find
 from lodsah.mrgc_condition import (KIT_PREFIXES, BenchError, ValueTable, check_names, check_outputs,
@@ -28,15 +29,22 @@ STEP_V = 0.3
 CURVE_END_V = 1.26
 CURVE_STEP_V = 0.06
 CURVE_TARGET_TOLERANCE_V = 1e-3
-CURVE_OPTIONS = "option reltol=1e-6 vntol=1e-10"
+# ngspice in HSPICE compatibility (ngbehavior=hsa) solves every point of a DC sweep afresh by gmin
+# stepping. At reltol 1e-6 that stepping failed at some points at ss_cold, and the transient fallback
+# that followed was slow and lost the held state. At 1e-5 every point came from gmin stepping, and the
+# OTA input read the same as at 1e-6 within 0.01 nV wherever both held the state.
+CURVE_OPTIONS = "option reltol=1e-5 vntol=1e-9"
 AC_SWEEP = "ac dec 20 1 10g"
 # noise on the ADC load's sampling capacitors, which the next stage takes at the end of the hold
 NOISE_SWEEP = "noise v(xloads.xload_p.sample,xloads.xload_n.sample) itest_p dec 10 1k 10g 1"
 FIT_BAND = (1e4, 3e9)
 FIT_TOLERANCE = 0.01
-FIT_ORDERS = range(1, 8)
+FIT_ORDERS = range(1, 17)
+FIT_ITERATIONS = 30
 # A zero this many times beyond the band's top moves the response in the band by 0.1 % at most.
 FIT_FAR_ZERO = 1e3
+# A pole and a zero closer than this fraction of the pole's size cancel.
+FIT_CANCEL = 1e-2
 SPICE_SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
                   "f": 1e-15, "a": 1e-18}
 CURVE_MARKER = "model bench: static transfer curve"
@@ -115,7 +123,7 @@ setplot noise2
 write model_noise.raw
 
 * static transfer curve of the OTA in the hold configuration
-* Each half is swept out from the held point, so that Newton starts every point next to its solution.
+* Each half runs out from the held point. ngspice solves each point afresh, and the bench checks every point.
 echo "{curve_marker}"
 {options}
 {curve}"""
@@ -337,32 +345,125 @@ def injection(levels, dc_gain_db, beta):
     return float(offset / linear), float(slope / linear - 1)
 
 
-def fit_rational(frequency, response, order):
-    """Poles and zeros (Hz) of H(s) = N(s)/D(s), D(0) = 1, by Sanathanan-Koerner iterations."""
-    scale = 2 * np.pi * np.sqrt(frequency[0] * frequency[-1])
-    s = 2j * np.pi * frequency / scale
-    weight = np.ones(frequency.size)
-    for _ in range(30):
-        # N(s) - H (D(s) - 1) = H, relative error weighted by the last denominator
-        columns = [s**k for k in range(order)] + [-response * s**k for k in range(1, order + 1)]
-        matrix = np.array(columns).T / (weight * np.abs(response))[:, None]
-        target = response / (weight * np.abs(response))
-        stacked = np.vstack([matrix.real, matrix.imag])
-        solution = np.linalg.lstsq(stacked, np.concatenate([target.real, target.imag]), rcond=None)[0]
-        numerator = solution[:order]
-        denominator = np.concatenate([[1.0], solution[order:]])
-        weight = np.abs(np.polyval(denominator[::-1], s))
-    poles = np.roots(denominator[::-1]) * scale / (2 * np.pi)
-    zeros = np.roots(numerator[::-1]) * scale / (2 * np.pi) if order > 1 else np.zeros(0, complex)
+def partial_fractions(s, poles):
+    """Real basis of a partial-fraction sum: 1/(s - p) for a real pole, and for each pair
+    1/(s - p) + 1/(s - p*) and j/(s - p) - j/(s - p*), so that real coefficients give conjugate residues."""
+    columns = []
+    for pole in poles:
+        if pole.imag == 0:
+            columns.append(1 / (s - pole.real))
+        else:
+            columns += [1 / (s - pole) + 1 / (s - pole.conjugate()), 1j / (s - pole) - 1j / (s - pole.conjugate())]
+    return np.array(columns).T
 
-    # A top numerator coefficient at rounding level gives a zero far beyond the band, or none where it
-    # comes out exactly 0, depending on the numpy build, so such zeros are left out and the error is
-    # that of the pole-zero form kept.
-    zeros = zeros[np.abs(zeros) <= FIT_FAR_ZERO * frequency[-1]]
-    fitted = numerator[0] * np.prod(1 - 1j * frequency[:, None] / zeros, axis=1) \
-        / np.prod(1 - 1j * frequency[:, None] / poles, axis=1)
-    error = np.max(np.abs(fitted / response - 1))
-    return poles, zeros, numerator[0], error
+
+def state_matrices(poles):
+    """A and b of a real state-space form whose transfer to each state is the basis above."""
+    size = sum(1 if pole.imag == 0 else 2 for pole in poles)
+    a, b, index = np.zeros((size, size)), np.zeros(size), 0
+    for pole in poles:
+        if pole.imag == 0:
+            a[index, index], b[index] = pole.real, 1.0
+            index += 1
+        else:
+            a[index:index + 2, index:index + 2] = [[pole.real, pole.imag], [-pole.imag, pole.real]]
+            b[index] = 2.0
+            index += 2
+    return a, b
+
+
+def least_squares(matrix, target):
+    """Real least-squares solution of a complex system, each column scaled to unit length first."""
+    stacked = np.vstack([matrix.real, matrix.imag])
+    scale = np.linalg.norm(stacked, axis=0)
+    scale[scale == 0] = 1.0
+    solution = np.linalg.lstsq(stacked / scale, np.concatenate([target.real, target.imag]), rcond=None)[0]
+    return solution / scale
+
+
+def one_of_each_pair(roots):
+    """Real roots, and the root of each conjugate pair with the positive imaginary part."""
+    kept = []
+    for root in roots:
+        if abs(root.imag) <= 1e-12 * abs(root):
+            kept.append(complex(root.real, 0.0))
+        elif root.imag > 0:
+            kept.append(complex(root))
+    return kept
+
+
+def cancel_pairs(poles, zeros, top):
+    """Leave out zeros far beyond the band and pole-zero pairs that cancel."""
+    zeros = [zero for zero in zeros if abs(zero) <= FIT_FAR_ZERO * top]
+    poles = list(poles)
+    while zeros and poles:
+        distance = np.array([[abs(pole - zero) / abs(pole) for zero in zeros] for pole in poles])
+        pole_index, zero_index = np.unravel_index(np.argmin(distance), distance.shape)
+        if distance[pole_index, zero_index] >= FIT_CANCEL:
+            break
+        del poles[pole_index], zeros[zero_index]
+    return np.array(poles, complex), np.array(zeros, complex)
+
+
+def pole_zero_response(frequency, gain, poles, zeros):
+    """H(s) = H(0) prod(1 - s/z) / prod(1 - s/p), poles and zeros in Hz."""
+    s = 1j * np.asarray(frequency)[:, None]
+    numerator = np.prod(1 - s / zeros, axis=1) if zeros.size else 1.0
+    return gain * numerator / np.prod(1 - s / poles, axis=1)
+
+
+def fit_rational(frequency, response, order):
+    """Poles and zeros (Hz) of a response, by vector fitting with order poles.
+
+    H(s) = d + sum r_i / (s - p_i). The poles move to the zeros of the weighting function
+    sigma(s) = 1 + sum c_i / (s - p_i) from sigma H = d + sum r_i / (s - p_i), solved by least squares
+    with relative weights, and a pole that lands in the right half-plane is mirrored into the left
+    (Gustavsen and Semlyen, Rational approximation of frequency domain responses by vector fitting).
+    The zeros are the finite eigenvalues of the system matrix [[A, b], [c, d]] against [[I, 0], [0, 0]].
+    Returns the poles, the zeros left after cancel_pairs, H(0) and the largest relative error of that
+    pole-zero form over the points.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    low, top = frequency[0], frequency[-1]
+    s = 1j * frequency / top
+    weight = 1 / np.abs(response)
+
+    # start from pairs spread over the band with light damping, and one real pole for an odd order
+    heights = np.logspace(math.log10(low / top), 0, max(order // 2, 1))[:order // 2]
+    poles = [complex(-height / 100, height) for height in heights]
+    if order % 2:
+        poles.append(complex(-math.sqrt(low / top), 0.0))
+
+    for _ in range(FIT_ITERATIONS):
+        basis = partial_fractions(s, poles)
+        columns = basis.shape[1]
+        matrix = np.hstack([basis, np.ones((s.size, 1)), -response[:, None] * basis]) * weight[:, None]
+        weighting = least_squares(matrix, response * weight)[columns + 1:]
+        a, b = state_matrices(poles)
+        moved = np.linalg.eigvals(a - np.outer(b, weighting))
+        poles = one_of_each_pair(-np.abs(moved.real) + 1j * moved.imag)
+        if len(poles) + sum(pole.imag != 0 for pole in poles) != order:
+            raise BenchError(f"the fit of {order} poles lost a pole to a split conjugate pair")
+
+    # residues and feed-through for the final poles
+    basis = partial_fractions(s, poles)
+    solution = least_squares(np.hstack([basis, np.ones((s.size, 1))]) * weight[:, None], response * weight)
+    residues, through = solution[:-1], solution[-1]
+    a, b = state_matrices(poles)
+    system = np.block([[a, b[:, None]], [residues[None, :], np.array([[through]])]])
+    singular = np.zeros_like(system)
+    singular[:-1, :-1] = np.eye(order)
+    zeros = linalg.eigvals(system, singular)
+    zeros = zeros[np.isfinite(zeros)]
+    gain = float(through + residues @ np.linalg.solve(-a, b))
+
+    # the pole-zero form that the model uses, judged on every point
+    all_poles = np.linalg.eigvals(a) * top
+    kept_poles, kept_zeros = cancel_pairs(all_poles, zeros * top, top)
+    fitted = pole_zero_response(frequency, gain, kept_poles, kept_zeros)
+    error = float(np.max(np.abs(fitted / response - 1)))
+    return kept_poles, kept_zeros, gain, error
 
 
 def loop_response(directory):
@@ -379,23 +480,24 @@ def loop_response(directory):
         raise BenchError(f"{path}: the OTA gain never falls below 1")
     unity = float(frequency[below[0]])
 
-    # normalise the charge-to-output response at the band's low end
+    # Scale the charge-to-output response to 1 at the band's low end by a real factor, which keeps it
+    # the response of a real system.
     band = (frequency >= FIT_BAND[0]) & (frequency <= FIT_BAND[1])
     closed = output[band] * 2j * np.pi * frequency[band]
-    closed = closed / closed[0]
+    closed = closed / abs(closed[0])
     best = None
     for order in FIT_ORDERS:
         poles, zeros, _, error = fit_rational(frequency[band], closed, order)
-        stable = np.all(poles.real < 0)
-        progress(f"hold loop fit, {order} poles: largest error {100 * error:.3f} %"
-                 + ("" if stable else ", unstable pole, rejected"))
+        stable = poles.size > 0 and np.all(poles.real < 0)
+        progress(f"hold loop fit from {order} poles: {poles.size} poles and {zeros.size} zeros after cancelling, "
+                 f"largest deviation {100 * error:.3f} %" + ("" if stable else ", unstable pole, rejected"))
         if stable and (best is None or error < best[2]):
-            best = (poles, zeros, error)
+            best = (poles, zeros, error, order)
         if stable and error < FIT_TOLERANCE:
-            break
-    if best is None or best[2] > FIT_TOLERANCE:
-        raise BenchError(f"no stable fit of the hold loop within {100 * FIT_TOLERANCE:g} %")
-    return 20 * math.log10(magnitude[0]), unity, best
+            return 20 * math.log10(magnitude[0]), unity, (poles, zeros, error, order)
+    shown = f"the closest was {100 * best[2]:.3g} % from {best[3]} poles" if best else "no fit was stable"
+    raise BenchError(f"no stable fit of the hold loop within {100 * FIT_TOLERANCE:g} % "
+                     f"from 1 to {FIT_ORDERS[-1]} poles; {shown}")
 
 
 def hold_noise(directory):
@@ -414,9 +516,8 @@ def hold_noise(directory):
 
     # A device's total is the name that its noise sources extend, by a dot or an underscore.
     names = [name[2:-1] for name in vectors if name.startswith("v(onoise_total") and name != total_name]
-    stems = set(names)
-    devices = [name for name in names
-               if any(other.startswith((name + ".", name + "_")) for other in stems if other != name)]
+    extended = {other[:index] for other in names for index, character in enumerate(other) if character in "._"}
+    devices = [name for name in names if name in extended]
     shares = sorted(((name[len("onoise_total") + 1:], float(abs(vectors[f"v({name})"][0])) ** 2 / total)
                      for name in devices), key=lambda item: -item[1])
     return total, shares
@@ -468,7 +569,7 @@ def measure(settings, corner, temperature, vdd):
     beta = timing["beta"]
     if not 0.3 < beta < 1:
         raise BenchError(f"the feedback factor reads {beta:.4f}, outside 0.3 to 1")
-    dc_gain_db, unity, (poles, zeros, fit_error) = loop_response(settings.directory)
+    dc_gain_db, unity, (poles, zeros, fit_error, fit_order) = loop_response(settings.directory)
     offset, slope = injection(timing["held_levels"], dc_gain_db, beta)
     noise_total, shares = hold_noise(settings.directory)
     poly = check_poly_noise(shares, devices)
@@ -484,7 +585,7 @@ def measure(settings, corner, temperature, vdd):
         slew_fall_v_per_s=timing["slew_rate_v_per_s"], hold_start_v=timing["hold_start_v"],
         hold_noise_v2=noise_total)
     report = {
-        "checks": checks, "fit_error_pct": 100 * fit_error, "unity_gain_mhz": unity / 1e6,
+        "checks": checks, "fit_error_pct": 100 * fit_error, "fit_order": fit_order, "unity_gain_mhz": unity / 1e6,
         "netlist_top_parasitic_f": (parasitic["p"] + parasitic["n"]) / 2, "held_levels": timing["held_levels"],
         "shares": shares, "poly": poly,
     }
@@ -511,6 +612,7 @@ def write_report(parameters, report, stream):
             print(f"hold_loop_{kind}_{index}_real_mhz = {root.real / 1e6:.5g}", file=stream)
             print(f"hold_loop_{kind}_{index}_imaginary_mhz = {root.imag / 1e6:.5g}", file=stream)
     print(f"hold_loop_fit_error_pct = {report['fit_error_pct']:.4g}", file=stream)
+    print(f"hold_loop_fit_order = {report['fit_order']}", file=stream)
     print(f"slew_rate_v_per_us = {parameters.slew_rise_v_per_s / 1e6:.5g}", file=stream)
     print(f"hold_start_v = {parameters.hold_start_v:.5g}", file=stream)
     print(f"hold_time_ns = {parameters.hold_time_s * 1e9:.5g}", file=stream)

@@ -31,6 +31,74 @@ def test_fit_of_too_low_an_order_shows_its_error():
     assert error > 0.1
 
 
+def response_of(poles, zeros, frequency):
+    s = 1j * frequency[:, None]
+    return np.prod(1 - s / zeros, axis=1) / np.prod(1 - s / poles, axis=1)
+
+
+def test_fit_recovers_a_feed_through_with_a_right_half_plane_zero():
+    # like the hold loop: the charge reaches the output at once through the capacitors, inverted,
+    # so there are as many zeros as poles and one of them is in the right half-plane
+    print("model_bench: fitting poles at -30 +-40j MHz and -400 MHz, zeros at +80 MHz and -25 +-35j MHz")
+    poles = np.array([-30e6 + 40e6j, -30e6 - 40e6j, -400e6])
+    zeros = np.array([80e6, -25e6 + 35e6j, -25e6 - 35e6j])
+    frequency = np.logspace(4, np.log10(3e9), 111)
+    found_poles, found_zeros, gain, error = model_bench.fit_rational(frequency, response_of(poles, zeros, frequency), 3)
+    assert error < 1e-6
+    assert gain == pytest.approx(1.0, rel=1e-6)
+    # the real parts of a pair agree to rounding, so sort on them rounded to 1 kHz
+    key = lambda root: (round(root.real / 1e3), root.imag)
+    assert sorted(found_poles, key=key) == pytest.approx(sorted(poles, key=key), rel=1e-5)
+    assert sorted(found_zeros, key=key) == pytest.approx(sorted(zeros, key=key), rel=1e-5)
+
+
+def test_fit_leaves_out_a_pole_and_zero_that_cancel():
+    # a doublet 0.1 % apart leaves the band's response within 0.1 %, so it goes, with no slow pole left
+    poles = np.array([-30e6 + 40e6j, -30e6 - 40e6j, -2e3])
+    zeros = np.array([-2.002e3])
+    frequency = np.logspace(4, np.log10(3e9), 111)
+    found_poles, found_zeros, _, error = model_bench.fit_rational(frequency, response_of(poles, zeros, frequency), 3)
+    assert found_poles.size == 2 and found_zeros.size == 0
+    assert error < 2e-3
+    assert np.min(np.abs(found_poles.real)) == pytest.approx(30e6, rel=1e-3)
+
+
+def write_ac(path, frequency, output):
+    lines = ["Title: ac", "Date: today", "Plotname: AC Analysis", "Flags: complex",
+             "No. Variables: 3", f"No. Points: {frequency.size}", "Variables:",
+             "\t0\tfrequency\tfrequency", "\t1\toutput_ac\tnotype", "\t2\tinput_ac\tnotype", "Values:"]
+    for index, (point, value) in enumerate(zip(frequency, output)):
+        # the OTA gain output/input falls as 1e5/(1 + jf/1 kHz), through 1 near 100 MHz
+        inputs = value * (1 + 1j * point / 1e3) / 1e5
+        lines += [f" {index}\t{point:.12e},0", f"\t{value.real:.12e},{value.imag:.12e}",
+                  f"\t{inputs.real:.12e},{inputs.imag:.12e}"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_loop_response_takes_the_lowest_order_within_one_percent(tmp_path):
+    print("model_bench: order search on a three-pole charge-to-output response")
+    frequency = np.logspace(0, 10, 201)
+    poles = np.array([-30e6 + 40e6j, -30e6 - 40e6j, -400e6])
+    zeros = np.array([80e6, -25e6 + 35e6j, -25e6 - 35e6j])
+    # the bench reads the charge-to-output response as output times j omega
+    output = response_of(poles, zeros, frequency) / (2j * np.pi * frequency) * 1e-6
+    write_ac(tmp_path / "model_ac.raw", frequency, output)
+    dc_gain_db, unity, (found_poles, found_zeros, error, order) = model_bench.loop_response(tmp_path)
+    assert order == 3 and found_poles.size == 3 and found_zeros.size == 3
+    assert error < 1e-4
+    assert dc_gain_db == pytest.approx(100.0, abs=0.01)
+    assert unity == pytest.approx(100e6, rel=0.15)
+
+
+def test_loop_response_fails_when_no_order_fits(tmp_path):
+    frequency = np.logspace(0, 10, 201)
+    generator = np.random.default_rng(7)
+    response = 1 + 0.3 * generator.normal(size=frequency.size) + 0.3j * generator.normal(size=frequency.size)
+    write_ac(tmp_path / "model_ac.raw", frequency, response / (2j * np.pi * frequency) * 1e-6)
+    with pytest.raises(BenchError, match="no stable fit of the hold loop within 1 %"):
+        model_bench.loop_response(tmp_path)
+
+
 def test_spice_numbers():
     assert model_bench.spice_number("24f") == pytest.approx(24e-15)
     assert model_bench.spice_number("1.5p") == pytest.approx(1.5e-12)
@@ -125,3 +193,4 @@ def test_static_curve_fails_on_a_point_that_lost_the_servo(tmp_path):
 @pytest.mark.parametrize("arguments", [["deck", "--amplitude", "0.55"], ["deck", "--name", "sfdr_large"]])
 def test_convergence_deck_needs_its_amplitude_with_its_name(arguments):
     assert sfdr_convergence.main(arguments) == 1
+
