@@ -136,6 +136,20 @@ response within 1 % from 1 to 16 poles, or a poly resistor of the netlist
 makes no noise in ``.noise``. It prints each poly resistor's noise power so
 that you can see that they make noise.
 
+The bench prints the noise shares by block, by device and by drain net. The
+drain of a MOS is the channel end at the higher voltage for NMOS and at the
+lower for PMOS at the held operating point, whichever end the netlist writes
+first, since the extraction writes drain and source either way round from one
+finger to the next and numbers the devices anew. Two drain nets whose names
+differ only in the side letter at the end of a part of the name (foldp and
+foldn, xcnp_t and xcnn_t, ota_outp and ota_outn) are the two halves of a
+mirrored net, and their shares are summed into one group named by both, so a
+group without a + is a single net. Each group is split by device kind, which
+tells the NMOS sinks on a fold node from the input pair on the same node, and
+the devices that are not MOS make one group of their own. The bench fails when
+a MOS noise source names no device of the netlist or a channel net has no
+operating-point voltage.
+
 Results
 -------
 

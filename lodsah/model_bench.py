@@ -12,7 +12,7 @@ from scipy import linalg
 
 from lodsah import model, netlist_find
 from lodsah.mrgc_condition import (KIT_PREFIXES, BenchError, ValueTable, check_names, check_outputs,
-                                   circuit_netlist, held_op_control, include_files, run_ngspice, setup)
+                                   circuit_netlist, held_op_control, include_files, run_ngspice, setup, voltage)
 from lodsah.netlist_find import DeviceNotFound, NetlistError
 from lodsah.rawfile import RawFileError, read_vectors
 from lodsah.wrdata import read_wrdata
@@ -48,6 +48,8 @@ FIT_CANCEL = 1e-2
 SPICE_SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
                   "f": 1e-15, "a": 1e-18}
 CURVE_MARKER = "model bench: static transfer curve"
+DRAIN_GROUPS_SHOWN = 16
+NOT_MOS_GROUP = "no drain net (resistors and other devices that are not MOS)"
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 BLOCKS_CIRCUIT = """\
@@ -256,6 +258,10 @@ def measure_hold(settings):
         for vector in vectors:
             table.add(vector)
         loads[side] = (fixed, vectors)
+    channel_nets = sorted({net for device in devices if device.is_mos for net in device.channel})
+    for net in channel_nets:
+        if net not in netlist_find.GROUND_NETS:
+            table.add(voltage(net))
     control = (held_op_control(settings) + table.control()
                + HOLD_AFTER_OP.format(ac=AC_SWEEP, noise=NOISE_SWEEP, curve_marker=CURVE_MARKER,
                                    options=CURVE_OPTIONS, curve=curve_sweeps()))
@@ -273,7 +279,8 @@ def measure_hold(settings):
     parasitic = {}
     for side, (fixed, vectors) in loads.items():
         parasitic[side] = fixed + sum(abs(values[vector]) for vector in vectors)
-    return values, checks, parasitic, devices
+    voltages = {net: values[voltage(net)] for net in channel_nets if net not in netlist_find.GROUND_NETS}
+    return values, checks, parasitic, devices, voltages
 
 
 def read_raw_vectors(path, *names):
@@ -537,6 +544,90 @@ def check_poly_noise(shares, devices):
     return found
 
 
+def noise_name(device):
+    """Name under which .noise lists a device's noise, as its operating-point vectors name it."""
+    return device.vector("id")[1:-len("[id]")]
+
+
+def drain_net(device, voltages):
+    """The channel end that carries the drain at the operating point, whichever end the netlist wrote first.
+
+    An extractor may write drain and source either way round from one finger to the next, so the drain
+    is the end at the higher voltage for NMOS and the lower for PMOS. Ends within 1 uV of each other
+    give the first of the two net names in alphabetical order.
+    """
+    ends = sorted(device.channel)
+    if len(ends) == 1:
+        return ends[0]
+    levels = {net: 0.0 if net in netlist_find.GROUND_NETS else voltages.get(net) for net in ends}
+    missing = [net for net, level in levels.items() if level is None]
+    if missing:
+        raise BenchError(f"no operating-point voltage for {', '.join(missing)}, a channel net of {device.path}")
+    first, second = ends
+    difference = levels[first] - levels[second]
+    if abs(difference) < 1e-6:
+        return first
+    higher, lower = (first, second) if difference > 0 else (second, first)
+    return higher if device.polarity == "n" else lower
+
+
+def mirror_net(net, known):
+    """The other half's net among known, or None.
+
+    The side letter p or n ends one part of two or more letters of the last name part, split at
+    underscores (foldp, xcnp_t, ota_outp), and swapping it must give a known net. A part of one letter
+    names a kind, not a side (vref_n and vref_p are two lines, not two halves).
+    """
+    head, dot, last = net.rpartition(".")
+    parts = last.split("_")
+    for index in range(len(parts) - 1, -1, -1):
+        part = parts[index]
+        if len(part) < 2 or part[-1] not in "pn":
+            continue
+        swapped = parts[:index] + [part[:-1] + ("n" if part[-1] == "p" else "p")] + parts[index + 1:]
+        other = head + dot + "_".join(swapped)
+        if other in known:
+            return other
+    return None
+
+
+def drain_groups(shares, devices, voltages):
+    """Noise shares summed by the drain net of each MOS, mirror halves together, largest first.
+
+    Returns (label, share, {kit model: (devices, share)}) for each group. Two drain nets whose names
+    differ only in the side letter (mirror_net) form one group labelled with both. Devices that are
+    not MOS go into one group of their own. A MOS noise source that names no device of the netlist
+    raises BenchError.
+    """
+    owners, drains = {}, {}
+    for device in devices:
+        if device.is_mos:
+            drains[device.path] = drain_net(device, voltages)
+            for finger in getattr(device, "fingers", None) or [device]:
+                owners[noise_name(finger)] = device
+    drain_set = set(drains.values())
+    groups = {}
+    for name, share in shares:
+        device = owners.get(name)
+        if device is None:
+            if name.startswith("m."):
+                raise BenchError(f"the noise source {name} names no MOS of the netlist")
+            label, kind, member = NOT_MOS_GROUP, "not MOS", name
+        else:
+            net = drains[device.path]
+            partner = mirror_net(net, drain_set)
+            # the two names differ only in the side letter, so the p half sorts first in reverse
+            label = " + ".join(sorted([net, partner], reverse=True)) if partner else net
+            kind, member = device.model.removeprefix(KIT_PREFIXES[0]), device.path
+        group = groups.setdefault(label, {})
+        members, part = group.get(kind, (set(), 0.0))
+        group[kind] = (members | {member}, part + share)
+    result = [(label, sum(part for _, part in group.values()),
+               {kind: (len(members), part) for kind, (members, part) in group.items()})
+              for label, group in groups.items()]
+    return sorted(result, key=lambda item: (-item[1], item[0]))
+
+
 def static_curve(directory):
     """Held differential output and the OTA input that holds it, from both halves of the DC sweep."""
     halves = []
@@ -564,7 +655,7 @@ def measure(settings, corner, temperature, vdd):
     progress("running the switch and capacitor deck")
     capacitance, resistance = measure_blocks(settings, vdd)
     progress("running the hold deck (clocked warm-up, held operating point, .ac, .noise, DC sweep)")
-    values, checks, parasitic, devices = measure_hold(settings)
+    values, checks, parasitic, devices, voltages = measure_hold(settings)
     timing = hold_timing(settings.directory, vdd)
     beta = timing["beta"]
     if not 0.3 < beta < 1:
@@ -573,6 +664,7 @@ def measure(settings, corner, temperature, vdd):
     offset, slope = injection(timing["held_levels"], dc_gain_db, beta)
     noise_total, shares = hold_noise(settings.directory)
     poly = check_poly_noise(shares, devices)
+    groups = drain_groups(shares, devices, voltages)
     curve_output, curve_input = static_curve(settings.directory)
 
     parameters = model.Parameters(
@@ -587,7 +679,7 @@ def measure(settings, corner, temperature, vdd):
     report = {
         "checks": checks, "fit_error_pct": 100 * fit_error, "fit_order": fit_order, "unity_gain_mhz": unity / 1e6,
         "netlist_top_parasitic_f": (parasitic["p"] + parasitic["n"]) / 2, "held_levels": timing["held_levels"],
-        "shares": shares, "poly": poly,
+        "shares": shares, "drain_groups": groups, "poly": poly,
     }
     return parameters, report
 
@@ -626,6 +718,13 @@ def write_report(parameters, report, stream):
     print("noise shares by block (share of the noise power on the ADC load's capacitors):", file=stream)
     for group, share in sorted(groups.items(), key=lambda item: -item[1])[:8]:
         print(f"  block share {100 * share:8.4f} %  {group}", file=stream)
+    print("noise shares by drain net (the channel end at the higher voltage for NMOS, the lower for PMOS; "
+          "a + joins the p and n halves of a mirrored net and gives their sum):", file=stream)
+    for label, share, kinds in report["drain_groups"][:DRAIN_GROUPS_SHOWN]:
+        parts = ", ".join(f"{kind} {100 * part:.2f} % ({count} device{'s' if count != 1 else ''})"
+                          for kind, (count, part) in sorted(kinds.items(), key=lambda item: -item[1][1]))
+        print(f"  drain share {100 * share:8.4f} %  {label}: {parts}", file=stream)
+    print(f"  ... {max(0, len(report['drain_groups']) - DRAIN_GROUPS_SHOWN)} more drain nets", file=stream)
     print("noise shares by device, largest first:", file=stream)
     for name, share in report["shares"][:25]:
         print(f"  noise share {100 * share:8.4f} %  {name}", file=stream)

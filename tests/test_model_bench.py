@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from lodsah import model_bench, sfdr_convergence
+from lodsah import model_bench, netlist_find, sfdr_convergence
 from lodsah.mrgc_condition import BenchError
 from lodsah.netlist_find import NetlistError
 
@@ -194,3 +194,91 @@ def test_static_curve_fails_on_a_point_that_lost_the_servo(tmp_path):
 def test_convergence_deck_needs_its_amplitude_with_its_name(arguments):
     assert sfdr_convergence.main(arguments) == 1
 
+
+def mos(path, drain, gate, source, bulk, model):
+    element = netlist_find.Element(path.rsplit(".", 1)[-1], [drain, gate, source, bulk], model, "", "test")
+    return netlist_find.Device(path, element, "ota_core", path.rsplit(".", 1)[0], [drain, gate, source, bulk], [])
+
+
+def resistor(path, a, b):
+    element = netlist_find.Element(path.rsplit(".", 1)[-1], [a, b], "", "1k", "test")
+    return netlist_find.Device(path, element, "ota_core", path.rsplit(".", 1)[0], [a, b], [])
+
+
+NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_lvt"
+VOLTAGES = {"x.foldp": 0.25, "x.foldn": 0.25, "x.tail": 1.0, "x.srcp": 1.4, "x.srcn": 1.4, "vdd": 1.8,
+            "x.xcnp_t": 0.6, "x.xcnn_t": 0.6, "x.vref_n": 0.3, "x.vref_p": 1.5, "x.ota_outp": 0.9,
+            "x.ota_outn": 0.7}
+
+
+def core_devices():
+    """A folded-cascode fragment as an extractor writes it: fingers numbered anew, some drains and sources swapped."""
+    written = [
+        mos("x.x1", "x.foldp", "x.vcbias", "0", "0", NFET),      # sink p, drain first
+        mos("x.x2", "0", "x.vcbias", "x.foldp", "0", NFET),      # the same sink's second finger, swapped
+        mos("x.x3", "0", "x.vcbias", "x.foldn", "0", NFET),      # sink n, swapped
+        mos("x.x4", "x.tail", "x.inn", "x.foldp", "x.tail", PFET),   # input pair p, swapped
+        mos("x.x5", "x.foldn", "x.inp", "x.tail", "x.tail", PFET),   # input pair n
+        mos("x.x6", "x.srcp", "x.vbs", "vdd", "vdd", PFET),      # source p
+        mos("x.x7", "vdd", "x.vbs", "x.srcn", "vdd", PFET),      # source n, swapped
+        mos("x.x8", "x.xcnp_t", "x.vref_n", "0", "0", NFET),     # booster load p
+        mos("x.x9", "x.vref_n", "x.vref_n", "0", "0", NFET),     # reference diode
+        mos("x.x10", "x.vref_p", "x.vref_p", "vdd", "vdd", PFET),  # the other reference diode, not its mirror
+        mos("x.x11", "x.ota_outp", "x.xcpp_u", "x.srcp", "vdd", PFET),   # output cascodes, side letter
+        mos("x.x12", "x.srcn", "x.xcpn_u", "x.ota_outn", "vdd", PFET),   # after an underscore, swapped
+    ]
+    return netlist_find.merge_parallel(written) + [resistor("x.r1", "x.vref_n", "0")]
+
+
+def shares_for(values):
+    return [(f"m.x.x{index}.m{NFET if index in (1, 2, 3, 8, 9) else PFET}", share)
+            for index, share in values.items()] + [("r.x.r1.rres", 0.01)]
+
+
+def test_drain_groups_by_the_operating_drain_with_mirror_halves_summed():
+    print("model_bench: noise shares of an extracted fragment grouped by drain net")
+    devices = core_devices()
+    shares = shares_for({1: 0.20, 2: 0.10, 3: 0.25, 4: 0.03, 5: 0.05, 6: 0.04, 7: 0.02, 8: 0.07, 9: 0.06,
+                         10: 0.08, 11: 0.015, 12: 0.005})
+    groups = {label: (share, kinds) for label, share, kinds in model_bench.drain_groups(shares, devices, VOLTAGES)}
+    fold = groups["x.foldp + x.foldn"]
+    assert fold[0] == pytest.approx(0.63)
+    assert fold[1]["nfet_01v8"] == (2, pytest.approx(0.55))
+    assert fold[1]["pfet_01v8_lvt"] == (2, pytest.approx(0.08))
+    assert groups["x.srcp + x.srcn"][0] == pytest.approx(0.06)
+    # a half without its mirror stays alone, and vref_n and vref_p are not halves of one net
+    assert groups["x.xcnp_t"][0] == pytest.approx(0.07)
+    assert groups["x.vref_n"][0] == pytest.approx(0.06)
+    assert groups["x.vref_p"][0] == pytest.approx(0.08)
+    assert groups["x.ota_outp + x.ota_outn"][0] == pytest.approx(0.02)
+    assert groups[model_bench.NOT_MOS_GROUP][0] == pytest.approx(0.01)
+    assert sum(share for share, _ in groups.values()) == pytest.approx(0.93)
+    assert not any(label in ("0", "vdd", "x.tail") for label in groups)
+
+
+@pytest.mark.parametrize("values, first, second", [
+    ({1: 0.30, 3: 0.20, 6: 0.10, 7: 0.05}, "x.foldp + x.foldn", "x.srcp + x.srcn"),
+    ({1: 0.05, 3: 0.10, 6: 0.20, 7: 0.30}, "x.srcp + x.srcn", "x.foldp + x.foldn"),
+])
+def test_drain_groups_put_the_largest_first(values, first, second):
+    groups = model_bench.drain_groups(shares_for(values), core_devices(), VOLTAGES)
+    assert [label for label, _, _ in groups[:2]] == [first, second]
+    assert groups[0][1] == pytest.approx(0.5) and groups[1][1] == pytest.approx(0.15)
+
+
+def test_drain_net_follows_the_voltage_not_the_written_order():
+    nmos = mos("x.x2", "0", "x.vcbias", "x.foldp", "0", NFET)
+    pmos = mos("x.x4", "x.tail", "x.inn", "x.foldp", "x.tail", PFET)
+    assert model_bench.drain_net(nmos, VOLTAGES) == "x.foldp"
+    assert model_bench.drain_net(pmos, VOLTAGES) == "x.foldp"
+    # at the other sign of the voltage the other end is the drain
+    flipped = {**VOLTAGES, "x.tail": 0.1}
+    assert model_bench.drain_net(pmos, flipped) == "x.tail"
+
+
+def test_drain_groups_fail_on_an_unknown_mos_or_a_missing_voltage():
+    with pytest.raises(BenchError, match="names no MOS"):
+        model_bench.drain_groups([("m.x.x99.m" + NFET, 0.1)], core_devices(), VOLTAGES)
+    partial = {net: value for net, value in VOLTAGES.items() if net != "x.srcn"}
+    with pytest.raises(BenchError, match="x.srcn"):
+        model_bench.drain_groups(shares_for({7: 0.1}), core_devices(), partial)
