@@ -5,6 +5,7 @@ JOBS ?= 2
 CONFIG = signoff/lodsah.toml
 CONFIGS = signoff/lodsah.toml signoff/ota_core.toml
 SIM_DIR = build/signoff/lodsah.sim.sfdr/spec/sfdr/tt
+SIM_WAVE = sfdr_wave.txt
 CROSSINGS_CONFIG = bench/crossings.toml
 CROSSINGS_DIR ?= build/crossings
 CROSSINGS_BENCHES = switch mrgc_op ota_ac bias_op cm_loop clock_skew
@@ -39,10 +40,15 @@ layout:
 	$(PYTHON) layout/ota_core.py --out build/gds/ota_core.gds
 
 # whole S/H at tt, SFDR and spectrum
-sim:
-	signoff sim $(CONFIG) sfdr --corner tt --samples 0
+# make test judges the rows, so a missed row does not stop the figures and the plot here; a run that
+# left no waveform does. The old waveform goes first, so that a stale one cannot stand in for the run.
+sim: layout
+	rm -f $(SIM_DIR)/$(SIM_WAVE)
+	signoff sim $(CONFIG) sfdr --corner tt --samples 0 \
+	  || echo "sim: signoff sim exited with $$?, so a row was missed or the run failed; make test judges the rows"
+	test -s $(SIM_DIR)/$(SIM_WAVE) || { echo "sim: the simulation left no waveform $(SIM_DIR)/$(SIM_WAVE)" >&2; exit 1; }
 	mkdir -p doc/figures
-	SIGNOFF_DIR=$(SIM_DIR) $(PYTHON) -m lodsah.post_sfdr --start 5e-6 --cm-vector 2 --png doc/figures/spectrum_tt.png
+	SIGNOFF_DIR=$(SIM_DIR) $(PYTHON) -m lodsah.post_sfdr --file $(SIM_WAVE) --start 5e-6 --cm-vector 2 --png doc/figures/spectrum_tt.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -98,7 +98,7 @@ export PATH="$PWD/build/venv/bin:$PATH"
 
 | Command | What it does |
 |---|---|
-| `make sim` | Simulates the whole S/H at tt, prints SFDR and writes the spectrum to `doc/figures/spectrum_tt.png` |
+| `make sim` | Builds the layout, simulates the whole S/H at tt, prints SFDR and writes the spectrum to `doc/figures/spectrum_tt.png`, also when a row of the run is missed (`make test` judges the rows); it fails when the simulation left no waveform |
 | `make test` | Runs pytest, builds the layout and runs `signoff run` on `signoff/lodsah.toml` and `signoff/ota_core.toml` |
 | `make gmid` | Writes the gm/ID tables to `build/gmid/` |
 | `make fixtures` | Writes the flat view of the OTA core, the probed copy of the top cell and the nodeset fixture for the loop testbenches |
