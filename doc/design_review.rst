@@ -256,6 +256,28 @@ also listed in ``signoff/pending``.
      - Own row ``current_source_drain_mismatch``.
      - Open. The mismatch row is met (0.263 to 0.275 V over 5 samples at tt, clean-clone CI run at commit 91f7817), but the drains are
        not centred, because vref_n is 0.147 VDD and follows the supply.
+   * - DR-27
+     - The ``model`` bench gave the ``snr`` row no figure at ss_cold: the
+       transfer-curve sweep lost the held state at some points, and one run
+       ran out of its time-out. Another run's summary named the hold-loop
+       fit (one pole, largest error 145 %), but that was a progress line of
+       the fit with the word error in it, which the summary quoted; run again
+       at commit 0fab50d the bench stopped on the curve with the same
+       summary, after the fit had found 7 poles within 0.04 %.
+     - serious
+     - The curve is swept at reltol 1e-5, where gmin stepping finds every
+       point, instead of 1e-6, where it failed at some points and every point
+       that the transient fallback then gave had lost the held state. The
+       hold loop is fitted by vector fitting with up to 16 poles, and the
+       progress lines say deviation, not error.
+     - ``model`` prints snr_db at all four corners.
+     - Met. Extracted core: 61.73 dB at ff_hot, 63.48 ss_hot, 64.22 tt and
+       66.55 ss_cold, 2.9 to 3.7 minutes a run on a fully loaded machine;
+       schematic: 61.07, 63.00, 63.71 and 66.18 dB, 0.8 to 1.3 minutes
+       (``signoff sim signoff/lodsah.toml model --corner CORNER``, with and
+       without ``--schematic``, at commit cef468e). No curve point came from
+       the fallback, and every fit was within 1 % at 6 or 7 poles. The
+       ``snr`` row itself stays unmet.
    * - DR-28
      - ``tests/test_model_bench.py::test_fit_recovers_known_poles_and_zero``
        passed with numpy 2.5.5 and scipy 1.18.1 but failed with numpy 2.4.6

@@ -153,11 +153,12 @@ operating-point voltage.
 Results
 -------
 
-Figures from the model, with parameters from the extracted OTA core and the
-schematic of every other block. SFDR and SNDR are those of the 4096-point
-record with both noise draws, bin 1983, 1.2 Vppd.
+Figures from the model at 1.2 Vppd. SFDR and SNDR are those of the
+4096-point record with both noise draws, bin 1983. The first table takes its
+parameters from the extracted OTA core and the schematic of every other block,
+the second from the schematic of every block.
 
-.. list-table::
+.. list-table:: Extracted OTA core
    :header-rows: 1
 
    * - Corner
@@ -169,6 +170,8 @@ record with both noise draws, bin 1983, 1.2 Vppd.
      - kT/C noise
      - beta
      - SFDR without noise
+     - Fit
+     - Run time
    * - ff_hot
      - **61.73 dB, unmet**
      - 61.72 dB
@@ -178,6 +181,8 @@ record with both noise draws, bin 1983, 1.2 Vppd.
      - 1.06e-8 V2
      - 0.785
      - 114.0 dB
+     - 7 poles, 0.011 %
+     - 2.97 min
    * - ss_hot
      - **63.48 dB, unmet**
      - 63.47 dB
@@ -186,7 +191,9 @@ record with both noise draws, bin 1983, 1.2 Vppd.
      - 7.55e-8 V2
      - 8.02e-9 V2
      - 0.808
-     - 110.9 dB
+     - 110.1 dB
+     - 6 poles, 0.52 %
+     - 3.49 min
    * - tt
      - **64.22 dB, unmet**
      - 64.21 dB
@@ -195,26 +202,109 @@ record with both noise draws, bin 1983, 1.2 Vppd.
      - 6.37e-8 V2
      - 6.86e-9 V2
      - 0.805
-     - 126.8 dB
+     - 126.7 dB
+     - 7 poles, 0.009 %
+     - 2.92 min
    * - ss_cold
-     - **not measured**
-     -
-     -
-     -
-     -
-     -
-     -
-     -
+     - 66.55 dB
+     - 66.54 dB
+     - 90.2 dB
+     - 10.76
+     - 3.65e-8 V2
+     - 4.75e-9 V2
+     - 0.798
+     - 128.3 dB
+     - 7 poles, 0.010 %
+     - 3.67 min
 
-Each row comes from the ``model`` bench of ``signoff run signoff/lodsah.toml``
-in the clean-clone CI run at commit 91f7817. The column without noise is the
-model rerun on each run's parameter file with ``--no-noise``. At ss_cold the
-bench stops, because the falling half of the transfer-curve sweep lost the
-held state at 5 points (false solutions from ngspice's transient fallback,
-which the bench rejects). On the earlier design of commit f7fe4e3 it read
-66.53 dB there.
+.. list-table:: Every block from its schematic
+   :header-rows: 1
 
-SNR misses the specification's 66 dB at every corner where it is measured.
+   * - Corner
+     - SNR (estimate)
+     - SNDR
+     - SFDR
+     - ENOB
+     - Hold noise
+     - kT/C noise
+     - beta
+     - SFDR without noise
+     - Fit
+     - Run time
+   * - ff_hot
+     - **61.07 dB, unmet**
+     - 61.06 dB
+     - 84.6 dB
+     - 9.85
+     - 1.35e-7 V2
+     - 9.81e-9 V2
+     - 0.850
+     - 114.7 dB
+     - 7 poles, 0.004 %
+     - 0.83 min
+   * - ss_hot
+     - **63.00 dB, unmet**
+     - 62.98 dB
+     - 86.6 dB
+     - 10.17
+     - 8.54e-8 V2
+     - 7.89e-9 V2
+     - 0.821
+     - 111.3 dB
+     - 6 poles, 0.69 %
+     - 0.82 min
+   * - tt
+     - **63.71 dB, unmet**
+     - 63.70 dB
+     - 87.3 dB
+     - 10.29
+     - 7.25e-8 V2
+     - 6.62e-9 V2
+     - 0.834
+     - 127.1 dB
+     - 7 poles, 0.008 %
+     - 0.97 min
+   * - ss_cold
+     - 66.18 dB
+     - 66.17 dB
+     - 89.8 dB
+     - 10.70
+     - 4.02e-8 V2
+     - 4.71e-9 V2
+     - 0.805
+     - 127.6 dB
+     - 7 poles, 0.011 %
+     - 1.33 min
+
+Each row comes from one run of the bench at commit cef468e, from a fresh
+clone, three runs at a time on a machine that other jobs loaded to all of
+its eight cores (load average 8)::
+
+    signoff sim signoff/lodsah.toml model --corner CORNER --out build/runs/rec_CORNER -j 1
+    signoff sim signoff/lodsah.toml model --corner CORNER --schematic --out build/runs/rec_CORNER_sch -j 1
+
+The fit column gives the number of poles of the first fit within 1 % and its
+largest error, and the run time is the wall time of the whole ``signoff sim``
+command. No point of any transfer curve came from ngspice's transient
+fallback, and every point held its target. The column without noise is the
+model rerun on each run's parameter file with ``--no-noise``. The extracted
+figures at tt, ss_hot and ff_hot are those of the clean-clone CI run at commit
+91f7817, where ss_cold gave no figure, but for the column without noise, which
+moved with the change of fit from 126.8 to 126.7 dB at tt and from 110.9 to
+110.1 dB at ss_hot. Of the run time, the clocked transient takes 1 to 1.6
+minutes on the extracted core and the two halves of the transfer curve 1.7 to
+2.1 minutes, 2.3 to 2.9 s a point at this load; on the schematic the two take
+about 25 s and 50 s.
+
+At ss_cold the curve's OTA input turns over beyond an output of 1.08 V, where
+the OTA leaves its range: on the falling side it reads -98 uV at -1.08 V, then
++76 uV at -1.14 V and +3.3 mV at -1.20 V on the extracted core (+50 uV and
++3.2 mV on the schematic), and the rising side is its mirror image. The
+model's held outputs reach 0.6 V at 1.2 Vppd, and 1.1 V at the 2.2 Vppd of
+``model_check``, which runs at tt only, where the curve does not turn over.
+
+SNR misses the specification's 66 dB at tt, ss_hot and ff_hot, and meets it
+at ss_cold, where the hold noise is lowest.
 The OTA core makes 95 % of the hold noise. At tt the noise density on the
 ADC load's capacitors is 18 to 21 nV/sqrt(Hz) differential from 1 to 30 MHz, with
 a peak near 63 MHz, and the OTA makes about 13 times the noise of its input

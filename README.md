@@ -58,7 +58,7 @@ worst corner is given first, and the datasheet gives every corner.
 | switch_junction_margin | at least 0 V | **-0.020 V at ff_hot, unmet** (-0.020 ss_cold, -0.020 tt, -0.017 ss_hot) | **-0.020 V, unmet** | `switch`, each corner |
 | rout_ratio | at least 5 at tt (stretch) | **0.91, unmet** (MRGC 57.1 Mohm against 62.6 Mohm for the plain regulated cascode at the product's sizes and current) | 0.91 | `rout`, tt |
 | offset | reported | -2.96 to +1.01 mV, mean -0.34 mV, sigma 1.48 mV over 10 samples | - | `offset`, tt, 10 samples |
-| snr | at least 66 dB (model) | **61.73 dB at ff_hot, unmet** (63.48 ss_hot, 64.22 tt); the bench did not finish at ss_cold, so signoff gives the row no figure | **61.07 dB at ff_hot, unmet** (63.00 ss_hot, 63.71 tt; ss_cold stopped) | `model`, each corner |
+| snr | at least 66 dB (model) | **61.73 dB at ff_hot, unmet** (63.48 ss_hot, 64.22 tt); the bench did not finish at ss_cold, so signoff gives the row no figure, but since commit 013afbd it does, with 66.55 dB there (`signoff sim` at commit cef468e, Behavioural model page) | **61.07 dB at ff_hot, unmet** (63.00 ss_hot, 63.71 tt; ss_cold stopped, and reads 66.18 dB at commit cef468e) | `model`, each corner |
 | model_agreement | within 3 dB at tt | **3.40 dB, unmet** (model 96.74 dB, transistors 93.35 dB at 2.2 Vppd) | 2.91 dB | `model_check`, tt |
 | core_area | reported | 73,429 um2 (825.0 um by 89.0 um) | | `signoff run signoff/ota_core.toml` |
 
