@@ -256,6 +256,26 @@ also listed in ``signoff/pending``.
      - Own row ``current_source_drain_mismatch``.
      - Open. The mismatch row is met (0.263 to 0.275 V over 5 samples at tt, clean-clone CI run at commit 91f7817), but the drains are
        not centred, because vref_n is 0.147 VDD and follows the supply.
+   * - DR-24
+     - The SNR attempts grouped the noise shares by gate net, so the
+       ``mrgc_p`` follower sinks (the sinks' finger shape, gates on vcbias)
+       were counted as sinks, and the MRGCs' share was read low.
+     - serious
+     - The ``model`` bench prints the shares by drain net, the drain read
+       from the operating point (the extraction swaps drain and source from
+       finger to finger), the p and n halves of a mirrored net summed and
+       each group split by device kind. Budgeting I_B and M3 as fold-node
+       noise sources and lowering I_B's gm is a change of the OTA core and is
+       not made here.
+     - ``model`` prints the drain-net groups on the schematic and the
+       extracted core; pytest checks the grouping on an extracted fragment
+       with swapped fingers, with the largest group picked in both orders.
+     - Open. The printout is in: at ff_hot, extracted core, the fold nodes
+       hold 43.7 % (NMOS sinks 29.3 %), and the MRGCs 45.8 %, the largest
+       parts being the ``mrgc_n`` follower sources (9.7 %) and the
+       ``mrgc_p`` follower sinks (6.5 %) (``signoff sim signoff/lodsah.toml
+       model --corner ff_hot`` at commit cef468e). The noise itself is not
+       lowered.
    * - DR-27
      - The ``model`` bench gave the ``snr`` row no figure at ss_cold: the
        transfer-curve sweep lost the held state at some points, and one run

@@ -309,25 +309,74 @@ The OTA core makes 95 % of the hold noise. At tt the noise density on the
 ADC load's capacitors is 18 to 21 nV/sqrt(Hz) differential from 1 to 30 MHz, with
 a peak near 63 MHz, and the OTA makes about 13 times the noise of its input
 pair alone, against the architecture's noise excess of 1.8. That is the case
-that the design review's DR-6 warned of. Grouped by the gate and drain nets of
-the extracted devices (a hand run of the bench's hold deck at tt with its
-spectrum written out), the shares at tt are:
+that the design review's DR-6 warned of. The bench's shares by drain net, the
+p and n halves summed, are below for the extracted core. The devices of each
+group are named from the schematic, where the same nets carry the same
+devices.
 
 .. list-table::
    :header-rows: 1
 
-   * - Devices
-     - Share of the hold noise at tt
-   * - NMOS sinks (gates on vcbias and cmfb)
-     - 39.6 %
-   * - MRGC boosters, followers and follower sources
-     - about 27 %
-   * - PMOS sources (gates on vbs)
-     - 6.7 %
-   * - Input pair
-     - 7.1 %
-   * - Tail and other vbp-gated devices
-     - 4.5 %
+   * - Drain nets
+     - Devices on them (kind)
+     - Share at tt
+     - Share at ff_hot
+   * - foldp + foldn
+     - NMOS sinks xm1a and xm1b (nfet_01v8)
+     - 36.00 %
+     - 29.29 %
+   * - foldp + foldn
+     - Input pair and the ``mrgc_n`` followers xm3 (pfet_01v8_lvt)
+     - 13.20 %
+     - 14.37 %
+   * - xcnp_y + xcnn_y
+     - ``mrgc_n`` follower sources xmib, gates on vbp (pfet_01v8_lvt)
+     - 8.22 %
+     - 9.70 %
+   * - xcpp_y + xcpn_y
+     - ``mrgc_p`` follower sinks xmib, gates on vcbias (nfet_01v8)
+     - 6.72 %
+     - 6.51 %
+   * - srcp + srcn
+     - PMOS sources xm2 (pfet_01v8_lvt)
+     - 6.75 %
+     - 6.14 %
+   * - srcp + srcn
+     - ``mrgc_p`` followers xm3 (nfet_01v8_lvt)
+     - 4.34 %
+     - 4.64 %
+   * - xcnp_t + xcnn_t
+     - ``mrgc_n`` booster loads (nfet_01v8_lvt) and booster pair (pfet_01v8_lvt)
+     - 4.47 % and 1.31 %
+     - 5.79 % and 1.65 %
+   * - ota_outp + ota_outn
+     - Cascodes xm0 of the ``mrgc_n`` (nfet_01v8_lvt) and the ``mrgc_p`` (pfet_01v8_lvt)
+     - 4.03 % and 1.38 %
+     - 4.27 % and 1.51 %
+   * - xcnp_m + xcnn_m
+     - ``mrgc_n`` booster mirror diodes and reference halves
+     - 3.84 %
+     - 4.43 %
+   * - outp + outn
+     - Flip, output-short and ADC-load switches (nfet_01v8)
+     - 3.75 %
+     - 3.78 %
+   * - xcpp_m, xcpp_t and their n halves
+     - ``mrgc_p`` booster
+     - 3.46 %
+     - 4.75 %
+
+They come from the ``model`` runs at tt and ff_hot of the results above
+(commit cef468e, extracted core). The schematic's run at tt gives the same
+groups, with 48.2 % on the fold nodes, 11.2 % on xcnp_y and xcnn_y and 9.9 %
+on the source nodes (49.2, 8.2 and 11.1 % on the extracted core), and the rest
+within 0.6 points. The MRGCs
+(their cascodes, boosters, follower sources and sinks, and the ``mrgc_p``
+followers, but not the ``mrgc_n`` followers on the fold nodes) make 39.7 % at
+tt and 45.8 % at ff_hot, more than the sinks at both corners, because the
+noise current of each follower source runs through its follower into the node
+that the MRGC regulates. The input pair and the ``mrgc_n`` followers share a
+drain net and a kind, so the printout cannot part them.
 
 The three attempts at a lower noise are on the attempts page SNR of the
 model. A 1 pF load on each output reached 66.29 dB at tt but slowed
