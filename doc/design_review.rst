@@ -314,6 +314,25 @@ also listed in ``signoff/pending``.
      - Met. pytest passes whole (296 tests) in a fresh environment of the
        system Python 3.13 from ``requirements.txt``, and in one of Python
        3.11.7 with numpy 2.4.6 and scipy 1.17.1.
+   * - DR-29
+     - ``make sim``, the README's main job, run on a clean clone simulated
+       ``sfdr`` at tt and then stopped, because ``signoff sim`` exits
+       non-zero when the pending ``hold_common_mode`` row is missed, so the
+       spectrum was never drawn.
+     - serious
+     - ``make sim`` builds the layout, deletes the old waveform, and goes on
+       to the figures and the plot when ``signoff sim`` exits non-zero; it
+       fails only when the run left no waveform. ``make test`` judges the
+       rows.
+     - ``make sim`` on a clean clone while a row is pending.
+     - Met. On a fresh clone at commit cef468e with the packages of
+       ``requirements.txt``, ``signoff sim`` exited 1 on
+       ``hold_common_mode`` (103.4 mV at tt), and ``make sim`` printed SFDR
+       113.79 dB, drew ``doc/figures/spectrum_tt.png`` and exited 0. On
+       another fresh clone, with a stale waveform left in the run folder and
+       a configuration that does not exist (``make sim
+       CONFIG=signoff/missing.toml``), it deleted the stale waveform, found
+       no new one and exited non-zero.
    * - R2-1
      - A p-well tied to one terminal of an open switch is forward biased
        from the other terminal (0.6 V across the output short, up to
