@@ -284,3 +284,17 @@ Model bench's transfer curve held false points
    stops there instead of giving a false curve. A sweep without the servo,
    of the OTA's input in its hold loading, would remove the false solutions
    at their source; it has not been built.
+:Seen again: at ss_cold the bench still stopped on the curve, 15 of its 44
+   points false on the schematic and 11 on the extracted core, whose run took
+   8 minutes (``signoff sim signoff/lodsah.toml model --corner ss_cold``, with
+   and without ``--schematic``, at commit 0fab50d).
+:Cause: in HSPICE compatibility ngspice solves every point of a DC sweep
+   afresh by gmin stepping, so sweeping out from the held point carried
+   nothing from one point to the next. At reltol 1e-6 and vntol 1e-10 gmin
+   stepping failed at some points, and the false points were exactly those
+   that the transient fallback then gave.
+:Fix: the curve is swept at reltol 1e-5 and vntol 1e-9, where gmin stepping
+   finds every point, and the OTA input reads the same as at 1e-6 within
+   0.01 nV wherever both held the state. No point came from the fallback at
+   any of the four corners, on the schematic or the extracted core (commit
+   cef468e, Behavioural model page).
