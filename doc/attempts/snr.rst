@@ -36,6 +36,12 @@ written out).
    * - Tail and other vbp-gated devices
      - 4.5 %
 
+Grouped by gate net, the ``mrgc_p`` follower sinks (the sinks' finger shape,
+gates on vcbias) count as sinks, so this table reads the sinks high and the
+MRGCs low. The ``model`` bench now prints the shares by drain net itself: at
+tt the NMOS sinks on the fold nodes make 36.0 % and the MRGCs 39.7 %
+(Behavioural model page, commit cef468e, extracted core).
+
 Per unit of transconductance, a sink finger puts 3.3 times the noise power of
 an input-pair finger on the output. A sink finger carries 2.25 uA at a gm of
 29.5 uS, a pair finger 3.29 uA at 49.5 uS, and their output noise densities at
