@@ -131,8 +131,10 @@ capacitors there, as a cross-check of beta (0.314 pF against 0.388 pF from the
 transient at tt).
 
 The bench fails when a simulation fails, a value is missing or not finite, a
-point of the transfer curve misses its target, the fit finds no stable
-response within 1 % from 1 to 16 poles, or a poly resistor of the netlist
+point of the transfer curve misses its target, the band holds too few points
+for 16 poles, the fit finds no stable response within 1 % from 1 to 16 poles
+(an order whose fit hits a singular matrix counts as not found), or a poly
+resistor of the netlist
 makes no noise in ``.noise``. It prints each poly resistor's noise power so
 that you can see that they make noise.
 

@@ -491,11 +491,19 @@ def loop_response(directory):
     # the response of a real system.
     band = (frequency >= FIT_BAND[0]) & (frequency <= FIT_BAND[1])
     closed = output[band] * 2j * np.pi * frequency[band]
+    if band.sum() < 2 * FIT_ORDERS[-1] + 2 or not np.all(np.isfinite(closed) & (closed != 0)):
+        raise BenchError(f"{path}: the response from {FIT_BAND[0]:g} to {FIT_BAND[1]:g} Hz has too few points "
+                         f"for {FIT_ORDERS[-1]} poles, or a point that is zero or not finite")
     closed = closed / abs(closed[0])
     best = None
     for order in FIT_ORDERS:
-        poles, zeros, _, error = fit_rational(frequency[band], closed, order)
-        stable = poles.size > 0 and np.all(poles.real < 0)
+        try:
+            poles, zeros, _, error = fit_rational(frequency[band], closed, order)
+        except (np.linalg.LinAlgError, BenchError) as failure:
+            # a singular step of one order leaves the next orders to try
+            progress(f"hold loop fit from {order} poles: no fit ({failure})")
+            continue
+        stable = poles.size > 0 and np.all(poles.real < 0) and math.isfinite(error)
         progress(f"hold loop fit from {order} poles: {poles.size} poles and {zeros.size} zeros after cancelling, "
                  f"largest deviation {100 * error:.3f} %" + ("" if stable else ", unstable pole, rejected"))
         if stable and (best is None or error < best[2]):

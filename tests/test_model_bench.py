@@ -90,6 +90,24 @@ def test_loop_response_takes_the_lowest_order_within_one_percent(tmp_path):
     assert unity == pytest.approx(100e6, rel=0.15)
 
 
+@pytest.mark.filterwarnings("ignore:invalid value encountered")
+def test_loop_response_fails_on_a_response_that_is_not_finite(tmp_path):
+    frequency = np.logspace(0, 10, 201)
+    output = 1 / (2j * np.pi * frequency) * 1e-6
+    output[150] = np.nan
+    write_ac(tmp_path / "model_ac.raw", frequency, output)
+    with pytest.raises(BenchError, match="not finite"):
+        model_bench.loop_response(tmp_path)
+
+
+def test_loop_response_fails_on_too_few_points_for_the_poles_allowed(tmp_path):
+    # 4 points a decade leave 22 in the band, fewer than the 34 unknowns of 16 poles
+    frequency = np.logspace(0, 10, 41)
+    write_ac(tmp_path / "model_ac.raw", frequency, 1 / (2j * np.pi * frequency) * 1e-6)
+    with pytest.raises(BenchError, match="too few points"):
+        model_bench.loop_response(tmp_path)
+
+
 def test_loop_response_fails_when_no_order_fits(tmp_path):
     frequency = np.logspace(0, 10, 201)
     generator = np.random.default_rng(7)
