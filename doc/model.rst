@@ -416,6 +416,12 @@ above the simulator's floor.
      - 99.14 dB
      - 5.69 dB
 
+The vector fit and the transfer curve at reltol 1e-5 leave the row where it
+was: at commit cef468e the bench read 96.75 dB for the model against 93.35 dB
+for the transistors, 3.40 dB apart (``signoff sim signoff/lodsah.toml
+model_check --corner tt -j 1``, extracted core, from a fresh clone, 11.7
+minutes).
+
 At 2.2 Vppd on commit 2950c21 both spectra showed HD3, HD5 and HD7 in the
 same order, but the transistors' were 4 to 6 dB higher, and the transistors
 also showed HD2 at -103 dBc, which the model's odd-symmetric transfer curve
