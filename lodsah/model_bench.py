@@ -65,7 +65,7 @@ xron ron_in ron_out phi1 phi1_n vdd 0 bootstrap_switch
 * sampling capacitors alone, one side driven
 vcap_top cap_top 0 dc 0 ac 0
 vcap_bottom cap_bottom 0 dc 0 ac 1
-xcaps cap_top cap_bottom cap_spare_top cap_spare_bottom 0 sample_caps
+xcaps cap_top cap_bottom cap_spare_top cap_spare_bottom 0 0 0 sample_caps
 vcap_spare_top cap_spare_top 0 dc 0
 vcap_spare_bottom cap_spare_bottom 0 dc 0
 """

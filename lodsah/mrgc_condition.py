@@ -259,6 +259,8 @@ def mrgc_devices(devices, mrgc):
     at_s = netlist_find.find_some(devices, f"{mrgc.path} sinks and input device at s",
                                   channel=mrgc.s, exclude=[m3, *cascode])
     at_u = netlist_find.find_some(devices, f"{mrgc.path} current source at u", channel=mrgc.u, exclude=[m3])
+    stacked = [device for device in at_s if not is_rail(device.other_channel(mrgc.s))]
+    resistors = {device.path: degeneration(devices, device.other_channel(mrgc.s)) for device in stacked}
     return {
         "booster": netlist_find.find_one(devices, f"{mrgc.path} booster input M2", gate=mrgc.s, channel=mrgc.t),
         "follower": m3,
@@ -267,8 +269,20 @@ def mrgc_devices(devices, mrgc):
         "at_u": at_u,
         "below_u": below(devices, mrgc, at_u, "current-source devices below the follower's cascode"),
         "tails": {device.path: below(devices, mrgc, [device], "tail source of the input device")
-                  for device in at_s if not is_rail(device.other_channel(mrgc.s))},
+                  for device in stacked if not resistors[device.path]},
+        "degenerated": {path: found for path, found in resistors.items() if found},
     }
+
+
+def degeneration(devices, net):
+    """Resistors from net to a rail, which degenerate the device whose source is on net."""
+    found = []
+    for device in devices:
+        if device.is_mos or "res" not in device.model or net not in device.nets[:2]:
+            continue
+        if is_rail(device.nets[1] if device.nets[0] == net else device.nets[0]):
+            found.append(device)
+    return found
 
 
 def is_rail(net):
@@ -339,11 +353,15 @@ def voltage(net):
 def request_terms(table, terms):
     """Ask for every operating-point value the terms need."""
     tails = [device for group in terms["tails"].values() for device in group]
+    resistors = [device for group in terms.get("degenerated", {}).values() for device in group]
     for device in [terms["booster"], terms["follower"], *terms["at_t"], *terms["at_s"], *terms["at_u"],
                    *terms["below_u"], *tails]:
-        for parameter in ("gm", "gds", "gmbs"):
+        for parameter in ("gm", "gds", "gmbs", "id"):
             table.add(device.vector(parameter))
         for net in device.nets[:4]:
+            table.add(voltage(net))
+    for device in resistors:
+        for net in device.nets[:2]:
             table.add(voltage(net))
 
 
@@ -363,8 +381,13 @@ def condition_terms(values, mrgc, terms):
     booster, m3 = terms["booster"], terms["follower"]
     gm2 = values[booster.vector("gm")]
     g_x = sum(drain_conductance(values, device, mrgc.t) for device in terms["at_t"])
-    g_o1 = sum(drain_conductance(values, device, mrgc.s) for device in terms["at_s"])
-    g_o1_cm = sum(common_mode_conductance(values, device, mrgc.s, terms["tails"].get(device.path, []))
+    degenerated = terms.get("degenerated", {})
+    g_o1 = sum(degenerated_conductance(values, device, mrgc.s, degenerated[device.path])
+               if device.path in degenerated else drain_conductance(values, device, mrgc.s)
+               for device in terms["at_s"])
+    g_o1_cm = sum(degenerated_conductance(values, device, mrgc.s, degenerated[device.path])
+                  if device.path in degenerated
+                  else common_mode_conductance(values, device, mrgc.s, terms["tails"].get(device.path, []))
                   for device in terms["at_s"])
     g_y = source_conductance(values, mrgc.u, terms["at_u"], terms["below_u"])
 
@@ -411,6 +434,26 @@ def source_conductance(values, u, at_u, below_u):
     gmb_c = values[cascode.vector("gmbs")] if cascode.bulk != lower else 0.0
     r_c, r_b = 1 / g_c, 1 / g_b
     return 1 / (r_c + r_b + (gm_c + gmb_c) * r_c * r_b)
+
+
+def degenerated_conductance(values, device, s, resistors):
+    """Drain conductance at s of a device over resistors to its rail.
+
+    The resistance is read from the operating point as the voltage across the
+    resistors over the device's current: r_out = r_o (1 + (gm + gmb) R) + R.
+    """
+    g_d = drain_conductance(values, device, s)
+    source = device.other_channel(s)
+    rails = {net for resistor in resistors for net in resistor.nets[:2] if net != source}
+    if len(rails) != 1:
+        raise BenchError(f"{device.path}: its degeneration reaches {len(rails)} rails, expected one")
+    current = abs(values[device.vector("id")])
+    if not current > 0:
+        raise BenchError(f"{device.path} carries no current, so its degeneration cannot be read")
+    resistance = abs(values[voltage(source)] - values[voltage(rails.pop())]) / current
+    body = values[device.vector("gmbs")] if device.bulk != source else 0.0
+    r_o = 1 / g_d
+    return 1 / (r_o * (1 + (values[device.vector("gm")] + body) * resistance) + resistance)
 
 
 def common_mode_conductance(values, device, s, tail):

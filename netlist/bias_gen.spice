@@ -1,50 +1,56 @@
 * Bias generator for the OTA
 
-.subckt bias_gen vbp vbs vcbias vref_n vref_p vcas_n vcas_p vcmi vocm vdd vss
+.subckt bias_gen vbp vbs vcbias vbn vref_n vref_p vcas_n vcas_p vcmi vocm vdd vss
 
 * beta multiplier core
-xmpa vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA, gm/ID 11, L 1, sets the PMOS line (5 uA per 8 um)
-xmpb core vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA mirror of xmpa
-xmn1 core core vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA, gm/ID 17, lvt keeps the diode stack under VDD-0.2 V
-xmn2 vbp core deg vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 10 uA, four times xmn1
-xrdeg deg vss vss sky130_fd_pr__res_high_po w=0.69 l=15
+* The resistor sets 7 uA at tt (4.6 uA at ss_cold, 10.5 uA at ff_hot), so that every OTA branch runs at a
+* lower current density than its width was chosen for and keeps VDS above VDSAT at ff_hot.
+xmpa vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 7 uA, gm/ID 12, L 1, sets the PMOS line (3.5 uA per 8 um)
+xmpb core vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 7 uA mirror of xmpa
+xmn1 core core vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 7 uA, gm/ID 18, lvt keeps the diode stack under VDD-0.2 V
+xmn2 vbp core deg vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 7 uA, four times xmn1
+xrdeg deg vss vss sky130_fd_pr__res_high_po w=0.69 l=21
 
 * start-up, off once the core runs
 xmsup kick vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, under 1 uA
-xmsun kick core vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA capable, holds kick low
+xmsun kick core vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ holds kick low
 xmsuk vbp kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls vbp down until the core conducts
 
-* NMOS line and vcbias, a replica of the OTA sinks
+* NMOS lines: vbn for the MRGC and cascode-line sinks, and vcbias, a replica of the degenerated OTA sinks
 * Feed the NMOS line from a diode of its own at a fifth of xmpa's current density, because a vbp
 * mirror over xmnc left only 0.13 V of VDD at ss_cold. The diode's current comes from a copy of xmn2
 * and its resistor, whose drain sits 0.1 to 0.15 V above vbp, so it carries xmpa's current within 1.5 %.
-xmncb vbc core degc vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 10 uA, copy of xmn2
-xrcb degc vss vss sky130_fd_pr__res_high_po w=0.69 l=15 $ equal to xrdeg
-xmpcb vbc vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=10 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 10 uA, gm/ID 16, 0.09 V less VSG than xmpa at ss_cold
+xmncb vbc core degc vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 7 uA, copy of xmn2
+xrcb degc vss vss sky130_fd_pr__res_high_po w=0.69 l=21 $ equal to xrdeg
+xmpcb vbc vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=10 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 7 uA, gm/ID 16, 0.09 V less VSG than xmpa at ss_cold
 * At equal width xmpc carried 9 % more than the vbp mirror at tt, because it sits about 0.6 V above
 * its diode's VSD there, so it is 9 % narrower and the sinks keep their current at tt.
-xmpc vcbias vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=73.2 l=1 nf=10 ad=21.228 as=21.228 pd=146.98 ps=146.98 $ 10 uA
-* The sinks sit at 0.25 V of VDS and carry about 4 % less than this diode at 0.7 V. With the
-* exact width ratio the static output common mode read 12 mV high at tt, so the diode is 7 % narrower.
-xmnc vcbias vcbias vss vss sky130_fd_pr__nfet_01v8 w=8.2 l=2 nf=4 ad=2.378 as=2.378 pd=16.98 ps=16.98 $ 10 uA, gm/ID 13, the sinks' L
+xmpc vcbias vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=73.2 l=1 nf=10 ad=21.228 as=21.228 pd=146.98 ps=146.98 $ 7 uA
+* The replica has the sinks' L, about 1/16 of one sink's width and 16 times its resistor. The sinks
+* sit at 0.2 V of VDS against 0.67 V here, and the width was set so that the static output common
+* mode lies within 12 mV of VDD/2 at every corner.
+xmnc vcbias vcbias scb vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.75 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 7 uA, gm/ID 17
+xrnc scb vss vss sky130_fd_pr__res_high_po w=0.69 l=15.9 $ 8.0 kohm
+xmpd vbn vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=73.2 l=1 nf=10 ad=21.228 as=21.228 pd=146.98 ps=146.98 $ 7 uA, as xmpc
+xmnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8.2 l=2 nf=4 ad=2.378 as=2.378 pd=16.98 ps=16.98 $ 7 uA, gm/ID 14
 * source line vbs
 * The OTA sources are L = 2 um for r_o1, and an L = 2 um device carries 20 to 30 % less than
 * its width ratio to the L = 1 um vbp line, so the sources get a diode of their own length.
 * Its current comes from the lvt core line, so this stack leaves 0.26 V of VDD at ss_cold.
-xmnsb vbs core vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA, mirror of xmn1
-xmpsb vbs vbs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 10 uA, 36 uA in each source by ratio
+xmnsb vbs core vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 8.5 uA, mirror of xmn1
+xmpsb vbs vbs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 8.5 uA, 131 uA in each source
 * cascode gate lines, a diode and 0.2 V of res_high_po above each rail
-xmpcn vcas_n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA
-xrcn vcas_n cnd vss sky130_fd_pr__res_high_po w=0.69 l=70
-xmncd cnd cnd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA, the NMOS cascodes' kind and L
-xmncp vcas_p vcbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 9.8 uA
-xrcp cpd vcas_p vss sky130_fd_pr__res_high_po w=0.69 l=70
-xmpcd cpd cpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA, the PMOS cascodes' kind and L
+xmpcn vcas_n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 7 uA
+xrcn vcas_n cnd vss sky130_fd_pr__res_high_po w=0.69 l=97
+xmncd cnd cnd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 7 uA
+xmncp vcas_p vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 7 uA
+xrcp cpd vcas_p vss sky130_fd_pr__res_high_po w=0.69 l=97
+xmpcd cpd cpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 7 uA
 
 * input common mode from a tail and pair replica
-xmpt tailr vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.5 uA, 1/44 of the tail
-xmpr vcmi vcmi tailr tailr sky130_fd_pr__pfet_01v8_lvt w=9.7 l=0.5 ad=2.813 as=2.813 pd=20 ps=20 $ 2.5 uA, 1/22 of one pair device
-xmnr vcmi vcbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.4 uA
+xmpt tailr vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA
+xmpr vcmi vcmi tailr tailr sky130_fd_pr__pfet_01v8_lvt w=3.7 l=0.5 ad=1.073 as=1.073 pd=7.98 ps=7.98 $ 1.8 uA, one pair device's current density
+xmnr vcmi vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.8 uA
 
 * tail replica node divider
 * Hold the replica tail node near 0.55 VDD. A plain diode stack puts vcmi above 1.3 V at ff_hot.

@@ -1,15 +1,17 @@
 * Switched-capacitor CMFB
 .subckt cmfb outp outn cmfb vocm vcbias phi1s phi1s_n phi2s phi2s_n vdd vss
 
-* sense capacitors, 7x7 um at 2 fF/um2 (about 100 fF each)
-xsense_p outp cmfb sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xsense_n outn cmfb sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* sense capacitors, 10x10 um at 2 fF/um2 (about 200 fF each)
+* The degenerated CMFB sinks and the 5 pF output loads slowed the common-mode loop, so the sense
+* capacitors are twice the first design's, against the sinks' gate capacitance on cmfb.
+xsense_p outp cmfb sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xsense_n outn cmfb sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * refresh capacitors, equal to the sense capacitors
-* Equal capacitors close half of the common-mode error every period, where 50 fF
-* closed a third, so the CMFB settles from power-up within the startup bench's 2.19 us.
-xrefresh_p top_p bottom_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xrefresh_n top_n bottom_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* Equal capacitors close half of the common-mode error every period, where half the sense
+* capacitance closed a third, so the CMFB settles from power-up within the startup bench's 2.19 us.
+xrefresh_p top_p bottom_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xrefresh_n top_n bottom_n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * Refresh while phi2s is high so that the hold phase sees only the sense
 * capacitors; the charge is shared back while phi1s is high, when the

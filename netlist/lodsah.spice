@@ -9,7 +9,7 @@ xinput_p inp bottom_p phi1d phi1d_n vdd vss bootstrap_switch
 xinput_n inn bottom_n phi1d phi1d_n vdd vss bootstrap_switch
 
 * sampling capacitors and top-plate switches
-xcaps top_p bottom_p top_n bottom_n vss sample_caps
+xcaps top_p bottom_p top_n bottom_n outp outn vss sample_caps
 xtop top_p top_n vcmi phi1e phi1e_n vdd vss top_switches
 
 * flip switches, OTA side as source

@@ -3,22 +3,24 @@
 .subckt mrgc_n d s vref vbias vcas vdd vss
 
 * cascode
-xm0 d u s vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 35 uA, gm/ID 16, L 0.5 keeps the follower load small
+xm0 d u s vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=8 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 114 uA, gm/ID 13, L 0.5 keeps the follower load small
 
 * booster, PMOS pair against vref
-xmbt c vbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=9.28 as=9.28 pd=65.16 ps=65.16 $ 20 uA, four PMOS line units; the booster recovers from a full slew within the hold
-xm2 t s c vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA, L 2 for the booster gain
-xm2r m vref c vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA
-xmld m m vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=3 nf=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 10 uA, L 3 for r_x
-xmlo t m vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=3 nf=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 10 uA
+* The pair is standard-threshold. Its VSG, 0.35 V above an lvt pair's, keeps xm2 out of triode
+* at ff_hot, where t sits only 0.27 V below u. It is small, since its gate loads the fold node.
+xmbt c vbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 12 uA, four PMOS line units
+xm2 t s c vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 6 uA, gm/ID 12
+xm2r m vref c vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 6 uA
+xmld m m vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=3 nf=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 uA, L 3 for r_x
+xmlo t m vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=3 nf=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 uA
 * Tie the pair wells to vdd, not to c. Body effect lifts c and keeps the pair in saturation at ff_hot.
 
 * loop compensation
-xcc t vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xcc t vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.29 pF, 69 deg at ff_hot
 
 * follower and its cascoded source
-xm3 s t u u sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 10 uA, gm/ID 10, well on u so G is near 1
-xmic u vcas y vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA, lvt PMOS like the booster pair, so r_y tracks gm2 r_x
-xmib y vbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA, gm/ID 11
+xm3 s t u u sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 12.5 uA, well on u so G is near 1
+xmic u vcas y vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.45 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 12.5 uA, its L sets rho to 1.4 in common mode at ss_cold
+xmib y vbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 12.5 uA, four PMOS line units
 
 .ends mrgc_n

@@ -2,27 +2,35 @@
 
 .subckt ota_core inp inn outp outn cmfb vcmi vocm vcbias vdd vss
 
-xbias vbp vbs vcbias vref_n vref_p vcas_n vcas_p vcmi vocm vdd vss bias_gen
+xbias vbp vbs vcbias vbn vref_n vref_p vcas_n vcas_p vcmi vocm vdd vss bias_gen
 
 * input pair and tail
-xmtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=176 l=1 nf=22 ad=51.04 as=51.04 pd=352.58 ps=352.58 $ 110 uA, gm/ID 9, L 1
-xminp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=216 l=0.5 nf=16 ad=62.64 as=62.64 pd=432.58 ps=432.58 $ 55 uA, gm/ID 15, L 0.5 for the fold-node resistance
-xminn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=216 l=0.5 nf=16 ad=62.64 as=62.64 pd=432.58 ps=432.58 $ 55 uA, gm/ID 15
+xmtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=1 nf=60 ad=139.2 as=139.2 pd=960.58 ps=960.58 $ 203 uA at tt, 137 uA at ss_cold, 307 uA at ff_hot
+xminp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=216 l=0.5 nf=16 ad=62.64 as=62.64 pd=432.58 ps=432.58 $ 102 uA, gm/ID 13.5, narrow for a small fold-node and gate load
+xminn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=216 l=0.5 nf=16 ad=62.64 as=62.64 pd=432.58 ps=432.58 $ 102 uA
 
-* sinks, half on the CMFB control
-xm1ap foldp vcbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 47 uA at 0.25 V of VDS, gm/ID 12, L 2 for r_o1
-xm1bp foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 47 uA, same as xm1ap so cmfb settles near vcbias
-xm1an foldn vcbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 47 uA
-xm1bn foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 47 uA
+* sinks over poly degeneration, half on the CMFB control
+* Each resistor drops about 60 mV (gm R near 1), so a sink puts half the noise current of an
+* undegenerated nfet_01v8 on the fold node and keeps 0.2 V of VDS over 0.06 to 0.14 V of VDSAT.
+xm1ap foldp vcbias sap vss sky130_fd_pr__nfet_01v8 w=96 l=0.75 nf=16 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 114 uA, gm/ID 17
+xr1ap sap vss vss sky130_fd_pr__res_high_po w=2.85 l=3 $ 485 ohm
+xm1bp foldp cmfb sbp vss sky130_fd_pr__nfet_01v8 w=96 l=0.75 nf=16 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 114 uA, same as xm1ap so cmfb settles near vcbias
+xr1bp sbp vss vss sky130_fd_pr__res_high_po w=2.85 l=3
+xm1an foldn vcbias san vss sky130_fd_pr__nfet_01v8 w=96 l=0.75 nf=16 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 114 uA
+xr1an san vss vss sky130_fd_pr__res_high_po w=2.85 l=3
+xm1bn foldn cmfb sbn vss sky130_fd_pr__nfet_01v8 w=96 l=0.75 nf=16 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 114 uA
+xr1bn sbn vss vss sky130_fd_pr__res_high_po w=2.85 l=3
 
 * sources
-xm2p srcp vbs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=2 nf=12 ad=41.76 as=41.76 pd=289.16 ps=289.16 $ 34 uA at 0.25 V of VDS from the L 2 line vbs, L 2 for r_o1 of the PMOS side
-xm2n srcn vbs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=2 nf=12 ad=41.76 as=41.76 pd=289.16 ps=289.16 $ 34 uA
+xm2p srcp vbs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=768 l=2 nf=64 ad=222.72 as=222.72 pd=1536.58 ps=1536.58 $ 131 uA from the L 2 line vbs, wide for 0.1 V above VDSAT at ff_hot
+xm2n srcn vbs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=768 l=2 nf=64 ad=222.72 as=222.72 pd=1536.58 ps=1536.58 $ 131 uA
 
 * cascodes
+* The output branches carry 114 uA against 102 uA in each half of the pair, so a full slew
+* leaves the NMOS cascode conducting and its booster in regulation.
 xcnp outp foldp vref_n vbp vcas_p vdd vss mrgc_n
 xcnn outn foldn vref_n vbp vcas_p vdd vss mrgc_n
-xcpp outp srcp vref_p vcbias vcas_n vdd vss mrgc_p
-xcpn outn srcn vref_p vcbias vcas_n vdd vss mrgc_p
+xcpp outp srcp vref_p vbn vcas_n vdd vss mrgc_p
+xcpn outn srcn vref_p vbn vcas_n vdd vss mrgc_p
 
 .ends ota_core
