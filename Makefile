@@ -21,13 +21,17 @@ MODEL_RUN ?= build/signoff/lodsah/spec/model/tt
 
 CONVERGENCE_DIR ?= build/convergence/runs
 
-.PHONY: all gmid fixtures sim test pytest signoff crossings datasheet-runs datasheet-plots datasheet-spectra datasheet-table sfdr-convergence sfdr-convergence-large schematic-runs clean layout
+.PHONY: all gmid fixtures sim test pytest signoff noise-factors crossings datasheet-runs datasheet-plots datasheet-spectra datasheet-table sfdr-convergence sfdr-convergence-large schematic-runs clean layout
 
 all: gmid fixtures
 
 # gm/ID tables for the four device flavours
 gmid:
 	$(PYTHON) -m lodsah.gmid --out build/gmid --jobs $(JOBS)
+
+# channel-noise factor S_id/(4kT gm) of each device kind of the OTA core at its operating point, tt and ff_hot
+noise-factors:
+	$(PYTHON) -m lodsah.noise_factor --corners tt,ff_hot --jobs $(JOBS) --work build/noise_factor
 
 # probed copy of the top cell and starting values for the loop testbenches
 fixtures:
