@@ -298,3 +298,86 @@ Model bench's transfer curve held false points
    0.01 nV wherever both held the state. No point came from the fallback at
    any of the four corners, on the schematic or the extracted core (commit
    cef468e, Behavioural model page).
+
+Scaling the OTA did not scale its noise
+---------------------------------------
+
+:Seen: with three times the current in every OTA branch, the input pair
+   three times as wide and a 2.45 pF load on each output, ``model`` at
+   ff_hot read 62.33 dB, against 61.07 dB before, where the scaling was
+   worth about 4.5 dB. The ``mrgc_n`` follower source, follower and booster
+   load now made 58 % of the hold noise, and the degenerated sinks 4 %.
+:Cause: the noise voltage on the cascode gate u, the follower source's and
+   the follower's noise current over the follower's gm, drives a current
+   through the fold-node capacitance into the cascode at every frequency
+   above the booster loop's band, where the pair's noise is still passed. The
+   wide pair, the long booster inputs (L 2 um) and the sinks had tripled that
+   capacitance, and the follower current had not grown with it.
+:Fix: the input pair went back to 216 um, the sinks to L 0.75 um, the
+   ``mrgc_n`` booster inputs to 8 um by 1 um, the follower current up by a
+   quarter, and the load to 5 pF, which lowers the hold-loop bandwidth and so
+   these terms by its cube. ``model`` at ff_hot then read 66.96 dB
+   (schematic, commit bade443).
+
+MRGC_N booster input in triode at ff_hot
+----------------------------------------
+
+:Seen: ``ota_ac`` at ff_hot read 74.3 dB with the 8 um by 1 um lvt booster
+   pair, and ``mrgc_condition`` gave a booster gain gm2 r_x of 6.5.
+:Cause: the pair's VSD is s + VSG(xm2) - t, with t = s + VGS(M0) - VSG(M3),
+   so its margin above VDSAT is set by |Vt(xm2)| - VGS(M0) + VSG(M3) and not
+   by the sizes. At ff_hot an lvt pair kept 24 mV.
+:Fix: the booster pair is standard-threshold pfet_01v8, which adds about
+   0.35 V of margin; its tail xmbt keeps 57 mV above VDSAT at ss_cold.
+   ``ota_ac`` at ff_hot then read 90.3 dB and the booster gain 80.
+
+Follower sources in triode after the bias current was lowered
+--------------------------------------------------------------
+
+:Seen: after the beta multiplier's resistor was lengthened to run every
+   branch at 7 uA per line unit instead of 10, the ``mrgc_n`` follower
+   source xmib kept 60 mV above VDSAT at tt and 40 mV at ss_cold, and the
+   ``mrgc_p`` one 29 mV at ss_cold.
+:Cause: the cascode gate lines vcas_n and vcas_p are a diode and a
+   res_high_po drop, and the drop fell with the line current.
+:Fix: the two line resistors are 97 um instead of 70 um, which restores
+   the drop. The follower sources then sat out of triode, r_y rose by a
+   factor of 2 to 5, and both follower sources were resized for rho (see
+   the MRGC design condition page).
+
+Overshoot after the slew
+------------------------
+
+:Seen: ``settling`` at ss_hot took 70.5 ns, with the output passing its
+   final value by 31 mV about 45 ns into the hold.
+:Cause: each half of the pair carried 165 uA and each output branch 108 uA,
+   so a full slew cut the NMOS cascode off, and its booster left regulation
+   and recovered late.
+:Fix: the pair's tail went from 330 to 300 uA (nominal) and the sources
+   from 108 to 160 uA, so a branch keeps its cascode conducting through the
+   slew. ``settling`` at ss_hot then read 60.6 ns with no overshoot.
+
+Output common mode off by the CMFB's own error
+-----------------------------------------------
+
+:Seen: ``sfdr`` read an output common-mode error of 22.4 mV at ss_hot once
+   the sinks were degenerated, against 7 mV before.
+:Cause: a switched-capacitor CMFB settles where the CMFB sinks carry the
+   current that balances the fold node, so the error is the gate voltage
+   that this takes away from vcbias. Degeneration halves the sinks'
+   transconductance and so doubles that voltage.
+:Fix: the sense and refresh capacitors are 200 fF, and the width of the
+   sink replica xmnc was trimmed so that the static error is centred over the
+   corners: 1.6 mV at tt and 12.4 mV at worst (ss_hot).
+
+MRGC condition bench lost on a degenerated sink
+-----------------------------------------------
+
+:Seen: ``mrgc_condition`` stopped with "tail source of the input device on
+   sap: no device from there to a rail".
+:Cause: the bench took every device at s whose other end is not a rail for
+   an input device over a tail.
+:Fix: a device at s that stands on a resistor to a rail is read as a
+   degenerated sink, r_o (1 + (gm + gmb) R) + R, with R read from the
+   operating point as the voltage across it over the device's current, and
+   tested in ``tests/test_mrgc_condition.py``.
