@@ -44,6 +44,8 @@ def table(runs, run_name):
         "common mode degenerates the input device by twice its tail's resistance, so its",
         "r_o1 is the larger and its rho the smaller.",
         "",
+        "{ranges}",
+        "",
         ".. list-table::",
         "   :header-rows: 1",
         "",
@@ -52,19 +54,42 @@ def table(runs, run_name):
         "     - Mode",
     ]
     lines += [f"     - {title}" for _, title, _ in COLUMNS]
+    spans = {}
     for corner in CORNERS:
         path = runs / corner / "command.log"
         if not path.is_file():
             raise ValueError(f"{path} does not exist")
         print(f"condition_table: reading {path}", file=sys.stderr)
         for (net, mode), figures in sorted(read_log(path).items()):
+            for key in ("condition_ratio", "improvement"):
+                if key in figures:
+                    spans.setdefault((mode, key), []).append(figures[key])
             lines += [f"   * - {corner}", f"     - {net}", f"     - {mode}"]
             for key, _, form in COLUMNS:
                 if key not in figures:
                     raise ValueError(f"{path}: {net} {mode} mode has no {key}")
                 value = figures[key] / 1e3 if key == "ry_kohm" else figures[key]
                 lines.append(f"     - {form.format(value)}")
-    return "\n".join(lines) + "\n"
+    text = "\n".join(lines) + "\n"
+    return text.replace("{ranges}", ranges(spans))
+
+
+def ranges(spans):
+    """One sentence on rho and the improvement over the corners, in each mode."""
+    parts = []
+    for mode in ("common", "differential"):
+        rho, gain = spans.get((mode, "condition_ratio")), spans.get((mode, "improvement"))
+        if not rho or not gain:
+            raise ValueError(f"no {mode}-mode figures")
+        parts.append(f"in {mode} mode rho spans {min(rho):.2f} to {max(rho):.2f} and the improvement "
+                     f"{min(gain):.2f} to {max(gain):.2f}")
+    return ("Over the corners and both MRGCs, " + ", and ".join(parts) + ". The improvement is largest "
+            "where rho is smallest, and rho is smallest where the booster gain and r_o1 are largest, at "
+            "the cold corner. r_y follows gm2 r_x only in part, so rho rises towards the hot corners, and "
+            "the smallest rho has to keep its margin over G at ss_cold, in common mode and under mismatch. "
+            "That spread of rho over the corners, and in the NMOS MRGCs the lower differential r_o1 (the "
+            "input pair's r_o, which loads the fold node only differentially), bound the differential "
+            "improvement.")
 
 
 def main(argv=None):

@@ -25,6 +25,12 @@ xr1bn sbn vss vss sky130_fd_pr__res_high_po w=2.85 l=3
 xm2p srcp vbs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=768 l=2 nf=64 ad=222.72 as=222.72 pd=1536.58 ps=1536.58 $ 131 uA from the L 2 line vbs, wide for 0.1 V above VDSAT at ff_hot
 xm2n srcn vbs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=768 l=2 nf=64 ad=222.72 as=222.72 pd=1536.58 ps=1536.58 $ 131 uA
 
+* noise excess
+* X = 1 + (sinks 3.0 + sources 1.4 + mrgc_p follower and sink 1.0 + mrgc_n follower and source 0.2) / pair 1.0
+* in mS of gamma gm at tt, 6.7, with the kit's channel-noise factors (make noise-factors): 2.0 for the sinks,
+* whose resistors (gm R 0.95) bring each to 1.5 mS with their own noise, 0.85 for the sources and 0.72 for the
+* pair. The same sum reads 5.9 at ff_hot.
+
 * cascodes
 * The output branches carry 114 uA against 102 uA in each half of the pair, so a full slew
 * leaves the NMOS cascode conducting and its booster in regulation.

@@ -42,3 +42,22 @@ def test_missing_corner_and_empty_log_fail(tmp_path):
         condition_table.table(tmp_path, "a test run")
     (tmp_path / "ff_hot" / "command.log").unlink()
     assert condition_table.main(["--runs", str(tmp_path), "--run-name", "x", "--out", str(tmp_path / "t.rst")]) == 1
+
+
+def test_ranges_sentence_takes_both_modes(tmp_path):
+    print("condition_table: rho of 1.4 and 6.0 in one mode reads as 1.40 to 6.00")
+    spans = {("common", "condition_ratio"): [6.0, 1.4], ("common", "improvement"): [1.1, 2.9],
+             ("differential", "condition_ratio"): [4.0, 12.0], ("differential", "improvement"): [1.2, 1.05]}
+    sentence = condition_table.ranges(spans)
+    assert "in common mode rho spans 1.40 to 6.00 and the improvement 1.10 to 2.90" in sentence
+    assert "in differential mode rho spans 4.00 to 12.00 and the improvement 1.05 to 1.20" in sentence
+    del spans[("differential", "improvement")]
+    with pytest.raises(ValueError, match="differential"):
+        condition_table.ranges(spans)
+
+
+def test_table_gives_the_ranges(tmp_path):
+    write_runs(tmp_path)
+    text = condition_table.table(tmp_path, "a test run")
+    assert "{ranges}" not in text
+    assert "rho spans 2.50 to 2.50" in text
