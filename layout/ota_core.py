@@ -15,8 +15,8 @@ RPM, POLYRES, MET3_LABEL = (86, 20), (66, 13), (70, 5)
 PORTS = ["inp", "inn", "outp", "outn", "cmfb", "vcmi", "vocm", "vcbias", "vdd", "vss"]
 
 # name stems of the two halves
-MIRRORED = [("foldp", "foldn"), ("srcp", "srcn"), ("outp", "outn"), ("inp", "inn"), ("xcnp.", "xcnn."),
-            ("xcpp.", "xcpn.")]
+MIRRORED = [("foldp", "foldn"), ("srcp", "srcn"), ("outp", "outn"), ("inp", "inn"), ("sap", "san"), ("sbp", "sbn"),
+            ("xcnp.", "xcnn."), ("xcpp.", "xcpn.")]
 
 # Run each output track between the supplies, at the bottom of the channel. Beside a bias line such as vcas_n,
 # which has no decoupling, the common mode of the outputs would feed back into both mrgc_p.
@@ -31,58 +31,65 @@ GAP = 2.0
 
 # device sizes: total width, length, drawn fingers (MOS); w, l (MIM); w, l, count (poly resistor chains)
 SIZE = {
-    "ota_core/xmtail": (176, 1, 22),
+    "ota_core/xmtail": (480, 1, 60),
     "ota_core/xminp": (216, 0.5, 16),
     "ota_core/xminn": (216, 0.5, 16),
-    "ota_core/xm1ap": (40, 2, 20),
-    "ota_core/xm1bp": (40, 2, 20),
-    "ota_core/xm1an": (40, 2, 20),
-    "ota_core/xm1bn": (40, 2, 20),
-    "ota_core/xm2p": (144, 2, 12),
-    "ota_core/xm2n": (144, 2, 12),
-    "mrgc_n/xm0": (12, 0.5, 4),
+    "ota_core/xm1ap": (96, 0.75, 16),
+    "ota_core/xm1bp": (96, 0.75, 16),
+    "ota_core/xm1an": (96, 0.75, 16),
+    "ota_core/xm1bn": (96, 0.75, 16),
+    "ota_core/xr1ap": (2.85, 3, 1),
+    "ota_core/xr1bp": (2.85, 3, 1),
+    "ota_core/xr1an": (2.85, 3, 1),
+    "ota_core/xr1bn": (2.85, 3, 1),
+    "ota_core/xm2p": (768, 2, 64),
+    "ota_core/xm2n": (768, 2, 64),
+    "mrgc_n/xm0": (24, 0.5, 8),
     "mrgc_n/xmbt": (32, 1, 4),
-    "mrgc_n/xm2": (16, 2, 4),
-    "mrgc_n/xm2r": (16, 2, 4),
+    "mrgc_n/xm2": (8, 1, 2),
+    "mrgc_n/xm2r": (8, 1, 2),
     "mrgc_n/xmld": (6, 3, 4),
     "mrgc_n/xmlo": (6, 3, 4),
-    "mrgc_n/xcc": (9, 9),
-    "mrgc_n/xm3": (2.5, 0.35, 1),
-    "mrgc_n/xmic": (4, 0.7, 1),
-    "mrgc_n/xmib": (16, 1, 2),
-    "mrgc_p/xm0": (24, 0.75, 4),
+    "mrgc_n/xcc": (12, 12),
+    "mrgc_n/xm3": (5, 0.35, 2),
+    "mrgc_n/xmic": (8, 0.45, 2),
+    "mrgc_n/xmib": (32, 1, 4),
+    "mrgc_p/xm0": (48, 0.75, 8),
     "mrgc_p/xmbt": (8, 2, 4),
     "mrgc_p/xm2": (8, 1, 4),
     "mrgc_p/xm2r": (8, 1, 4),
-    "mrgc_p/xmld": (16, 1, 4),
-    "mrgc_p/xmlo": (16, 1, 4),
-    "mrgc_p/xcc": (8, 8),
+    "mrgc_p/xmld": (32, 2, 8),
+    "mrgc_p/xmlo": (32, 2, 8),
+    "mrgc_p/xcc": (12, 12),
     "mrgc_p/xm3": (32, 0.5, 8),
-    "mrgc_p/xmic": (4, 0.5, 1),
-    "mrgc_p/xmib": (8, 2, 4),
+    "mrgc_p/xmic": (4.5, 0.15, 1),
+    "mrgc_p/xmib": (20, 2, 10),
     "bias_gen/xmpa": (16, 1, 2),
     "bias_gen/xmpb": (16, 1, 2),
     "bias_gen/xmn1": (10, 1, 2),
     "bias_gen/xmn2": (40, 1, 8),
-    "bias_gen/xrdeg": (0.69, 15, 1),
+    "bias_gen/xrdeg": (0.69, 21, 1),
     "bias_gen/xmsup": (0.42, 20, 1),
     "bias_gen/xmsun": (10, 1, 2),
     "bias_gen/xmsuk": (1, 1, 1),
     "bias_gen/xmncb": (40, 1, 8),
-    "bias_gen/xrcb": (0.69, 15, 1),
+    "bias_gen/xrcb": (0.69, 21, 1),
     "bias_gen/xmpcb": (80, 1, 10),
     "bias_gen/xmpc": (73.2, 1, 10),
-    "bias_gen/xmnc": (8.2, 2, 4),
+    "bias_gen/xmnc": (5.88, 0.75, 1),
+    "bias_gen/xrnc": (0.69, 15.9, 1),
+    "bias_gen/xmpd": (73.2, 1, 10),
+    "bias_gen/xmnd": (8.2, 2, 4),
     "bias_gen/xmnsb": (10, 1, 2),
-    "bias_gen/xmpsb": (40, 2, 4),
+    "bias_gen/xmpsb": (48, 2, 4),
     "bias_gen/xmpcn": (16, 1, 2),
-    "bias_gen/xrcn": (0.69, 70, 1),
+    "bias_gen/xrcn": (0.69, 97, 1),
     "bias_gen/xmncd": (4, 0.5, 1),
     "bias_gen/xmncp": (8, 2, 4),
-    "bias_gen/xrcp": (0.69, 70, 1),
+    "bias_gen/xrcp": (0.69, 97, 1),
     "bias_gen/xmpcd": (4, 0.7, 1),
     "bias_gen/xmpt": (4, 1, 1),
-    "bias_gen/xmpr": (9.7, 0.5, 1),
+    "bias_gen/xmpr": (3.7, 0.5, 1),
     "bias_gen/xmnr": (2, 2, 1),
     "bias_gen/xrt": (0.69, 28, 11),
     "bias_gen/xrl": (0.69, 84, 34),
@@ -173,24 +180,24 @@ def tap_ring(shapes, x0, y0, x1, y1, kind, net, pin_x):
     shapes.pin(net, pin_x, y1)
 
 
-def mos(kind, lvt, length, width, fingers, devices, source, body, below, above, right=(), bare=(),
-        enclosure="strip"):
-    """MOS array of one or two devices on one diffusion, sharing the source.
+def mos(kind, lvt, length, width, fingers, devices, body, below, above, right=(), bare=(), enclosure="strip"):
+    """MOS array of one or two devices on one diffusion.
 
-    fingers holds one letter a gate: A or B for the devices, d for a dummy tied to the source. below and above
-    name the bars on each side of the diffusion, nearest first, from source, drain A, drain B, gate A and gate B;
-    a drain that both devices share has one bar. Each bar ends in a pin beyond the array, on the left unless it
-    is named in right, and the lowest bar of each end lies farthest out, so stubs rising from the pins never
-    cross a bar. The stripes of the drains named in bare stay on li as far as their bar."""
+    devices maps A and B to (drain, gate, source), and fingers holds one letter a gate: A or B for the devices,
+    d for a dummy tied to the stripe beside it. below and above name the bars on each side of the diffusion,
+    nearest first, from source, source A, source B, drain A, drain B, gate A and gate B; stripes of one net
+    share one bar. Each bar ends in a pin beyond the array, on the left unless it is named in right, and the
+    lowest bar of each end lies farthest out, so stubs rising from the pins never cross a bar. The stripes of
+    the drains named in bare stay on li as far as their bar."""
     # A tap strip along the bottom must lie within 15 um of all the diffusion (LU.3), so strip-tapped fingers
     # stay at 12 um or less.
     assert enclosure != "strip" or width <= 12, width
     shapes = Shapes()
     pitch = length + SD
     total = len(fingers) * pitch + SD
-    nets = {"source": source, "drain A": devices["A"][0], "gate A": devices["A"][1]}
-    if "B" in devices:
-        nets.update({"drain B": devices["B"][0], "gate B": devices["B"][1]})
+    nets = {"source": devices["A"][2]}
+    for letter, (drain, gate, source) in devices.items():
+        nets.update({"drain " + letter: drain, "gate " + letter: gate, "source " + letter: source})
 
     # set the bars, stripe bars nearest, the nearer of two on met2 so that the farther one's stripes pass under it
     bars = {}
@@ -205,25 +212,35 @@ def mos(kind, lvt, length, width, fingers, devices, source, body, below, above, 
             edge = width if side > 0 else 0
             bars[role] = (layer, side, edge + side * offset, edge + side * (offset + 0.3))
     stripe_bar = {nets[role]: role for role in bars if not role.startswith("gate")}
+    bare = {nets[role] for role in bare}
 
-    # assign the stripe nets
-    stripes = ["source"]
-    for finger in fingers:
-        if finger == "d" or stripes[-1] != "source":
-            assert finger == "d" or stripes[-1] == "drain " + finger, fingers
-            stripes.append("source")
-        else:
-            stripes.append("drain " + finger)
+    # order the stripe nets, each finger between its own source and drain
+    stripes = None
+    first = devices[fingers.strip("d")[0]]
+    for start in (first[2], first[0]):
+        stripes = [start]
+        for finger in fingers:
+            if finger == "d":
+                stripes.append(stripes[-1])
+                continue
+            drain, _, source = devices[finger]
+            if stripes[-1] not in (drain, source):
+                stripes = None
+                break
+            stripes.append(source if stripes[-1] == drain else drain)
+        if stripes:
+            break
+    assert stripes, fingers
 
     # draw diffusion and stripes
     shapes.rect(DIFF, 0, 0, total, width)
-    for i, role in enumerate(stripes):
+    for i, net in enumerate(stripes):
         x = i * pitch + SD / 2
         _, low, _, high = shapes.cuts(LICON, x - 0.085, 0.07, x + 0.085, width - 0.07, 0.17, 0.17)
-        layer, side, near, far = bars[stripe_bar[nets[role]]]
-        if role in bare:
+        layer, side, near, far = bars[stripe_bar[net]]
+        if net in bare:
             # Keep a high-impedance drain off met1 along the finger, where it would face the source stripes.
-            assert layer == MET1, role
+            assert layer == MET1, net
             y = (near + far) / 2
             shapes.rect(LI, x - 0.1, min(low - 0.08, y - 0.085), x + 0.1, max(high + 0.08, y + 0.085))
             shapes.box(MCON, x, y, 0.17, 0.17)
@@ -235,12 +252,12 @@ def mos(kind, lvt, length, width, fingers, devices, source, body, below, above, 
         if layer == MET2:
             shapes.box(VIA1, x, near + side * 0.15, 0.15, 0.15)
 
-    # draw the gates, each dummy with a contact head under the source bar
+    # draw the gates, each dummy with a contact head under the bar of its stripes
     for k, finger in enumerate(fingers):
         x0 = k * pitch + SD
         if finger == "d":
-            layer, side, near, _ = bars[stripe_bar[source]]
-            assert abs(near - (width if side > 0 else 0)) < 0.5, "the source bar must be nearest"
+            layer, side, near, _ = bars[stripe_bar[stripes[k]]]
+            assert abs(near - (width if side > 0 else 0)) < 0.5, "the bar of a dummy's stripes must be nearest"
             x, y = x0 + length / 2, near + side * 0.15
             shapes.rect(POLY, x0, y + side * 0.2, x0 + length, width + 0.13 if side < 0 else -0.13)
             shapes.box(POLY, x, y, max(length, 0.27), 0.4)
@@ -311,7 +328,11 @@ def mos(kind, lvt, length, width, fingers, devices, source, body, below, above, 
 
 
 def pair_fingers(count):
-    """Common-centroid order of two devices, in units of two fingers that share a drain, dummies at the ends."""
+    """Common-centroid order of two devices, dummies at the ends.
+
+    Four fingers or more a device go in units of two fingers that share a stripe, two fingers as ABBA."""
+    if count == 2:
+        return "dABBAd"
     assert count % 4 == 0, count
     return "d" + "AABBBBAA" * (count // 4) + "d"
 
@@ -319,20 +340,22 @@ def pair_fingers(count):
 def device(name, kind, lvt, nets, body, enclosure="strip", below=("source", "gate A"), above=("drain A",)):
     """One device alone; nets are drain, gate, source."""
     width, length, count = SIZE[name]
-    return mos(kind, lvt, length, width / count, "A" * count, {"A": nets[:2]}, nets[2], body, below, above,
+    return mos(kind, lvt, length, width / count, "A" * count, {"A": nets}, body, below, above,
                enclosure=enclosure)
 
 
 def pair(first, second, kind, lvt, source, body, enclosure="strip", dummies=True, below=("source", "gate A"),
          above=("drain B", "drain A", "gate B"), right=(), bare=()):
-    """Two matched devices in common centroid; first and second are (name, drain, gate)."""
+    """Two matched devices in common centroid; first and second are (name, drain, gate), and source is their
+    shared net or a tuple of one net each."""
     width, length, count = SIZE[first[0]]
     assert SIZE[second[0]] == SIZE[first[0]], (first, second)
     fingers = pair_fingers(count)
     if not dummies:
         fingers = fingers[1:-1]
-    return mos(kind, lvt, length, width / count, fingers, {"A": first[1:], "B": second[1:]}, source, body,
-               below, above, right, bare, enclosure)
+    sources = source if isinstance(source, tuple) else (source, source)
+    devices = {"A": (*first[1:], sources[0]), "B": (*second[1:], sources[1])}
+    return mos(kind, lvt, length, width / count, fingers, devices, body, below, above, right, bare, enclosure)
 
 
 def mim(name, top, bottom):
@@ -359,19 +382,26 @@ def mim(name, top, bottom):
     return shapes
 
 
-def resistors(name, taps):
-    """A series chain of res_high_po, side by side and joined at alternate ends; taps maps node to net."""
+def resistors(name, taps, fold=1):
+    """A series chain of res_high_po, side by side and joined at alternate ends; taps maps node to net.
+
+    fold draws each resistor of the chain as that many equal pieces in series, so a long one keeps to the
+    height of the others; the nodes of taps count the pieces."""
     width, length, count = SIZE[name]
+    count, length = count * fold, length / fold
     head = 2.2
     height = 2 * head + length
     shapes = Shapes()
-    columns = [2 * STEP * i for i in range(count)]
+    pitch = 2 * STEP * math.ceil((width + 0.9) / (2 * STEP))
+    columns = [pitch * i for i in range(count)]
     for x in columns:
         shapes.rect(POLY, x - width / 2, 0, x + width / 2, height)
         shapes.rect(POLYRES, x - width / 2, head, x + width / 2, head + length)
+        contacts = max(1, math.floor((width - 0.16 + 0.52) / 0.71))
         for y in (head / 2, height - head / 2):
-            shapes.box(LICON, x, y, 0.19, 2.0)
-            shapes.box(LI, x, y, 0.35, 2.16)
+            for i in range(contacts):
+                shapes.box(LICON, x + 0.71 * (i - (contacts - 1) / 2), y, 0.19, 2.0)
+            shapes.box(LI, x, y, 0.71 * (contacts - 1) + 0.35, 2.16)
     for layer, margin in ((RPM, 0.3), (PSDM, 0.3), (NPC, 0.1)):
         shapes.rect(layer, -width / 2 - margin, -margin, columns[-1] + width / 2 + margin, height + margin)
 
@@ -395,49 +425,52 @@ def resistors(name, taps):
 
 
 def mrgc_n_parts(prefix, d, s, vref, vbias, vcas):
-    """The parts of one mrgc_n above and below the channel, from the centre outwards."""
+    """The parts of one mrgc_n by instance name."""
     u, c, t, m, y = (f"{prefix}.{net}" for net in "uctmy")
-    above = [device("mrgc_n/xm0", "n", True, (d, u, s), "vss")]
-    below = [
-        device("mrgc_n/xm3", "p", True, (s, t, u), u),
-        pair(("mrgc_n/xm2", t, s), ("mrgc_n/xm2r", m, vref), "p", True, c, "vdd"),
-        device("mrgc_n/xmbt", "p", True, (c, vbias, "vdd"), "vdd"),
-        device("mrgc_n/xmic", "p", True, (u, vcas, y), "vdd"),
-        device("mrgc_n/xmib", "p", True, (y, vbias, "vdd"), "vdd"),
-        pair(("mrgc_n/xmld", m, m), ("mrgc_n/xmlo", t, m), "n", True, "vss", "vss"),
-        mim("mrgc_n/xcc", t, "vss"),
-    ]
-    return above, below
+    return {
+        "xm0": device("mrgc_n/xm0", "n", True, (d, u, s), "vss"),
+        "xm3": device("mrgc_n/xm3", "p", True, (s, t, u), u),
+        "xm2": pair(("mrgc_n/xm2", t, s), ("mrgc_n/xm2r", m, vref), "p", False, c, "vdd",
+                    below=("drain A", "gate A"), above=("source", "drain B", "gate B")),
+        "xmbt": device("mrgc_n/xmbt", "p", True, (c, vbias, "vdd"), "vdd"),
+        "xmic": device("mrgc_n/xmic", "p", True, (u, vcas, y), "vdd"),
+        "xmib": device("mrgc_n/xmib", "p", True, (y, vbias, "vdd"), "vdd"),
+        "xmld": pair(("mrgc_n/xmld", m, m), ("mrgc_n/xmlo", t, m), "n", True, "vss", "vss"),
+        "xcc": mim("mrgc_n/xcc", t, "vss"),
+    }
 
 
 def mrgc_p_parts(prefix, d, s, vref, vbias, vcas):
+    """The parts of one mrgc_p by instance name."""
     u, c, t, m, y = (f"{prefix}.{net}" for net in "uctmy")
-    above = [
-        device("mrgc_p/xm3", "n", True, (s, t, u), u, enclosure="isolated"),
-        pair(("mrgc_p/xm2", t, s), ("mrgc_p/xm2r", m, vref), "n", False, c, "vss"),
-        device("mrgc_p/xmic", "n", False, (u, vcas, y), "vss"),
-        device("mrgc_p/xmib", "n", False, (y, vbias, "vss"), "vss"),
-        device("mrgc_p/xmbt", "n", False, (c, vbias, "vss"), "vss"),
-    ]
-    below = [
-        device("mrgc_p/xm0", "p", True, (d, u, s), "vdd"),
-        mim("mrgc_p/xcc", t, "vdd"),
-        pair(("mrgc_p/xmld", m, m), ("mrgc_p/xmlo", t, m), "p", True, "vdd", "vdd"),
-    ]
-    return above, below
+    return {
+        "xm0": device("mrgc_p/xm0", "p", True, (d, u, s), "vdd"),
+        "xm3": device("mrgc_p/xm3", "n", True, (s, t, u), u, enclosure="isolated"),
+        "xm2": pair(("mrgc_p/xm2", t, s), ("mrgc_p/xm2r", m, vref), "n", False, c, "vss"),
+        "xmbt": device("mrgc_p/xmbt", "n", False, (c, vbias, "vss"), "vss"),
+        "xmic": device("mrgc_p/xmic", "n", False, (u, vcas, y), "vss"),
+        "xmib": device("mrgc_p/xmib", "n", False, (y, vbias, "vss"), "vss"),
+        "xmld": pair(("mrgc_p/xmld", m, m), ("mrgc_p/xmlo", t, m), "p", True, "vdd", "vdd"),
+        "xcc": mim("mrgc_p/xcc", t, "vdd"),
+    }
 
 
 def half(side):
     """The groups of one half, each as (above, below) from the centre outwards: the fold node's parts, then the
     source node's."""
     fold, source, out = f"fold{side}", f"src{side}", f"out{side}"
-    cascode_above, cascode_below = mrgc_n_parts(f"xcn{side}", out, fold, "vref_n", "vbp", "vcas_p")
+    cascode = mrgc_n_parts(f"xcn{side}", out, fold, "vref_n", "vbp", "vcas_p")
     sinks = pair((f"ota_core/xm1a{side}", fold, "vcbias"), (f"ota_core/xm1b{side}", fold, "cmfb"), "n", False,
-                 "vss", "vss", below=("drain A", "gate A"), above=("source", "gate B"), bare=("drain A", "drain B"))
-    follower_above, follower_below = mrgc_p_parts(f"xcp{side}", out, source, "vref_p", "vcbias", "vcas_n")
+                 (f"sa{side}", f"sb{side}"), "vss", below=("drain A", "gate A"),
+                 above=("source A", "source B", "gate B"), right=("source A", "source B"), bare=("drain A",))
+    degeneration = [resistors(f"ota_core/xr1{letter}{side}", {0: "vss", 1: f"s{letter}{side}"}) for letter in "ab"]
+    follower = mrgc_p_parts(f"xcp{side}", out, source, "vref_p", "vbn", "vcas_n")
     current = device(f"ota_core/xm2{side}", "p", True, (source, "vbs", "vdd"), "vdd")
-    return [(cascode_above + [sinks], cascode_below),
-            (follower_above, follower_below[:1] + [current] + follower_below[1:])]
+    fold_above = [cascode["xm0"], sinks, *degeneration, cascode["xmbt"], cascode["xcc"]]
+    fold_below = [cascode[name] for name in ("xm3", "xm2", "xmic", "xmib", "xmld")]
+    source_above = [current, follower["xcc"]]
+    source_below = [follower[name] for name in ("xm0", "xm2", "xm3", "xmbt", "xmic", "xmib", "xmld")]
+    return [(fold_above, fold_below), (source_above, source_below)]
 
 
 def floorplan():
@@ -448,11 +481,11 @@ def floorplan():
     half; the groups of the two halves are mirror images."""
     core, deg, kick, tailr = "xbias.core", "xbias.deg", "xbias.kick", "xbias.tailr"
     diode_n, diode_p = "xbias.cnd", "xbias.cpd"
-    feed, feed_deg = "xbias.vbc", "xbias.degc"
+    feed, feed_deg, replica = "xbias.vbc", "xbias.degc", "xbias.scb"
     span = [
         resistors("bias_gen/xrl", {0: "vss", 5: "vref_n", 17: "vocm", 29: "vref_p", 34: "vdd"}),
-        resistors("bias_gen/xrcn", {0: "vcas_n", 1: diode_n}),
-        resistors("bias_gen/xrcp", {0: "vcas_p", 1: diode_p}),
+        resistors("bias_gen/xrcn", {0: "vcas_n", 2: diode_n}, fold=2),
+        resistors("bias_gen/xrcp", {0: "vcas_p", 2: diode_p}, fold=2),
     ]
     bias_above = [
         device("bias_gen/xmn1", "n", True, (core, core, "vss"), "vss"),
@@ -460,22 +493,25 @@ def floorplan():
         device("bias_gen/xmsun", "n", True, (kick, core, "vss"), "vss"),
         device("bias_gen/xmsuk", "n", False, ("vbp", kick, "vss"), "vss"),
         device("bias_gen/xmncb", "n", True, (feed, core, feed_deg), "vss"),
-        device("bias_gen/xmnc", "n", False, ("vcbias", "vcbias", "vss"), "vss"),
-        device("bias_gen/xmnr", "n", False, ("vcmi", "vcbias", "vss"), "vss"),
+        device("bias_gen/xmnc", "n", False, ("vcbias", "vcbias", replica), "vss"),
+        device("bias_gen/xmnd", "n", False, ("vbn", "vbn", "vss"), "vss"),
+        device("bias_gen/xmnr", "n", False, ("vcmi", "vbn", "vss"), "vss"),
         device("bias_gen/xmncd", "n", False, (diode_n, diode_n, "vss"), "vss"),
-        device("bias_gen/xmncp", "n", False, ("vcas_p", "vcbias", "vss"), "vss"),
+        device("bias_gen/xmncp", "n", False, ("vcas_p", "vbn", "vss"), "vss"),
         device("bias_gen/xmnsb", "n", True, ("vbs", core, "vss"), "vss"),
         device("bias_gen/xmsup", "p", True, (kick, "vss", "vdd"), "vdd"),
-    ]
-    bias_below = [
         resistors("bias_gen/xrdeg", {0: deg, 1: "vss"}),
         resistors("bias_gen/xrcb", {0: feed_deg, 1: "vss"}),
+        resistors("bias_gen/xrnc", {0: replica, 1: "vss"}),
+    ]
+    bias_below = [
         resistors("bias_gen/xrt", {0: "vdd", 5: tailr, 11: "vss"}),
         mim("bias_gen/xcvcmi", "vcmi", "vss"),
         device("bias_gen/xmpa", "p", True, ("vbp", "vbp", "vdd"), "vdd"),
         device("bias_gen/xmpb", "p", True, (core, "vbp", "vdd"), "vdd"),
         device("bias_gen/xmpcb", "p", True, (feed, feed, "vdd"), "vdd"),
         device("bias_gen/xmpc", "p", True, ("vcbias", feed, "vdd"), "vdd"),
+        device("bias_gen/xmpd", "p", True, ("vbn", feed, "vdd"), "vdd"),
         device("bias_gen/xmpt", "p", True, (tailr, "vbp", "vdd"), "vdd"),
         device("bias_gen/xmpr", "p", True, ("vcmi", "vcmi", tailr), tailr),
         device("bias_gen/xmpcn", "p", True, ("vcas_n", "vbp", "vdd"), "vdd"),
