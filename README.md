@@ -158,33 +158,41 @@ instances.
 ## Layout
 
 The OTA core (`ota_core` with its two `mrgc_n`, two `mrgc_p` and `bias_gen`) is drawn by
-`layout/ota_core.py`, and `make layout` writes `build/gds/ota_core.gds`. The devices are
-placed in two rows that face a channel of met3 tracks. The two halves of the amplifier
-are mirror images about the centre line. The left half holds every device of foldp, srcp
-and outp (xcnp, xcpp, xm1ap, xm1bp and xm2p), and the right half those of foldn, srcn and
-outn. Only the input pair, whose array straddles the centre line, and the tail device
-across the channel from it carry nets of both halves. Each half has two groups, and a
-group starts at the same distance from the centre in both rows.
+`layout/ota_core.py`, and `make layout` writes `build/gds/ota_core.gds`. The core is
+1007.4 um wide and 89.0 um high (89,663 um2). The devices are placed in two rows that face
+a channel of met3 tracks. The two halves of the amplifier are mirror images about the
+centre line. The left half holds every device of foldp, srcp and outp (xcnp, xcpp, xm1ap,
+xm1bp, xr1ap, xr1bp and xm2p), and the right half those of foldn, srcn and outn. Only the
+input pair, whose array straddles the centre line, and the tail device across the channel
+from it carry nets of both halves. Each half has two groups, and a group starts at the
+same distance from the centre in both rows.
 
 | Group | Above the channel | Below the channel |
 |---|---|---|
 | Centre | Tail xmtail | Input pair xminp, xminn |
-| Fold node | Cascode xm0 of the `mrgc_n`, sinks xm1a and xm1b | Booster, follower, load pair and MIM of the `mrgc_n` |
-| Source node | Booster, follower and follower sink of the `mrgc_p` | Cascode xm0 of the `mrgc_p`, source xm2, load pair and MIM of the `mrgc_p` |
+| Fold node | Cascode xm0 of the `mrgc_n`, sinks xm1a and xm1b, their resistors xr1a and xr1b, booster tail xmbt and MIM of the `mrgc_n` | Follower, booster pair, follower source (xmic, xmib) and load pair of the `mrgc_n` |
+| Source node | Source xm2 and MIM of the `mrgc_p` | Cascode xm0, booster pair, follower, booster tail, follower source and load pair of the `mrgc_p` |
 
-The bias generator continues both rows at the left end, and five of its decoupling
-capacitors stand at the right end. The reference ladder, whose resistors are 84 um long,
-and the two 70 um resistors of the cascode gate lines stand left of both rows and set the
-height of the core.
+The 64-finger source arrays are the longest items, so they stand above the channel and
+the rest of the `mrgc_p` below it, which gives both rows of that group about the same
+length. The bias generator continues both rows at the left end, with most of its NMOS
+devices and the resistors at their sources above the channel, and its PMOS devices, the
+tail replica divider and the vcmi capacitor below. Five of its decoupling capacitors
+stand at the right end. The reference ladder, whose resistors are 84 um long, and the two
+97 um resistors of the cascode gate lines stand left of both rows, and the ladder sets
+the height of the core. Each 97 um resistor is drawn as two 48.5 um pieces in series,
+which LVS merges back into one.
 
-Every device of a group faces the centre line with its pins at its inner end, so the pins
-of one fold or source node lie within 20 um of each other. Each pin rises on its own met2
-stub to its net's track, and a track reaches only across its own net's pins. The fold and
+Every device of a group faces the centre line with its pins at its inner end. The pins of
+a fold node lie within 48 um of each other, the input pair's drain included, and those of
+a source node within 46 um. The sinks' own sources are the exception, since they leave at
+the outer end of their array, next to their resistors. Each pin rises on its own met2 stub
+to its net's track, and a track reaches only across its own net's pins. The fold and
 source nodes therefore cross the channel as short vertical jogs, while the bias lines
-(vbp, vbs, vcbias, vref_n, vref_p, vcas_n, vcas_p) and the supplies run its length. Each output
-runs about 135 um within its own half, from the `mrgc_n` cascode near the centre to the
-`mrgc_p` cascode, because the output is loaded by picofarads and its wiring matters far
-less than that of the fold node.
+(vbp, vbs, vbn, vcbias, vref_n, vref_p, vcas_n, vcas_p) and the supplies run its length.
+Each output runs about 107 um within its own half, from the `mrgc_n` cascode near the
+centre to the `mrgc_p` cascode, because the output is loaded by picofarads and its wiring
+matters far less than that of the fold node.
 The two output tracks lie at the bottom of the channel between the vdd and vss tracks. Beside a
 bias line they would feed their common mode back into the core, most of all through
 vcas_n, which has no decoupling capacitor. Of the other nets, those with more pins below
@@ -194,17 +202,27 @@ the lower row on even ones, which keeps them apart in the channel.
 
 ![OTA core layout](doc/figures/ota_core_layout.png)
 
-The picture is made by `$PYTHON_EXE layout/render.py build/gds/ota_core.gds
-doc/figures/ota_core_layout.png`.
+The picture shows the drawn layout at commit 73781fc. It is made from `build/gds/ota_core.gds`
+by `$PYTHON_EXE layout/render.py build/gds/ota_core.gds doc/figures/ota_core_layout.png`.
 
 | Matched group | Arrangement |
 |---|---|
 | Input pair xminp, xminn | One diffusion on the centre line, 16 fingers each in common centroid (ABBA in two-finger units), dummies at both ends, n-tap guard ring on the tail in the pair's own n-well. The foldn drains leave on the channel side to the right and the foldp drains on the far side to the left, so the two fold nodes never run side by side |
-| Sinks xm1ap, xm1bp and xm1an, xm1bn | One common-centroid array for each fold node, the two mirrored about the centre line. The vcbias gate bar lies on one side of the array and the cmfb gate bar on the other |
-| Sources xm2p, xm2n | One array each, 12 fingers, mirrored about the centre line beside the cascode of their own `mrgc_p` |
-| Booster pairs and their mirror loads | One common-centroid array each, 4 fingers a device |
+| Sinks xm1ap, xm1bp and xm1an, xm1bn | One common-centroid array for each fold node, 16 fingers each (ABBA in two-finger units), dummies at both ends, the two arrays mirrored about the centre line. The two fingers of a unit share their source stripe, and the fold node takes the stripes between units, so each sink keeps its own source (sap, sbp, san, sbn) on its own bar. The vcbias gate bar lies on one side of the array and the cmfb gate bar on the other |
+| Degeneration resistors xr1ap, xr1bp and xr1an, xr1bn | res_high_po 2.85 um by 3 um with four contacts at each head, side by side at the outer end of their own sink array, mirrored about the centre line |
+| Sources xm2p, xm2n | One array each, 64 fingers, mirrored about the centre line at the start of the source-node group |
+| `mrgc_n` booster pair xm2, xm2r | ABBA in single fingers, with the t drain of xm2 at both ends and the m drain of xm2r in the middle, dummies at both ends |
+| Other booster pairs and the mirror loads | One common-centroid array each, ABBA in two-finger units, 4 or 8 fingers a device |
 | MRGCs | The devices of xcnp and xcpp are mirrored about the centre line onto those of xcnn and xcpn |
 | `mrgc_p` follower xm3 | p-tap ring on u in deep n-well, with an n-well ring on vdd over the deep n-well edge |
+
+A dummy has its gate and both stripes on the net of the stripe beside it. That is the
+shared source in most arrays, but the fold node in the sinks and t in the `mrgc_n`
+booster pair. The
+sinks and the two-finger booster pair end in drain stripes, and a dummy on a rail there
+would add a device from the drain to that rail. The deep n-well of each `mrgc_p` follower
+must keep 4.5 um from every other n-well (nwell.7), so the follower stands between the
+NMOS booster pair and booster tail rather than beside the PMOS cascode.
 
 Every PMOS has its own n-well, so the wells of the input pair (tail), the `mrgc_n`
 follower (u) and the vcmi replica (tailr) are on their sources, and every device has a
@@ -214,43 +232,42 @@ that all of its diffusion lies within 15 um of a tap (LU.3). The drain stripes o
 input pair and the sinks stay on li as far as their bar, which keeps the fold nodes off
 the met1 that faces the source stripes along each finger.
 Device sizes are kept in the `SIZE` table at the top of the script, so when a netlist
-size changes you change that table alone. The estimated wire loads are gone from the
-four drawn netlists, because the extraction now carries the wiring.
+size changes you change that table alone. A new device or net also needs its place in
+the parts lists below the table. The estimated wire loads are gone from the four drawn
+netlists, because the extraction now carries the wiring.
 
 | Check | Result | Run time |
 |---|---|---|
-| Magic DRC (full rules) and KLayout DRC | no violation | 13 to 18 s |
-| LVS (Magic and netgen) | 95 devices (parallel fingers merged), 49 nets and 10 ports match | 4 to 6 s |
-| Extraction | 2,791 fF of wiring | 3 to 5 s |
-| Layout fault (crossed input-pair drains) | caught by LVS | 6 to 7 s |
+| Magic DRC (full rules) and KLayout DRC | no violation | 9 to 13 s |
+| LVS (Magic and netgen) | 102 devices (parallel fingers merged), 55 nets and 10 ports match | 5 s |
+| Extraction | 4,190 fF of wiring | 5 s |
+| Layout fault (crossed input-pair drains) | caught by LVS | 6 s |
 
-The wiring of a net below is the sum of the extracted capacitors on it. No net of one half
-couples more than 0.2 fF to a net of the other half.
+The wiring of a net below is the sum of the extracted capacitors on it. Apart from the
+input pair's own gate-to-drain coupling, no net of one half couples more than 0.2 fF to a
+net of the other half.
 
 | Net | Wiring (each side) | Largest coupling to another signal net |
 |---|---|---|
-| foldp, foldn | 63 fF | 13.4 fF to tail, inside the input pair, and 5.9 fF to vcbias |
-| srcp, srcn | 44 fF | 11.0 fF to vbs, the gate line of its own source, and 6.7 fF to u of its own `mrgc_p` |
-| outp, outn | 37 fF, of which 29 fF to the supplies | 2.2 fF to its own fold node, 0.3 fF to the bias lines |
-| tail | 174 fF | 17.9 fF to inn, inside the input pair |
-| cmfb | 76 fF | 11.3 fF to vcbias and 2.9 fF to each fold node |
-| vbs | 209 fF | 56 fF to vocm and 54 fF to vbp, its neighbours in the channel |
+| foldp, foldn | 66 to 68 fF | 13 to 16 fF to tail, inside the input pair, and 5.2 fF to vcbias |
+| srcp, srcn | 128 fF | 58 fF to vbs, the gate line of its own source, and 12.5 fF to u of its own `mrgc_p` |
+| outp, outn | 36 fF, of which 24 fF to the supplies | 3.6 fF to its own source node and 3.4 fF to its own fold node, 0.6 fF to the bias lines |
+| sap, sbp, san, sbn | 18 to 19 fF | 6.1 fF from sbp and sbn to cmfb, 5.0 fF from sap and san to vcbias |
+| tail | 214 fF | 27 fF to vbp, the gate line of the tail, and 18 fF to inn, inside the input pair |
+| cmfb | 62 fF | 13.7 fF to vcbias and 6.1 fF to each sink source on cmfb |
+| vbs | 477 fF | 59 fF to vcbias, its neighbour in the channel, and 58 fF to each source node |
+| vbn | 224 fF | 66 fF to vbp, its neighbour in the channel |
 
-About 49 fF of each fold node's wiring lies inside its devices (18 fF in the input pair,
-17 fF in the sinks and 14 fF in its `mrgc_n`), mostly between the li of the drain stripes and
-their neighbours, so the channel adds about 14 fF.
-
-Figures come from `signoff run signoff/ota_core.toml` and `signoff extract
-signoff/ota_core.toml ota_core`, on the extracted layout at commit 6671662. The checks,
-the area and the vbs row were read again at commit 82b43b0 (`signoff run
-signoff/ota_core.toml --only drc,lvs,pex`), after the NMOS line got its own diode, and
-the other nets of the table did not change. The core's DC gain on its own bench below
-comes from the clean-clone CI run at commit 91f7817; it is pending because ff_hot misses
-the 85 dB limit (attempts page OTA DC gain at the hot corners).
+The checks, the area and the wiring come from `signoff run signoff/ota_core.toml` and
+`signoff extract signoff/ota_core.toml ota_core` at commit 73781fc. In that run DRC, LVS,
+extraction and the fault check passed, and the core's DC gain on its own bench below met
+the 85 dB limit at every corner. The run still ended in SIGNOFF FAIL, because `signoff/pending` lists the
+row as unmet (`ota_core:spec:ota_core_dc_gain`) and signoff fails a pending row under
+which nothing fails.
 
 | Corner | Extracted |
 |---|---|
-| tt | 93.09 dB |
-| ss_cold | 94.14 dB |
-| ss_hot | 86.95 dB |
-| ff_hot | 82.79 dB |
+| tt | 96.66 dB |
+| ss_cold | 99.93 dB |
+| ss_hot | 90.03 dB |
+| ff_hot | 89.85 dB |
