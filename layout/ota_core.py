@@ -460,6 +460,8 @@ def half(side):
     source node's."""
     fold, source, out = f"fold{side}", f"src{side}", f"out{side}"
     cascode = mrgc_n_parts(f"xcn{side}", out, fold, "vref_n", "vbp", "vcas_p")
+
+    # Lead each sink's own source out at the far end of the array, where its resistor stands.
     sinks = pair((f"ota_core/xm1a{side}", fold, "vcbias"), (f"ota_core/xm1b{side}", fold, "cmfb"), "n", False,
                  (f"sa{side}", f"sb{side}"), "vss", below=("drain A", "gate A"),
                  above=("source A", "source B", "gate B"), right=("source A", "source B"), bare=("drain A",))
@@ -469,6 +471,9 @@ def half(side):
     fold_above = [cascode["xm0"], sinks, *degeneration, cascode["xmbt"], cascode["xcc"]]
     fold_below = [cascode[name] for name in ("xm3", "xm2", "xmic", "xmib", "xmld")]
     source_above = [current, follower["xcc"]]
+
+    # Put the NMOS booster pair between the cascode and the follower, whose deep n-well must keep 4.5 um from
+    # the cascode's n-well (nwell.7).
     source_below = [follower[name] for name in ("xm0", "xm2", "xm3", "xmbt", "xmic", "xmib", "xmld")]
     return [(fold_above, fold_below), (source_above, source_below)]
 
