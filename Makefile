@@ -21,7 +21,7 @@ MODEL_RUN ?= build/signoff/lodsah/spec/model/tt
 
 CONVERGENCE_DIR ?= build/convergence/runs
 
-.PHONY: all gmid fixtures sim test pytest signoff noise-factors crossings datasheet-runs datasheet-plots datasheet-spectra datasheet-table sfdr-convergence sfdr-convergence-large schematic-runs clean layout
+.PHONY: all gmid fixtures sim test pytest signoff extracted noise-factors crossings datasheet-runs datasheet-plots datasheet-spectra datasheet-table sfdr-convergence sfdr-convergence-large schematic-runs clean layout
 
 all: gmid fixtures
 
@@ -43,6 +43,11 @@ fixtures:
 layout:
 	$(PYTHON) layout/ota_core.py --out build/gds/ota_core.gds
 
+# Magic's extraction of the drawn core, with the fingers of each device merged for the benches
+extracted: layout
+	signoff extract signoff/ota_core.toml ota_core -D merged=
+	$(PYTHON) -m lodsah.merge_fingers build/extracted/ota_core.spice --out build/extracted/ota_core_merged.spice
+
 # whole S/H at tt, SFDR and spectrum
 # make test judges the rows, so a missed row does not stop the figures and the plot here; a run that
 # left no waveform does. The old waveform goes first, so that a stale one cannot stand in for the run.
@@ -58,7 +63,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole, even when an earlier one fails
-signoff: layout
+signoff: extracted
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff
