@@ -253,7 +253,11 @@ def follower(devices, mrgc):
 
 
 def mrgc_devices(devices, mrgc):
-    """Every device that sets a term, found by its terminal nets."""
+    """Every device that sets a term, found by its terminal nets.
+
+    A dummy whose drain and source are one net carries no current and adds no conductance, so it is left out.
+    """
+    devices = [device for device in devices if not device.is_mos or device.drain != device.source]
     m3 = follower(devices, mrgc)
     cascode = netlist_find.find_some(devices, f"{mrgc.path} cascode M0", gate=mrgc.u, channel=mrgc.s)
     at_s = netlist_find.find_some(devices, f"{mrgc.path} sinks and input device at s",

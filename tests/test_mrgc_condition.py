@@ -147,3 +147,16 @@ def test_degenerated_sink_without_current_fails():
     resistors = mrgc_condition.degeneration(devices, "xcore.sdeg")
     with pytest.raises(mrgc_condition.BenchError, match="no current"):
         mrgc_condition.degenerated_conductance(values, sink, "fold", resistors)
+
+
+def test_shorted_dummies_are_left_out():
+    print("mrgc_condition: a dummy with drain and source on s adds no device at s")
+    flat = netlist_find.read_file(CASES / "netlist_find_degenerated_sink.spice")
+    ports = ["out", "fold", "inp", "vref", "vbias", "vcas", "vdd", "0"]
+    devices, _ = netlist_find.flatten(flat, "core", "xcore", ports=ports)
+    mrgc = Mrgc(path="xcore.m7", cell="mrgc_n", s="fold", t="xcore.n9", u="xcore.n7")
+    plain = mrgc_condition.mrgc_devices(devices, mrgc)
+    dummy = netlist_find.parse_text("title\nmd fold fold fold 0 sky130_fd_pr__nfet_01v8 w=2 l=0.75\n", title=True)
+    extra, _ = netlist_find.flatten(dummy)
+    with_dummy = mrgc_condition.mrgc_devices(devices + extra, mrgc)
+    assert [device.path for device in with_dummy["at_s"]] == [device.path for device in plain["at_s"]]

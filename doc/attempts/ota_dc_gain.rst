@@ -1,13 +1,12 @@
 OTA DC gain at the hot corners
 ==============================
 
-The OTA's DC gain must be at least 85 dB at every corner. With the drawn core
-extracted it reads 93.1 dB at tt, 94.1 dB at ss_cold, 86.7 dB at ss_hot and
-82.2 dB at ff_hot (``signoff run signoff/lodsah.toml`` at commit f4a05ce, bench
-``ota_ac``), so the row is still missed at ff_hot and stays in
-``signoff/pending``. The first three attempts below were made on an earlier
-topology, whose figures the analysis gives. The fourth changed the topology
-and the fifth the bias of the sources, and both are kept.
+The OTA's DC gain must be at least 85 dB at every corner. The first core read
+93.1 dB at tt, 94.1 dB at ss_cold, 86.7 dB at ss_hot and 82.2 dB at ff_hot
+with the drawn core extracted (``signoff run signoff/lodsah.toml`` at commit
+f4a05ce, bench ``ota_ac``). Five attempts on that core, recorded below, did not
+meet the row at ff_hot. The redesign of the core for its noise, the sixth
+attempt, meets it at every corner and is kept.
 
 Analysis
 --------
@@ -119,11 +118,30 @@ and ``mrgc_condition`` at ss_cold. None was kept.
    (L = 4 um) added only 0.14 dB to the core alone. None of these was kept,
    so the input pair stays at L = 0.5 um with 36 uA in each source.
 
-Best figure
------------
+Redesign
+--------
 
-The committed design is attempt 5 with the input pair at L = 0.5 um and
-36 uA in each source: 82.2 dB at ff_hot in the hold loading and 82.8 dB for the core alone (``signoff run
-signoff/ota_core.toml``, extracted core). The gain at ff_hot trades against
-the settling time at ss_cold through the source current, and against the
-common-mode loop margin through the length of the input pair, and no point of the sweep above meets all three.
+The first core's best figure was attempt 5 with the input pair at L = 0.5 um
+and 36 uA in each source: 82.2 dB at ff_hot in the hold loading and 82.8 dB for
+the core alone. Its gain at ff_hot traded against the settling time at ss_cold
+through the source current, and against the common-mode loop margin through the
+length of the input pair.
+
+6. The redesign of the core (commit bade443, drawn at commit fe5364f). The
+   ``mrgc_n`` booster pair is a standard-threshold pfet_01v8, whose larger
+   threshold keeps it out of triode at ff_hot: its margin above VDSAT is set
+   by |Vt(xm2)| - VGS(M0) + VSG(M3), not by its size, and an lvt pair kept
+   24 mV there. The booster gain gm2 r_x at ff_hot rose from 21 to 80. Every
+   OTA branch runs at a lower current density than its width was chosen for
+   (7 uA bias lines), the sources are 768 um wide and the sinks stand on
+   degeneration resistors, so each keeps at least 75 mV above VDSAT at
+   ff_hot. The ``mrgc_p`` booster loads are L = 2 um. The input pair stays at
+   L = 0.5 um, since a longer pair would add fold-node and gate capacitance,
+   which cost noise and feedback factor.
+
+   With the drawn core extracted ``ota_ac`` reads 96.7 dB at tt, 100.0 dB at
+   ss_cold, 89.9 dB at ss_hot and 89.8 dB at ff_hot, and ``ota_core_ac``
+   96.7, 100.0, 90.0 and 89.9 dB (``signoff run signoff/lodsah.toml`` at
+   commit 80b3231 and ``signoff run signoff/ota_core.toml``), 4.8 dB over the
+   limit at the worst corner. The common-mode loop keeps at least 81 deg.
+

@@ -3,60 +3,36 @@ SNR of the model
 
 The specification asks for an SNR of at least 66 dB at 1.2 Vppd at every
 corner, from the model, with the noise taken from ``.noise`` of the hold
-configuration plus kT/C and labelled an estimate. With the drawn core extracted
-the model reads 64.22 dB at tt (``signoff sim signoff/lodsah.toml model
---corner tt`` at commit 48a0b12), so the row stays in ``signoff/pending``. Three
-attempts were made, and none is kept.
+configuration plus kT/C and labelled an estimate. The first core read 64.22 dB
+at tt and 61.73 dB at ff_hot with the drawn core extracted (``signoff sim
+signoff/lodsah.toml model --corner tt`` at commit 48a0b12, and the clean-clone
+CI run at commit 91f7817). Three attempts on that core failed. A redesign of the
+core, the fourth attempt below, meets the row at every corner and is kept.
 
 Analysis
 --------
 
-At tt the hold noise on the ADC load's capacitors is 6.36e-8 V2 and the kT/C
-noise of the sampling capacitors 6.84e-9 V2, against 4.52e-8 V2 in all for
-66 dB. The OTA core makes 95 % of the hold noise, and 93 % of it is channel
-thermal noise, so flicker noise and the poly resistors do not matter. The
-shares below come from the device contributions of a ``.noise`` run of the
-model bench's hold deck, grouped by the gate and drain nets of the extracted
-devices (hand run of the deck of the tt run above, with the noise spectrum
-written out).
+At ff_hot the first core's hold noise on the ADC load's capacitors was
+1.14e-7 V2 and the kT/C noise of the sampling capacitors 1.06e-8 V2, against
+4.52e-8 V2 in all for 66 dB. The OTA core made 95 % of the hold noise, nearly
+all of it channel thermal noise. Grouped by drain net, the way the ``model``
+bench prints them, the NMOS sinks on the fold nodes made 29.3 % and the MRGCs
+45.8 % at ff_hot, and 36.0 % and 39.7 % at tt (Behavioural model page, commit
+cef468e, extracted core). An earlier grouping by gate net counted the
+``mrgc_p`` follower sinks, which share the sinks' gate line, as sinks, and so
+read the sinks at 39.6 % and the MRGCs at about 27 %.
 
-.. list-table:: Hold noise at tt by device group, extracted core
-   :header-rows: 1
+The kit's channel-noise factor S_id/(4kT gm), from single-device ``.noise``
+decks at each device's own operating point (``make noise-factors``), is 2.0 at
+tt and 2.2 at ff_hot for the nfet_01v8 sinks, and 0.72 and 0.89 for the lvt
+PMOS input pair. A textbook factor of 2/3 for every device is what gave the
+plan's noise excess of 1.8. With the kit's factors the first core's sinks
+alone weighed about five times its pair.
 
-   * - Devices
-     - Share
-   * - NMOS sinks (gates on vcbias and cmfb)
-     - 39.6 %
-   * - MRGC boosters, followers and follower sources
-     - about 27 %
-   * - PMOS sources (gates on vbs)
-     - 6.7 %
-   * - Input pair
-     - 7.1 %
-   * - Tail and other vbp-gated devices
-     - 4.5 %
-
-Grouped by gate net, the ``mrgc_p`` follower sinks (the sinks' finger shape,
-gates on vcbias) count as sinks, so this table reads the sinks high and the
-MRGCs low. The ``model`` bench now prints the shares by drain net itself: at
-tt the NMOS sinks on the fold nodes make 36.0 % and the MRGCs 39.7 %
-(Behavioural model page, commit cef468e, extracted core).
-
-Per unit of transconductance, a sink finger puts 3.3 times the noise power of
-an input-pair finger on the output. A sink finger carries 2.25 uA at a gm of
-29.5 uS, a pair finger 3.29 uA at 49.5 uS, and their output noise densities at
-10 MHz are 1.53 and 1.10 nV/sqrt(Hz). Both device kinds use the kit's
-holistic thermal noise model (tnoimod = 1), and why the sinks make so much
-more noise for their transconductance was not traced further. The OTA makes
-about 13 times the noise of its input pair alone, a noise excess X of about 9
-against the architecture's budget of 1.8.
-
-The output noise density lies between 18 and 21 nV/sqrt(Hz) from 1 to 30 MHz, peaks at
-21 nV/sqrt(Hz) near 63 MHz and falls above 200 MHz. Three quarters of the
-noise power lies between 30 and 250 MHz. A single-pole loop gives a noise
-power of kT X / (beta C_L), independent of the OTA's transconductance, so
-only a lower noise excess X, a larger feedback factor beta or a larger load
-C_L helps.
+A single-pole loop gives a hold noise of kT X / (beta C_L), independent of the
+OTA's transconductance. Scaling the load and every branch by 3 divides it by
+3, to 3.8e-8 V2 at ff_hot, which with the kT/C noise gives 65.7 dB, so the
+noise excess X had to fall as well as C_L rise.
 
 Attempts
 --------
@@ -83,17 +59,39 @@ tt --schematic``); the third ran with the extracted core.
    (2.35 dB) and the SNR rose to 66.29 dB at tt, but ``settling`` at
    ss_cold took 81.69 ns against at most 80 ns (extracted core). Not kept.
 
-Each attempt is a commit: the first two on the netlists of commit f311cc4 and
-the third with its output capacitors, 680dba2, 8a751a5 and fb9d939 in
-order, each run with the model bench of commit 48a0b12.
+4. A redesign of the core, kept. Each sink stands on a 485 ohm res_high_po
+   resistor (gm R near 1), which halves its noise current for the same drain
+   voltage. Each output carries a 5 pF MIM load, and the OTA's branches carry
+   three times their first currents at a lower current density (102 uA in each
+   half of the pair, 131 uA in each source, from 7 uA bias lines). The
+   ``mrgc_n`` follower current rose by a quarter and the ``mrgc_p`` one by
+   two and a half, which lowers the noise voltage that the followers put on
+   the cascode gates, and the input pair, the sinks and the booster inputs
+   were kept small, since that voltage reaches the output through the
+   fold-node capacitance (Design failures page, Scaling the OTA did not scale
+   its noise). The first-order noise excess with the kit's factors is 6.7 at
+   tt and 5.9 at ff_hot, with its terms beside the devices in
+   ``netlist/ota_core.spice``. The supply current is 0.61 mA at tt.
+
+   With the drawn core extracted the model reads 69.27 dB at tt, 71.22 dB at
+   ss_cold, 68.37 dB at ss_hot and 66.95 dB at ff_hot (``signoff run
+   signoff/lodsah.toml`` at commit 80b3231), against 69.29, 71.25, 68.38 and
+   66.96 dB on the schematic (``signoff sim signoff/lodsah.toml model --corner
+   CORNER --schematic`` on the netlists of commit bade443). At ff_hot the hold noise is 2.71e-8 V2, of which
+   the ADC track switches, which belong to the ADC-load fixture, make 30 %,
+   the degenerated sinks 13 % and their resistors 6 %, the sources 10 % and
+   the input pair 8 %. The bench's 1 Gohm hold paths on the top plates add
+   2.4 %.
+
+The first three attempts are commits on the netlists of commit f311cc4, the
+third with its output capacitors, 680dba2, 8a751a5 and fb9d939 in order, each
+run with the model bench of commit 48a0b12. The fourth is commit bade443 with
+the layout of commit fe5364f.
 
 What is left
 ------------
 
-The third attempt shows the way: a larger load with proportionally more OTA
-current keeps the bandwidth and the settling, and lowers the noise by the
-same factor. The supply current is 0.346 mA against at most 2 mA. At ff_hot
-the earlier design's SNR lay 2.5 dB under its tt figure, so the whole
-sample-and-hold needs about 5 dB less noise, which is about three times the
-load and the current of every OTA branch, with the MRGCs, the CMFB and the
-drawn core scaled to match. That is a redesign of the core and was not done.
+The row is met with 0.95 dB to spare at ff_hot, against the architecture's
+design target of 1 dB. The ADC track switches' own kT/C noise on the 1 pF
+load, about 8e-9 V2 at ff_hot, is a floor that no change of the sample-and-hold
+lowers.
