@@ -102,11 +102,17 @@ def test_results_by_mode():
         ("differential", 2.0), ("common", 1.5)]
 
 
-def test_degenerated_sink_resistance():
-    print("mrgc_condition: a sink over 500 ohm with gm 1 mS and r_o 50 kohm at s")
+@pytest.fixture(scope="module")
+def degenerated():
     flat = netlist_find.read_file(CASES / "netlist_find_degenerated_sink.spice")
     ports = ["out", "fold", "inp", "vref", "vbias", "vcas", "vdd", "0"]
     devices, _ = netlist_find.flatten(flat, "core", "xcore", ports=ports)
+    return devices
+
+
+def test_degenerated_sink_resistance(degenerated):
+    print("mrgc_condition: a sink over 500 ohm with gm 1 mS and r_o 50 kohm at s")
+    devices = degenerated
     mrgc = Mrgc(path="xcore.m7", cell="mrgc_n", s="fold", t="xcore.n9", u="xcore.n7")
     terms = mrgc_condition.mrgc_devices(devices, mrgc)
     assert list(terms["degenerated"]) == ["xcore.m0"]
@@ -137,10 +143,8 @@ def test_degenerated_sink_resistance():
     assert figures["differential"]["ro1_kohm"] != pytest.approx(1 / (1 / (5e4 * 2 + 1000) + 3e-6) / 1e3)
 
 
-def test_degenerated_sink_without_current_fails():
-    flat = netlist_find.read_file(CASES / "netlist_find_degenerated_sink.spice")
-    ports = ["out", "fold", "inp", "vref", "vbias", "vcas", "vdd", "0"]
-    devices, _ = netlist_find.flatten(flat, "core", "xcore", ports=ports)
+def test_degenerated_sink_without_current_fails(degenerated):
+    devices = degenerated
     sink = netlist_find.find_one(devices, "sink", gate="vbias", channel="fold")
     values = {"v(fold)": 0.25, "v(xcore.sdeg)": 0.05, "0": 0.0,
               sink.vector("gds"): 2e-5, sink.vector("gm"): 1e-3, sink.vector("gmbs"): 0.0, sink.vector("id"): 0.0}
@@ -149,11 +153,9 @@ def test_degenerated_sink_without_current_fails():
         mrgc_condition.degenerated_conductance(values, sink, "fold", resistors)
 
 
-def test_shorted_dummies_are_left_out():
+def test_shorted_dummies_are_left_out(degenerated):
     print("mrgc_condition: a dummy with drain and source on s adds no device at s")
-    flat = netlist_find.read_file(CASES / "netlist_find_degenerated_sink.spice")
-    ports = ["out", "fold", "inp", "vref", "vbias", "vcas", "vdd", "0"]
-    devices, _ = netlist_find.flatten(flat, "core", "xcore", ports=ports)
+    devices = degenerated
     mrgc = Mrgc(path="xcore.m7", cell="mrgc_n", s="fold", t="xcore.n9", u="xcore.n7")
     plain = mrgc_condition.mrgc_devices(devices, mrgc)
     dummy = netlist_find.parse_text("title\nmd fold fold fold 0 sky130_fd_pr__nfet_01v8 w=2 l=0.75\n", title=True)
