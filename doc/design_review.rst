@@ -5,11 +5,11 @@ The plan was reviewed before design work by reviewers who saw only the
 requirements and the plan, and a second reading of the plan and the
 specification added three cases (R2-1 to R2-3), a review of the landed
 design added DR-15 to DR-22, and a review of the drawn core and the model
-added DR-23 to DR-29, whose rows are added here as each is worked on. Each
-row gives the failing case, its severity,
-the fix and the testbench or run that covers it. For DR-15 to DR-22 the status
-column gives what ``signoff run signoff/lodsah.toml`` showed with the drawn
-core extracted, at tt, ss_cold, ss_hot and ff_hot; the earlier rows keep the
+added DR-23 to DR-29. Each row gives the failing case, its severity, the fix
+and the testbench or run that covers it. For DR-15 to DR-29 the status column
+gives what ``signoff run signoff/lodsah.toml`` showed with the drawn core
+extracted, at tt, ss_cold, ss_hot and ff_hot, at commit 80b3231 unless it names
+another run (the MRGC condition at commit 0be12d2); the earlier rows keep the
 status of the schematic runs (``signoff sim signoff/lodsah.toml BENCH
 --corner CORNER``) unless they say otherwise. A row that is still open is
 also listed in ``signoff/pending``.
@@ -78,12 +78,11 @@ also listed in ``signoff/pending``.
      - Input pair at gm/ID 15 to 20, sinks and sources at gm/ID 10 or less.
      - ``model`` SNR at every corner, with each device's share of ``.noise``
        in the hold configuration.
-     - Not met after three recorded attempts (SNR of the model). The model
-       reads 64.22 dB at tt (``model``, commit 48a0b12). The OTA core makes
-       95 % of the hold noise, about 13 times the noise of its input pair
-       alone, and its sinks (40 %) and MRGCs (27 %) outweigh the pair (7 %). A
-       1 pF load on each output reached 66.29 dB at tt but slowed settling past
-       its limit.
+     - Met by the redesign of DR-23 rather than by the plan's X of 1.8, which
+       assumed a channel-noise factor of 2/3 for every device. With the kit's
+       factors the noise excess is 6.7 at tt and 5.9 at ff_hot (terms beside
+       the devices in ``netlist/ota_core.spice``), and the model reads at
+       least 66.95 dB (ff_hot, SNR of the model page).
    * - DR-7
      - The MRGC ratio rho falls about as 1/T towards the cold corner, so a
        design for an improvement of 5 at tt fails the condition at ss_cold.
@@ -91,7 +90,7 @@ also listed in ``signoff/pending``.
      - rho at least 1.1 at the coldest corner, ``mrgc_p`` follower in an
        isolated p-well on u, stretch row printed met or not.
      - ``mrgc_condition`` at every corner.
-     - Met. rho is at least 1.98 at ss_cold (``mrgc_condition``, clean-clone CI run at commit 91f7817). The stretch row reads 0.91 at tt.
+     - Met. rho is at least 1.42 at ss_cold (``mrgc_condition``). The stretch row reads 1.21 at tt.
    * - DR-8
      - One ``started`` figure for two ramps lets a slow-ramp failure pass,
        and the CMFB start with uncharged capacitors is not covered.
@@ -174,9 +173,8 @@ also listed in ``signoff/pending``.
        hold.
      - ``ota_ac`` and ``ota_core_ac`` at every corner; ``mrgc_condition``
        with the table in ``doc/mrgc_condition.rst``.
-     - Open. 93.1 dB at tt, 94.1 dB at ss_cold, 86.7 dB at ss_hot and
-       82.6 dB at ff_hot on the extracted core (``signoff run`` in the
-       clean-clone CI run at commit 91f7817), five attempts recorded.
+     - Met by the redesign of DR-26: 96.7 dB at tt, 100.1 dB at ss_cold,
+       89.9 dB at ss_hot and 89.8 dB at ff_hot (``ota_ac``).
    * - DR-16
      - In the sample state the ``mrgc_n`` cascodes showed a negative
        common-mode output resistance, since the tail degenerates the input
@@ -185,9 +183,9 @@ also listed in ``signoff/pending``.
      - rho is sized for the larger, common-mode r_o1.
      - ``mrgc_condition`` prints rho, the follower gain and the
        improvement for both modes of every MRGC at every corner.
-     - Met. The smallest rho is 1.98 (ss_cold, extracted core, clean-clone CI run at commit 91f7817), well above the follower gain of at most 0.99, so
-       every improvement, and with it the common-mode output resistance,
-       is positive.
+     - Met. The smallest rho is 1.42 (``mrgc_n``, common mode, ss_cold), above
+       the follower gain of at most 0.99, so every improvement, and with it
+       the common-mode output resistance, is positive.
    * - DR-17
      - As phi2 fell both outputs dropped together, and 10 ns into the next
        hold the common mode was still about 120 mV low.
@@ -198,14 +196,12 @@ also listed in ``signoff/pending``.
      - ``sfdr`` prints the lowest and highest output over the run
        (``output_rail_margin``) and the common mode 15 ns into each hold
        (``hold_common_mode``), own rows at every corner.
-     - Open after three recorded attempts (Hold common mode). The outputs
-       stay at least 0.42 V from the rails, but the common mode 15 ns into the
-       hold reads 103.4 mV from VDD/2 at tt against 20 mV (``sfdr``,
-       clean-clone CI run at commit 91f7817). Returning the switches' boot charge through a 63 fF capacitor
-       from each output to phi2s, with a faster hold-phase CMFB, brought it to
-       49.0 mV; the rest is the rising output slewing on the 36 uA source
-       current and the ``mrgc_n`` booster recovering after the slew, both
-       inside the OTA core.
+     - Met on the redesigned core, where the 5 pF output loads dilute the
+       switches' boot charge and each output branch carries more than its half
+       of the pair, so the NMOS cascodes stay on through the slew. The common
+       mode 15 ns into the hold reads 10.6 mV at worst (ss_cold) against
+       20 mV, and the outputs stay at least 0.49 V from the rails. The three
+       attempts on the first core are recorded under Hold common mode.
    * - DR-18
      - ``settling`` read its final value at 194 ns, inside the window it
        judges, so a slow doublet tail partly counted as final value.
@@ -216,29 +212,27 @@ also listed in ``signoff/pending``.
      - ``settling`` prints the final value's source and its difference
        from the 194 ns value (``final_difference_uv``) for each polarity;
        pytest feeds steps with a slow tail.
-     - Met. The 194 ns values lie -6.1 and +1.3 uV from the held values at
-       tt (settling 43.66 ns), and -14.0 and +0.9 uV at ss_cold (67.63 ns).
+     - Met. Settling takes 67.8 ns at worst (ss_cold) and 49.9 ns at tt, and
+       the bench prints each 194 ns value's difference from the held value.
    * - DR-19
      - ``supply_current_ma`` read the bench supply, which also fed the
        ADC-load switches.
      - minor
      - The ADC-load fixture has its own supply source, ``vdd_load``.
      - ``sfdr`` reads the IP's own vdd.
-     - Met. 0.32 mA at tt.
+     - Met. 0.61 mA at tt.
    * - DR-20
      - The transistor SFDR at tt sits a few dB above a numerical floor.
      - serious
      - Show the figure converged and give the model the OTA's static
        transfer curve.
      - A recorded convergence run and ``model_check``.
-     - Converged at the judged amplitude, agreement not met. At 1.2 Vppd
-       halving reltol and the time step moves the tt figure by 2.47 dB, so
-       that figure sits on the simulator's floor; at 2.2 Vppd it moves by
-       0.44 dB (SFDR convergence at tt, commit bfdd5ae), and ``model_check``
-       judges there. The model has the static transfer curve, the switch
-       resistance and the settling from the same corner, and reads 96.74 dB
-       against 92.96 dB on the transistors, 3.78 dB apart against at most
-       3 dB (commit 48a0b12).
+     - Met. At 1.2 Vppd halving reltol and the time step moved the first
+       core's tt figure by 2.47 dB, so that figure sits on the simulator's
+       floor; at 2.2 Vppd it moved by 0.44 dB (SFDR convergence at tt, commit
+       bfdd5ae), and ``model_check`` judges there. On the redesigned core the
+       model reads 95.27 dB against 95.98 dB on the transistors, 0.71 dB apart
+       against at most 3 dB; the first core read 3.40 dB apart.
    * - DR-21
      - ``lodsah/worst.py`` was used only by its own test.
      - minor
@@ -254,8 +248,26 @@ also listed in ``signoff/pending``.
      - serious
      - An own row on ``mrgc_op`` over 5 fixed-seed samples.
      - Own row ``current_source_drain_mismatch``.
-     - Open. The mismatch row is met (0.263 to 0.275 V over 5 samples at tt, clean-clone CI run at commit 91f7817), but the drains are
-       not centred, because vref_n is 0.147 VDD and follows the supply.
+     - Open. The mismatch row is met (0.261 to 0.272 V over 5 samples at
+       tt), and the drains read 0.222 V (ss_hot) to 0.295 V (ff_hot), but they
+       are not centred, because vref_n is 0.147 VDD and follows the supply.
+   * - DR-23
+     - The hold noise at ff_hot was 1.14e-7 V2 against 4.52e-8 V2 in all for
+       66 dB (model 61.7 dB). The kit's nfet_01v8 has a channel-noise factor
+       near 2.1 at the sinks' bias, against 0.6 to 0.9 for the lvt PMOS pair,
+       so the plan's noise excess of 1.8 could not be reached by resizing.
+     - serious
+     - The sinks stand on 485 ohm poly resistors (gm R near 1), each output
+       carries a 5 pF load, and every OTA branch runs at about three times its
+       first current, at a lower density, with the MRGC follower currents raised
+       and the pair, sinks and booster inputs kept small for a small fold-node
+       capacitance (SNR of the model page).
+     - ``model`` snr at every corner; ``make noise-factors`` prints
+       S_id/(4kT gm) of each device kind of the core at its operating point.
+     - Met. 69.27 dB at tt, 71.22 dB at ss_cold, 68.37 dB at ss_hot and
+       66.95 dB at ff_hot. The channel-noise factors read 2.0 (tt) and 2.2
+       (ff_hot) for the sinks and 0.72 and 0.89 for the pair. The supply
+       current is 0.61 mA at tt against a design budget of 1.5 mA.
    * - DR-24
      - The SNR attempts grouped the noise shares by gate net, so the
        ``mrgc_p`` follower sinks (the sinks' finger shape, gates on vcbias)
@@ -264,18 +276,51 @@ also listed in ``signoff/pending``.
      - The ``model`` bench prints the shares by drain net, the drain read
        from the operating point (the extraction swaps drain and source from
        finger to finger), the p and n halves of a mirrored net summed and
-       each group split by device kind. Budgeting I_B and M3 as fold-node
-       noise sources and lowering I_B's gm is a change of the OTA core and is
-       not made here.
+       each group split by device kind. I_B and M3 are budgeted as fold-node
+       noise sources in the noise excess beside the devices.
      - ``model`` prints the drain-net groups on the schematic and the
        extracted core; pytest checks the grouping on an extracted fragment
        with swapped fingers, with the largest group picked in both orders.
-     - Open. The printout is in: at ff_hot, extracted core, the fold nodes
-       hold 43.7 % (NMOS sinks 29.3 %), and the MRGCs 45.8 %, the largest
-       parts being the ``mrgc_n`` follower sources (9.7 %) and the
-       ``mrgc_p`` follower sinks (6.5 %) (``signoff sim signoff/lodsah.toml
-       model --corner ff_hot`` at commit cef468e). The noise itself is not
-       lowered.
+     - Met. On the redesigned core at ff_hot the ADC track switches of the
+       fixture make 31.2 % of the hold noise (drain on the outputs), the fold
+       nodes 24.0 % (sinks 13.4 %, input pair and ``mrgc_n`` followers
+       10.6 %), the source nodes 12.8 %, and the ``mrgc_p`` follower sinks
+       5.1 %; the poly resistors and other devices that are not MOS make
+       10.2 %.
+   * - DR-25
+     - In differential mode the MRGC did almost nothing: rho read 10.5 and
+       20.9 at tt and 40 and 61 at ff_hot, so the improvement
+       1 / (1/G - 1/rho) was 1.01 to 1.04 at tt and 0.93 for ``mrgc_n`` at
+       ff_hot.
+     - serious
+     - The follower sources were resized (a shorter ``mrgc_n`` cascode, a
+       short ``mrgc_p`` cascode at more current) and the ``mrgc_p`` booster
+       loads lengthened, so that the lowest rho over both modes and every
+       corner is near 1.4. The input pair stays at L = 0.5 um, because a longer
+       pair adds fold-node and gate capacitance, which cost noise and feedback
+       factor, so the differential r_o1 stays about a third of the common-mode
+       one in the ``mrgc_n``.
+     - ``mrgc_condition`` prints G, rho and the improvement for each mode and
+       MRGC at every corner (MRGC design condition page).
+     - Met in part. The lowest rho is 1.42 (``mrgc_n``, common mode, ss_cold)
+       and 1.58 for ``mrgc_p`` (ss_cold). The differential improvement of the
+       ``mrgc_n`` is 1.18 at ss_cold and 1.01 at ff_hot, and that of the
+       ``mrgc_p`` 2.63 at ss_cold and 1.21 at ff_hot. The spread of rho over
+       the corners, 2 to 4 times, bounds the differential improvement.
+   * - DR-26
+     - The OTA gain at ff_hot (82.6 dB) was lost in the ``mrgc_n`` booster,
+       whose gain gm2 r_x fell from 57.5 at tt to 21.0 at ff_hot.
+     - serious
+     - The ``mrgc_n`` booster pair is standard-threshold, whose margin above
+       VDSAT, |Vt(xm2)| - VGS(M0) + VSG(M3), is 0.35 V more than an lvt
+       pair's. Every OTA branch runs at a lower current density and keeps at
+       least 75 mV above VDSAT at ff_hot. The ``mrgc_p`` booster loads are
+       L = 2 um. The input pair is not lengthened (DR-25).
+     - ``ota_ac`` and ``ota_core_ac`` at every corner on the extracted core.
+     - Met. The booster gain reads 80 at ff_hot. ``ota_ac`` reads 89.8 dB at
+       ff_hot and ``ota_core_ac`` 89.9 dB (``signoff run signoff/ota_core.toml``),
+       4.8 dB over the limit, and the common-mode loop keeps 81.6 deg at
+       ss_cold.
    * - DR-27
      - The ``model`` bench gave the ``snr`` row no figure at ss_cold: the
        transfer-curve sweep lost the held state at some points, and one run
@@ -291,13 +336,12 @@ also listed in ``signoff/pending``.
        hold loop is fitted by vector fitting with up to 16 poles, and the
        progress lines say deviation, not error.
      - ``model`` prints snr_db at all four corners.
-     - Met. Extracted core: 61.73 dB at ff_hot, 63.48 ss_hot, 64.22 tt and
-       66.55 ss_cold, 2.9 to 3.7 minutes a run on a fully loaded machine;
-       schematic: 61.07, 63.00, 63.71 and 66.18 dB, 0.8 to 1.3 minutes
-       (``signoff sim signoff/lodsah.toml model --corner CORNER``, with and
-       without ``--schematic``, at commit cef468e). No curve point came from
-       the fallback, and every fit was within 1 % at 6 or 7 poles. The
-       ``snr`` row itself stays unmet.
+     - Met. On the first core the bench gave a figure at every corner,
+       extracted and schematic, in 2.9 to 3.7 minutes a run on a fully loaded
+       machine (``signoff sim signoff/lodsah.toml model --corner CORNER`` at
+       commit cef468e). On the redesigned core it reads 69.27 dB at tt, 71.22
+       dB at ss_cold, 68.37 dB at ss_hot and 66.95 dB at ff_hot, with no curve
+       point from the fallback and every fit within 0.9 %.
    * - DR-28
      - ``tests/test_model_bench.py::test_fit_recovers_known_poles_and_zero``
        passed with numpy 2.5.5 and scipy 1.18.1 but failed with numpy 2.4.6
@@ -352,7 +396,9 @@ also listed in ``signoff/pending``.
        prints the output common-mode error at 194 ns.
      - Own rows ``output_common_mode`` (at most 20 mV at every corner)
        and ``output_common_mode_mismatch`` (the same over 5 samples).
-     - Met. The error is 9.9 mV at worst (ss_hot) and 11.2 mV over the mismatch samples at tt.
+     - Met. The error is 15.4 mV at worst (ss_hot) and 18.5 mV over the
+       mismatch samples at tt (``signoff run signoff/lodsah.toml`` at commit
+       80b3231).
    * - R2-3
      - With the DC loop open, 20 uV between the top plates moves the output
        by 0.6 V, so a margin could be read at a railed state.

@@ -156,9 +156,59 @@ Results
 -------
 
 Figures from the model at 1.2 Vppd. SFDR and SNDR are those of the
-4096-point record with both noise draws, bin 1983. The first table takes its
-parameters from the extracted OTA core and the schematic of every other block,
-the second from the schematic of every block.
+4096-point record with both noise draws, bin 1983. On the redesigned core,
+with the drawn OTA core extracted and every other block from its schematic,
+the model reads as below (``signoff run signoff/lodsah.toml`` at commit
+80b3231). No point of any transfer curve came from the transient fallback.
+
+.. list-table:: Redesigned core, extracted
+   :header-rows: 1
+
+   * - Corner
+     - SNR (estimate)
+     - SNDR
+     - SFDR
+     - ENOB
+     - Hold noise
+     - beta
+     - Fit
+   * - tt
+     - 69.27 dB
+     - 69.26 dB
+     - 93.5 dB
+     - 11.21
+     - 1.55e-8 V2
+     - 0.824
+     - 0.89 %
+   * - ss_cold
+     - 71.22 dB
+     - 71.20 dB
+     - 95.5 dB
+     - 11.54
+     - 9.79e-9 V2
+     - 0.859
+     - 0.11 %
+   * - ss_hot
+     - 68.37 dB
+     - 68.35 dB
+     - 92.5 dB
+     - 11.06
+     - 1.96e-8 V2
+     - 0.832
+     - 0.52 %
+   * - ff_hot
+     - 66.95 dB
+     - 66.94 dB
+     - 91.1 dB
+     - 10.83
+     - 2.71e-8 V2
+     - 0.775
+     - 0.52 %
+
+The tables and the text below this point describe the first core, before the
+redesign for noise and gain (SNR of the model page). Their first table takes
+its parameters from the extracted OTA core and the schematic of every other
+block, the second from the schematic of every block.
 
 .. list-table:: Extracted OTA core
    :header-rows: 1
