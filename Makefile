@@ -51,13 +51,14 @@ extracted: layout
 # whole S/H at tt, SFDR and spectrum
 # make test judges the rows, so a missed row does not stop the figures and the plot here; a run that
 # left no waveform does. The old waveform goes first, so that a stale one cannot stand in for the run.
-sim: layout
+sim: extracted
 	rm -f $(SIM_DIR)/$(SIM_WAVE)
 	signoff sim $(CONFIG) sfdr --corner tt --samples 0 \
 	  || echo "sim: signoff sim exited with $$?, so a row was missed or the run failed; make test judges the rows"
 	test -s $(SIM_DIR)/$(SIM_WAVE) || { echo "sim: the simulation left no waveform $(SIM_DIR)/$(SIM_WAVE)" >&2; exit 1; }
 	mkdir -p doc/figures
-	SIGNOFF_DIR=$(SIM_DIR) $(PYTHON) -m lodsah.post_sfdr --file $(SIM_WAVE) --start 5e-6 --cm-vector 2 --png doc/figures/spectrum_tt.png
+	SIGNOFF_DIR=$(SIM_DIR) $(PYTHON) -m lodsah.post_sfdr --file $(SIM_WAVE) --start 5e-6 --cm-vector 2 --png doc/figures/spectrum_tt.png \
+	  --source "make sim at commit $$(git rev-parse --short HEAD), extracted core, tt"
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -71,7 +72,7 @@ test: pytest signoff
 # each block's shortest bench once at every crossing corner, outside CI
 # A corner whose rows are missed or whose run fails is recorded in the table, not fatal here.
 # CROSSINGS_CORNERS picks corners to rerun; the table still reads every corner's log in CROSSINGS_DIR.
-crossings:
+crossings: extracted fixtures
 	mkdir -p $(CROSSINGS_DIR)
 	for corner in $(CROSSINGS_CORNERS); do \
 	  echo "crossing $$corner"; \
@@ -84,7 +85,7 @@ crossings:
 
 # MRGC against plain regulated cascodes, one corner at a time, outside CI
 # Every corner runs even when an earlier one fails; the table records the failure and make exits 1.
-datasheet-runs:
+datasheet-runs: extracted fixtures
 	mkdir -p $(DATASHEET_DIR)
 	{ git rev-parse HEAD; git diff --quiet HEAD || echo "with uncommitted changes"; } > $(DATASHEET_DIR)/commit
 	status=0; for corner in $(DATASHEET_CORNERS); do \
@@ -110,7 +111,7 @@ datasheet-table:
 	$(PYTHON) -m lodsah.datasheet_table --values build/signoff/lodsah/spec/values.csv --out doc/generated/row_table.rst
 
 # every bench at its corners with the OTA core from its schematic, no mismatch samples
-schematic-runs: layout fixtures
+schematic-runs: extracted fixtures
 	mkdir -p $(SCHEMATIC_DIR)
 	{ git rev-parse HEAD; git diff --quiet HEAD || echo "with uncommitted changes"; } > $(SCHEMATIC_DIR)/commit
 	signoff sim signoff/lodsah.toml $(SCHEMATIC_BENCHES) --schematic --samples 0 -j $(JOBS) --out $(SCHEMATIC_DIR)/runs \
@@ -120,14 +121,14 @@ schematic-runs: layout fixtures
 	  --out doc/generated/row_table_schematic.rst
 # sfdr at tt as in CI and with reltol and the time step halved, outside CI
 # A missed row does not stop the comparison, which fails by itself when a run left no waveform.
-sfdr-convergence: layout fixtures
+sfdr-convergence: extracted fixtures
 	$(PYTHON) -m lodsah.sfdr_convergence deck
 	signoff sim bench/convergence.toml sfdr sfdr_fine --corner tt --samples 0 --out $(CONVERGENCE_DIR) -j 1 \
 	  || echo "sfdr-convergence: signoff sim exited with $$?, so a row was missed or a run failed"
 	$(PYTHON) -m lodsah.sfdr_convergence compare --runs $(CONVERGENCE_DIR)
 
 # the same at 2.2 Vppd, the amplitude that model_check judges
-sfdr-convergence-large: layout fixtures
+sfdr-convergence-large: extracted fixtures
 	$(PYTHON) -m lodsah.sfdr_convergence deck --name sfdr_large --amplitude 0.55
 	signoff sim bench/convergence.toml sfdr_large sfdr_large_fine --corner tt --samples 0 --out $(CONVERGENCE_DIR) -j 2 \
 	  || echo "sfdr-convergence-large: signoff sim exited with $$?, so a row was missed or a run failed"

@@ -25,10 +25,11 @@ def parse_arguments(argv):
                         help="instant within each period at which the hold common mode is read; "
                              "prints hold_cm_error_mv, needs --cm-vector")
     parser.add_argument("--png", help="write a spectrum plot here")
+    parser.add_argument("--source", default="", help="the run that made the waveform, for the plot's title")
     return parser.parse_args(argv)
 
 
-def plot_spectrum(path, samples, signal_bin, figures):
+def plot_spectrum(path, samples, signal_bin, figures, source=""):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -38,7 +39,8 @@ def plot_spectrum(path, samples, signal_bin, figures):
     axes.vlines(bins, level.min() - 10, level, color="tab:blue")
     axes.set_xlabel("bin")
     axes.set_ylabel("power (dBc)")
-    axes.set_title(f"{samples.size}-point spectrum, SFDR {figures['sfdr_db']:.2f} dB")
+    title = f"{samples.size}-point spectrum, SFDR {figures['sfdr_db']:.2f} dB"
+    axes.set_title(f"{title}\n{source}" if source else title, fontsize=10)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(path, dpi=100)
@@ -73,7 +75,7 @@ def main(argv=None):
         elif arguments.hold_offset is not None:
             raise ValueError("--hold-offset needs --cm-vector")
         if arguments.png:
-            plot_spectrum(arguments.png, samples, arguments.bin, figures)
+            plot_spectrum(arguments.png, samples, arguments.bin, figures, arguments.source)
             print(f"post_sfdr: wrote {arguments.png}", file=sys.stderr)
     except (ValueError, OSError) as error:
         print(f"post_sfdr: error: {error}", file=sys.stderr)

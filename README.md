@@ -22,45 +22,50 @@ over -40 to 125 C.
 ## Results
 
 The OTA core is drawn, and every transistor row below is judged with its
-extracted netlist (capacitance only) in place of the schematic. The Extracted
-core column comes from `signoff run signoff/lodsah.toml` in the clean-clone CI
-run at commit 91f7817. The Schematic column comes from `make schematic-runs` at
-commit 235a017, whose circuit is the same, with every block, the OTA core too,
-from its SPICE netlist with estimated wire loads and no mismatch samples. The
-worst corner is given first, and the datasheet gives every corner.
+extracted netlist (capacitance only) in place of the schematic. The benches
+simulate Magic's extraction with the fingers of each device merged into one
+instance, which keeps every extracted capacitor and runs about five times
+faster than finger by finger (`make extracted`). The Extracted core column
+comes from `signoff run signoff/lodsah.toml` at commit 80b3231, and
+`mrgc_condition` from `signoff sim signoff/lodsah.toml mrgc_condition` at
+commit 0be12d2, whose fix of the bench's device search it needed. The
+Schematic column comes from `make schematic-runs` at commit SCHEMATIC_COMMIT,
+with every block, the OTA core too, from its SPICE netlist with estimated wire
+loads and no mismatch samples. The worst corner is given first, and the
+datasheet gives every corner.
 
 | Row | Limit | Extracted core | Schematic | Bench |
 |---|---|---|---|---|
-| sfdr_typical | at least 68 dB at tt | 113.8 dB at tt | 112.1 dB | `sfdr`, tt |
-| sfdr | at least 68 dB | 93.1 dB at ss_hot (105.3 ff_hot, 112.4 ss_cold, 113.8 tt) | 92.9 dB at ss_hot | `sfdr`, each corner |
-| sfdr_mismatch | at least 68 dB | 112.7 dB, worst of 5 samples | - | `sfdr`, tt, 5 samples |
-| sfdr_stretch | at least 74 dB at tt (stretch) | 113.8 dB at tt | 112.1 dB | `sfdr`, tt |
-| supply_current | at most 2 mA at tt | 0.355 mA at tt | 0.355 mA | `sfdr`, tt |
-| settling | at most 80 ns to 0.05 % | 63.5 ns at ss_cold (61.2 ss_hot, 47.1 tt, 39.9 ff_hot) | 59.9 ns at ss_cold | `settling`, each corner |
-| ota_dc_gain | at least 85 dB | **82.6 dB at ff_hot, unmet** (86.8 ss_hot, 93.1 tt, 94.2 ss_cold) | **82.6 dB at ff_hot, unmet** | `ota_ac`, each corner |
-| hold_loop_phase_margin | at least 55 deg | 60.5 deg at ff_hot (64.0 ss_hot, 65.9 tt, 70.2 ss_cold) | 61.8 deg at ff_hot | `hold_loop`, each corner, outputs at 0 and +-0.3 V |
-| mrgc_loop_phase_margin | at least 45 deg | 47.9 deg at ff_hot (51.4 tt, 55.6 ss_hot, 56.8 ss_cold) | 52.8 deg at ff_hot | `mrgc_loops`, each corner |
-| cm_loop_phase_margin | at least 45 deg | 47.9 deg at ss_cold (50.1 ss_hot, 51.1 tt, 53.2 ff_hot) | 47.1 deg at ss_cold | `cm_loop`, each corner, both phases |
-| mrgc_condition | ratio at least 1 | 1.98 at ss_cold (3.33 tt, 4.55 ss_hot, 17.2 ff_hot) | 2.04 at ss_cold | `mrgc_condition`, each corner |
-| current_source_drain | 0.2 to 0.3 V | 0.231 V at ss_hot to 0.298 V at ff_hot | 0.233 to 0.297 V | `mrgc_op`, each corner |
-| current_source_drain_mismatch | 0.2 to 0.3 V | 0.263 to 0.275 V over 5 samples | - | `mrgc_op`, tt, 5 samples |
-| bias_stack_margin | at least 0.2 V | 0.225 V at ss_cold (0.561 ss_hot, 0.622 tt, 1.05 ff_hot) | 0.227 V at ss_cold | `bias_op`, each corner |
-| startup | 1 for every block and ramp | 1 for the bias generator, every MRGC and the CMFB on both ramps at every corner | 1 at every corner | `startup`, each corner |
-| output_common_mode | at most 20 mV from VDD/2 | 7.49 mV at ff_hot (7.21 ss_hot, 6.84 ss_cold, 1.67 tt) | 6.52 mV at ff_hot | `sfdr`, each corner |
-| output_common_mode_mismatch | at most 20 mV from VDD/2 | 15.3 mV, worst of 5 samples | - | `sfdr`, tt, 5 samples |
-| hold_common_mode | at most 20 mV 15 ns into the hold | **103.4 mV at tt, unmet** (100.6 ss_hot, 90.7 ss_cold, 89.9 ff_hot) | **97.6 mV at ff_hot, unmet** | `sfdr`, each corner |
-| output_rail_margin | at least 0 V | 0.420 V at ss_cold (0.427 ss_hot, 0.477 tt, 0.498 ff_hot) | 0.407 V at ss_cold | `sfdr`, each corner |
-| hold_loop_output_level | at most 10 mV | 0.208 mV at ss_hot (0.199 ff_hot, 0.009 ss_cold, 0.008 tt) | 0.207 mV at ss_hot | `hold_loop`, each corner |
-| switch_on_resistance | at most 35 ohm | 23.7 ohm at ss_hot (20.3 ff_hot, 15.5 ss_cold, 15.0 tt) | 23.7 ohm at ss_hot | `switch`, each corner |
-| output_switch_on_resistance | at most 300 ohm | 236.9 ohm at ss_hot (158.2 ss_cold, 157.2 ff_hot, 139.9 tt) | 236.9 ohm at ss_hot | `switch`, each corner |
-| switch_flatness | at most 7 % | 3.67 % at ss_cold (3.30 ss_hot, 2.77 tt, 2.46 ff_hot) | 3.67 % at ss_cold | `switch`, each corner |
-| switch_terminal_margin | at least 0 V | **-0.020 V at ff_hot, unmet** (-0.020 ss_cold, -0.019 tt, -0.016 ss_hot) | **-0.020 V, unmet** | `switch`, each corner |
-| switch_junction_margin | at least 0 V | **-0.020 V at ff_hot, unmet** (-0.020 ss_cold, -0.020 tt, -0.017 ss_hot) | **-0.020 V, unmet** | `switch`, each corner |
-| rout_ratio | at least 5 at tt (stretch) | **0.91, unmet** (MRGC 57.1 Mohm against 62.6 Mohm for the plain regulated cascode at the product's sizes and current) | 0.91 | `rout`, tt |
-| offset | reported | -2.96 to +1.01 mV, mean -0.34 mV, sigma 1.48 mV over 10 samples | - | `offset`, tt, 10 samples |
-| snr | at least 66 dB (model) | **61.73 dB at ff_hot, unmet** (63.48 ss_hot, 64.22 tt); the bench did not finish at ss_cold, so signoff gives the row no figure, but since commit 013afbd it does, with 66.55 dB there (`signoff sim` at commit cef468e, Behavioural model page) | **61.07 dB at ff_hot, unmet** (63.00 ss_hot, 63.71 tt; ss_cold stopped, and reads 66.18 dB at commit cef468e) | `model`, each corner |
-| model_agreement | within 3 dB at tt | **3.40 dB, unmet** (model 96.74 dB, transistors 93.35 dB at 2.2 Vppd) | 2.91 dB | `model_check`, tt |
-| core_area | reported | 73,429 um2 (825.0 um by 89.0 um) | | `signoff run signoff/ota_core.toml` |
+| sfdr_typical | at least 68 dB at tt | 109.5 dB at tt | S_sfdr_typical | `sfdr`, tt |
+| sfdr | at least 68 dB | 95.5 dB at ss_hot (103.3 ss_cold, 106.0 ff_hot, 109.5 tt) | S_sfdr | `sfdr`, each corner |
+| sfdr_mismatch | at least 68 dB | 110.1 dB, worst of 5 samples | - | `sfdr`, tt, 5 samples |
+| sfdr_stretch | at least 74 dB at tt (stretch) | 109.5 dB at tt | S_sfdr_stretch | `sfdr`, tt |
+| supply_current | at most 2 mA at tt | 0.614 mA at tt | S_supply_current | `sfdr`, tt |
+| settling | at most 80 ns to 0.05 % | 67.8 ns at ss_cold (57.7 ss_hot, 49.9 tt, 37.9 ff_hot) | S_settling | `settling`, each corner |
+| ota_dc_gain | at least 85 dB | 89.8 dB at ff_hot (89.9 ss_hot, 96.7 tt, 100.1 ss_cold) | S_ota_dc_gain | `ota_ac`, each corner |
+| hold_loop_phase_margin | at least 55 deg | 83.9 deg at ss_hot (84.1 ff_hot, 85.5 tt, 85.8 ss_cold) | S_hold_loop_phase_margin | `hold_loop`, each corner, outputs at 0 and +-0.3 V |
+| mrgc_loop_phase_margin | at least 45 deg | 61.5 deg at ff_hot (63.6 tt, 65.2 ss_hot, 67.0 ss_cold) | S_mrgc_loop_phase_margin | `mrgc_loops`, each corner |
+| cm_loop_phase_margin | at least 45 deg | 81.6 deg at ss_cold (82.3 ss_hot, 84.0 ff_hot, 85.1 tt) | S_cm_loop_phase_margin | `cm_loop`, each corner, both phases |
+| mrgc_condition | ratio at least 1 | 1.42 at ss_cold (2.26 tt, 3.01 ss_hot, 4.80 ff_hot) | S_mrgc_condition | `mrgc_condition`, each corner |
+| current_source_drain | 0.2 to 0.3 V | 0.222 V at ss_hot to 0.295 V at ff_hot | S_current_source_drain | `mrgc_op`, each corner |
+| current_source_drain_mismatch | 0.2 to 0.3 V | 0.261 to 0.272 V over 5 samples | - | `mrgc_op`, tt, 5 samples |
+| bias_stack_margin | at least 0.2 V | 0.223 V at ss_cold (0.555 ss_hot, 0.610 tt, 1.03 ff_hot) | S_bias_stack_margin | `bias_op`, each corner |
+| startup | 1 for every block and ramp | 1 for the bias generator, every MRGC and the CMFB on both ramps at every corner | S_startup | `startup`, each corner |
+| output_common_mode | at most 20 mV from VDD/2 | 15.4 mV at ss_hot (5.74 ff_hot, 4.01 ss_cold, 2.27 tt) | S_output_common_mode | `sfdr`, each corner |
+| output_common_mode_mismatch | at most 20 mV from VDD/2 | 18.5 mV, worst of 5 samples | - | `sfdr`, tt, 5 samples |
+| hold_common_mode | at most 20 mV 15 ns into the hold | 10.6 mV at ss_cold (10.3 ff_hot, 10.1 ss_hot, 4.25 tt) | S_hold_common_mode | `sfdr`, each corner |
+| output_rail_margin | at least 0 V | 0.491 V at ss_hot (0.496 ss_cold, 0.597 tt, 0.679 ff_hot) | S_output_rail_margin | `sfdr`, each corner |
+| hold_loop_output_level | at most 10 mV | 0.216 mV at ss_hot (0.206 ff_hot, 0.004 tt, 0.001 ss_cold) | S_hold_loop_output_level | `hold_loop`, each corner |
+| switch_on_resistance | at most 35 ohm | 23.7 ohm at ss_hot (20.3 ff_hot, 15.5 ss_cold, 15.0 tt) | S_switch_on_resistance | `switch`, each corner |
+| output_switch_on_resistance | at most 300 ohm | 236.9 ohm at ss_hot (158.2 ss_cold, 157.2 ff_hot, 139.9 tt) | S_output_switch_on_resistance | `switch`, each corner |
+| switch_flatness | at most 7 % | 3.67 % at ss_cold (3.30 ss_hot, 2.77 tt, 2.46 ff_hot) | S_switch_flatness | `switch`, each corner |
+| switch_terminal_margin | at least 0 V | **-0.020 V at ff_hot, unmet** (-0.020 ss_cold, -0.019 tt, -0.016 ss_hot) | S_switch_terminal_margin | `switch`, each corner |
+| switch_junction_margin | at least 0 V | **-0.020 V at ff_hot, unmet** (-0.020 ss_cold, -0.020 tt, -0.017 ss_hot) | S_switch_junction_margin | `switch`, each corner |
+| rout_ratio | at least 5 at tt (stretch) | **1.21, unmet** (MRGC 49.5 Mohm against 40.8 Mohm for the plain regulated cascode at the product's sizes and current) | S_rout_ratio | `rout`, tt |
+| offset | reported | -3.47 to +3.99 mV, mean +0.21 mV, sigma 2.53 mV over 10 samples | - | `offset`, tt, 10 samples |
+| snr | at least 66 dB (model) | 66.95 dB at ff_hot (68.37 ss_hot, 69.27 tt, 71.22 ss_cold) | S_snr | `model`, each corner |
+| model_agreement | within 3 dB at tt | 0.71 dB (model 95.27 dB, transistors 95.98 dB at 2.2 Vppd) | S_model_agreement | `model_check`, tt |
+| core_area | reported | 89,663 um2 (1007.4 um by 89.0 um) | | `signoff run signoff/ota_core.toml` |
 
 The rows that are not met, and the parts not built yet, are listed in
 `signoff/pending` with their reasons. The attempts at each unmet row are under
@@ -70,14 +75,17 @@ Behavioural model page, the convergence of the transistor SFDR on the SFDR
 convergence page, and the failures met on the way on the Design failures page,
 all under `doc/`. The circuit fault `tests/faults/swapped_booster_inputs.patch`
 swaps the `mrgc_n` booster inputs in the schematic and the layout alike, and
-`current_source_drain` catches it. The circuit fault `tests/faults/small_sampling_caps.patch`
-netlists the sampling-capacitor units at half their side and is aimed at `snr`; it lowered
-the model's SNR at tt from 64.22 to 61.34 dB (clean-clone CI run at commit 91f7817), but cannot be shown
-caught while `snr` itself is unmet. The layout fault is in `signoff/ota_core.toml`.
+`current_source_drain` catches it (0.935 V at ff_hot). The circuit fault
+`tests/faults/small_sampling_caps.patch` netlists the sampling-capacitor units at half
+their side and is aimed at `snr`, which catches it: the model's SNR falls from 66.95 to
+61.83 dB at ff_hot and from 69.27 to 64.51 dB at tt (`signoff run signoff/lodsah.toml` at
+commit 80b3231). The layout fault, crossed input-pair drains, is in `signoff/ota_core.toml`,
+where LVS catches it.
 
 The spectrum below is the 64-point FFT of the held output at tt, from the `sfdr`
-run at tt of `signoff run signoff/lodsah.toml` (extracted core), drawn by
-`lodsah.post_sfdr --png`; `make sim` makes the same plot from a fresh run.
+run at tt of `signoff run signoff/lodsah.toml` at commit 80b3231 (extracted core),
+drawn by `lodsah.post_sfdr --png`; `make sim` makes the same plot from a fresh run
+and names its commit in the title.
 
 ![Output spectrum at tt](doc/figures/spectrum_tt.png)
 
