@@ -89,46 +89,42 @@ Area
 ----
 
 The drawn OTA core (``ota_core`` with its MRGCs and the bias generator)
-measures 825.0 um by 89.0 um, 73,429 um2, from ``signoff run
-signoff/ota_core.toml`` in the clean-clone CI run at commit 91f7817. The other blocks are not drawn yet, so the area of
-the whole cell is not known.
+measures 1007.4 um by 89.0 um, 89,663 um2, from ``signoff run
+signoff/ota_core.toml`` at commit 80b3231. The other blocks are not drawn yet,
+so the area of the whole cell is not known. The two 5 pF output loads of
+``sample_caps`` take about 5,000 um2 of MIM on their own.
 
 Performance
 -----------
 
 The table below gives the worst figure of every sign-off row at each corner.
 It is generated from the ``spec/values.csv`` of ``signoff run
-signoff/lodsah.toml`` in the clean-clone CI run at commit 91f7817. In that run the OTA core is its
-extracted layout (capacitance only) and every other block is schematic with
-estimated wire loads. The Netlist column repeats the label of the run's
-``values.csv``, which is ``schematic`` for every simulated row and
-``configured`` for the figures that the configuration itself supplies. The
-extracted OTA core was in the circuit nevertheless, and the run's notes name
-every other block as simulated from its SPICE netlist. The corners are tt
-(1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot
-(1.98 V, 125 C), with the passives high at the slow corners and low at the
-fast one. Rows with mismatch samples follow in their own table,
-each sample taken at its own worst figure.
+signoff/lodsah.toml`` at commit 80b3231, with the ``mrgc_condition`` row from
+``signoff sim signoff/lodsah.toml mrgc_condition`` at commit 0be12d2, whose
+bench needed a fix for the drawn core's shorted dummies. In those runs the OTA
+core is its extracted layout (capacitance only, fingers merged) and every
+other block is schematic with estimated wire loads. The Netlist column repeats
+the label of the run's ``values.csv``, which is ``schematic`` for every
+simulated row and ``configured`` for the figures that the configuration itself
+supplies. The extracted OTA core was in the circuit nevertheless, and the run's
+notes name every other block as simulated from its SPICE netlist. The corners
+are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and
+ff_hot (1.98 V, 125 C), with the passives high at the slow corners and low at
+the fast one. Rows with mismatch samples follow in their own table, each
+sample taken at its own worst figure.
 
 .. include:: generated/row_table.rst
 
 The table gives figures only. The rows that this run misses are listed with
-their causes in ``signoff/pending``: ``ota_dc_gain`` at ff_hot,
-``model_agreement``, ``hold_common_mode``, ``switch_terminal_margin`` and
+their causes in ``signoff/pending``: ``switch_terminal_margin`` and
 ``switch_junction_margin`` at every corner, and the stretch row
-``rout_ratio``. The ``snr`` row has no figure in the table, because the
-``model`` bench did not finish at ss_cold, and signoff then leaves the whole
-row without values. At the other corners the bench read 64.22 dB at tt,
-63.48 dB at ss_hot and 61.73 dB at ff_hot, against at least 66 dB (see the
-Behavioural model page).
+``rout_ratio``.
 
 The same rows on the schematic follow, with every block, the OTA core too,
 from its SPICE netlist with estimated wire loads. They come from ``make
 schematic-runs``, which runs every bench at its corners with ``--schematic``
 and no mismatch samples, so the mismatch rows and the offset have no figure
-there. On the schematic at ss_cold the ``model`` bench stopped, because its
-DC sweep of the transfer curve lost the held state, so ``snr`` has no figure
-at that corner.
+there.
 
 .. include:: generated/row_table_schematic.rst
 
@@ -139,11 +135,10 @@ Settling
    :alt: Rising 1.2 V hold step at tt and its error against the held value
 
    Rising step of the ``settling`` bench at tt, from the run folder of
-   ``signoff run signoff/lodsah.toml`` in the clean-clone CI run at commit
-   91f7817 (extracted OTA core, other blocks schematic), drawn by ``make
-   datasheet-plots``. The lower panel gives the error against the value held
-   2.09 us after the step, with the 0.05 % band (0.6 mV). It settles in
-   47.1 ns.
+   ``signoff run signoff/lodsah.toml`` at commit 80b3231 (extracted OTA core,
+   other blocks schematic), drawn by ``make datasheet-plots``. The lower panel
+   gives the error against the value held 2.09 us after the step, with the
+   0.05 % band (0.6 mV). It settles in 49.9 ns.
 
 Spectra
 ~~~~~~~
@@ -155,8 +150,8 @@ Spectra
    spectrum is the 64-point record of the ``sfdr`` bench and the model
    spectrum the behavioural model's 4096-point record. The transistor record
    and the model's parameters are both from ``signoff run
-   signoff/lodsah.toml`` in the clean-clone CI run at commit 91f7817
-   (extracted OTA core, other blocks schematic). Both are drawn by
+   signoff/lodsah.toml`` at commit 80b3231 (extracted OTA core, other blocks
+   schematic). Both are drawn by
    ``make datasheet-spectra``. The transistor transient has no device noise,
    so its floor is numerical. The model's floor is its .noise plus kT/C
    estimate spread over 2048 bins.
@@ -166,9 +161,10 @@ Offset
 
 LODSAH has no trim, so its offset is given untrimmed. The ``offset`` row runs
 the whole sample-and-hold with shorted inputs over 10 fixed-seed mismatch
-samples at tt. The output offset lies between -2.96 and +1.01 mV, with a mean
-of -0.34 mV and a sigma of 1.48 mV (extracted OTA core, clean-clone CI run at
-commit 91f7817). You must calibrate it out in the ADC if it matters to you.
+samples at tt. The output offset lies between -3.47 and +3.99 mV, with a mean
+of +0.21 mV and a sigma of 2.53 mV (extracted OTA core, ``signoff run
+signoff/lodsah.toml`` at commit 80b3231). You must calibrate it out in the ADC
+if it matters to you.
 
 The bench reads the offset in the 16th hold. Read again in the 26th hold, on
 the same 10 samples, it moves by at most 2.5 uV, so the figure is settled
@@ -178,8 +174,10 @@ commit f311cc4). On that circuit the sigma read 2.5 mV, against 1.3 mV before
 the OTA's sources got their own bias line and the CMFB its larger refresh
 capacitors, so that rise came from those circuit changes and not from the
 shorter warm-up that came with them. With the NMOS line's own diode and the
-switch changes since, it reads 1.48 mV; which of the two lowered it was not
-run apart.
+switch changes since, the first core read 1.48 mV; which of the two lowered it
+was not run apart. The redesigned core, whose sinks and sources run at three
+times the current on poly degeneration, reads 2.53 mV, and its causes were not
+run apart either.
 
 Start-up
 ~~~~~~~~
@@ -189,8 +187,8 @@ running and the CMFB capacitors uncharged, and reads one figure for the bias
 generator, each MRGC and the CMFB on each ramp.
 
 Every block starts on both ramps at every corner (tt, ss_cold, ss_hot and
-ff_hot), from ``signoff run signoff/lodsah.toml`` in the clean-clone CI run
-at commit 91f7817 with the OTA core extracted.
+ff_hot), from ``signoff run signoff/lodsah.toml`` at commit 80b3231 with the
+OTA core extracted.
 
 The switched-capacitor CMFB halves its error in each period, because its refresh
 capacitors equal its sense capacitors. The clocked sign-off benches that read a
@@ -494,40 +492,27 @@ Design review
 -------------
 
 The design review's findings, their fixes and the runs that cover them are
-kept in the Design review page of this documentation. At commit 91f7817 these
-findings are still open, with figures from its clean-clone CI run (extracted
-OTA core):
+kept in the Design review page of this documentation. At commit 80b3231 these
+findings are still open, with figures from ``signoff run signoff/lodsah.toml``
+(extracted OTA core):
 
 .. list-table::
    :header-rows: 1
 
    * - Finding
      - Status
-   * - DR-6, noise excess of the sinks and sources
-     - Open after three recorded attempts. The model's SNR reads 61.73 dB at
-       ff_hot, 63.48 dB at ss_hot and 64.22 dB at tt, and the model bench
-       does not finish at ss_cold.
    * - DR-11, terminal and junction margins of the switches
      - Open after three recorded attempts. Terminal differences exceed VDD
        and junctions are forward biased by up to 20 mV.
    * - DR-12, skewed corners
      - Run at all 13 crossing corners. The misses are listed on the
        Crossing corners: rows not met page.
-   * - DR-14, bias stacks within VDD - 0.2 V
-     - Met at the four corners, with 0.225 V at ss_cold on the NMOS line's
-       own diode. The crossing corner ss_cold_low_passives reads 0.190 V.
-   * - DR-15, OTA gain at the hot corners
-     - Open. 82.6 dB at ff_hot against 85 dB, after five recorded attempts.
-   * - DR-17, output common mode early in the hold
-     - Open after three recorded attempts. 89.9 to 103.4 mV from VDD/2 15 ns
-       into the hold against 20 mV.
-   * - DR-20, transistor SFDR shown converged, model given the OTA's curve
-     - Converged at 2.2 Vppd (0.44 dB when reltol and the time step are
-       halved), where ``model_check`` judges, but the model misses the
-       transistors by 3.40 dB there against 3 dB.
    * - DR-22, current-source drains centred near 0.25 V
      - Half done. The mismatch row is met, but vref_n follows the supply, so
-       the drains are not centred (0.231 to 0.298 V).
+       the drains are not centred (0.222 to 0.295 V).
+   * - DR-25, the MRGC's improvement in differential mode
+     - Met in part. The lowest rho is 1.42, and the differential improvement
+       spans 1.01 to 2.63 over the corners and both MRGCs.
 
-Every other finding (DR-1 to DR-5, DR-7 to DR-10, DR-13, DR-16, DR-18, DR-19,
-DR-21 and R2-1 to R2-3) is recorded there as met or fixed.
+Every other finding (DR-1 to DR-10, DR-13 to DR-21, DR-23, DR-24 and DR-26 to
+DR-29, and R2-1 to R2-3) is recorded there as met or fixed.
