@@ -29,42 +29,42 @@ faster than finger by finger (`make extracted`). The Extracted core column
 comes from `signoff run signoff/lodsah.toml` at commit 80b3231, and
 `mrgc_condition` from `signoff sim signoff/lodsah.toml mrgc_condition` at
 commit 0be12d2, whose fix of the bench's device search it needed. The
-Schematic column comes from `make schematic-runs` at commit SCHEMATIC_COMMIT,
+Schematic column comes from `make schematic-runs` at commit 2c6ce10,
 with every block, the OTA core too, from its SPICE netlist with estimated wire
 loads and no mismatch samples. The worst corner is given first, and the
 datasheet gives every corner.
 
 | Row | Limit | Extracted core | Schematic | Bench |
 |---|---|---|---|---|
-| sfdr_typical | at least 68 dB at tt | 109.5 dB at tt | S_sfdr_typical | `sfdr`, tt |
-| sfdr | at least 68 dB | 95.5 dB at ss_hot (103.3 ss_cold, 106.0 ff_hot, 109.5 tt) | S_sfdr | `sfdr`, each corner |
+| sfdr_typical | at least 68 dB at tt | 109.5 dB at tt | 110.0 dB | `sfdr`, tt |
+| sfdr | at least 68 dB | 95.5 dB at ss_hot (103.3 ss_cold, 106.0 ff_hot, 109.5 tt) | 94.9 dB at ss_hot | `sfdr`, each corner |
 | sfdr_mismatch | at least 68 dB | 110.1 dB, worst of 5 samples | - | `sfdr`, tt, 5 samples |
-| sfdr_stretch | at least 74 dB at tt (stretch) | 109.5 dB at tt | S_sfdr_stretch | `sfdr`, tt |
-| supply_current | at most 2 mA at tt | 0.614 mA at tt | S_supply_current | `sfdr`, tt |
-| settling | at most 80 ns to 0.05 % | 67.8 ns at ss_cold (57.7 ss_hot, 49.9 tt, 37.9 ff_hot) | S_settling | `settling`, each corner |
-| ota_dc_gain | at least 85 dB | 89.8 dB at ff_hot (89.9 ss_hot, 96.7 tt, 100.1 ss_cold) | S_ota_dc_gain | `ota_ac`, each corner |
-| hold_loop_phase_margin | at least 55 deg | 83.9 deg at ss_hot (84.1 ff_hot, 85.5 tt, 85.8 ss_cold) | S_hold_loop_phase_margin | `hold_loop`, each corner, outputs at 0 and +-0.3 V |
-| mrgc_loop_phase_margin | at least 45 deg | 61.5 deg at ff_hot (63.6 tt, 65.2 ss_hot, 67.0 ss_cold) | S_mrgc_loop_phase_margin | `mrgc_loops`, each corner |
-| cm_loop_phase_margin | at least 45 deg | 81.6 deg at ss_cold (82.3 ss_hot, 84.0 ff_hot, 85.1 tt) | S_cm_loop_phase_margin | `cm_loop`, each corner, both phases |
-| mrgc_condition | ratio at least 1 | 1.42 at ss_cold (2.26 tt, 3.01 ss_hot, 4.80 ff_hot) | S_mrgc_condition | `mrgc_condition`, each corner |
-| current_source_drain | 0.2 to 0.3 V | 0.222 V at ss_hot to 0.295 V at ff_hot | S_current_source_drain | `mrgc_op`, each corner |
+| sfdr_stretch | at least 74 dB at tt (stretch) | 109.5 dB at tt | 110.0 dB | `sfdr`, tt |
+| supply_current | at most 2 mA at tt | 0.614 mA at tt | 0.614 mA | `sfdr`, tt |
+| settling | at most 80 ns to 0.05 % | 67.8 ns at ss_cold (57.7 ss_hot, 49.9 tt, 37.9 ff_hot) | 66.4 ns at ss_cold | `settling`, each corner |
+| ota_dc_gain | at least 85 dB | 89.8 dB at ff_hot (89.9 ss_hot, 96.7 tt, 100.1 ss_cold) | 89.9 dB at ff_hot | `ota_ac`, each corner |
+| hold_loop_phase_margin | at least 55 deg | 83.9 deg at ss_hot (84.1 ff_hot, 85.5 tt, 85.8 ss_cold) | 84.7 deg at ss_hot | `hold_loop`, each corner, outputs at 0 and +-0.3 V |
+| mrgc_loop_phase_margin | at least 45 deg | 61.5 deg at ff_hot (63.6 tt, 65.2 ss_hot, 67.0 ss_cold) | 61.0 deg at ff_hot | `mrgc_loops`, each corner |
+| cm_loop_phase_margin | at least 45 deg | 81.6 deg at ss_cold (82.3 ss_hot, 84.0 ff_hot, 85.1 tt) | 81.9 deg at ss_cold | `cm_loop`, each corner, both phases |
+| mrgc_condition | ratio at least 1 | 1.42 at ss_cold (2.26 tt, 3.01 ss_hot, 4.80 ff_hot) | 1.41 at ss_cold | `mrgc_condition`, each corner |
+| current_source_drain | 0.2 to 0.3 V | 0.222 V at ss_hot to 0.295 V at ff_hot | 0.224 to 0.294 V | `mrgc_op`, each corner |
 | current_source_drain_mismatch | 0.2 to 0.3 V | 0.261 to 0.272 V over 5 samples | - | `mrgc_op`, tt, 5 samples |
-| bias_stack_margin | at least 0.2 V | 0.223 V at ss_cold (0.555 ss_hot, 0.610 tt, 1.03 ff_hot) | S_bias_stack_margin | `bias_op`, each corner |
-| startup | 1 for every block and ramp | 1 for the bias generator, every MRGC and the CMFB on both ramps at every corner | S_startup | `startup`, each corner |
-| output_common_mode | at most 20 mV from VDD/2 | 15.4 mV at ss_hot (5.74 ff_hot, 4.01 ss_cold, 2.27 tt) | S_output_common_mode | `sfdr`, each corner |
+| bias_stack_margin | at least 0.2 V | 0.223 V at ss_cold (0.555 ss_hot, 0.610 tt, 1.03 ff_hot) | 0.223 V at ss_cold | `bias_op`, each corner |
+| startup | 1 for every block and ramp | 1 for the bias generator, every MRGC and the CMFB on both ramps at every corner | 1 at every corner | `startup`, each corner |
+| output_common_mode | at most 20 mV from VDD/2 | 15.4 mV at ss_hot (5.74 ff_hot, 4.01 ss_cold, 2.27 tt) | 13.6 mV at ss_hot | `sfdr`, each corner |
 | output_common_mode_mismatch | at most 20 mV from VDD/2 | 18.5 mV, worst of 5 samples | - | `sfdr`, tt, 5 samples |
-| hold_common_mode | at most 20 mV 15 ns into the hold | 10.6 mV at ss_cold (10.3 ff_hot, 10.1 ss_hot, 4.25 tt) | S_hold_common_mode | `sfdr`, each corner |
-| output_rail_margin | at least 0 V | 0.491 V at ss_hot (0.496 ss_cold, 0.597 tt, 0.679 ff_hot) | S_output_rail_margin | `sfdr`, each corner |
-| hold_loop_output_level | at most 10 mV | 0.216 mV at ss_hot (0.206 ff_hot, 0.004 tt, 0.001 ss_cold) | S_hold_loop_output_level | `hold_loop`, each corner |
-| switch_on_resistance | at most 35 ohm | 23.7 ohm at ss_hot (20.3 ff_hot, 15.5 ss_cold, 15.0 tt) | S_switch_on_resistance | `switch`, each corner |
-| output_switch_on_resistance | at most 300 ohm | 236.9 ohm at ss_hot (158.2 ss_cold, 157.2 ff_hot, 139.9 tt) | S_output_switch_on_resistance | `switch`, each corner |
-| switch_flatness | at most 7 % | 3.67 % at ss_cold (3.30 ss_hot, 2.77 tt, 2.46 ff_hot) | S_switch_flatness | `switch`, each corner |
-| switch_terminal_margin | at least 0 V | **-0.020 V at ff_hot, unmet** (-0.020 ss_cold, -0.019 tt, -0.016 ss_hot) | S_switch_terminal_margin | `switch`, each corner |
-| switch_junction_margin | at least 0 V | **-0.020 V at ff_hot, unmet** (-0.020 ss_cold, -0.020 tt, -0.017 ss_hot) | S_switch_junction_margin | `switch`, each corner |
-| rout_ratio | at least 5 at tt (stretch) | **1.21, unmet** (MRGC 49.5 Mohm against 40.8 Mohm for the plain regulated cascode at the product's sizes and current) | S_rout_ratio | `rout`, tt |
+| hold_common_mode | at most 20 mV 15 ns into the hold | 10.6 mV at ss_cold (10.3 ff_hot, 10.1 ss_hot, 4.25 tt) | 10.8 mV at ff_hot | `sfdr`, each corner |
+| output_rail_margin | at least 0 V | 0.491 V at ss_hot (0.496 ss_cold, 0.597 tt, 0.679 ff_hot) | 0.498 V at ss_hot | `sfdr`, each corner |
+| hold_loop_output_level | at most 10 mV | 0.216 mV at ss_hot (0.206 ff_hot, 0.004 tt, 0.001 ss_cold) | 0.215 mV at ss_hot | `hold_loop`, each corner |
+| switch_on_resistance | at most 35 ohm | 23.7 ohm at ss_hot (20.3 ff_hot, 15.5 ss_cold, 15.0 tt) | 23.7 ohm at ss_hot | `switch`, each corner |
+| output_switch_on_resistance | at most 300 ohm | 236.9 ohm at ss_hot (158.2 ss_cold, 157.2 ff_hot, 139.9 tt) | 236.9 ohm at ss_hot | `switch`, each corner |
+| switch_flatness | at most 7 % | 3.67 % at ss_cold (3.30 ss_hot, 2.77 tt, 2.46 ff_hot) | 3.67 % at ss_cold | `switch`, each corner |
+| switch_terminal_margin | at least 0 V | **-0.020 V at ff_hot, unmet** (-0.020 ss_cold, -0.019 tt, -0.016 ss_hot) | **-0.020 V, unmet** | `switch`, each corner |
+| switch_junction_margin | at least 0 V | **-0.020 V at ff_hot, unmet** (-0.020 ss_cold, -0.020 tt, -0.017 ss_hot) | **-0.020 V, unmet** | `switch`, each corner |
+| rout_ratio | at least 5 at tt (stretch) | **1.21, unmet** (MRGC 49.5 Mohm against 40.8 Mohm for the plain regulated cascode at the product's sizes and current) | **1.22, unmet** | `rout`, tt |
 | offset | reported | -3.47 to +3.99 mV, mean +0.21 mV, sigma 2.53 mV over 10 samples | - | `offset`, tt, 10 samples |
-| snr | at least 66 dB (model) | 66.95 dB at ff_hot (68.37 ss_hot, 69.27 tt, 71.22 ss_cold) | S_snr | `model`, each corner |
-| model_agreement | within 3 dB at tt | 0.71 dB (model 95.27 dB, transistors 95.98 dB at 2.2 Vppd) | S_model_agreement | `model_check`, tt |
+| snr | at least 66 dB (model) | 66.95 dB at ff_hot (68.37 ss_hot, 69.27 tt, 71.22 ss_cold) | 66.96 dB at ff_hot | `model`, each corner |
+| model_agreement | within 3 dB at tt | 0.71 dB (model 95.27 dB, transistors 95.98 dB at 2.2 Vppd) | 0.80 dB | `model_check`, tt |
 | core_area | reported | 89,663 um2 (1007.4 um by 89.0 um) | | `signoff run signoff/ota_core.toml` |
 
 The rows that are not met, and the parts not built yet, are listed in
