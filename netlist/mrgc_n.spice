@@ -16,7 +16,10 @@ xmlo t m vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=3 nf=4 ad=1.74 as=1.74 pd=12.
 * Tie the pair wells to vdd, not to c. Body effect lifts c and keeps the pair in saturation at ff_hot.
 
 * loop compensation
-xcc t vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.29 pF, 69 deg at ff_hot
+* The booster loops cross at 18 to 23 MHz, below the hold loop's 26 MHz at tt, not above twice it as
+* first planned. The larger capacitors took 16 % off the hold noise at ff_hot, and the settling step
+* shows no slow doublet.
+xcc t vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.29 pF, 66 deg at ff_hot (extracted)
 
 * follower and its cascoded source
 xm3 s t u u sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 12.5 uA, well on u so G is near 1

@@ -11,7 +11,8 @@ xminn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=216 l=0.5 nf=16 ad=62.64
 
 * sinks over poly degeneration, half on the CMFB control
 * Each resistor drops about 60 mV (gm R near 1), so a sink puts half the noise current of an
-* undegenerated nfet_01v8 on the fold node and keeps 0.2 V of VDS over 0.06 to 0.14 V of VDSAT.
+* undegenerated nfet_01v8 on the fold node. The transistor keeps 0.18 to 0.21 V of VDS over
+* 0.06 to 0.14 V of VDSAT, 61 mV above it at ss_hot.
 xm1ap foldp vcbias sap vss sky130_fd_pr__nfet_01v8 w=96 l=0.75 nf=16 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 114 uA, gm/ID 17
 xr1ap sap vss vss sky130_fd_pr__res_high_po w=2.85 l=3 $ 485 ohm
 xm1bp foldp cmfb sbp vss sky130_fd_pr__nfet_01v8 w=96 l=0.75 nf=16 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 114 uA, same as xm1ap so cmfb settles near vcbias

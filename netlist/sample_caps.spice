@@ -16,7 +16,7 @@ xunit_n4 top_n bottom_n sky130_fd_pr__cap_mim_m3_1 w=13.55 l=13.55
 
 * output loads, 5 pF each
 * The hold noise is filtered by the load on each output, so this capacitor sets the OTA's noise
-* bandwidth together with its transconductance (about 36 MHz of hold-loop unity gain at tt). Its met3
+* bandwidth together with its transconductance (26 MHz of hold-loop unity gain at tt, extracted). Its met3
 * plate is on vss, where the kit's model has no parasitic to add.
 xload_p outp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xload_n outn vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
