@@ -102,3 +102,36 @@ from its schematic, from ``make sfdr-convergence-large`` at commit bfdd5ae,
 with ``CONVERGENCE_DIR`` set to a folder outside the project. The first figure equals the
 transistor figure that ``model_check`` read at tt on the same circuit
 (92.96 dB).
+
+On the redesigned core the same target gives the figures below, from ``make
+sfdr-convergence-large`` at commit 1e4de98 (extracted OTA core with its fingers
+merged, every other block from its schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - reltol
+     - Print step, largest step
+     - SFDR
+     - Largest spur
+     - Median of the other bins
+   * - ``sfdr_large``
+     - 1e-4
+     - 0.1 ns, 0.5 ns
+     - 95.98 dB
+     - bin 29 (HD3)
+     - -122.7 dBc
+   * - ``sfdr_large_fine``
+     - 5e-5
+     - 0.05 ns, 0.25 ns
+     - 95.81 dB
+     - bin 29 (HD3)
+     - -126.7 dBc
+
+The figure moves by 0.17 dB, and HD3 stands 27 dB above the median of the
+other bins, so the 2.2 Vppd figure is converged on this core too. The first
+figure equals the transistor figure that ``model_check`` read at tt in
+``signoff run signoff/lodsah.toml`` at commit 80b3231 (95.98 dB), where the
+model read 95.27 dB.
+
