@@ -104,7 +104,7 @@ transistor figure that ``model_check`` read at tt on the same circuit
 (92.96 dB).
 
 On the redesigned core the same target gives the figures below, from ``make
-sfdr-convergence-large`` at commit 1e4de98 (extracted OTA core with its fingers
+sfdr-convergence-large`` at commit abbc78d (extracted OTA core with its fingers
 merged, every other block from its schematic).
 
 .. list-table::
