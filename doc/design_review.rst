@@ -231,8 +231,9 @@ also listed in ``signoff/pending``.
        core's tt figure by 2.47 dB, so that figure sits on the simulator's
        floor; at 2.2 Vppd it moved by 0.44 dB (SFDR convergence at tt, commit
        bfdd5ae), and ``model_check`` judges there. On the redesigned core the
-       model reads 95.27 dB against 95.98 dB on the transistors, 0.71 dB apart
-       against at most 3 dB; the first core read 3.40 dB apart.
+       2.2 Vppd figure moves by 0.17 dB (commit abbc78d), and the model reads
+       95.27 dB against 95.98 dB on the transistors, 0.71 dB apart against at
+       most 3 dB; the first core read 3.40 dB apart.
    * - DR-21
      - ``lodsah/worst.py`` was used only by its own test.
      - minor
