@@ -23,6 +23,7 @@ meas tran vcbias_early find v(xdut.vcbias) at=1.19u
 meas tran vbc find v(xdut.xota.xbias_vbc) at=1.59u
 meas tran tailr find v(xdut.xota.xbias_tailr) at=1.59u
 meas tran vbs find v(xdut.xota.vbs) at=1.59u
+meas tran vbn find v(xdut.xota.vbn) at=1.59u
 
 * stop unless the core runs and has settled
 let pmos_vsg_v = vdd_level - vbp
@@ -51,8 +52,13 @@ let pmos_vsg_v = vdd_level - vbc
 let nmos_vgs_v = core
 let stack_margin_v = vdd_level - pmos_vsg_v - nmos_vgs_v
 print pmos_vsg_v nmos_vgs_v stack_margin_v
-echo "NMOS line, xmpc over xmnc"
+echo "sink replica vcbias, xmpc over xmnc and its resistor"
 let nmos_vgs_v = vcbias
+let stack_margin_v = vdd_level - pmos_vsg_v - nmos_vgs_v
+print pmos_vsg_v nmos_vgs_v stack_margin_v
+echo "NMOS line vbn, xmpd over xmnd"
+let pmos_vsg_v = vdd_level - vbc
+let nmos_vgs_v = vbn
 let stack_margin_v = vdd_level - pmos_vsg_v - nmos_vgs_v
 print pmos_vsg_v nmos_vgs_v stack_margin_v
 echo "source line, xmpsb over xmnsb"

@@ -381,3 +381,15 @@ MRGC condition bench lost on a degenerated sink
    degenerated sink, r_o (1 + (gm + gmb) R) + R, with R read from the
    operating point as the voltage across it over the device's current, and
    tested in ``tests/test_mrgc_condition.py``.
+
+New NMOS line left out of the stack check
+-----------------------------------------
+
+:Seen: a reading of the redesign found that ``bias_op`` counted the diode
+   stacks of the beta multiplier, the NMOS line feed, the sink replica and the
+   source line, but not the new vbn line (xmpd over xmnd).
+:Cause: the bench names each stack by hand, and the line was added to
+   ``bias_gen`` without a line in the bench.
+:Fix: ``bias_op`` prints the vbn stack too. It leaves 0.262 V of VDD at
+   ss_cold and 0.666 V at tt (extracted core), so the row's worst stack is
+   still the sink replica's, 0.223 V at ss_cold.

@@ -24,7 +24,7 @@ xmncb vbc core degc vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=11.6 as=11.
 xrcb degc vss vss sky130_fd_pr__res_high_po w=0.69 l=21 $ equal to xrdeg
 xmpcb vbc vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=10 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 7 uA, gm/ID 16, 0.09 V less VSG than xmpa at ss_cold
 * At equal width xmpc carried 9 % more than the vbp mirror at tt, because it sits about 0.6 V above
-* its diode's VSD there, so it is 9 % narrower and the sinks keep their current at tt.
+* its diode's VSD there, so it and xmpd are 9 % narrower.
 xmpc vcbias vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=73.2 l=1 nf=10 ad=21.228 as=21.228 pd=146.98 ps=146.98 $ 7 uA
 * The replica has the sinks' L, about 1/16 of one sink's width and 16 times its resistor. The sinks
 * sit at 0.2 V of VDS against 0.67 V here, and the width was set so that the static output common
@@ -36,10 +36,10 @@ xmnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8.2 l=2 nf=4 ad=2.378 as=2.378 pd
 * source line vbs
 * The OTA sources are L = 2 um for r_o1, and an L = 2 um device carries 20 to 30 % less than
 * its width ratio to the L = 1 um vbp line, so the sources get a diode of their own length.
-* Its current comes from the lvt core line, so this stack leaves 0.26 V of VDD at ss_cold.
+* Its current comes from the lvt core line, so this stack leaves 0.31 V of VDD at ss_cold.
 xmnsb vbs core vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 8.5 uA, mirror of xmn1
 xmpsb vbs vbs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 8.5 uA, 131 uA in each source
-* cascode gate lines, a diode and 0.2 V of res_high_po above each rail
+* cascode gate lines, a diode and about 0.3 V of res_high_po above each rail (46 kohm at 7 uA)
 xmpcn vcas_n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 7 uA
 xrcn vcas_n cnd vss sky130_fd_pr__res_high_po w=0.69 l=97
 xmncd cnd cnd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 7 uA
