@@ -16,7 +16,7 @@ xphi1e_b_p phi1e_n phi1e vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0
 * A long-channel inverter charging a MIM capacitor sets the phi1d lag behind phi1e.
 xdelay_n delayed phi1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xdelay_p delayed phi1_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xdelay_cap delayed vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xdelay_cap delayed vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 $ 0.57 ns at ff, cold, 1.98 V and 1.5 ns at ss, hot, 1.62 V
 xsharpen_n delayed_b delayed vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsharpen_p delayed_b delayed vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
