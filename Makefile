@@ -10,6 +10,8 @@ CROSSINGS_CONFIG = bench/crossings.toml
 CROSSINGS_DIR ?= build/crossings
 CROSSINGS_BENCHES = switch mrgc_op ota_ac bias_op cm_loop clock_skew
 CROSSINGS_CORNERS ?= $(shell $(PYTHON) -m lodsah.crossings_table --config $(CROSSINGS_CONFIG) --list-corners)
+CONDITION_DIR ?= build/condition_skews
+CONDITION_CORNERS = fast_n_slow_p_cold_1v62,fast_n_slow_p_cold_1v98,fast_n_slow_p_typical,fast_n_slow_p_hot_1v62,fast_n_slow_p_hot_1v98,slow_n_fast_p_cold_1v62,slow_n_fast_p_cold_1v98,slow_n_fast_p_typical,slow_n_fast_p_hot_1v62,slow_n_fast_p_hot_1v98
 DATASHEET_CONFIG = bench/datasheet.toml
 DATASHEET_DIR ?= build/datasheet
 DATASHEET_CORNERS = tt ss_cold ss_hot ff_hot
@@ -21,7 +23,7 @@ MODEL_RUN ?= build/signoff/lodsah/spec/model/tt
 
 CONVERGENCE_DIR ?= build/convergence/runs
 
-.PHONY: all gmid fixtures sim test pytest signoff extracted noise-factors crossings datasheet-runs datasheet-plots datasheet-spectra datasheet-table sfdr-convergence sfdr-convergence-large schematic-runs clean layout
+.PHONY: all gmid fixtures sim test pytest signoff extracted noise-factors crossings datasheet-runs datasheet-plots datasheet-spectra datasheet-table condition-skews sfdr-convergence sfdr-convergence-large schematic-runs clean layout
 
 all: gmid fixtures
 
@@ -82,6 +84,17 @@ crossings: extracted fixtures
 	done
 	$(PYTHON) -m lodsah.crossings_table --config $(CROSSINGS_CONFIG) --runs $(CROSSINGS_DIR) \
 	  --benches $(CROSSINGS_BENCHES) --out doc/crossings.rst
+
+# MRGC design condition at both skews over -40, 27 and 125 C, outside CI
+# A missed row does not stop the table, which fails by itself when a corner left no log.
+condition-skews: extracted fixtures
+	{ git rev-parse HEAD; git diff --quiet HEAD || echo "with uncommitted changes"; } > $(CONDITION_DIR).commit
+	signoff sim $(CROSSINGS_CONFIG) mrgc_condition --corner $(CONDITION_CORNERS) --out $(CONDITION_DIR) -j $(JOBS) \
+	  || echo "condition-skews: signoff sim exited with $$?, so a row was missed or a run failed"
+	$(PYTHON) -m lodsah.condition_table --runs $(CONDITION_DIR)/spec/mrgc_condition --corners $(CONDITION_CORNERS) \
+	  --title "MRGC design condition at the skewed corners" \
+	  --run-name "make condition-skews at commit $$(head -1 $(CONDITION_DIR).commit | cut -c1-7)" \
+	  --out doc/generated/condition_skews.rst
 
 # MRGC against plain regulated cascodes, one corner at a time, outside CI
 # Every corner runs even when an earlier one fails; the table records the failure and make exits 1.

@@ -61,3 +61,24 @@ def test_table_gives_the_ranges(tmp_path):
     text = condition_table.table(tmp_path, "a test run")
     assert "{ranges}" not in text
     assert "rho spans 2.50 to 2.50" in text
+
+
+def test_other_corners_and_title(tmp_path):
+    print("condition_table: two skewed corners make a table of their own")
+    corners = ("fast_n_slow_p_typical", "slow_n_fast_p_typical")
+    for corner in corners:
+        (tmp_path / corner).mkdir()
+        lines = []
+        for net in ("foldp", "srcp"):
+            for mode in ("differential", "common"):
+                lines.append(f"mrgc xdut.xota.x14 (found by its device loop) on xdut.xota.{net}, {mode} mode")
+                lines += [f"{key} = {value}" for key, value in FIGURES.items()]
+        (tmp_path / corner / "command.log").write_text("\n".join(lines) + "\n")
+    text = condition_table.table(tmp_path, "a test run", corners, "Skewed corners")
+    assert text.startswith("Skewed corners\n==============\n")
+    assert text.count("   * - slow_n_fast_p_typical") == 4
+    assert "ss_cold" not in text
+    out = tmp_path / "t.rst"
+    assert condition_table.main(["--runs", str(tmp_path), "--run-name", "x", "--corners", ",".join(corners),
+                                 "--out", str(out)]) == 0
+    assert "fast_n_slow_p_typical" in out.read_text()
