@@ -9,7 +9,7 @@ from lodsah.datasheet_table import list_table, number
 from lodsah.generated import CommitRecordError, read_commit_record
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
-EXTRACTED_MARK = re.compile(r"^\* ota_core, extracted by Magic", re.MULTILINE)
+EXTRACTED_MARK = re.compile(r"^\* ota_core, extracted by (Magic|the project)", re.MULTILINE)
 CORE_SUBCIRCUIT = re.compile(r"^\.subckt ota_core\b", re.MULTILINE | re.IGNORECASE)
 KINDS = ("mrgc", "rgc", "held")
 

@@ -24,11 +24,11 @@ xmncb vbc core degc vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=11.6 as=11.
 xrcb degc vss vss sky130_fd_pr__res_high_po w=0.69 l=21 $ equal to xrdeg
 xmpcb vbc vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=15 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 7 uA, wide for a low VSG under xmpc and xmnc at ss_cold
 * At equal width xmpc carried 9 % more than the vbp mirror at tt, because it sits about 0.6 V above
-* its diode's VSD there, so it and xmpd are 9 % narrower.
-xmpc vcbias vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=109.8 l=1 nf=15 ad=31.842 as=31.842 pd=220.18 ps=220.18 $ 7 uA
+* its diode's VSD there, so xmpd is 9 % narrower. xmpc sets the sink current, and its width centres
+* the static output common mode over the corners.
+xmpc vcbias vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=105.5 l=1 nf=15 ad=30.595 as=30.595 pd=211.58 ps=211.58 $ 7 uA, width trimmed for the output common mode
 * The replica has the sinks' L, about 1/16 of one sink's width and 16 times its resistor. The sinks
-* sit at 0.2 V of VDS against 0.67 V here, and the width was set so that the static output common
-* mode lies within 12 mV of VDD/2 at every corner.
+* sit at 0.2 V of VDS against 0.67 V here.
 xmnc vcbias vcbias scb vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.75 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 7 uA, gm/ID 17
 xrnc scb vss vss sky130_fd_pr__res_high_po w=0.69 l=15.9 $ 8.0 kohm
 xmpd vbn vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=109.8 l=1 nf=15 ad=31.842 as=31.842 pd=220.18 ps=220.18 $ 7 uA, as xmpc
@@ -38,7 +38,7 @@ xmnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8.2 l=2 nf=4 ad=2.378 as=2.378 pd
 * An lvt follower on the replica's gate leaves vref_n at the replica's source plus its overdrive and the
 * step between the standard and lvt thresholds. The fold nodes then follow the sinks' VDSAT and source
 * drop rather than the supply, 0.21 V at ss_cold to 0.29 V at hot and 1.98 V.
-xmfn vdd vcbias vref_n vss sky130_fd_pr__nfet_01v8_lvt w=12 l=2 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ its width sets vref_n to 0.24 V at tt
+xmfn vdd vcbias vref_n vss sky130_fd_pr__nfet_01v8_lvt w=13 l=2 nf=2 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ its width sets vref_n to 0.24 V at tt
 xmfs vref_n vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.7 uA
 * source line vbs
 * The OTA sources are L = 2 um for r_o1, and an L = 2 um device carries 20 to 30 % less than
@@ -51,7 +51,7 @@ xmpcn vcas_n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.
 xrcn vcas_n cnd vss sky130_fd_pr__res_high_po w=0.69 l=97
 xmncd cnd cnd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 7 uA
 xmncp vcas_p vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 7 uA
-xrcp cpd vcas_p vss sky130_fd_pr__res_high_po w=0.69 l=60 $ 30 kohm, keeps the mrgc_n follower-source cascode out of triode at hot, low supply
+xrcp cpd vcas_p vss sky130_fd_pr__res_high_po w=0.69 l=45 $ 23 kohm, keeps the mrgc_n follower-source cascode and its source out of triode
 xmpcd cpd cpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 7 uA
 
 * input common mode from a tail and pair replica

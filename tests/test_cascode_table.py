@@ -73,3 +73,11 @@ def test_missing_or_garbled_commit_fails(tmp_path):
     assert cascode_table.main(["--runs", str(tmp_path), "--corners", "tt", "--run-name", "a test run",
                                "--out", str(out)]) == 1
     assert not out.exists()
+
+
+def test_project_extraction_counts_as_extracted(tmp_path):
+    print("giving tt the core that make extracted writes, with its fingers merged")
+    cells = "* The cells of bench cascode_compare\n* ota_core, extracted by the project\n* ota_core\n" \
+            ".subckt ota_core inp inn vdd vss\n.ends\n"
+    write_run(tmp_path, "tt", cells=cells)
+    assert cascode_table.core_view(tmp_path / "tt" / "spec" / "cascode_compare" / "tt") == "extracted"
