@@ -393,3 +393,74 @@ New NMOS line left out of the stack check
 :Fix: ``bias_op`` prints the vbn stack too. It leaves 0.262 V of VDD at
    ss_cold and 0.666 V at tt (extracted core), so the row's worst stack is
    still the sink replica's, 0.223 V at ss_cold.
+
+Fold nodes following the supply
+-------------------------------
+
+:Seen: the NMOS current-source drains read 0.222 V at ss_hot and 0.295 V at
+   ff_hot (``mrgc_op``, extracted core), close to both edges of the
+   0.2 to 0.3 V row, while the sinks kept only 36 mV above VDSAT at
+   ``slow_n_fast_p_hot_1v62`` (scratch operating-point deck, schematic).
+:Cause: vref_n was a ladder tap at 0.147 VDD, so the fold nodes rose and fell
+   with the supply while the sinks' VDSAT rises with temperature.
+:Fix: vref_n comes from an lvt follower (12 um by 2 um) on vcbias, the sink
+   replica's gate, so it sits at the replica's source plus its overdrive and
+   the step between the standard and lvt thresholds. Over the four sign-off
+   and 13 crossing corners it reads 0.21 to 0.29 V, and the sinks keep 65 to
+   113 mV above VDSAT (same deck).
+
+Crossing gain loss taken for a triode cascode
+---------------------------------------------
+
+:Seen: the crossing notes put the 78.2 dB at ``slow_n_fast_p_hot_1v62`` on
+   the ``mrgc_n`` follower-source cascode xmic, 49 mV into triode.
+:Cause: a diagnosis from margins alone. With xmic lifted out of triode the
+   gain did not move, and the conductances showed the PMOS sources and the
+   ``mrgc_p`` booster load, both short of VSD at 1.62 V.
+:Fix: xmic keeps its lifted line. The gain at that corner is recorded with
+   its attempts on the page OTA DC gain at the hot, low-supply crossings.
+
+phi1d lag short at fast, cold, high supply
+------------------------------------------
+
+:Seen: ``clock_skew`` read 0.463 ns at ``ff_cold_1v98`` against at least
+   0.5 ns (``make crossings``).
+:Cause: the delay inverter's current is highest there, and the 3 um MIM
+   capacitor left no margin.
+:Fix: the delay capacitor is 3.7 um square. ``signoff sim bench/crossings.toml
+   clock_skew`` reads 0.568 ns at ``ff_cold_1v98`` and 1.510 ns at
+   ``ss_hot_low_passives``, whose limit is 2 ns.
+
+Sink replica stack short at ss_cold with low passives
+-----------------------------------------------------
+
+:Seen: ``bias_op`` left 0.193 V of VDD under xmpc and the sink replica xmnc
+   at ``ss_cold_low_passives`` (``make crossings``), against at least 0.2 V.
+:Cause: low resistors raise the bias current, and with it the VSG of the vbc
+   diode xmpcb, at the corner where both thresholds are highest.
+:Fix: xmpcb and its mirrors xmpc and xmpd are half as wide again (120 um
+   and 109.8 um), at the same ratio, so the vbc line runs at two thirds of
+   its former current density.
+
+Comparison bench left to the transient fallback
+-----------------------------------------------
+
+:Seen: ``make datasheet-runs`` stopped at tt with "the last operating point
+   came from ngspice's transient fallback" once vref_n came from the
+   follower.
+:Cause: ngspice's default of 100 Newton steps did not reach the operating
+   point of the MRGC core in the comparison's servo loops, and gmin and
+   source stepping failed after it.
+:Fix: the comparison decks set ``.options itl1=1000``. The bench's check,
+   that nothing from the last operating point on came from the fallback,
+   then passed at all four corners.
+
+Comparison table called the extracted core a schematic
+------------------------------------------------------
+
+:Seen: ``cascode_table`` reported the schematic core for runs that had the
+   extracted core.
+:Cause: it looked for the banner of Magic's own extraction, and the merged
+   netlist of ``make extracted`` carries the project's banner.
+:Fix: both banners count as extracted, tested in
+   ``tests/test_cascode_table.py``.
