@@ -451,9 +451,10 @@ Comparison bench left to the transient fallback
 :Cause: ngspice's default of 100 Newton steps did not reach the operating
    point of the MRGC core in the comparison's servo loops, and gmin and
    source stepping failed after it.
-:Fix: the comparison decks set ``.options itl1=1000``. The bench's check,
-   that nothing from the last operating point on came from the fallback,
-   then passed at all four corners.
+:Fix: the comparison decks set ``.options itl1=5000``, since 1000 steps
+   still failed at tt once xmpc was trimmed. The bench's check, that nothing
+   from the last operating point on came from the fallback, then passed at
+   all four corners.
 
 Comparison table called the extracted core a schematic
 ------------------------------------------------------

@@ -56,8 +56,8 @@ rgate_p_{k} drive_p_{k} inp_{k} 50
 rgate_n_{k} drive_n_{k} inn_{k} 50
 bcmfb_{k} cmfb_source_{k} 0 v = v(vcbias_{k}) + 0.4*tanh(2.5*v(servo_c_{k}))
 .nodeset v(servo_d_{k})=0 v(servo_c_{k})=0
-* The default 100 Newton steps left some AC operating points of the MRGC core to the transient fallback.
-.options itl1=1000
+* The default 100 Newton steps, and 1000, left some AC operating points of the MRGC core to the transient fallback.
+.options itl1=5000
 rcmfb_{k} cmfb_source_{k} cmfb_{k} 50
 
 * hold loading
