@@ -417,8 +417,10 @@ Crossing gain loss taken for a triode cascode
 :Cause: a diagnosis from margins alone. With xmic lifted out of triode the
    gain did not move, and the conductances showed the PMOS sources and the
    ``mrgc_p`` booster load, both short of VSD at 1.62 V.
-:Fix: xmic keeps its lifted line. The gain at that corner is recorded with
-   its attempts on the page OTA DC gain at the hot, low-supply crossings.
+:Fix: none in the circuit. The lifted cascode line was dropped again,
+   because it took VSD from the follower source and cut rho at ss_cold. The
+   gain at that corner is recorded with its attempts on the page OTA DC gain
+   at the hot, low-supply crossings.
 
 phi1d lag short at fast, cold, high supply
 ------------------------------------------

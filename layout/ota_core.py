@@ -88,7 +88,7 @@ SIZE = {
     "bias_gen/xrcn": (0.69, 97, 1),
     "bias_gen/xmncd": (4, 0.5, 1),
     "bias_gen/xmncp": (8, 2, 4),
-    "bias_gen/xrcp": (0.69, 45, 1),
+    "bias_gen/xrcp": (0.69, 97, 1),
     "bias_gen/xmpcd": (4, 0.7, 1),
     "bias_gen/xmpt": (4, 1, 1),
     "bias_gen/xmpr": (3.7, 0.5, 1),

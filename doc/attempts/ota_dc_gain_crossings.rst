@@ -5,8 +5,8 @@ The OTA's DC gain must be at least 85 dB. It is met at the four sign-off
 corners, and the crossing runs read it at 13 more. On the redesigned core
 (commit 4caedc8) it missed two of them, 78.22 dB at
 ``slow_n_fast_p_hot_1v62`` and 83.32 dB at ``ff_hot_1v62`` (``make
-crossings``, OTA core extracted). Three attempts are recorded below. Two are
-kept, and neither brings the gain to 85 dB at ``slow_n_fast_p_hot_1v62``.
+crossings``, OTA core extracted). Three attempts are recorded below. One is
+kept, and none brings the gain to 85 dB at ``slow_n_fast_p_hot_1v62``.
 
 Analysis
 --------
@@ -32,15 +32,19 @@ follower, and slow NMOS with fast PMOS shrinks it further.
 Attempts
 --------
 
-1. The cascode line vcas_p lifted, xrcp from 97 um to 45 um (kept). With
-   xrcp at 60, 45 and 30 um xmic kept 46, 100 and 155 mV above VDSAT at
+1. The cascode line vcas_p lifted, xrcp from 97 um to 60, 45 and 30 um.
+   xmic then kept 46, 100 and 155 mV above VDSAT at
    ``slow_n_fast_p_hot_1v62`` and the gain read 78.30, 78.31 and 78.42 dB.
-   At 45 um the follower source xmib still keeps 74 mV above VDSAT at
-   ``ss_cold_low_passives``, its closest corner, so 45 um balances the two.
-2. vref_n from an lvt follower on the sink replica (kept, for DR-22). The
-   sinks keep 67 to 114 mV above VDSAT over every corner, against 36 mV at
-   worst before. The gain read 78.30 dB at ``slow_n_fast_p_hot_1v62`` and
-   84.11 dB at ``ff_hot_1v62``.
+   Not kept. The lift takes its VSD from the follower source xmib, and at
+   45 um the sign-off run at commit cd0aa95 (``mrgc_condition``, extracted
+   core) read r_y at 3.32 Mohm at ss_cold, against 5.83 Mohm on the circuit
+   of commit 0be12d2 (MRGC design condition page), and the common-mode rho
+   of ``mrgc_n`` at 1.02 there, against at least 1.1 for the design
+   condition. xrcp is back at 97 um.
+2. vref_n from an lvt follower on the sink replica (kept, for DR-22), with
+   xrcp at 60 um. The sinks keep 67 to 114 mV above VDSAT over every
+   corner, against 36 mV at worst before. The gain read 78.30 dB at
+   ``slow_n_fast_p_hot_1v62`` and 84.11 dB at ``ff_hot_1v62``.
 3. More VSD for the PMOS sources, from the tracking references tried for
    the PMOS half of DR-22 (PMOS source drains centred near 0.25 V). With the
    sources given 0.34 V at ``slow_n_fast_p_hot_1v62`` the gain reached
