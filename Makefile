@@ -94,7 +94,7 @@ condition-skews: extracted fixtures
 	$(PYTHON) -m lodsah.condition_table --runs $(CONDITION_DIR)/spec/mrgc_condition --corners $(CONDITION_CORNERS) \
 	  --title "MRGC design condition at the skewed corners" \
 	  --run-name "make condition-skews at commit $$(head -1 $(CONDITION_DIR).commit | cut -c1-7)" \
-	  --out doc/generated/condition_skews.rst
+	  --out doc/mrgc_condition_skews.rst
 
 # MRGC against plain regulated cascodes, one corner at a time, outside CI
 # Every corner runs even when an earlier one fails; the table records the failure and make exits 1.

@@ -467,3 +467,17 @@ Comparison table called the extracted core a schematic
    netlist of ``make extracted`` carries the project's banner.
 :Fix: both banners count as extracted, tested in
    ``tests/test_cascode_table.py``.
+
+Model curve point on a false solution
+-------------------------------------
+
+:Seen: ``model`` at ss_cold stopped with "the output misses its target by up
+   to 596 mV at 1 points, so the sweep lost the held state", at -0.60 V on
+   one circuit and at -0.12 V on the next, while every other point held.
+:Cause: ngspice solves each point of the DC sweep afresh by gmin stepping,
+   and now and then it settles on a false solution of the output servo. A
+   copy of the deck with the targets 0.5 mV away held every point there.
+:Fix: each half is swept a second time on a grid shifted by 0.5 mV, and a
+   point that lost the held state takes the shifted sweep's point, which the
+   bench reports. A target that both sweeps lose still stops the bench, and
+   ``tests/test_model_bench.py`` covers both cases.

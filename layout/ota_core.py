@@ -75,7 +75,7 @@ SIZE = {
     "bias_gen/xmncb": (40, 1, 8),
     "bias_gen/xrcb": (0.69, 21, 1),
     "bias_gen/xmpcb": (120, 1, 15),
-    "bias_gen/xmpc": (105.5, 1, 15),
+    "bias_gen/xmpc": (106.5, 1, 15),
     "bias_gen/xmnc": (5.88, 0.75, 1),
     "bias_gen/xrnc": (0.69, 15.9, 1),
     "bias_gen/xmpd": (109.8, 1, 15),

@@ -34,6 +34,9 @@ CURVE_TARGET_TOLERANCE_V = 1e-3
 # that followed was slow and lost the held state. At 1e-5 every point came from gmin stepping, and the
 # OTA input read the same as at 1e-6 within 0.01 nV wherever both held the state.
 CURVE_OPTIONS = "option reltol=1e-5 vntol=1e-9"
+# Even so, a point now and then lands on a false solution of the servo at ss_cold. A second sweep of each
+# half on a grid shifted by 0.5 mV stands in for such a point, since it starts gmin stepping elsewhere.
+CURVE_SHIFT_V = 0.5e-3
 AC_SWEEP = "ac dec 20 1 10g"
 # noise on the ADC load's sampling capacitors, which the next stage takes at the end of the hold
 NOISE_SWEEP = "noise v(xloads.xload_p.sample,xloads.xload_n.sample) itest_p dec 10 1k 10g 1"
@@ -131,7 +134,7 @@ echo "{curve_marker}"
 {curve}"""
 
 CURVE_HALF = """\
-dc vtarget_diff 0 {end:g} {step:g}
+dc vtarget_diff {start:g} {end:g} {step:g}
 let output_dc = v(outp) - v(outn)
 let input_dc = v(xdut.top_n) - v(xdut.top_p)
 write model_curve_{name}.raw output_dc input_dc
@@ -237,8 +240,12 @@ def top_parasitics(devices, net):
 
 
 def curve_sweeps():
-    return "".join(CURVE_HALF.format(end=sign * CURVE_END_V, step=sign * CURVE_STEP_V, name=name)
-                   for name, sign in CURVE_HALVES.items())
+    sweeps = []
+    for name, sign in CURVE_HALVES.items():
+        sweeps.append(CURVE_HALF.format(start=0, end=sign * CURVE_END_V, step=sign * CURVE_STEP_V, name=name))
+        sweeps.append(CURVE_HALF.format(start=sign * CURVE_SHIFT_V, end=sign * (CURVE_END_V + CURVE_SHIFT_V),
+                                        step=sign * CURVE_STEP_V, name=f"{name}_shifted"))
+    return "".join(sweeps)
 
 
 def measure_hold(settings):
@@ -644,10 +651,25 @@ def static_curve(directory):
         target, output, inputs = (vector.real for vector in read_raw_vectors(path, "v(v-sweep)", "output_dc", "input_dc"))
 
         # a point that lost the servo is a false solution of the sweep, not a point of the curve
-        miss = np.abs(output - target)
-        if not np.all(miss <= CURVE_TARGET_TOLERANCE_V):
-            raise BenchError(f"{path}: the output misses its target by up to {1e3 * np.max(miss):.3g} mV "
-                             f"at {int(np.sum(miss > CURVE_TARGET_TOLERANCE_V))} points, so the sweep lost the held state")
+        lost = np.abs(output - target) > CURVE_TARGET_TOLERANCE_V
+        if np.any(lost):
+            shifted_path = directory / f"model_curve_{name}_shifted.raw"
+            shifted = [vector.real for vector in
+                       read_raw_vectors(shifted_path, "v(v-sweep)", "output_dc", "input_dc")]
+            if shifted[0].size != target.size or np.any(np.abs(np.abs(shifted[0] - target) - CURVE_SHIFT_V) > 1e-6):
+                raise BenchError(f"{shifted_path}: its targets are not those of {path.name} shifted by "
+                                 f"{1e3 * CURVE_SHIFT_V:g} mV")
+            held = np.abs(shifted[1] - shifted[0]) <= CURVE_TARGET_TOLERANCE_V
+            if np.any(lost & ~held):
+                worst = np.max(np.abs(output - target)[lost & ~held])
+                raise BenchError(f"{path}: the output misses its target by up to {1e3 * worst:.3g} mV at "
+                                 f"{int(np.sum(lost & ~held))} points, also on the shifted sweep, so the sweep "
+                                 f"lost the held state")
+            for index in np.flatnonzero(lost):
+                progress(f"the {name} sweep lost the held state at {target[index]:.3f} V, and the shifted "
+                         f"sweep's point at {shifted[0][index]:.4f} V stands in")
+            output = np.where(lost, shifted[1], output)
+            inputs = np.where(lost, shifted[2], inputs)
         halves.append((output, inputs))
     (falling, falling_input), (rising, rising_input) = halves
     output = np.concatenate([falling[::-1], rising[1:]])

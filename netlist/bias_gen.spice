@@ -26,7 +26,7 @@ xmpcb vbc vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=15 ad=34.8 as=34.
 * At equal width xmpc carried 9 % more than the vbp mirror at tt, because it sits about 0.6 V above
 * its diode's VSD there, so xmpd is 9 % narrower. xmpc sets the sink current, and its width centres
 * the static output common mode over the corners.
-xmpc vcbias vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=105.5 l=1 nf=15 ad=30.595 as=30.595 pd=211.58 ps=211.58 $ 7 uA, width trimmed for the output common mode
+xmpc vcbias vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=106.5 l=1 nf=15 ad=30.885 as=30.885 pd=213.58 ps=213.58 $ 7 uA, width trimmed for the output common mode
 * The replica has the sinks' L, about 1/16 of one sink's width and 16 times its resistor. The sinks
 * sit at 0.2 V of VDS against 0.67 V here.
 xmnc vcbias vcbias scb vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.75 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 7 uA, gm/ID 17

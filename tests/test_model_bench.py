@@ -204,8 +204,47 @@ def test_static_curve_fails_on_a_point_that_lost_the_servo(tmp_path):
     outputs[7] = 0.0
     write_curve(tmp_path / "model_curve_rising.raw", rising, outputs)
     write_curve(tmp_path / "model_curve_falling.raw", -rising, -rising)
+
+    print("model_bench: with no shifted sweep the lost point cannot be replaced")
+    with pytest.raises(BenchError):
+        model_bench.static_curve(tmp_path)
+
+    print("model_bench: the shifted sweep lost the same point")
+    shifted = rising + model_bench.CURVE_SHIFT_V
+    shifted_outputs = shifted.copy()
+    shifted_outputs[7] = 0.0
+    write_curve(tmp_path / "model_curve_rising_shifted.raw", shifted, shifted_outputs)
     with pytest.raises(BenchError, match="lost the held state"):
         model_bench.static_curve(tmp_path)
+
+    print("model_bench: a shifted sweep on other targets does not stand in")
+    write_curve(tmp_path / "model_curve_rising_shifted.raw", rising + 0.01, rising + 0.01)
+    with pytest.raises(BenchError, match="shifted by"):
+        model_bench.static_curve(tmp_path)
+
+
+def test_static_curve_takes_the_shifted_point_for_a_lost_one(tmp_path):
+    print("model_bench: the falling half lost one point, which the shifted sweep held")
+    rising = np.round(np.arange(0, 1.2601, 0.06), 4)
+    outputs = -rising.copy()
+    outputs[2] = -0.011
+    write_curve(tmp_path / "model_curve_rising.raw", rising, rising)
+    write_curve(tmp_path / "model_curve_falling.raw", -rising, outputs)
+    shifted = -(rising + model_bench.CURVE_SHIFT_V)
+    write_curve(tmp_path / "model_curve_falling_shifted.raw", shifted, shifted)
+    output, inputs = model_bench.static_curve(tmp_path)
+    assert output.size == 2 * rising.size - 1
+    assert np.all(np.diff(output) > 0)
+    assert output[rising.size - 3] == pytest.approx(shifted[2])
+    assert inputs == pytest.approx(output * 1e-5)
+
+
+def test_curve_sweeps_run_each_half_twice():
+    text = model_bench.curve_sweeps()
+    assert text.count("dc vtarget_diff") == 4
+    assert "dc vtarget_diff 0 -1.26 -0.06" in text
+    assert "dc vtarget_diff -0.0005 -1.2605 -0.06" in text
+    assert "write model_curve_rising_shifted.raw" in text
 
 
 @pytest.mark.parametrize("arguments", [["deck", "--amplitude", "0.55"], ["deck", "--name", "sfdr_large"]])

@@ -121,6 +121,7 @@ export PATH="$PWD/build/venv/bin:$PATH"
 | `make sfdr-convergence-large` | The same at 2.2 Vppd, the input that `model_check` judges |
 | `make schematic-runs` | Runs every bench at its corners with every block from its schematic, outside CI, and writes `doc/generated/row_table_schematic.rst` |
 | `make crossings` | Runs each block's shortest bench at the crossing corners of `bench/crossings.toml`, outside CI, and writes `doc/crossings.rst` from the logs (`CROSSINGS_DIR` sets where the runs go, and `CROSSINGS_CORNERS` reruns chosen corners only) |
+| `make condition-skews` | Runs `mrgc_condition` at both skews at -40, 27 and 125 C (the skewed crossing corners), outside CI, and writes `doc/mrgc_condition_skews.rst` |
 
 `.ci/run` installs the Python packages of `requirements.txt` in a fresh virtual
 environment, builds the tables and runs `make test`.
