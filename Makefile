@@ -20,6 +20,8 @@ SCHEMATIC_BENCHES = model_check startup sfdr model settling hold_loop cm_loop mr
 SETTLING_RUN ?= build/signoff/lodsah/spec/settling/tt
 SFDR_RUN ?= build/signoff/lodsah/spec/sfdr/tt
 MODEL_RUN ?= build/signoff/lodsah/spec/model/tt
+# the run that left the folders above; name its commit, for example RUN_SOURCE="signoff run at commit abc1234"
+RUN_SOURCE ?= signoff run in build/signoff/lodsah
 
 CONVERGENCE_DIR ?= build/convergence/runs
 
@@ -112,12 +114,14 @@ datasheet-runs: extracted fixtures
 
 # figures from the tt runs: a settling run of the sign-off and the comparison run above
 datasheet-plots:
-	$(PYTHON) -m lodsah.datasheet_plots --settling $(SETTLING_RUN) \
-	  --compare $(DATASHEET_DIR)/tt/spec/cascode_compare/tt --out doc/figures
+	$(PYTHON) -m lodsah.datasheet_plots --settling $(SETTLING_RUN) --source "$(RUN_SOURCE), settling at tt" --out doc/figures
+	$(PYTHON) -m lodsah.datasheet_plots --compare $(DATASHEET_DIR)/tt/spec/cascode_compare/tt \
+	  --source "make datasheet-runs at commit $$(head -1 $(DATASHEET_DIR)/commit | cut -c1-7), cascode_compare at tt" --out doc/figures
 
 # transistor and model spectra at tt from the last sign-off run
 datasheet-spectra:
-	$(PYTHON) -m lodsah.datasheet_plots --sfdr $(SFDR_RUN) --model $(MODEL_RUN)/model_parameters.json --out doc/figures
+	$(PYTHON) -m lodsah.datasheet_plots --sfdr $(SFDR_RUN) --model $(MODEL_RUN)/model_parameters.json \
+	  --source "$(RUN_SOURCE), sfdr and model at tt" --out doc/figures
 
 # row table from the last sign-off run
 datasheet-table:

@@ -19,7 +19,8 @@ BLOCKS = {
 ROW_LINE = re.compile(r"^row (?P<name>[\w/]+), (?P<status>[^:]+): (?P<detail>.*)$")
 FIGURE = re.compile(r"^(?P<value>[-+0-9.eE]+)(?: (?P<unit>[^ (]+))? \((?P<limit>[^)]*)\) at (?P<where>[^;]+?)(?:;|$)")
 CLOSING_LINE = "Not a sign-off."
-EXTRACTED_MARK = "extracted by Magic"
+# Magic's own extraction, or the merged netlist of make extracted
+EXTRACTED_MARK = "extracted by (Magic|the project)"
 PASSIVES = {"low": "low", "high": "high", None: "typical"}
 
 

@@ -26,8 +26,13 @@ def progress(message):
     print(f"datasheet_plots: {message}", file=sys.stderr, flush=True)
 
 
-def save(figure, path):
-    figure.tight_layout()
+def save(figure, path, source=""):
+    # name the run in a footer, so that the picture says where it came from
+    if source:
+        figure.text(0.01, 0.01, source, fontsize=7, color="0.35")
+        figure.tight_layout(rect=(0, 0.04, 1, 1))
+    else:
+        figure.tight_layout()
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
     size = path.stat().st_size
@@ -44,7 +49,7 @@ def read_raw(path, names):
     return [vector(vectors, name, path) for name in names]
 
 
-def settling_plot(folder, out, start, final_after, initial_before):
+def settling_plot(folder, out, start, final_after, initial_before, source=""):
     """Rising hold step and its error against the held final value, with the 0.05 % band."""
     path = folder / "settle_wave.txt"
     time, value = read_wrdata(path, 1)
@@ -74,11 +79,11 @@ def settling_plot(folder, out, start, final_after, initial_before):
     lower.set_ylabel("error (mV)")
     lower.grid(True, alpha=0.3)
     lower.legend(loc="upper right")
-    save(figure, out / "settling_step.png")
+    save(figure, out / "settling_step.png", source)
     return settle_ns
 
 
-def gain_plot(folder, out):
+def gain_plot(folder, out, source=""):
     frequency, gain = read_raw(folder / "gain_mrgc.raw", ["frequency", "gain"])
     frequency = np.real(frequency)
     phase = np.degrees(np.unwrap(np.angle(gain)))
@@ -92,10 +97,10 @@ def gain_plot(folder, out):
     lower.set_ylabel("phase (deg)")
     lower.set_xlabel("frequency (Hz)")
     lower.grid(True, which="both", alpha=0.3)
-    save(figure, out / "ota_gain.png")
+    save(figure, out / "ota_gain.png", source)
 
 
-def impedance_plot(folder, out):
+def impedance_plot(folder, out, source=""):
     figure, axes = plt.subplots(figsize=SIZE_INCHES)
     for kind, label in KIND_LABELS:
         for state, style in (("unloaded", "-"), ("loaded", "--")):
@@ -108,10 +113,10 @@ def impedance_plot(folder, out):
     axes.set_ylabel("|Zout|, differential mode (ohm)")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
-    save(figure, out / "output_impedance.png")
+    save(figure, out / "output_impedance.png", source)
 
 
-def spectra_plot(sfdr_folder, parameters_path, out, start=5e-6, period=200e-9, offset=194e-9):
+def spectra_plot(sfdr_folder, parameters_path, out, start=5e-6, period=200e-9, offset=194e-9, source=""):
     """Transistor spectrum (64 points) beside the model's (4096 points), both at bin 31 of 64 in frequency."""
     time, value = read_wrdata(sfdr_folder / "sfdr_wave.txt", 1)
     samples = spectrum.sample_waveform(time, value, start, period, offset, 64)
@@ -131,7 +136,7 @@ def spectra_plot(sfdr_folder, parameters_path, out, start=5e-6, period=200e-9, o
     axes.set_ylim(-180, 5)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
-    save(figure, out / "spectra_tt.png")
+    save(figure, out / "spectra_tt.png", source)
 
 
 def main(argv=None):
@@ -143,6 +148,7 @@ def main(argv=None):
     parser.add_argument("--compare", type=Path, help="a cascode_compare run folder")
     parser.add_argument("--sfdr", type=Path, help="an sfdr run folder (sfdr_wave.txt)")
     parser.add_argument("--model", type=Path, help="a model run's model_parameters.json, for the spectra with --sfdr")
+    parser.add_argument("--source", default="", help="the run that made the figures, printed in a footer")
     parser.add_argument("--out", type=Path, default=Path("doc/figures"))
     args = parser.parse_args(argv)
     if not args.settling and not args.compare and not args.sfdr:
@@ -152,12 +158,12 @@ def main(argv=None):
     args.out.mkdir(parents=True, exist_ok=True)
     try:
         if args.settling:
-            settling_plot(args.settling, args.out, args.rise, args.final_after, args.initial_before)
+            settling_plot(args.settling, args.out, args.rise, args.final_after, args.initial_before, args.source)
         if args.compare:
-            gain_plot(args.compare, args.out)
-            impedance_plot(args.compare, args.out)
+            gain_plot(args.compare, args.out, args.source)
+            impedance_plot(args.compare, args.out, args.source)
         if args.sfdr:
-            spectra_plot(args.sfdr, args.model, args.out)
+            spectra_plot(args.sfdr, args.model, args.out, source=args.source)
     except (OSError, ValueError) as error:
         print(f"datasheet_plots: error: {error}", file=sys.stderr)
         return 1

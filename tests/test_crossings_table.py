@@ -237,3 +237,13 @@ def test_command_line(project, capsys):
                                  "--out", "table.rst"]) == 0
     assert "not run" in (project / "table.rst").read_text()
     assert crossings_table.main(["--config", "absent.toml", "--out", "table.rst"]) == 1
+
+
+def test_project_extraction_counts_as_extracted(tmp_path):
+    print("crossings_table: the merged netlist of make extracted is the drawn layout")
+    folder = tmp_path / "tt" / "spec" / "ota_ac" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text("* ota_core, extracted by the project\n* ota_core\n"
+                                        ".subckt ota_core inp inn vdd vss\n.ends\n")
+    view = crossings_table.run_view(tmp_path, "tt", "ota_ac", ["ota_core"])
+    assert view == "extracted ota_core, other blocks schematic"
