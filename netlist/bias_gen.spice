@@ -52,7 +52,7 @@ xrcn vcas_n cnd vss sky130_fd_pr__res_high_po w=0.69 l=97
 xmncd cnd cnd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 7 uA
 xmncp vcas_p vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 7 uA
 xrcp cpd vcas_p vss sky130_fd_pr__res_high_po w=0.69 l=97 $ 49 kohm, leaves the mrgc_n follower source its VSD, which sets r_y and rho at ss_cold
-xmpcd cpd cpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 7 uA
+xmpcd cpd cpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.45 nf=2 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 7 uA, xmic's length and current density, so vcas_p follows its VSG
 
 * input common mode from a tail and pair replica
 xmpt tailr vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA

@@ -23,7 +23,7 @@ xcc t vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.29 pF, 66 deg at ff_hot (extr
 
 * follower and its cascoded source
 xm3 s t u u sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 12.5 uA, well on u so G is near 1
-xmic u vcas y vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.45 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 12.5 uA, its L sets rho to 1.4 in common mode at ss_cold
+xmic u vcas y vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.45 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 12.5 uA, wide for a low VSG, since it and xmib share what u leaves of VDD
 xmib y vbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 12.5 uA, four PMOS line units
 
 .ends mrgc_n

@@ -34,7 +34,7 @@ xmld_cnp cnp_m cnp_m vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=3 nf=4 ad=1.74 as
 xmlo_cnp cnp_t cnp_m vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=3 nf=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xcc_cnp cnp_t vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xm3_cnp vss cnp_t cnp_u cnp_u sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmic_cnp cnp_u vcas_p cnp_y vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.45 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmic_cnp cnp_u vcas_p cnp_y vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.45 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmib_cnp cnp_y vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xm0_cnn outn cnn_u foldn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xmbt_cnn cnn_c vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
@@ -44,7 +44,7 @@ xmld_cnn cnn_m cnn_m vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=3 nf=4 ad=1.74 as
 xmlo_cnn cnn_t cnn_m vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=3 nf=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xcc_cnn cnn_t vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xm3_cnn vss cnn_t cnn_u cnn_u sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmic_cnn cnn_u vcas_p cnn_y vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.45 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmic_cnn cnn_u vcas_p cnn_y vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.45 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmib_cnn cnn_y vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * PMOS regulated cascodes
