@@ -89,19 +89,24 @@ Area
 ----
 
 The drawn OTA core (``ota_core`` with its MRGCs and the bias generator)
-measures 1007.4 um by 89.0 um, 89,663 um2, from ``signoff run
-signoff/ota_core.toml`` at commit 80b3231. The other blocks are not drawn yet,
+measures 1026.6 um by 89.0 um, 91,371 um2, from ``signoff run
+signoff/ota_core.toml`` at commit 6dbe0e6. The other blocks are not drawn yet,
 so the area of the whole cell is not known. The two 5 pF output loads of
 ``sample_caps`` take about 5,000 um2 of MIM on their own.
+
+.. figure:: figures/ota_core_layout.png
+   :alt: Layout of the OTA core
+
+   The drawn OTA core at commit 6dbe0e6, rendered from ``build/gds/ota_core.gds``
+   by ``layout/render.py``. The bias generator stands at the left, the input
+   pair on the centre line, and the two halves are mirror images.
 
 Performance
 -----------
 
 The table below gives the worst figure of every sign-off row at each corner.
 It is generated from the ``spec/values.csv`` of ``signoff run
-signoff/lodsah.toml`` at commit 80b3231, with the ``mrgc_condition`` row from
-``signoff sim signoff/lodsah.toml mrgc_condition`` at commit 0be12d2, whose
-bench needed a fix for the drawn core's shorted dummies. In those runs the OTA
+signoff/lodsah.toml`` at commit 6dbe0e6. In that run the OTA
 core is its extracted layout (capacitance only, fingers merged) and every
 other block is schematic with estimated wire loads. The Netlist column repeats
 the label of the run's ``values.csv``, which is ``schematic`` for every
@@ -117,14 +122,19 @@ sample taken at its own worst figure.
 
 The table gives figures only. The rows that this run misses are listed with
 their causes in ``signoff/pending``: ``switch_terminal_margin`` and
-``switch_junction_margin`` at every corner, and the stretch row
+``switch_junction_margin`` at every corner, ``output_common_mode_mismatch``,
+whose third sample holds the output common mode 20.1 mV below VDD/2 (21.6 mV
+at worst) against 4 mV or less for the others, and the stretch row
 ``rout_ratio``.
 
 The same rows on the schematic follow, with every block, the OTA core too,
 from its SPICE netlist with estimated wire loads. They come from ``make
 schematic-runs``, which runs every bench at its corners with ``--schematic``
 and no mismatch samples, so the mismatch rows and the offset have no figure
-there.
+there. The ``snr`` row has no figure at ss_cold there either, because the
+model bench's transfer curve lost one target on both of its sweeps on the
+schematic (Design failures page). The schematic run is ``make
+schematic-runs`` at commit 6dbe0e6.
 
 .. include:: generated/row_table_schematic.rst
 
@@ -135,7 +145,7 @@ Settling
    :alt: Rising 1.2 V hold step at tt and its error against the held value
 
    Rising step of the ``settling`` bench at tt, from the run folder of
-   ``signoff run signoff/lodsah.toml`` at commit 80b3231 (extracted OTA core,
+   ``signoff run signoff/lodsah.toml`` at commit 6dbe0e6 (extracted OTA core,
    other blocks schematic), drawn by ``make datasheet-plots``. The lower panel
    gives the error against the value held 2.09 us after the step, with the
    0.05 % band (0.6 mV). It settles in 49.9 ns.
@@ -150,7 +160,7 @@ Spectra
    spectrum is the 64-point record of the ``sfdr`` bench and the model
    spectrum the behavioural model's 4096-point record. The transistor record
    and the model's parameters are both from ``signoff run
-   signoff/lodsah.toml`` at commit 80b3231 (extracted OTA core, other blocks
+   signoff/lodsah.toml`` at commit 6dbe0e6 (extracted OTA core, other blocks
    schematic). Both are drawn by
    ``make datasheet-spectra``. The transistor transient has no device noise,
    so its floor is numerical. The model's floor is its .noise plus kT/C
@@ -161,10 +171,10 @@ Offset
 
 LODSAH has no trim, so its offset is given untrimmed. The ``offset`` row runs
 the whole sample-and-hold with shorted inputs over 10 fixed-seed mismatch
-samples at tt. The output offset lies between -3.47 and +3.99 mV, with a mean
-of +0.21 mV and a sigma of 2.53 mV (extracted OTA core, ``signoff run
-signoff/lodsah.toml`` at commit 80b3231). You must calibrate it out in the ADC
-if it matters to you.
+samples at tt. The output offset lies between -2.67 and +2.57 mV, with a
+mean of +0.11 mV and a sigma of 1.91 mV (extracted OTA core, ``signoff
+run signoff/lodsah.toml`` at commit 6dbe0e6). You must calibrate it out in the
+ADC if it matters to you.
 
 The bench reads the offset in the 16th hold. Read again in the 26th hold, on
 the same 10 samples, it moves by at most 2.5 uV, so the figure is settled
@@ -176,8 +186,8 @@ capacitors, so that rise came from those circuit changes and not from the
 shorter warm-up that came with them. With the NMOS line's own diode and the
 switch changes since, the first core read 1.48 mV; which of the two lowered it
 was not run apart. The redesigned core, whose sinks and sources run at three
-times the current on poly degeneration, reads 2.53 mV, and its causes were not
-run apart either.
+times the current on poly degeneration, read 2.53 mV at commit 80b3231, and
+its causes were not run apart either.
 
 Start-up
 ~~~~~~~~
@@ -187,7 +197,7 @@ running and the CMFB capacitors uncharged, and reads one figure for the bias
 generator, each MRGC and the CMFB on each ramp.
 
 Every block starts on both ramps at every corner (tt, ss_cold, ss_hot and
-ff_hot), from ``signoff run signoff/lodsah.toml`` at commit 80b3231 with the
+ff_hot), from ``signoff run signoff/lodsah.toml`` at commit 6dbe0e6 with the
 OTA core extracted.
 
 The switched-capacitor CMFB halves its error in each period, because its refresh
@@ -201,17 +211,17 @@ Corner crossings
 
 Each block's shortest bench is also run once outside CI at the crossings that
 the supply and temperature ranges allow: fast and cold at high supply, fast and
-hot at low supply, both skews at both supply and temperature ends, and the
-passives against the transistors. ``make crossings`` writes the Crossing runs
-table, and the Crossing corners: rows not met page explains each miss. All
-13 crossing corners have been run on the circuit described here, twelve at
-commit c169faa and ``tt_high_passives`` alone at commit 9a286b1 (``make
-crossings CROSSINGS_CORNERS=tt_high_passives``), with the OTA core extracted.
-You should read those misses before you use the cell outside the four
-sign-off corners. The largest is the OTA gain with slow NMOS and fast PMOS
-when hot (64.5 dB at 1.62 V), where the ``mrgc_p`` booster load leaves
-saturation. At ``tt_high_passives`` only the two switch margins miss, as at
-every corner.
+hot at low supply, both skews at both supply and temperature ends and at 1.8 V
+and 27 C, and the passives against the transistors. ``make crossings`` writes
+the Crossing runs table, and the Crossing corners: rows not met page explains
+each miss. All 15 crossing corners have been run on the circuit described
+here (commit 6dbe0e6), with the OTA core extracted. You should read those
+misses before you use the cell outside the four sign-off corners. The OTA gain
+misses at 1.62 V and 125 C with fast PMOS (78.30 dB with slow NMOS and
+84.04 dB with fast NMOS, against at least 85 dB), because the PMOS sources
+keep too little VSD there, and the two switch margins miss at every corner.
+``make condition-skews`` gives the MRGC design condition at both skews over
+-40, 27 and 125 C on its own page. The lowest rho there is 1.27.
 
 MRGC against the plain regulated cascode
 ----------------------------------------
@@ -227,16 +237,17 @@ netlist, as the MRGC sign-off benches do. The three OTAs are:
 * the product OTA, ``ota_core``, as the configuration gives it (the extracted
   core, or its schematic with ``--schematic``),
 * ``ota_core_rgc``, the plain regulated cascode cell of the ``rout`` row, a
-  schematic with estimated wire loads, in which each follower drains to a
-  rail, the sinks and sources are narrowed by the follower current, and every
+  schematic with estimated wire loads. Each follower drains to a rail, and
+  the sinks and sources are narrowed by the follower currents (12.5 uA and
+  17 uA), so that its output branches carry the product's current. Every
   other device is sized as in the product,
 * a copy of the product OTA whose four followers drain into a bench node held
   at the cascode source's voltage, while a bench current source returns their
   DC current to the cascode source. This is a plain regulated cascode at
-  exactly equal current. Every device keeps the operating point of the MRGC,
-  and only the follower's signal current no longer returns to the cascode
-  source. Its currents are set from the follower currents and checked after
-  the last operating point, to within 10 nA.
+  exactly equal current and operating point, and only the follower's signal
+  current no longer returns to the cascode source. Its currents are set from
+  the follower currents and checked after the last operating point, to within
+  10 nA.
 
 The loading is that of the hold phase: the 1.5 pF flip capacitors, the 1 pF ADC
 loads behind 100 ohm and the 0.1 pF CMFB sense capacitors on each output. The
@@ -249,7 +260,7 @@ with the gates on 1 Gohm so that the flip capacitors close the hold loop.
 
 ``make datasheet-runs`` runs ``signoff sim bench/datasheet.toml
 cascode_compare --corner CORNER`` at each corner in turn and writes the table
-below. The table comes from its run at commit 102dbf7, in which the MRGC and
+below. The table comes from its run at commit 6dbe0e6, in which the MRGC and
 its constant-return copy are the extracted core at every corner and the plain
 cell is schematic with estimated wire loads. In each cell the three figures
 are, in order, the MRGC, the plain regulated cascode cell and the MRGC with
@@ -263,7 +274,7 @@ mode, per side, at 1 mHz.
 
    Differential output impedance at tt, with the OTA alone and in the hold
    loading, from ``make datasheet-runs`` (``signoff sim bench/datasheet.toml
-   cascode_compare --corner tt``) at commit 102dbf7. The MRGC and its
+   cascode_compare --corner tt``) at commit 6dbe0e6. The MRGC and its
    constant-return copy are the extracted core. The plain regulated cascode
    cell is schematic with estimated wire loads.
 
@@ -278,21 +289,21 @@ mode, per side, at 1 mHz.
 What the figures show
 ~~~~~~~~~~~~~~~~~~~~~
 
-At tt on the extracted core the MRGC OTA has 57.1 Mohm of differential output
-resistance, against 62.6 Mohm for the plain regulated cascode cell and
-53.0 Mohm for the same OTA with its followers on a constant return. The ratio
-of 0.91 that the ``rout`` row reads is therefore not the MRGC's own effect.
-The MRGC is 1.08 times its constant-return copy, and the plain cell is 1.18
-times that copy because its sinks and sources carry less current.
+At tt the MRGC OTA has 48.4 Mohm of differential output resistance, against
+39.3 Mohm for the plain regulated cascode cell and 36.1 Mohm for the same OTA
+with its followers on a constant return (extracted core). The MRGC is 1.34
+times its constant-return copy and 1.23 times the plain cell. The plain cell
+stands above the constant-return copy because its narrower sinks and sources
+have a higher output resistance of their own.
 
-The NMOS side sets the output resistance. At tt it gives 92.2 Mohm against
-150.3 Mohm for the PMOS side, so it carries 62 % of the output conductance.
+The NMOS side sets the output resistance. At tt it gives 81.3 Mohm against
+119.3 Mohm for the PMOS side, so it carries 59 % of the output conductance.
 Each side's resistance is the product of two terms that the bench reads at
 1 mHz: the output voltage over the cascode source voltage (the cascode's own
 gain, raised by the booster loop) and the resistance that the output current
 meets at the cascode source.
 
-.. list-table:: Terms of the output resistance at tt (extracted core, commit 102dbf7)
+.. list-table:: Terms of the output resistance at tt (extracted core, commit 6dbe0e6)
    :header-rows: 1
 
    * - Side and OTA
@@ -300,97 +311,75 @@ meets at the cascode source.
      - Resistance at the source (kohm)
      - Side resistance (Mohm)
    * - NMOS, MRGC
-     - 4425
-     - 20.8
-     - 92.2
+     - 6912
+     - 11.77
+     - 81.32
    * - NMOS, constant return
-     - 4426
-     - 19.0
-     - 84.2
+     - 6913
+     - 9.90
+     - 68.45
    * - NMOS, plain cell
-     - 4523
-     - 19.8
-     - 89.7
+     - 7031
+     - 10.13
+     - 71.22
    * - PMOS, MRGC
-     - 1802
-     - 83.4
-     - 150.3
+     - 2627
+     - 45.41
+     - 119.3
    * - PMOS, constant return
-     - 1802
-     - 79.5
-     - 143.3
+     - 2627
+     - 29.06
+     - 76.35
    * - PMOS, plain cell
-     - 1800
-     - 115.1
-     - 207.1
+     - 2629
+     - 33.42
+     - 87.87
 
 The resistance at the source is the side resistance divided by the output over
-source, both from the table above. Removing the follower's signal return
-leaves the cascode's gain unchanged to four figures and lowers only the
-resistance at the source, from 20.8 to 19.0 kohm on the NMOS side and from
-83.4 to 79.5 kohm on the PMOS side. This is the mechanism of the MRGC paper:
+source. Removing the follower's signal return leaves the cascode's gain
+unchanged to four figures and lowers only the resistance at the source, from
+11.77 to 9.90 kohm on the NMOS side (a factor of 1.188) and from 45.41 to
+29.06 kohm on the PMOS side (1.563). This is the mechanism of the MRGC paper:
 the returned current raises the source resistance by 1 / (1 - G/rho), with G
 the follower gain and rho = r_y / (gm2 r_x r_o1) in differential mode. The
 ``mrgc_condition`` bench of ``signoff run signoff/lodsah.toml`` at commit
-f4a05ce (extracted core), whose circuit differs from that of commit 102dbf7
-only in comments, reads G = 0.924 and rho = 10.47 on the NMOS side and
-G = 0.987 and rho = 20.9 on the PMOS side at tt. That factor is then 1.097
-and 1.050, against 1.096 and 1.049 measured.
+6dbe0e6 (extracted core) reads G = 0.928 and rho = 5.82 on the NMOS
+side and G = 0.987 and rho = 2.73 on the PMOS side at tt. That factor
+is then 1.190 and 1.568, against 1.188 and 1.563 measured.
 
-The same holds at every corner. Over the four corners the MRGC gives 1.02
-(ff_hot) to 1.13 (ss_cold) over its constant-return copy, and each side's
-factor lies within 0.3 % of 1 / (1 - G/rho) from those ``mrgc_condition``
-runs. The factor is largest at ss_cold, where rho is smallest, and smallest at
+Over the four corners the MRGC gives 1.17 (ff_hot) to 1.71 (ss_cold) over its
+constant-return copy and 1.07 (ff_hot) to 1.57 (ss_cold) over the plain cell.
+The factor is largest at ss_cold, where rho is smallest, and smallest at
 ff_hot, where rho is largest. The NMOS side has the lower resistance at every
 corner.
 
 The term that limits the improvement is therefore rho, and rho cannot come
 down towards G in this OTA. The design condition must hold in common mode
-too, where the tail degenerates the input device and r_o1 is 3.1 times larger
-(59.8 against 19.0 kohm at tt), so rho is 3.1 times smaller. rho also falls by
-a quarter from tt to ss_cold. The smallest rho of the whole design is 2.14, in
-common mode at ss_cold. To reach a factor of 5 in differential mode at tt, rho
-would have to be 1.15 there, which puts the common-mode rho near 0.24 at
-ss_cold, far below G, and turns the common-mode output resistance negative
-(the failing case of DR-16). Even with the common-mode rho at ss_cold brought
-down to G, and with the same ratios between modes and corners, the
-differential factor at tt would stay near 1.25. The stretch row of 5 is out
-of reach for this structure, and it stays printed as unmet.
+too, where the tail degenerates the input device and r_o1 is about three
+times larger, so rho is about three times smaller. rho also falls from tt to
+ss_cold. The smallest rho of the whole design is 1.26, at ss_cold. When
+a lower r_y brought it down to 1.02 (the lifted vcas_p line of the attempts
+on the crossing gain, ``make datasheet-runs`` at commit 07245e5), the NMOS
+factor at tt rose only to 1.28. The stretch row of 5 is out of reach for this structure, and it
+stays printed as unmet.
 
-The plain regulated cascode cell of the ``rout`` row keeps the product's size
-for every device except its sinks (36 um against 40 um) and sources (100 um
-against 144 um), which are narrowed by the follower current because each
-follower drains to a rail. It is therefore not at equal current. Its output
-branch carries 27.5 uA against 30.4 uA, and the cell draws 330.6 uA against
-336.3 uA. The narrower sources raise the resistance at the PMOS cascode source
-to 115.1 kohm against 79.5 kohm for the constant-return copy, and the narrower
-sinks that at the NMOS cascode source to 19.8 kohm against 19.0 kohm. These
-differences make the cell 1.07 times the constant-return copy on the NMOS side
-and 1.45 times on the PMOS side, against the MRGC's own 1.10 and 1.05. The
-MRGC is thus ahead of the plain cell on the NMOS side (92.2 against 89.7 Mohm)
-and behind it on the PMOS side (150.3 against 207.1 Mohm), and the ``rout``
-row reads 0.91. Over the corners that ratio is 0.88 (ss_hot) to 0.99
-(ss_cold).
-
-The bandwidth over which the output impedance holds improves a little. With
-the OTA unloaded the impedance falls 3 dB at 68.1 kHz for the MRGC and at
-59.6 kHz for its constant-return copy (extracted core), a factor of 1.14 at a
-resistance 1.08 times higher, so the MRGC also shows the smaller effective
-output capacitance that the paper predicts. Over the corners the bandwidth
-factor is 1.08 (ss_cold) to 1.22 (ff_hot). On the schematic, without the
-extracted wiring, it is 1.26 at tt (175.4 against 139.0 kHz, ``signoff sim
-bench/datasheet.toml cascode_compare --corner tt --schematic`` at commit
-102dbf7). The plain cell's figure (45.6 kHz) carries estimated wire loads
-instead of extracted ones, so its bandwidth is not compared. In the hold
-loading the 2.6 pF on each output sets the bandwidth near 1 kHz for all three
-OTAs (0.94 to 1.11 kHz at tt).
+The bandwidth over which the output impedance holds improves too. With the
+OTA unloaded the impedance falls 3 dB at 61.4 kHz for the MRGC, 61.2 kHz for
+its constant-return copy and 48.3 kHz for the plain cell. The MRGC thus holds
+a resistance 1.34 times higher over the same band as its constant-return
+copy, so its effective output capacitance is smaller, 54 fF
+against 72 fF (1 / (2 pi R f)), as the paper predicts. Against the plain
+cell the bandwidth is 1.05 (ss_cold) to 1.41 (ss_hot) times wider over the
+corners, but that cell carries estimated wire loads instead of extracted ones.
+In the hold loading the 2.6 pF on each output sets the bandwidth near 1 kHz
+for all three OTAs (1.2 to 1.6 kHz at tt).
 
 The local loops keep their margin. In this bench's hold loading the MRGC loops
-read 55.0 deg (NMOS) and 51.5 deg (PMOS) at tt, the constant-return copy
-55.8 and 56.0 deg and the plain cell 60.2 and 60.4 deg. The sign-off row
+read 69.3 deg (NMOS) and 63.7 deg (PMOS) at tt, the plain cell 72.5 and
+64.4 deg and the constant-return copy 69.6 and 64.5 deg. The sign-off row
 ``mrgc_loop_phase_margin`` reads the MRGC loops in the whole sample-and-hold
-and is the binding figure (51.4 deg at tt and 48.1 deg at ff_hot, from
-``signoff run signoff/lodsah.toml`` at commit f4a05ce, extracted core).
+and is the binding figure (63.5 deg at tt and 61.4 deg at ff_hot, from
+``signoff run signoff/lodsah.toml`` at commit 6dbe0e6, extracted core).
 
 Against the paper
 ~~~~~~~~~~~~~~~~~
@@ -400,9 +389,9 @@ increasing the output impedance of CMOS regulated cascode circuits, section 3
 and its Table 1) simulates one 10 uA current source on 0.35 um devices from a
 1 V supply. Its figures are those of a single cascode, while LODSAH's are those
 of the OTA's output, with the NMOS and the PMOS side in parallel. The LODSAH
-figures below come from ``make datasheet-runs`` at commit 102dbf7, except
-the loop margins, which come from ``signoff run signoff/lodsah.toml`` at commit
-f4a05ce. Both runs have the extracted core.
+figures below come from ``make datasheet-runs`` at commit 6dbe0e6, except the
+loop margin, which comes from ``signoff run signoff/lodsah.toml`` at the same
+commit. Both runs have the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -412,29 +401,29 @@ f4a05ce. Both runs have the extracted core.
      - LODSAH at tt, extracted core
    * - Output resistance, regulated cascode
      - 636 Mohm
-     - 53.0 Mohm (constant return)
+     - 36.1 Mohm (constant return), 39.3 Mohm (plain cell)
    * - Output resistance, MRGC
      - 6.68 Gohm
-     - 57.1 Mohm
+     - 48.4 Mohm
    * - Improvement
      - 10.5
-     - 1.08 (1.02 to 1.13 over the corners)
+     - 1.34 over the constant return (1.17 to 1.71 over the corners)
    * - Impedance bandwidth, regulated cascode
      - 55.6 kHz
-     - 59.6 kHz (OTA unloaded)
+     - 61.2 kHz (constant return), 48.3 kHz (plain cell), OTA unloaded
    * - Impedance bandwidth, MRGC
      - 389 kHz
-     - 68.1 kHz (OTA unloaded)
+     - 61.4 kHz (OTA unloaded)
    * - Local loop phase margin
      - 47 deg
-     - 51.4 deg in the whole S/H (``mrgc_loops``), 48.1 deg at ff_hot
+     - 63.5 deg in the whole S/H (``mrgc_loops``), 61.4 deg at ff_hot
    * - Supply and temperature
      - 1 V, one temperature
      - 1.62 to 1.98 V, -40 to 125 C
 
 The paper's tenfold improvement needs rho just above G at one supply and one
 temperature. LODSAH must keep rho above G in both modes at every corner, so
-the same mechanism gives 1.02 to 1.13 here over the corners.
+the same mechanism gives 1.17 to 1.71 here over the corners.
 
 What changed on SKY130, and why
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -448,51 +437,60 @@ What changed on SKY130, and why
        opposite type, against vref_n or vref_p
      - A common-source booster of the cascode's own type would hold the source
        at one VGS. The opposite-type pair holds the current-source drains at
-       0.2 to 0.3 V (0.231 to 0.298 V in ``signoff run`` at commit f4a05ce),
+       0.2 to 0.3 V (0.217 to 0.285 V on the NMOS side and 0.222 to 0.284 V on the PMOS side in ``signoff run`` at
+       commit 6dbe0e6),
        so the 0.3 V swing per side survives 1.62 V at ss_cold.
+   * - vref_n comes from an lvt follower on the sink replica's gate
+     - A ladder tap made the fold nodes follow the supply while the sinks'
+       VDSAT follows temperature (DR-22). The follower tracks the replica's
+       source drop and overdrive, and the sinks keep 69 to 117 mV above VDSAT
+       over the four sign-off and 13 of the crossing corners (schematic
+       operating points of a scratch deck). vref_p stays on the ladder, as the attempts at the PMOS
+       drains record.
    * - Followers are lvt devices (pfet_01v8_lvt in ``mrgc_n``,
        nfet_01v8_lvt in ``mrgc_p``)
      - The ``mrgc_n`` booster output sits at s + VGS(M0) - VSG(M3). With a
        pfet_01v8 follower it fell to about 0.09 V at tt and below 0 V at slow
        PMOS and cold (DR-1), so the booster left saturation. With the lvt
-       follower it reads 0.260 V at ss_cold (``mrgc_op``, commit f4a05ce).
+       follower it reads 0.295 V at ss_cold (``mrgc_op``, commit
+       3b94ae1).
+   * - The ``mrgc_n`` booster pair is standard-threshold pfet_01v8
+     - Its larger threshold keeps it out of triode at ff_hot, where an lvt
+       pair kept only 24 mV above VDSAT.
    * - The ``mrgc_p`` follower sits in an isolated p-well in deep n-well, tied
        to its source u
      - An NMOS follower with its body on vss has G near 0.8, which caps the
        improvement at 4 (DR-7). In its own p-well G is 0.987 at tt
-       (``mrgc_condition``, commit f4a05ce). The layout
-       rings the well with a p-tap on u inside the deep n-well and an n-well
-       ring on vdd at its edge.
+       (``mrgc_condition``, commit 6dbe0e6). The layout rings the well with
+       a p-tap on u inside the deep n-well and an n-well ring on vdd at its
+       edge.
    * - Well ties: the ``mrgc_n`` follower's n-well on u, the ``mrgc_n``
        booster pair's wells on vdd, the input pair's wells on the tail
-     - The follower's own well removes its body effect (G 0.924 at tt). The
-       booster pair keeps its wells on vdd rather than on its common source,
-       because the body effect then lifts that node and keeps the pair
-       saturated at ff_hot.
-   * - Each follower source is a cascode on its own gate line (vcas_n, vcas_p),
-       of the booster's device kind and length family
+     - The follower's own well removes its body effect (G 0.928 at tt).
+       The booster pair keeps its wells on vdd rather than on its common
+       source, because the body effect then lifts that node and keeps the
+       pair saturated at ff_hot.
+   * - Each follower source is a cascode on its own gate line (vcas_n, vcas_p)
      - With one device as r_y, rho moved from 1.2 at ss_cold to 5 to 8 at
        ff_hot, because its numerator was one r_o and its denominator a gain
        times an r_o (DR-15). A cascoded r_y is a gain times an r_o too. rho
-       now spans 2.14 (common mode, ss_cold) to 16.8 (common mode, ff_hot) on
-       the NMOS side (``mrgc_condition``, commit f4a05ce), which still spreads
-       it by a factor of 8.
-   * - rho is sized for the common-mode r_o1, and reads at least 2.14 at every
-       corner
+       now spans 1.26 to 10.71 over the corners, both modes and both
+       MRGCs (``mrgc_condition``, commit 6dbe0e6).
+   * - rho is sized for the common-mode r_o1, and reads at least 1.26 at
+       every corner
      - The tail degenerates the input device in common mode, and the paper
        does not consider that mode. A common-mode rho below G gave a
        negative output resistance in the sample state (DR-16).
    * - Supply and temperature range
      - 1.62 to 1.98 V and -40 to 125 C against the paper's 1 V at one
-       temperature. rho falls by a quarter from tt to ss_cold, and the
-       condition must hold at ss_cold, which is what holds the improvement
-       near 1.1 at tt.
+       temperature. rho is smallest at ss_cold, and the condition must hold
+       there, which is what holds the improvement near 1.3 at tt.
 
 Design review
 -------------
 
 The design review's findings, their fixes and the runs that cover them are
-kept in the Design review page of this documentation. At commit 80b3231 these
+kept in the Design review page of this documentation. At commit 6dbe0e6 these
 findings are still open, with figures from ``signoff run signoff/lodsah.toml``
 (extracted OTA core):
 
@@ -505,14 +503,16 @@ findings are still open, with figures from ``signoff run signoff/lodsah.toml``
      - Open after three recorded attempts. Terminal differences exceed VDD
        and junctions are forward biased by up to 20 mV.
    * - DR-12, skewed corners
-     - Run at all 13 crossing corners. The misses are listed on the
-       Crossing corners: rows not met page.
+     - Run at all 15 crossing corners. The OTA gain misses at 1.62 V and
+       125 C with fast PMOS, and the switch margins at every corner, as the
+       Crossing corners: rows not met page explains.
    * - DR-22, current-source drains centred near 0.25 V
-     - Half done. The mismatch row is met, but vref_n follows the supply, so
-       the drains are not centred (0.222 to 0.295 V).
+     - Half met. The NMOS drains follow the sinks' VDSAT and read 0.217 V (ss_cold) to 0.285 V (ff_hot).
+       The PMOS drains follow the supply (0.222 V (ss_hot) to 0.284 V (ff_hot)), after three recorded
+       attempts at a tracking vref_p.
    * - DR-25, the MRGC's improvement in differential mode
-     - Met in part. The lowest rho is 1.42, and the differential improvement
-       spans 1.01 to 2.63 over the corners and both MRGCs.
+     - Met in part. The lowest rho is 1.26, and the differential
+       improvement spans 1.00 to 2.81 over the corners and both MRGCs.
 
 Every other finding (DR-1 to DR-10, DR-13 to DR-21, DR-23, DR-24 and DR-26 to
 DR-29, and R2-1 to R2-3) is recorded there as met or fixed.

@@ -417,10 +417,30 @@ Crossing gain loss taken for a triode cascode
 :Cause: a diagnosis from margins alone. With xmic lifted out of triode the
    gain did not move, and the conductances showed the PMOS sources and the
    ``mrgc_p`` booster load, both short of VSD at 1.62 V.
-:Fix: none in the circuit. The lifted cascode line was dropped again,
-   because it took VSD from the follower source and cut rho at ss_cold. The
-   gain at that corner is recorded with its attempts on the page OTA DC gain
-   at the hot, low-supply crossings.
+:Fix: none for the gain, which is recorded with its attempts on the page
+   OTA DC gain at the hot, low-supply crossings. xmic itself is out of triode
+   since the fix of the next entry.
+
+Follower-source cascode in triode at slow NMOS, fast PMOS, hot
+--------------------------------------------------------------
+
+:Seen: ``make condition-skews`` read the common-mode rho of ``mrgc_n`` at
+   0.72 at ``slow_n_fast_p_hot_1v62``, below its follower gain of 0.92, so
+   the improvement turned negative (-3.4), with r_y at 0.96 Mohm against 4 to
+   8 Mohm at the other skewed corners.
+:Cause: the cascode xmic was 116 mV into triode there. Its gate line vcas_p
+   lies a diode and a resistor below VDD. The diode was 0.7 um long against
+   xmic's 0.45 um, and the resistor's drop rises with temperature, while
+   xmic's threshold falls with temperature and fast PMOS, and its drain u
+   rose with the fold nodes once vref_n followed the sinks. Lifting the line
+   (a shorter resistor) cut the follower source's VSD at ss_cold instead and
+   took the common-mode rho there to 1.02.
+:Fix: xmic is twice as wide (16 um), for a lower VSG, and the vcas_p diode
+   has xmic's length and current density (9 um by 0.45 um), so the line
+   follows xmic's VSG. ``mrgc_condition`` on the schematic then reads the
+   lowest rho at 1.24 at ss_cold and 1.64 at ``slow_n_fast_p_hot_1v62``, and
+   the scratch operating-point deck keeps xmic 41 mV and xmib 104 mV above
+   VDSAT at their closest corners.
 
 phi1d lag short at fast, cold, high supply
 ------------------------------------------
@@ -458,15 +478,16 @@ Comparison bench left to the transient fallback
    from the last operating point on came from the fallback, then passed at
    all four corners.
 
-Comparison table called the extracted core a schematic
-------------------------------------------------------
+Tables called the extracted core a schematic
+--------------------------------------------
 
 :Seen: ``cascode_table`` reported the schematic core for runs that had the
-   extracted core.
-:Cause: it looked for the banner of Magic's own extraction, and the merged
+   extracted core, and ``crossings_table`` marked every ``ota_ac`` run "the
+   drawn layout was not used".
+:Cause: both looked for the banner of Magic's own extraction, and the merged
    netlist of ``make extracted`` carries the project's banner.
 :Fix: both banners count as extracted, tested in
-   ``tests/test_cascode_table.py``.
+   ``tests/test_cascode_table.py`` and ``tests/test_crossings_table.py``.
 
 Model curve point on a false solution
 -------------------------------------
@@ -481,3 +502,32 @@ Model curve point on a false solution
    point that lost the held state takes the shifted sweep's point, which the
    bench reports. A target that both sweeps lose still stops the bench, and
    ``tests/test_model_bench.py`` covers both cases.
+
+Output common mode of one mismatch sample past its limit
+--------------------------------------------------------
+
+:Seen: ``sfdr`` with mismatch at tt read the output common mode of its third
+   sample 20.1 mV below VDD/2 over the whole record, 21.6 mV at worst against
+   at most 20 mV, while the other four read 8.1 mV or less, once the
+   ``mrgc_n`` follower-source cascode had been widened and the vcas_p diode
+   shortened (commit 6dbe0e6). The third sample read 13.2 mV at commit
+   3b94ae1.
+:Cause: not found. The error is static, so it is the CMFB's answer to a
+   current imbalance on the fold or source nodes, but the devices whose
+   mismatch sets it were not run apart.
+:Fix: none yet. The row is listed in ``signoff/pending``.
+
+Model curve lost on both sweeps on the schematic
+------------------------------------------------
+
+:Seen: ``make schematic-runs`` at commit 6dbe0e6 gave ``snr`` no figure at
+   ss_cold: the falling half lost the held state at -0.48 V on both the grid
+   and the shifted sweep. On the schematic three or four points of each
+   sweep fell on the false solution, against none in the sign-off run with
+   the extracted core.
+:Cause: the same false solution of the output servo as in the entry Model
+   curve point on a false solution, which the schematic meets far more
+   often at ss_cold.
+:Fix: none yet. The sign-off run, on the extracted core, gives the row a
+   figure at every corner. The schematic column of the row table has no
+   ``snr`` figure at ss_cold.

@@ -9,7 +9,10 @@ added DR-23 to DR-29. Each row gives the failing case, its severity, the fix
 and the testbench or run that covers it. For DR-15 to DR-29 the status column
 gives what ``signoff run signoff/lodsah.toml`` showed with the drawn core
 extracted, at tt, ss_cold, ss_hot and ff_hot, at commit 80b3231 unless it names
-another run (the MRGC condition at commit 0be12d2); the earlier rows keep the
+another run (the MRGC condition at commit 0be12d2). DR-7, DR-12, DR-22, DR-25
+and DR-27 give the run at commit 6dbe0e6, after the bias changes that DR-22
+and the crossing runs led to; the datasheet gives every row of that run. The
+earlier rows keep the
 status of the schematic runs (``signoff sim signoff/lodsah.toml BENCH
 --corner CORNER``) unless they say otherwise. A row that is still open is
 also listed in ``signoff/pending``.
@@ -89,8 +92,13 @@ also listed in ``signoff/pending``.
      - serious
      - rho at least 1.1 at the coldest corner, ``mrgc_p`` follower in an
        isolated p-well on u, stretch row printed met or not.
-     - ``mrgc_condition`` at every corner.
-     - Met. rho is at least 1.42 at ss_cold (``mrgc_condition``). The stretch row reads 1.21 at tt.
+     - ``mrgc_condition`` at every corner, and ``make condition-skews`` at
+       both skews over -40, 27 and 125 C.
+     - Met. rho is at least 1.26 at ss_cold (``mrgc_condition``,
+       commit 6dbe0e6). At both skews over -40, 27 and 125 C it is at least
+       1.27 (MRGC design condition at the skewed corners, ``make
+       condition-skews`` at commit 6dbe0e6, extracted core). The stretch row
+       reads 1.23 at tt.
    * - DR-8
      - One ``started`` figure for two ramps lets a slow-ramp failure pass,
        and the CMFB start with uncharged capacitors is not covered.
@@ -132,13 +140,13 @@ also listed in ``signoff/pending``.
      - minor
      - Both skews are run and named by effect.
      - Crossing runs (``make crossings``, ``doc/crossings.rst``).
-     - Run at all 13 crossing corners, both skews at both supply and
-       temperature ends, twelve on commit c169faa and
-       ``tt_high_passives`` on commit 9a286b1, whose circuit differs in
-       comments only. Several rows miss there, most of all the OTA gain
-       with slow NMOS and fast PMOS when hot (64.5 dB at 1.62 V). Each
-       miss is explained on the Crossing corners: rows not met page and
-       listed in the pending list.
+     - Run at all 15 crossing corners, both skews at both supply and
+       temperature ends and at 1.8 V and 27 C, on commit 6dbe0e6 (``make
+       crossings``, OTA core extracted). The OTA gain misses at 1.62 V and
+       125 C with fast PMOS (78.30 dB with slow NMOS, 84.04 dB with
+       fast NMOS), and the switch margins miss at every corner. Each miss is
+       explained on the Crossing corners: rows not met page and listed in
+       the pending list.
    * - DR-13
      - The ``mrgc_p`` booster pair over a pfet_01v8 mirror has negative VDS
        at 1.62 V.
@@ -249,9 +257,13 @@ also listed in ``signoff/pending``.
      - serious
      - An own row on ``mrgc_op`` over 5 fixed-seed samples.
      - Own row ``current_source_drain_mismatch``.
-     - Open. The mismatch row is met (0.261 to 0.272 V over 5 samples at
-       tt), and the drains read 0.222 V (ss_hot) to 0.295 V (ff_hot), but they
-       are not centred, because vref_n is 0.147 VDD and follows the supply.
+     - Half met. vref_n comes from an lvt follower on the sink replica, and
+       the NMOS drains read 0.217 V (ss_cold) to 0.285 V (ff_hot), centred near 0.25 V and following
+       the sinks' VDSAT. The PMOS drains still take vref_p from the ladder
+       and read 0.222 V (ss_hot) to 0.284 V (ff_hot), and three recorded attempts at a tracking vref_p
+       (PMOS source drains centred near 0.25 V) left them outside the band
+       at a sign-off corner. The mismatch row reads 0.243 to 0.270 V over 5
+       samples at tt.
    * - DR-23
      - The hold noise at ff_hot was 1.14e-7 V2 against 4.52e-8 V2 in all for
        66 dB (model 61.7 dB). The kit's nfet_01v8 has a channel-noise factor
@@ -303,11 +315,12 @@ also listed in ``signoff/pending``.
        one in the ``mrgc_n``.
      - ``mrgc_condition`` prints G, rho and the improvement for each mode and
        MRGC at every corner (MRGC design condition page).
-     - Met in part. The lowest rho is 1.42 (``mrgc_n``, common mode, ss_cold)
-       and 1.58 for ``mrgc_p`` (ss_cold). The differential improvement of the
-       ``mrgc_n`` is 1.18 at ss_cold and 1.01 at ff_hot, and that of the
-       ``mrgc_p`` 2.63 at ss_cold and 1.21 at ff_hot. The spread of rho over
-       the corners, 2 to 4 times, bounds the differential improvement.
+     - Met in part. At commit 6dbe0e6 the lowest rho is 1.26 (``mrgc_n``,
+       common mode, ss_cold) and 1.52 for ``mrgc_p`` (ss_cold). The
+       differential improvement of the ``mrgc_n`` is 1.27 at ss_cold
+       and 1.00 at ff_hot, and that of the ``mrgc_p`` 2.81 at
+       ss_cold and 1.22 at ff_hot. The spread of rho over the corners,
+       2 to 4 times, bounds the differential improvement.
    * - DR-26
      - The OTA gain at ff_hot (82.6 dB) was lost in the ``mrgc_n`` booster,
        whose gain gm2 r_x fell from 57.5 at tt to 21.0 at ff_hot.
@@ -342,7 +355,11 @@ also listed in ``signoff/pending``.
        machine (``signoff sim signoff/lodsah.toml model --corner CORNER`` at
        commit cef468e). On the redesigned core it reads 69.27 dB at tt, 71.22
        dB at ss_cold, 68.37 dB at ss_hot and 66.95 dB at ff_hot, with no curve
-       point from the fallback and every fit within 0.9 %.
+       point from the fallback and every fit within 0.9 %. A curve point on a
+       false solution later stopped the bench at ss_cold, and each half is
+       now swept a second time on a grid 0.5 mV away, whose point stands in
+       (Design failures page). At commit 6dbe0e6 it reads 69.25 dB at tt, 71.21 dB at ss_cold, 68.43 dB at ss_hot and 66.94 dB at ff_hot. On the schematic (``make schematic-runs``) one target at ss_cold
+       was lost on both sweeps, so that run has no figure there.
    * - DR-28
      - ``tests/test_model_bench.py::test_fit_recovers_known_poles_and_zero``
        passed with numpy 2.5.5 and scipy 1.18.1 but failed with numpy 2.4.6

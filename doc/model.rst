@@ -156,12 +156,13 @@ Results
 -------
 
 Figures from the model at 1.2 Vppd. SFDR and SNDR are those of the
-4096-point record with both noise draws, bin 1983. On the redesigned core,
-with the drawn OTA core extracted and every other block from its schematic,
-the model reads as below (``signoff run signoff/lodsah.toml`` at commit
-80b3231). No point of any transfer curve came from the transient fallback.
+4096-point record with both noise draws, bin 1983. On the circuit of commit
+6dbe0e6, with the drawn OTA core extracted and every other block from its
+schematic, the model reads as below (``signoff run signoff/lodsah.toml`` at
+that commit). No point of any transfer curve came from the transient fallback,
+and no point needed the shifted second sweep.
 
-.. list-table:: Redesigned core, extracted
+.. list-table:: Current core, extracted
    :header-rows: 1
 
    * - Corner
@@ -173,37 +174,40 @@ the model reads as below (``signoff run signoff/lodsah.toml`` at commit
      - beta
      - Fit
    * - tt
-     - 69.27 dB
-     - 69.26 dB
+     - 69.25 dB
+     - 69.23 dB
      - 93.5 dB
      - 11.21
-     - 1.55e-8 V2
-     - 0.824
-     - 0.89 %
+     - 1.57e-8 V2
+     - 0.825
+     - 0.92 %
    * - ss_cold
-     - 71.22 dB
+     - 71.21 dB
      - 71.20 dB
      - 95.5 dB
-     - 11.54
-     - 9.79e-9 V2
+     - 11.53
+     - 9.81e-9 V2
      - 0.859
-     - 0.11 %
+     - 0.13 %
    * - ss_hot
-     - 68.37 dB
-     - 68.35 dB
-     - 92.5 dB
-     - 11.06
-     - 1.96e-8 V2
+     - 68.43 dB
+     - 68.41 dB
+     - 92.6 dB
+     - 11.07
+     - 1.92e-8 V2
      - 0.832
-     - 0.52 %
+     - 0.51 %
    * - ff_hot
-     - 66.95 dB
      - 66.94 dB
+     - 66.92 dB
      - 91.1 dB
-     - 10.83
-     - 2.71e-8 V2
+     - 10.82
+     - 2.73e-8 V2
      - 0.775
-     - 0.52 %
+     - 0.54 %
+
+The redesigned core before the bias changes of DR-22 (commit 80b3231) read
+69.27, 71.22, 68.37 and 66.95 dB at the same corners.
 
 The tables and the text below this point describe the first core, before the
 redesign for noise and gain (SNR of the model page). Their first table takes
@@ -453,7 +457,11 @@ above the simulator's floor.
      - Transistor SFDR
      - Model SFDR
      - Difference
-   * - Extracted core, clean-clone CI run at commit 91f7817 (judged)
+   * - Extracted core, ``signoff run signoff/lodsah.toml`` at commit 6dbe0e6 (judged)
+     - 97.61 dB
+     - 96.33 dB
+     - 1.27 dB
+   * - First core, extracted, clean-clone CI run at commit 91f7817
      - 93.35 dB
      - 96.74 dB
      - **3.40 dB, unmet**
@@ -465,6 +473,10 @@ above the simulator's floor.
      - 93.45 dB
      - 99.14 dB
      - 5.69 dB
+
+The convergence of the transistor figure at 2.2 Vppd was recorded on the
+redesigned core at commit abbc78d (0.17 dB, SFDR convergence page) and was not
+run again after the bias changes of commit 6dbe0e6.
 
 The vector fit and the transfer curve at reltol 1e-5 leave the row where it
 was: at commit cef468e the bench read 96.75 dB for the model against 93.35 dB
@@ -488,10 +500,8 @@ Planted fault
 
 ``tests/faults/small_sampling_caps.patch`` netlists every sampling-capacitor
 unit at half its side, a slip that leaves each side at a quarter of its
-capacitance. The ``[[fault]]`` entry expects the ``snr`` row to fail. In the
-clean-clone CI run at commit 91f7817 the ``model`` bench on the patched copy
-read Cs = 0.384 pF, beta = 0.503 and SNR 61.34 dB at tt, against 1.50 pF,
-0.805 and 64.22 dB without the fault. The fault check of signoff asks that the
-row pass without the fault, which it does not at any corner, so the check
-reports that the fault can catch nothing, and it stays pending until the noise
-is mended.
+capacitance. The ``[[fault]]`` entry expects the ``snr`` row to fail, and it
+does. In ``signoff run signoff/lodsah.toml`` at commit 6dbe0e6 the ``model``
+bench on the patched copy read Cs = 0.384 pF, beta = 0.536 and SNR 64.51 dB
+at tt, against 1.50 pF, 0.825 and 69.25 dB without the fault, and 61.82 dB
+against 66.94 dB at ff_hot.

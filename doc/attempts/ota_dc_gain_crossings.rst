@@ -2,7 +2,7 @@ OTA DC gain at the hot, low-supply crossings
 =============================================
 
 The OTA's DC gain must be at least 85 dB. It is met at the four sign-off
-corners, and the crossing runs read it at 13 more. On the redesigned core
+corners, and the crossing runs read it at 15 more. On the redesigned core
 (commit 4caedc8) it missed two of them, 78.22 dB at
 ``slow_n_fast_p_hot_1v62`` and 83.32 dB at ``ff_hot_1v62`` (``make
 crossings``, OTA core extracted). Three attempts are recorded below. One is
@@ -40,7 +40,10 @@ Attempts
    core) read r_y at 3.32 Mohm at ss_cold, against 5.83 Mohm on the circuit
    of commit 0be12d2 (MRGC design condition page), and the common-mode rho
    of ``mrgc_n`` at 1.02 there, against at least 1.1 for the design
-   condition. xrcp is back at 97 um.
+   condition. xrcp is back at 97 um. xmic is now kept out of triode by a
+   wider xmic and a vcas_p diode of its length and density instead (commit
+   6dbe0e6, Design failures page), which leaves it 41 mV above VDSAT at
+   this corner, and the gain reads 77.8 dB on the same deck.
 2. vref_n from an lvt follower on the sink replica (kept, for DR-22), with
    xrcp at 60 um. The sinks keep 67 to 114 mV above VDSAT over every
    corner, against 36 mV at worst before. The gain read 78.30 dB at
@@ -62,5 +65,7 @@ sources at 1.62 V and 125 C, while ``current_source_drain`` holds that
 voltage below 0.3 V at ff_hot, 1.98 V and 125 C. Any reference tried so far
 either follows the supply, which takes the voltage away at 1.62 V, or
 follows the temperature over a wider span than the band allows. The row
-stays listed as not met, with its best figure from the crossing run of the
-kept circuit.
+stays listed as not met. On the kept circuit the crossing run (``make
+crossings`` at commit 6dbe0e6, OTA core extracted) reads 78.30 dB at
+``slow_n_fast_p_hot_1v62`` and 84.04 dB at ``ff_hot_1v62``, where the same
+cause holds with fast PMOS and NMOS alike.

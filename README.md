@@ -26,64 +26,62 @@ extracted netlist (capacitance only) in place of the schematic. The benches
 simulate Magic's extraction with the fingers of each device merged into one
 instance, which keeps every extracted capacitor and runs about five times
 faster than finger by finger (`make extracted`). The Extracted core column
-comes from `signoff run signoff/lodsah.toml` at commit 80b3231, and
-`mrgc_condition` from `signoff sim signoff/lodsah.toml mrgc_condition` at
-commit 0be12d2, whose fix of the bench's device search it needed. The
-Schematic column comes from `make schematic-runs` at commit 2c6ce10,
+comes from `signoff run signoff/lodsah.toml` at commit 6dbe0e6. The
+Schematic column comes from `make schematic-runs` at commit 6dbe0e6,
 with every block, the OTA core too, from its SPICE netlist with estimated wire
 loads and no mismatch samples. The worst corner is given first, and the
 datasheet gives every corner.
 
 | Row | Limit | Extracted core | Schematic | Bench |
 |---|---|---|---|---|
-| sfdr_typical | at least 68 dB at tt | 109.5 dB at tt | 110.0 dB | `sfdr`, tt |
-| sfdr | at least 68 dB | 95.5 dB at ss_hot (103.3 ss_cold, 106.0 ff_hot, 109.5 tt) | 94.9 dB at ss_hot | `sfdr`, each corner |
-| sfdr_mismatch | at least 68 dB | 110.1 dB, worst of 5 samples | - | `sfdr`, tt, 5 samples |
-| sfdr_stretch | at least 74 dB at tt (stretch) | 109.5 dB at tt | 110.0 dB | `sfdr`, tt |
-| supply_current | at most 2 mA at tt | 0.614 mA at tt | 0.614 mA | `sfdr`, tt |
-| settling | at most 80 ns to 0.05 % | 67.8 ns at ss_cold (57.7 ss_hot, 49.9 tt, 37.9 ff_hot) | 66.4 ns at ss_cold | `settling`, each corner |
-| ota_dc_gain | at least 85 dB | 89.8 dB at ff_hot (89.9 ss_hot, 96.7 tt, 100.1 ss_cold) | 89.9 dB at ff_hot | `ota_ac`, each corner |
-| hold_loop_phase_margin | at least 55 deg | 83.9 deg at ss_hot (84.1 ff_hot, 85.5 tt, 85.8 ss_cold) | 84.7 deg at ss_hot | `hold_loop`, each corner, outputs at 0 and +-0.3 V |
-| mrgc_loop_phase_margin | at least 45 deg | 61.5 deg at ff_hot (63.6 tt, 65.2 ss_hot, 67.0 ss_cold) | 61.0 deg at ff_hot | `mrgc_loops`, each corner |
-| cm_loop_phase_margin | at least 45 deg | 81.6 deg at ss_cold (82.3 ss_hot, 84.0 ff_hot, 85.1 tt) | 81.9 deg at ss_cold | `cm_loop`, each corner, both phases |
-| mrgc_condition | ratio at least 1 | 1.42 at ss_cold (2.26 tt, 3.01 ss_hot, 4.80 ff_hot) | 1.41 at ss_cold | `mrgc_condition`, each corner |
-| current_source_drain | 0.2 to 0.3 V | 0.222 V at ss_hot to 0.295 V at ff_hot | 0.224 to 0.294 V | `mrgc_op`, each corner |
-| current_source_drain_mismatch | 0.2 to 0.3 V | 0.261 to 0.272 V over 5 samples | - | `mrgc_op`, tt, 5 samples |
-| bias_stack_margin | at least 0.2 V | 0.223 V at ss_cold (0.555 ss_hot, 0.610 tt, 1.03 ff_hot) | 0.223 V at ss_cold | `bias_op`, each corner |
+| sfdr_typical | at least 68 dB at tt | 109.1 dB at tt | 114.8 dB | `sfdr`, tt |
+| sfdr | at least 68 dB | 94.6 dB at ss_hot (103.1 ss_cold, 106.5 ff_hot, 109.1 tt) | 94.4 dB at ss_hot | `sfdr`, each corner |
+| sfdr_mismatch | at least 68 dB | 110.7 dB, worst of 5 samples | - | `sfdr`, tt, 5 samples |
+| sfdr_stretch | at least 74 dB at tt (stretch) | 109.1 dB at tt | 114.8 dB | `sfdr`, tt |
+| supply_current | at most 2 mA at tt | 0.616 mA at tt | 0.616 mA | `sfdr`, tt |
+| settling | at most 80 ns to 0.05 % | 67.3 ns at ss_cold (59.2 ss_hot, 49.9 tt, 37.9 ff_hot) | 66.4 ns at ss_cold | `settling`, each corner |
+| ota_dc_gain | at least 85 dB | 89.7 dB at ff_hot (90.5 ss_hot, 96.5 tt, 100.2 ss_cold) | 89.8 dB at ff_hot | `ota_ac`, each corner |
+| hold_loop_phase_margin | at least 55 deg | 83.9 deg at ff_hot (84.3 ss_hot, 85.2 tt, 85.7 ss_cold) | 84.8 deg at ff_hot | `hold_loop`, each corner, outputs at 0 and +-0.3 V |
+| mrgc_loop_phase_margin | at least 45 deg | 61.4 deg at ff_hot (63.5 tt, 65.2 ss_hot, 67.0 ss_cold) | 60.9 deg at ff_hot | `mrgc_loops`, each corner |
+| cm_loop_phase_margin | at least 45 deg | 81.0 deg at ss_cold (82.9 ss_hot, 83.8 ff_hot, 84.5 tt) | 81.4 deg at ss_cold | `cm_loop`, each corner, both phases |
+| mrgc_condition | ratio at least 1 | 1.26 at ss_cold (2.38 tt, 2.50 ss_hot, 5.11 ff_hot) | 1.24 at ss_cold | `mrgc_condition`, each corner |
+| current_source_drain | 0.2 to 0.3 V | 0.217 V at ss_cold to 0.285 V at ff_hot | 0.217 V at ss_cold | `mrgc_op`, each corner |
+| current_source_drain_mismatch | 0.2 to 0.3 V | 0.243 to 0.270 V over 5 samples | - | `mrgc_op`, tt, 5 samples |
+| bias_stack_margin | at least 0.2 V | 0.245 V at ss_cold (0.583 ss_hot, 0.634 tt, 1.06 ff_hot) | 0.245 V at ss_cold | `bias_op`, each corner |
 | startup | 1 for every block and ramp | 1 for the bias generator, every MRGC and the CMFB on both ramps at every corner | 1 at every corner | `startup`, each corner |
-| output_common_mode | at most 20 mV from VDD/2 | 15.4 mV at ss_hot (5.74 ff_hot, 4.01 ss_cold, 2.27 tt) | 13.6 mV at ss_hot | `sfdr`, each corner |
-| output_common_mode_mismatch | at most 20 mV from VDD/2 | 18.5 mV, worst of 5 samples | - | `sfdr`, tt, 5 samples |
-| hold_common_mode | at most 20 mV 15 ns into the hold | 10.6 mV at ss_cold (10.3 ff_hot, 10.1 ss_hot, 4.25 tt) | 10.8 mV at ff_hot | `sfdr`, each corner |
-| output_rail_margin | at least 0 V | 0.491 V at ss_hot (0.496 ss_cold, 0.597 tt, 0.679 ff_hot) | 0.498 V at ss_hot | `sfdr`, each corner |
-| hold_loop_output_level | at most 10 mV | 0.216 mV at ss_hot (0.206 ff_hot, 0.004 tt, 0.001 ss_cold) | 0.215 mV at ss_hot | `hold_loop`, each corner |
+| output_common_mode | at most 20 mV from VDD/2 | 15.2 mV at ss_hot (9.70 ff_hot, 6.26 ss_cold, 3.62 tt) | 13.3 mV at ss_hot | `sfdr`, each corner |
+| output_common_mode_mismatch | at most 20 mV from VDD/2 | **21.6 mV, worst of 5 samples, unmet** (the other four 8.1 mV or less) | - | `sfdr`, tt, 5 samples |
+| hold_common_mode | at most 20 mV 15 ns into the hold | 13.6 mV at ff_hot (9.63 ss_hot, 8.71 ss_cold, 2.96 tt) | 14.3 mV at ff_hot | `sfdr`, each corner |
+| output_rail_margin | at least 0 V | 0.491 V at ss_cold (0.493 ss_hot, 0.596 tt, 0.675 ff_hot) | 0.497 V at ss_cold | `sfdr`, each corner |
+| hold_loop_output_level | at most 10 mV | 0.216 mV at ss_hot (0.206 ff_hot, 0.004 tt, 0.002 ss_cold) | 0.215 mV at ss_hot | `hold_loop`, each corner |
 | switch_on_resistance | at most 35 ohm | 23.7 ohm at ss_hot (20.3 ff_hot, 15.5 ss_cold, 15.0 tt) | 23.7 ohm at ss_hot | `switch`, each corner |
 | output_switch_on_resistance | at most 300 ohm | 236.9 ohm at ss_hot (158.2 ss_cold, 157.2 ff_hot, 139.9 tt) | 236.9 ohm at ss_hot | `switch`, each corner |
 | switch_flatness | at most 7 % | 3.67 % at ss_cold (3.30 ss_hot, 2.77 tt, 2.46 ff_hot) | 3.67 % at ss_cold | `switch`, each corner |
 | switch_terminal_margin | at least 0 V | **-0.020 V at ff_hot, unmet** (-0.020 ss_cold, -0.019 tt, -0.016 ss_hot) | **-0.020 V, unmet** | `switch`, each corner |
 | switch_junction_margin | at least 0 V | **-0.020 V at ff_hot, unmet** (-0.020 ss_cold, -0.020 tt, -0.017 ss_hot) | **-0.020 V, unmet** | `switch`, each corner |
-| rout_ratio | at least 5 at tt (stretch) | **1.21, unmet** (MRGC 49.5 Mohm against 40.8 Mohm for the plain regulated cascode at the product's sizes and current) | **1.22, unmet** | `rout`, tt |
-| offset | reported | -3.47 to +3.99 mV, mean +0.21 mV, sigma 2.53 mV over 10 samples | - | `offset`, tt, 10 samples |
-| snr | at least 66 dB (model) | 66.95 dB at ff_hot (68.37 ss_hot, 69.27 tt, 71.22 ss_cold) | 66.96 dB at ff_hot | `model`, each corner |
-| model_agreement | within 3 dB at tt | 0.71 dB (model 95.27 dB, transistors 95.98 dB at 2.2 Vppd) | 0.80 dB | `model_check`, tt |
-| core_area | reported | 89,663 um2 (1007.4 um by 89.0 um) | | `signoff run signoff/ota_core.toml` |
+| rout_ratio | at least 5 at tt (stretch) | **1.23, unmet** (MRGC against the plain regulated cascode at the product's sizes and current) | **1.24, unmet** | `rout`, tt |
+| offset | reported | -2.67 to +2.57 mV, mean +0.11 mV, sigma 1.91 mV over 10 samples | - | `offset`, tt, 10 samples |
+| snr | at least 66 dB (model) | 66.94 dB at ff_hot (68.43 ss_hot, 69.25 tt, 71.21 ss_cold) | no figure at ss_cold, where the transfer curve lost one target on both sweeps; 66.94 dB at ff_hot, 68.44 ss_hot, 69.27 tt | `model`, each corner |
+| model_agreement | within 3 dB at tt | 1.27 dB (model 96.33 dB, transistors 97.61 dB at 2.2 Vppd) | 0.47 dB | `model_check`, tt |
+| core_area | reported | 91,371 um2 (1026.6 um by 89.0 um) | | `signoff run signoff/ota_core.toml` |
 
 The rows that are not met, and the parts not built yet, are listed in
 `signoff/pending` with their reasons. The attempts at each unmet row are under
 `doc/attempts/`, the design condition of each MRGC at every corner is on the
-MRGC design condition page, the behavioural model and its figures on the
+MRGC design condition page and at both skews on its own page, the behavioural model and its figures on the
 Behavioural model page, the convergence of the transistor SFDR on the SFDR
 convergence page, and the failures met on the way on the Design failures page,
 all under `doc/`. The circuit fault `tests/faults/swapped_booster_inputs.patch`
 swaps the `mrgc_n` booster inputs in the schematic and the layout alike, and
-`current_source_drain` catches it (0.935 V at ff_hot). The circuit fault
+`current_source_drain` catches it (0.932 V at ff_hot). The circuit fault
 `tests/faults/small_sampling_caps.patch` netlists the sampling-capacitor units at half
-their side and is aimed at `snr`, which catches it: the model's SNR falls from 66.95 to
-61.83 dB at ff_hot and from 69.27 to 64.51 dB at tt (`signoff run signoff/lodsah.toml` at
-commit 80b3231). The layout fault, crossed input-pair drains, is in `signoff/ota_core.toml`,
+their side and is aimed at `snr`, which catches it: the model's SNR falls from 66.94 to
+61.82 dB at ff_hot and from 69.25 to 64.51 dB at tt (`signoff run signoff/lodsah.toml` at
+commit 6dbe0e6). The layout fault, crossed input-pair drains, is in `signoff/ota_core.toml`,
 where LVS catches it.
 
 The spectrum below is the 64-point FFT of the held output at tt, from the `sfdr`
-run at tt of `signoff run signoff/lodsah.toml` at commit 80b3231 (extracted core),
+run at tt of `signoff run signoff/lodsah.toml` at commit 6dbe0e6 (extracted core),
 drawn by `lodsah.post_sfdr --png`; `make sim` makes the same plot from a fresh run
 and names its commit in the title.
 
@@ -114,7 +112,7 @@ export PATH="$PWD/build/venv/bin:$PATH"
 | `make extracted` | Extracts the drawn core with `signoff extract` and writes `build/extracted/ota_core_merged.spice`, the same netlist with the fingers of each device merged, which the benches simulate |
 | `make noise-factors` | Prints S_id/(4kT gm) of each device kind of the OTA core at its operating point, at tt and ff_hot, from single-device `.noise` decks |
 | `make datasheet-runs` | Runs the MRGC against plain regulated cascode comparison of `bench/datasheet.toml` at every corner, outside CI, and writes `doc/generated/cascode_table.rst` |
-| `make datasheet-plots` | Draws the settling step, the OTA gain and the output impedance plots into `doc/figures/` from run folders |
+| `make datasheet-plots` | Draws the settling step, the OTA gain and the output impedance plots into `doc/figures/` from run folders, each with a footer naming its run (set `RUN_SOURCE` to the sign-off run's commit) |
 | `make datasheet-spectra` | Draws the transistor spectrum of the last sign-off run's `sfdr` at tt beside the model's 4096-point spectrum from its `model` run at tt (`doc/figures/spectra_tt.png`) |
 | `make datasheet-table` | Writes `doc/generated/row_table.rst` from the last sign-off run's `spec/values.csv` |
 | `make sfdr-convergence` | Runs the `sfdr` bench at tt as in CI and with reltol and the time step halved, outside CI, and prints both SFDR figures (`doc/sfdr_convergence.rst`) |
@@ -170,7 +168,7 @@ instances.
 
 The OTA core (`ota_core` with its two `mrgc_n`, two `mrgc_p` and `bias_gen`) is drawn by
 `layout/ota_core.py`, and `make layout` writes `build/gds/ota_core.gds`. The core is
-1007.4 um wide and 89.0 um high (89,663 um2). The devices are placed in two rows that face
+1026.6 um wide and 89.0 um high (91,371 um2). The devices are placed in two rows that face
 a channel of met3 tracks. The two halves of the amplifier are mirror images about the
 centre line. The left half holds every device of foldp, srcp and outp (xcnp, xcpp, xm1ap,
 xm1bp, xr1ap, xr1bp and xm2p), and the right half those of foldn, srcn and outn. Only the
@@ -201,7 +199,7 @@ the outer end of their array, next to their resistors. Each pin rises on its own
 to its net's track, and a track reaches only across its own net's pins. The fold and
 source nodes therefore cross the channel as short vertical jogs, while the bias lines
 (vbp, vbs, vbn, vcbias, vref_n, vref_p, vcas_n, vcas_p) and the supplies run its length.
-Each output runs about 107 um within its own half, from the `mrgc_n` cascode near the
+Each output runs about 106 um within its own half, from the `mrgc_n` cascode near the
 centre to the `mrgc_p` cascode, because the output is loaded by picofarads and its wiring
 matters far less than that of the fold node.
 The two output tracks lie at the bottom of the channel between the vdd and vss tracks. Beside a
@@ -213,7 +211,7 @@ the lower row on even ones, which keeps them apart in the channel.
 
 ![OTA core layout](doc/figures/ota_core_layout.png)
 
-The picture shows the drawn layout at commit 73781fc. It is made from `build/gds/ota_core.gds`
+The picture shows the drawn layout at commit 6dbe0e6. It is made from `build/gds/ota_core.gds`
 by `$PYTHON_EXE layout/render.py build/gds/ota_core.gds doc/figures/ota_core_layout.png`.
 
 | Matched group | Arrangement |
