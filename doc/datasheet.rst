@@ -437,23 +437,23 @@ What changed on SKY130, and why
        opposite type, against vref_n or vref_p
      - A common-source booster of the cascode's own type would hold the source
        at one VGS. The opposite-type pair holds the current-source drains at
-       0.2 to 0.3 V (0.217 to 0.285 V on the NMOS side and 0.222 to 0.284 V on the PMOS side in ``signoff run`` at
-       commit 6dbe0e6),
-       so the 0.3 V swing per side survives 1.62 V at ss_cold.
+       0.2 to 0.3 V (0.217 to 0.285 V on the NMOS side and 0.222 to
+       0.284 V on the PMOS side in ``signoff run`` at commit 6dbe0e6), so
+       the 0.3 V swing per side survives 1.62 V at ss_cold.
    * - vref_n comes from an lvt follower on the sink replica's gate
      - A ladder tap made the fold nodes follow the supply while the sinks'
        VDSAT follows temperature (DR-22). The follower tracks the replica's
        source drop and overdrive, and the sinks keep 69 to 117 mV above VDSAT
        over the four sign-off and 13 of the crossing corners (schematic
-       operating points of a scratch deck). vref_p stays on the ladder, as the attempts at the PMOS
-       drains record.
+       operating points of a scratch deck). vref_p stays on the ladder, as
+       the attempts at the PMOS drains record.
    * - Followers are lvt devices (pfet_01v8_lvt in ``mrgc_n``,
        nfet_01v8_lvt in ``mrgc_p``)
      - The ``mrgc_n`` booster output sits at s + VGS(M0) - VSG(M3). With a
        pfet_01v8 follower it fell to about 0.09 V at tt and below 0 V at slow
        PMOS and cold (DR-1), so the booster left saturation. With the lvt
        follower it reads 0.295 V at ss_cold (``mrgc_op``, commit
-       3b94ae1).
+       6dbe0e6).
    * - The ``mrgc_n`` booster pair is standard-threshold pfet_01v8
      - Its larger threshold keeps it out of triode at ff_hot, where an lvt
        pair kept only 24 mV above VDSAT.

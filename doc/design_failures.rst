@@ -512,9 +512,9 @@ Output common mode of one mismatch sample past its limit
    ``mrgc_n`` follower-source cascode had been widened and the vcas_p diode
    shortened (commit 6dbe0e6). The third sample read 13.2 mV at commit
    3b94ae1.
-:Cause: not found. The error is static, so it is the CMFB's answer to a
-   current imbalance on the fold or source nodes, but the devices whose
-   mismatch sets it were not run apart.
+:Cause: the error is static, so it is the CMFB's answer to a current error
+   between the bias lines (attempts page Output common mode over mismatch),
+   but the devices whose mismatch sets it in this sample were not run apart.
 :Fix: none yet. The row is listed in ``signoff/pending``.
 
 Model curve lost on both sweeps on the schematic

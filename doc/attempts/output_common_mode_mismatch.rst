@@ -4,7 +4,8 @@ Output common mode over mismatch
 The own row ``output_common_mode_mismatch`` holds the output common mode at
 the end of every hold within 20 mV of VDD/2 over 5 fixed-seed mismatch samples
 at tt (``sfdr``). It was missed on one sample after the three attempts below,
-and is met since the switch and bias-line changes that came after them.
+was met after the switch and bias-line changes that came after them, and is
+missed again on the current core (Current figure).
 
 Analysis
 --------
@@ -58,3 +59,15 @@ its own, and the row is met with 4.7 mV to spare. Larger bias devices, at
 four times the area and four times the line current so that the mirror
 ratios stay, would halve the spread without touching the start-up; they were
 not tried.
+
+Current figure
+--------------
+
+On the redesigned core with the bias changes of DR-22 and the wider
+``mrgc_n`` follower-source cascode, the 5 samples read 2.19, 3.12, 21.63, 8.10
+and 3.67 mV, nominal 3.62 mV (``signoff run signoff/lodsah.toml`` at commit
+6dbe0e6, extracted core). The third sample sits 20.1 mV below VDD/2 over the
+whole record, so its error is the static one of the analysis above. At commit
+3b94ae1, before the cascode was widened, the sign-off run read 3.60, 5.66, 13.19,
+14.21 and 2.05 mV. No attempt has been made on this core, and the larger bias
+devices named above are still untried.
