@@ -25,7 +25,7 @@ RUN_SOURCE ?= signoff run in build/signoff/lodsah
 
 CONVERGENCE_DIR ?= build/convergence/runs
 
-.PHONY: all gmid fixtures sim test pytest signoff extracted noise-factors crossings datasheet-runs datasheet-plots datasheet-spectra datasheet-table condition-skews sfdr-convergence sfdr-convergence-large schematic-runs clean layout
+.PHONY: all gmid fixtures sim test pytest signoff extracted noise-factors crossings datasheet-runs datasheet-plots datasheet-spectra datasheet-table condition-skews cm-sensitivity sfdr-convergence sfdr-convergence-large schematic-runs clean layout
 
 all: gmid fixtures
 
@@ -97,6 +97,14 @@ condition-skews: extracted fixtures
 	  --title "MRGC design condition at the skewed corners" \
 	  --run-name "make condition-skews at commit $$(head -1 $(CONDITION_DIR).commit | cut -c1-7)" \
 	  --out doc/mrgc_condition_skews.rst
+
+# output common-mode error against each device's threshold mismatch, and its spread over 40 seeds, at tt
+cm-sensitivity: fixtures
+	mkdir -p build
+	{ git rev-parse HEAD; git diff --quiet HEAD || echo "with uncommitted changes"; } > build/cm_sensitivity.commit
+	$(PYTHON) -m lodsah.cm_sensitivity --work build/cm_sensitivity --seeds 40 \
+	  --run-name "make cm-sensitivity at commit $$(head -1 build/cm_sensitivity.commit | cut -c1-7)$$(tail -n +2 build/cm_sensitivity.commit | sed 's/^/, /')" \
+	  --out doc/cm_sensitivity.rst
 
 # MRGC against plain regulated cascodes, one corner at a time, outside CI
 # Every corner runs even when an earlier one fails; the table records the failure and make exits 1.

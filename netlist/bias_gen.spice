@@ -3,35 +3,39 @@
 .subckt bias_gen vbp vbs vcbias vbn vref_n vref_p vcas_n vcas_p vcmi vocm vdd vss
 
 * beta multiplier core
-* The resistor sets 7 uA at tt (4.6 uA at ss_cold, 10.5 uA at ff_hot), so that every OTA branch runs at a
+* The resistor sets 28 uA at tt (18 uA at ss_cold, 42 uA at ff_hot), so that every OTA branch runs at a
 * lower current density than its width was chosen for and keeps VDS above VDSAT at ff_hot.
-xmpa vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 7 uA, gm/ID 12, L 1, sets the PMOS line (3.5 uA per 8 um)
-xmpb core vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 7 uA mirror of xmpa
-xmn1 core core vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 7 uA, gm/ID 18, lvt keeps the diode stack under VDD-0.2 V
-xmn2 vbp core deg vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 7 uA, four times xmn1
-xrdeg deg vss vss sky130_fd_pr__res_high_po w=0.69 l=21
+* The lines that set the tail, source and sink currents run at 28 to 34 uA on devices four times the
+* area of their first design at the same current density, so their voltages are unchanged and their
+* threshold mismatch halves. The output common mode is the CMFB's answer to a current error between
+* these lines: the gate-offset sensitivity at tt put 13 mV of its spread on them at 7 uA (xmpa alone 8 mV).
+xmpa vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 28 uA, gm/ID 12, L 1 as the tail, sets the PMOS line (3.5 uA per 8 um)
+xmpb core vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 28 uA mirror of xmpa
+xmn1 core core vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 28 uA, gm/ID 18, lvt keeps the diode stack under VDD-0.2 V
+xmn2 vbp core deg vss sky130_fd_pr__nfet_01v8_lvt w=160 l=1 nf=32 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 28 uA, four times xmn1
+xrdeg deg vss vss sky130_fd_pr__res_high_po w=2.85 l=21.7 $ a quarter of the 0.69 x 21 um first design, four times its area
 
 * start-up, off once the core runs
 xmsup kick vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, under 1 uA
-xmsun kick core vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ holds kick low
+xmsun kick core vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 7 uA, holds kick low
 xmsuk vbp kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls vbp down until the core conducts
 
 * NMOS lines: vbn for the MRGC and cascode-line sinks, and vcbias, a replica of the degenerated OTA sinks
 * Feed the NMOS line from a diode of its own at a fifth of xmpa's current density, because a vbp
 * mirror over xmnc left only 0.13 V of VDD at ss_cold. The diode's current comes from a copy of xmn2
 * and its resistor, whose drain sits 0.1 to 0.15 V above vbp, so it carries xmpa's current within 1.5 %.
-xmncb vbc core degc vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 7 uA, copy of xmn2
-xrcb degc vss vss sky130_fd_pr__res_high_po w=0.69 l=21 $ equal to xrdeg
-xmpcb vbc vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=15 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 7 uA, wide for a low VSG under xmpc and xmnc at ss_cold
+xmncb vbc core degc vss sky130_fd_pr__nfet_01v8_lvt w=160 l=1 nf=32 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 28 uA, copy of xmn2
+xrcb degc vss vss sky130_fd_pr__res_high_po w=2.85 l=21.7 $ equal to xrdeg
+xmpcb vbc vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=1 nf=60 ad=139.2 as=139.2 pd=960.58 ps=960.58 $ 28 uA, wide for a low VSG under xmpc and xmnc at ss_cold
 * At equal width xmpc carried 9 % more than the vbp mirror at tt, because it sits about 0.6 V above
-* its diode's VSD there, so xmpd is 9 % narrower. xmpc sets the sink current, and its width centres
+* its diode's VSD there, so xmpd is 9 % narrower than a quarter of xmpcb. xmpc sets the sink current, and its width centres
 * the static output common mode over the corners.
-xmpc vcbias vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=106.5 l=1 nf=15 ad=30.885 as=30.885 pd=213.58 ps=213.58 $ 7 uA, width trimmed for the output common mode
-* The replica has the sinks' L, about 1/16 of one sink's width and 16 times its resistor. The sinks
+xmpc vcbias vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=426 l=1 nf=60 ad=123.54 as=123.54 pd=852.58 ps=852.58 $ 28 uA, width trimmed for the output common mode
+* The replica has the sinks' L, about 1/4 of one sink's width and 4 times its resistor. The sinks
 * sit at 0.2 V of VDS against 0.67 V here.
-xmnc vcbias vcbias scb vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.75 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 7 uA, gm/ID 17
-xrnc scb vss vss sky130_fd_pr__res_high_po w=0.69 l=15.9 $ 8.0 kohm
-xmpd vbn vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=109.8 l=1 nf=15 ad=31.842 as=31.842 pd=220.18 ps=220.18 $ 7 uA, as xmpc
+xmnc vcbias vcbias scb vss sky130_fd_pr__nfet_01v8 w=23.52 l=0.75 nf=4 ad=6.8208 as=6.8208 pd=47.62 ps=47.62 $ 28 uA, gm/ID 17
+xrnc scb vss vss sky130_fd_pr__res_high_po w=2.85 l=16.42 $ 2.0 kohm
+xmpd vbn vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=109.8 l=1 nf=15 ad=31.842 as=31.842 pd=220.18 ps=220.18 $ 7 uA, a quarter of xmpc's current
 xmnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8.2 l=2 nf=4 ad=2.378 as=2.378 pd=16.98 ps=16.98 $ 7 uA, gm/ID 14
 
 * sink drain reference vref_n
@@ -44,8 +48,8 @@ xmfs vref_n vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 
 * The OTA sources are L = 2 um for r_o1, and an L = 2 um device carries 20 to 30 % less than
 * its width ratio to the L = 1 um vbp line, so the sources get a diode of their own length.
 * Its current comes from the lvt core line, so this stack leaves 0.31 V of VDD at ss_cold.
-xmnsb vbs core vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 8.5 uA, mirror of xmn1
-xmpsb vbs vbs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 8.5 uA, 131 uA in each source
+xmnsb vbs core vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 34 uA, mirror of xmn1
+xmpsb vbs vbs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=2 nf=16 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ 34 uA, 131 uA in each source
 * cascode gate lines, a diode and about 0.3 V of res_high_po above each rail (46 kohm at 7 uA)
 xmpcn vcas_n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 7 uA
 xrcn vcas_n cnd vss sky130_fd_pr__res_high_po w=0.69 l=97
