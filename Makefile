@@ -85,7 +85,7 @@ crossings: extracted fixtures
 	    > $(CROSSINGS_DIR)/$$corner.log 2>&1 || echo "crossing $$corner: signoff sim exited with $$?"; \
 	done
 	$(PYTHON) -m lodsah.crossings_table --config $(CROSSINGS_CONFIG) --runs $(CROSSINGS_DIR) \
-	  --benches $(CROSSINGS_BENCHES) --out doc/crossings.rst
+	  --benches $(CROSSINGS_BENCHES) --jobs $(JOBS) --out doc/crossings.rst
 
 # MRGC design condition at both skews over -40, 27 and 125 C, outside CI
 # A missed row does not stop the table, which fails by itself when a corner left no log.

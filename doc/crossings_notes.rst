@@ -12,7 +12,7 @@ table of Crossing runs, which also lists every row that was met.
 Every figure below comes from one run of the ``make crossings`` recipe with
 three cores a corner (``signoff sim bench/crossings.toml switch mrgc_op ota_ac
 bias_op cm_loop clock_skew --corner CORNER -j 3`` for each corner in turn) on
-commit 6dbe0e6. Fourteen of the corners started while the generated comparison table and design-condition page of the other outside-CI runs sat uncommitted in the working tree, so their commit reads with uncommitted changes; the netlists, the layout, the configurations and the testbenches were those of the commit in every corner. The OTA core, with its MRGCs and bias generator,
+commit 3108386, in a clean checkout of that commit. Seven of the corners started after the generated comparison table of ``make datasheet-runs``, run beside them in the same checkout, had been rewritten there, so their commit reads with uncommitted changes; the netlists, the layout, the configurations and the testbenches were those of the commit in every corner. The OTA core, with its MRGCs and bias generator,
 is the extracted layout in those runs (fingers merged), and every other block
 is its schematic with estimated wire loads. The ``switch`` testbench holds the
 switch schematics alone. Every corner ran to its end.
@@ -35,12 +35,12 @@ was unable to serve its corner.
    * - ota_core
      - ota_dc_gain
      - ``slow_n_fast_p_hot_1v62``
-     - 78.30 dB
+     - 78.31 dB
      - at least 85
    * - ota_core
      - ota_dc_gain
      - ``ff_hot_1v62``
-     - 84.04 dB
+     - 83.94 dB
      - at least 85
    * - bootstrap_switch
      - switch_terminal_margin and switch_junction_margin
@@ -63,7 +63,7 @@ putting the PMOS drains above 0.3 V at ff_hot.
 
 The ``current_source_drain`` row is met at every crossing corner, but the PMOS
 drains come within 5 mV of its 0.3 V edge under mismatch at the cold corners
-at 1.98 V (0.298 V at worst, ``current_source_drain_mismatch`` at
+at 1.98 V (0.2995 V at worst, ``current_source_drain_mismatch`` at
 ``slow_n_fast_p_cold_1v98``), since vref_p follows the supply.
 
 The switch margins miss at every corner, as at the sign-off corners, whose
@@ -71,4 +71,4 @@ attempts are recorded under Switch terminal and junction margins.
 
 The clock driver's skew at ``ff_cold_1v98`` (0.463 ns on the core before) and
 the bias stack at ``ss_cold_low_passives`` (0.193 V before) are met since the
-longer phi1d delay and the wider vbc line: 0.568 ns and 0.215 V.
+longer phi1d delay and the wider vbc line: 0.568 ns and 0.217 V.

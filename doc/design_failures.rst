@@ -512,10 +512,18 @@ Output common mode of one mismatch sample past its limit
    ``mrgc_n`` follower-source cascode had been widened and the vcas_p diode
    shortened (commit 6dbe0e6). The third sample read 13.2 mV at commit
    3b94ae1.
-:Cause: the error is static, so it is the CMFB's answer to a current error
-   between the bias lines (attempts page Output common mode over mismatch),
-   but the devices whose mismatch sets it in this sample were not run apart.
-:Fix: none yet. The row is listed in ``signoff/pending``.
+:Cause: the error is static, the CMFB's answer to a current error between
+   the bias lines (attempts page Output common mode over mismatch). Run
+   apart by ``python3 -m lodsah.cm_sensitivity`` on the schematic core of
+   that commit, the bias generator's small mirror devices gave nearly all of
+   the spread, a sigma of 13.4 mV from their thresholds, the vbp diode
+   xmpa 8.3 mV of it.
+:Fix: the tail, source and sink-replica lines run at four times the current
+   on devices of four times the area at the same density (commit 3108386),
+   which halves every such share and keeps every line's voltage:
+   ``make cm-sensitivity`` reads a sigma of 6.8 mV, and the sign-off run
+   (``signoff run signoff/lodsah.toml`` at commit 3108386, extracted core)
+   reads the 5 samples at 3.99, 6.06, 1.39, 6.26 and 7.07 mV.
 
 Model curve lost on both sweeps on the schematic
 ------------------------------------------------
@@ -528,6 +536,9 @@ Model curve lost on both sweeps on the schematic
 :Cause: the same false solution of the output servo as in the entry Model
    curve point on a false solution, which the schematic meets far more
    often at ss_cold.
-:Fix: none yet. The sign-off run, on the extracted core, gives the row a
-   figure at every corner. The schematic column of the row table has no
-   ``snr`` figure at ss_cold.
+:Fix: none made for it. The sign-off run, on the extracted core, gave the
+   row a figure at every corner. At commit 3108386, after the bias lines
+   were enlarged, ``make schematic-runs`` gives it a figure at every corner
+   too: at ss_cold the rising half lost the held state at 0.120 V and the
+   shifted sweep's point stood in, and one point needed ngspice's
+   transient operating point. The false solution itself is not removed.

@@ -10,8 +10,10 @@ and the testbench or run that covers it. For DR-15 to DR-29 the status column
 gives what ``signoff run signoff/lodsah.toml`` showed with the drawn core
 extracted, at tt, ss_cold, ss_hot and ff_hot, at commit 80b3231 unless it names
 another run (the MRGC condition at commit 0be12d2). DR-7, DR-12, DR-22, DR-25
-and DR-27 give the run at commit 6dbe0e6, after the bias changes that DR-22
-and the crossing runs led to; the datasheet gives every row of that run. The
+and DR-27 give the run at commit 3108386, after the bias changes that DR-22
+and the crossing runs led to and the enlarged bias lines of the output
+common mode over mismatch, and R2-2 gives it too; the datasheet gives every
+row of that run. The
 earlier rows keep the
 status of the schematic runs (``signoff sim signoff/lodsah.toml BENCH
 --corner CORNER``) unless they say otherwise. A row that is still open is
@@ -94,10 +96,10 @@ also listed in ``signoff/pending``.
        isolated p-well on u, stretch row printed met or not.
      - ``mrgc_condition`` at every corner, and ``make condition-skews`` at
        both skews over -40, 27 and 125 C.
-     - Met. rho is at least 1.26 at ss_cold (``mrgc_condition``,
-       commit 6dbe0e6). At both skews over -40, 27 and 125 C it is at least
+     - Met. rho is at least 1.24 at ss_cold (``mrgc_condition``,
+       commit 3108386). At both skews over -40, 27 and 125 C it is at least
        1.27 (MRGC design condition at the skewed corners, ``make
-       condition-skews`` at commit 6dbe0e6, extracted core). The stretch row
+       condition-skews`` at commit 3108386, extracted core). The stretch row
        reads 1.23 at tt.
    * - DR-8
      - One ``started`` figure for two ramps lets a slow-ramp failure pass,
@@ -141,9 +143,9 @@ also listed in ``signoff/pending``.
      - Both skews are run and named by effect.
      - Crossing runs (``make crossings``, ``doc/crossings.rst``).
      - Run at all 15 crossing corners, both skews at both supply and
-       temperature ends and at 1.8 V and 27 C, on commit 6dbe0e6 (``make
+       temperature ends and at 1.8 V and 27 C, on commit 3108386 (``make
        crossings``, OTA core extracted). The OTA gain misses at 1.62 V and
-       125 C with fast PMOS (78.30 dB with slow NMOS, 84.04 dB with
+       125 C with fast PMOS (78.31 dB with slow NMOS, 83.94 dB with
        fast NMOS), and the switch margins miss at every corner. Each miss is
        explained on the Crossing corners: rows not met page and listed in
        the pending list.
@@ -258,11 +260,11 @@ also listed in ``signoff/pending``.
      - An own row on ``mrgc_op`` over 5 fixed-seed samples.
      - Own row ``current_source_drain_mismatch``.
      - Half met. vref_n comes from an lvt follower on the sink replica, and
-       the NMOS drains read 0.217 V (ss_cold) to 0.285 V (ff_hot), centred near 0.25 V and following
+       the NMOS drains read 0.216 V (ss_cold) to 0.286 V (ff_hot), centred near 0.25 V and following
        the sinks' VDSAT. The PMOS drains still take vref_p from the ladder
-       and read 0.222 V (ss_hot) to 0.284 V (ff_hot), and three recorded attempts at a tracking vref_p
+       and read 0.223 V (ss_hot) to 0.284 V (ff_hot), and three recorded attempts at a tracking vref_p
        (PMOS source drains centred near 0.25 V) left them outside the band
-       at a sign-off corner. The mismatch row reads 0.243 to 0.270 V over 5
+       at a sign-off corner. The mismatch row reads 0.242 to 0.272 V over 5
        samples at tt.
    * - DR-23
      - The hold noise at ff_hot was 1.14e-7 V2 against 4.52e-8 V2 in all for
@@ -315,10 +317,10 @@ also listed in ``signoff/pending``.
        one in the ``mrgc_n``.
      - ``mrgc_condition`` prints G, rho and the improvement for each mode and
        MRGC at every corner (MRGC design condition page).
-     - Met in part. At commit 6dbe0e6 the lowest rho is 1.26 (``mrgc_n``,
-       common mode, ss_cold) and 1.52 for ``mrgc_p`` (ss_cold). The
-       differential improvement of the ``mrgc_n`` is 1.27 at ss_cold
-       and 1.00 at ff_hot, and that of the ``mrgc_p`` 2.81 at
+     - Met in part. At commit 3108386 the lowest rho is 1.24 (``mrgc_n``,
+       common mode, ss_cold) and 1.43 for ``mrgc_p`` (ss_cold). The
+       differential improvement of the ``mrgc_n`` is 1.28 at ss_cold
+       and 1.00 at ff_hot, and that of the ``mrgc_p`` 3.19 at
        ss_cold and 1.22 at ff_hot. The spread of rho over the corners,
        2 to 4 times, bounds the differential improvement.
    * - DR-26
@@ -358,8 +360,8 @@ also listed in ``signoff/pending``.
        point from the fallback and every fit within 0.9 %. A curve point on a
        false solution later stopped the bench at ss_cold, and each half is
        now swept a second time on a grid 0.5 mV away, whose point stands in
-       (Design failures page). At commit 6dbe0e6 it reads 69.25 dB at tt, 71.21 dB at ss_cold, 68.43 dB at ss_hot and 66.94 dB at ff_hot. On the schematic (``make schematic-runs``) one target at ss_cold
-       was lost on both sweeps, so that run has no figure there.
+       (Design failures page). At commit 6dbe0e6 it read 69.25 dB at tt, 71.21 dB at ss_cold, 68.43 dB at ss_hot and 66.94 dB at ff_hot, and on the schematic (``make schematic-runs``) one target at ss_cold
+       was lost on both sweeps, so that run had no figure there. At commit 3108386 it reads 69.25, 71.20, 68.43 and 66.94 dB, and 69.27, 71.24, 68.44 and 66.94 dB on the schematic, with a figure at every corner.
    * - DR-28
      - ``tests/test_model_bench.py::test_fit_recovers_known_poles_and_zero``
        passed with numpy 2.5.5 and scipy 1.18.1 but failed with numpy 2.4.6
@@ -414,9 +416,11 @@ also listed in ``signoff/pending``.
        prints the output common-mode error at 194 ns.
      - Own rows ``output_common_mode`` (at most 20 mV at every corner)
        and ``output_common_mode_mismatch`` (the same over 5 samples).
-     - Met. The error is 15.4 mV at worst (ss_hot) and 18.5 mV over the
+     - Met. The error is 12.8 mV at worst (ss_hot) and 7.07 mV over the
        mismatch samples at tt (``signoff run signoff/lodsah.toml`` at commit
-       80b3231).
+       3108386). At commit 6dbe0e6 one sample read 21.6 mV, until the bias
+       lines that set the tail, source and sink currents were enlarged
+       (attempts page Output common mode over mismatch).
    * - R2-3
      - With the DC loop open, 20 uV between the top plates moves the output
        by 0.6 V, so a margin could be read at a railed state.

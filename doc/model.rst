@@ -157,7 +157,7 @@ Results
 
 Figures from the model at 1.2 Vppd. SFDR and SNDR are those of the
 4096-point record with both noise draws, bin 1983. On the circuit of commit
-6dbe0e6, with the drawn OTA core extracted and every other block from its
+3108386, with the drawn OTA core extracted and every other block from its
 schematic, the model reads as below (``signoff run signoff/lodsah.toml`` at
 that commit). No point of any transfer curve came from the transient fallback,
 and no point needed the shifted second sweep.
@@ -179,15 +179,15 @@ and no point needed the shifted second sweep.
      - 93.5 dB
      - 11.21
      - 1.57e-8 V2
-     - 0.825
+     - 0.824
      - 0.92 %
    * - ss_cold
-     - 71.21 dB
      - 71.20 dB
-     - 95.5 dB
+     - 71.19 dB
+     - 95.4 dB
      - 11.53
-     - 9.81e-9 V2
-     - 0.859
+     - 9.84e-9 V2
+     - 0.860
      - 0.13 %
    * - ss_hot
      - 68.43 dB
@@ -196,7 +196,7 @@ and no point needed the shifted second sweep.
      - 11.07
      - 1.92e-8 V2
      - 0.832
-     - 0.51 %
+     - 0.53 %
    * - ff_hot
      - 66.94 dB
      - 66.92 dB
@@ -207,7 +207,8 @@ and no point needed the shifted second sweep.
      - 0.54 %
 
 The redesigned core before the bias changes of DR-22 (commit 80b3231) read
-69.27, 71.22, 68.37 and 66.95 dB at the same corners.
+69.27, 71.22, 68.37 and 66.95 dB at the same corners, and after them, before
+the bias lines were enlarged (commit 6dbe0e6), 69.25, 71.21, 68.43 and 66.94 dB.
 
 The tables and the text below this point describe the first core, before the
 redesign for noise and gain (SNR of the model page). Their first table takes
@@ -457,7 +458,11 @@ above the simulator's floor.
      - Transistor SFDR
      - Model SFDR
      - Difference
-   * - Extracted core, ``signoff run signoff/lodsah.toml`` at commit 6dbe0e6 (judged)
+   * - Extracted core, ``signoff run signoff/lodsah.toml`` at commit 3108386 (judged)
+     - 97.71 dB
+     - 96.39 dB
+     - 1.32 dB
+   * - Extracted core, ``signoff run signoff/lodsah.toml`` at commit 6dbe0e6
      - 97.61 dB
      - 96.33 dB
      - 1.27 dB
@@ -476,7 +481,7 @@ above the simulator's floor.
 
 The convergence of the transistor figure at 2.2 Vppd was recorded on the
 redesigned core at commit abbc78d (0.17 dB, SFDR convergence page) and was not
-run again after the bias changes of commit 6dbe0e6.
+run again after the bias changes of commits 6dbe0e6 and 3108386.
 
 The vector fit and the transfer curve at reltol 1e-5 leave the row where it
 was: at commit cef468e the bench read 96.75 dB for the model against 93.35 dB
@@ -501,7 +506,7 @@ Planted fault
 ``tests/faults/small_sampling_caps.patch`` netlists every sampling-capacitor
 unit at half its side, a slip that leaves each side at a quarter of its
 capacitance. The ``[[fault]]`` entry expects the ``snr`` row to fail, and it
-does. In ``signoff run signoff/lodsah.toml`` at commit 6dbe0e6 the ``model``
+does. In ``signoff run signoff/lodsah.toml`` at commit 3108386 the ``model``
 bench on the patched copy read Cs = 0.384 pF, beta = 0.536 and SNR 64.51 dB
-at tt, against 1.50 pF, 0.825 and 69.25 dB without the fault, and 61.82 dB
+at tt, against 1.50 pF, 0.824 and 69.25 dB without the fault, and 61.82 dB
 against 66.94 dB at ff_hot.

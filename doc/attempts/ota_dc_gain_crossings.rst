@@ -66,6 +66,7 @@ voltage below 0.3 V at ff_hot, 1.98 V and 125 C. Any reference tried so far
 either follows the supply, which takes the voltage away at 1.62 V, or
 follows the temperature over a wider span than the band allows. The row
 stays listed as not met. On the kept circuit the crossing run (``make
-crossings`` at commit 6dbe0e6, OTA core extracted) reads 78.30 dB at
-``slow_n_fast_p_hot_1v62`` and 84.04 dB at ``ff_hot_1v62``, where the same
+crossings`` at commit 3108386, OTA core extracted) reads 78.31 dB at
+``slow_n_fast_p_hot_1v62`` and 83.94 dB at ``ff_hot_1v62`` (78.30 and 84.04 dB
+at commit 6dbe0e6, before the bias lines were enlarged), where the same
 cause holds with fast PMOS and NMOS alike.

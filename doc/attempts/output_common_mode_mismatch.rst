@@ -3,9 +3,10 @@ Output common mode over mismatch
 
 The own row ``output_common_mode_mismatch`` holds the output common mode at
 the end of every hold within 20 mV of VDD/2 over 5 fixed-seed mismatch samples
-at tt (``sfdr``). It was missed on one sample after the three attempts below,
-was met after the switch and bias-line changes that came after them, and is
-missed again on the current core (Current figure).
+at tt (``sfdr``). It was missed on one sample after the first three attempts
+below, was met after the switch and bias-line changes that came after them,
+was missed again on the first redesigned core, and is met on the current core
+after the fourth attempt (Current figure).
 
 Analysis
 --------
@@ -58,16 +59,59 @@ one long control pull-up in the switch cells and the NMOS line on a diode of
 its own, and the row is met with 4.7 mV to spare. Larger bias devices, at
 four times the area and four times the line current so that the mirror
 ratios stay, would halve the spread without touching the start-up; they were
-not tried.
+not tried then (attempt 4 below tries them).
 
-Current figure
---------------
+Figure on the first redesigned core
+-----------------------------------
 
 On the redesigned core with the bias changes of DR-22 and the wider
 ``mrgc_n`` follower-source cascode, the 5 samples read 2.19, 3.12, 21.63, 8.10
 and 3.67 mV, nominal 3.62 mV (``signoff run signoff/lodsah.toml`` at commit
-6dbe0e6, extracted core). The third sample sits 20.1 mV below VDD/2 over the
-whole record, so its error is the static one of the analysis above. At commit
-3b94ae1, before the cascode was widened, the sign-off run read 3.60, 5.66, 13.19,
-14.21 and 2.05 mV. No attempt has been made on this core, and the larger bias
-devices named above are still untried.
+6dbe0e6, extracted core). The third sample sat 20.1 mV below VDD/2 over the
+whole record, so its error was the static one of the analysis above. At commit
+3b94ae1, before the cascode was widened, the sign-off run read 3.60, 5.66,
+13.19, 14.21 and 2.05 mV.
+
+Attempt on the current core
+---------------------------
+
+4. The devices were first run apart. ``make cm-sensitivity`` holds the
+   schematic core at tt in the CMFB's steady state and steps a 1 mV source in
+   series with each gate; the slope times the kit's threshold spread of the
+   device gives its share of the output common-mode spread. On the flat core
+   of commit 6dbe0e6 (``python3 -m lodsah.cm_sensitivity --flat`` on that
+   commit's ``netlist/ota_core_flat.spice``) the threshold terms summed to a sigma of 13.4 mV, and a Monte Carlo of the
+   same deck over 40 seeds with the kit's whole mismatch model read a sigma of
+   15.8 mV (largest 45.7 mV). Every large share came from the bias
+   generator's small devices: the vbp diode xmpa (8.3 mV, since the tail
+   follows it alone), the beta multiplier's xmpb (4.4 mV) and xmn1 (4.3 mV),
+   the source line's xmnsb (4.4 mV), the vbc mirror xmpcb and xmpc (4.1 and
+   4.2 mV) and the sink replica xmnc (3.1 mV). The OTA's own devices gave
+   under 0.7 mV each.
+
+   The fix keeps every line's voltage: the beta multiplier, the vbc line, the
+   sink replica and the source line run at four times their current (28 uA,
+   34 uA for vbs) on devices of four times the width at the same length and
+   current density, with resistors of a quarter of the value and four times
+   the area. The vbn line, the cascode lines and the start-up keep 7 uA. A
+   first form, with xmpc, xmpcb and xmpd at twice the width and length and
+   the old current, moved the nominal error from 2.0 to 27.8 mV at tt and
+   from -8.7 to 43.8 mV at ff_hot (the same analysis deck on that netlist,
+   which was not kept), while the same change on the other lines alone moved
+   it by less than 1 mV; the longer xmpc most likely lost part of the extra
+   current that its larger VSD gives it over its diode, which was not run
+   apart, so the vbc mirror kept its length and took the higher current. ``make cm-sensitivity`` then reads a sigma of 6.8 mV from the
+   threshold terms and 7.9 mV over the 40 seeds (largest 22.0 mV, one seed
+   of 40), nominal 1.3 mV, at commit 3108386. The supply current rises from
+   0.616 to 0.722 mA at tt and the drawn core from 1026.6 to 1192.2 um wide.
+   This change is kept.
+
+Current figure
+--------------
+
+The 5 samples read 3.99, 6.06, 1.39, 6.26 and 7.07 mV, nominal 3.09 mV
+(``signoff run signoff/lodsah.toml`` at commit 3108386, extracted core), so
+the row is met with 12.9 mV to spare. The samples keep their seeds, but the
+draws were not compared device by device with those of commit 6dbe0e6. The
+other rows of that run are met or stay as they were, the
+bias stack at ss_cold (0.247 V) and the start-up at every corner among them.

@@ -62,10 +62,10 @@ Result
 ------
 
 vref_p stays on the ladder. Over the sign-off corners VDD less the PMOS
-source drain reads 0.222 V (ss_hot) to 0.284 V (ff_hot) (``mrgc_op``, ``signoff run
-signoff/lodsah.toml`` at commit 6dbe0e6, extracted core). It follows the
+source drain reads 0.223 V (ss_hot) to 0.284 V (ff_hot) (``mrgc_op``, ``signoff run
+signoff/lodsah.toml`` at commit 3108386, extracted core). It follows the
 supply and is not centred near 0.25 V, and at the cold crossing corners at
-1.98 V it comes within 5 mV of the 0.3 V edge under mismatch (``make
+1.98 V it comes within 1 mV of the 0.3 V edge under mismatch (0.2995 V, ``make
 crossings`` at the same commit). A reference
 that mixes a share of VDD with the follower of attempt 2 would fit the band
 (about 0.215 V at ss_cold and 0.285 V at ff_hot, worked out from the figures

@@ -26,62 +26,63 @@ extracted netlist (capacitance only) in place of the schematic. The benches
 simulate Magic's extraction with the fingers of each device merged into one
 instance, which keeps every extracted capacitor and runs about five times
 faster than finger by finger (`make extracted`). The Extracted core column
-comes from `signoff run signoff/lodsah.toml` at commit 6dbe0e6. The
-Schematic column comes from `make schematic-runs` at commit 6dbe0e6,
+comes from `signoff run signoff/lodsah.toml` at commit 3108386. The
+Schematic column comes from `make schematic-runs` at commit 3108386,
 with every block, the OTA core too, from its SPICE netlist with estimated wire
 loads and no mismatch samples. The worst corner is given first, and the
 datasheet gives every corner.
 
 | Row | Limit | Extracted core | Schematic | Bench |
 |---|---|---|---|---|
-| sfdr_typical | at least 68 dB at tt | 109.1 dB at tt | 114.8 dB | `sfdr`, tt |
-| sfdr | at least 68 dB | 94.6 dB at ss_hot (103.1 ss_cold, 106.5 ff_hot, 109.1 tt) | 94.4 dB at ss_hot | `sfdr`, each corner |
-| sfdr_mismatch | at least 68 dB | 110.7 dB, worst of 5 samples | - | `sfdr`, tt, 5 samples |
-| sfdr_stretch | at least 74 dB at tt (stretch) | 109.1 dB at tt | 114.8 dB | `sfdr`, tt |
-| supply_current | at most 2 mA at tt | 0.616 mA at tt | 0.616 mA | `sfdr`, tt |
-| settling | at most 80 ns to 0.05 % | 67.3 ns at ss_cold (59.2 ss_hot, 49.9 tt, 37.9 ff_hot) | 66.4 ns at ss_cold | `settling`, each corner |
-| ota_dc_gain | at least 85 dB | 89.7 dB at ff_hot (90.5 ss_hot, 96.5 tt, 100.2 ss_cold) | 89.8 dB at ff_hot | `ota_ac`, each corner |
-| hold_loop_phase_margin | at least 55 deg | 83.9 deg at ff_hot (84.3 ss_hot, 85.2 tt, 85.7 ss_cold) | 84.8 deg at ff_hot | `hold_loop`, each corner, outputs at 0 and +-0.3 V |
-| mrgc_loop_phase_margin | at least 45 deg | 61.4 deg at ff_hot (63.5 tt, 65.2 ss_hot, 67.0 ss_cold) | 60.9 deg at ff_hot | `mrgc_loops`, each corner |
-| cm_loop_phase_margin | at least 45 deg | 81.0 deg at ss_cold (82.9 ss_hot, 83.8 ff_hot, 84.5 tt) | 81.4 deg at ss_cold | `cm_loop`, each corner, both phases |
-| mrgc_condition | ratio at least 1 | 1.26 at ss_cold (2.38 tt, 2.50 ss_hot, 5.11 ff_hot) | 1.24 at ss_cold | `mrgc_condition`, each corner |
-| current_source_drain | 0.2 to 0.3 V | 0.217 V at ss_cold to 0.285 V at ff_hot | 0.217 V at ss_cold | `mrgc_op`, each corner |
-| current_source_drain_mismatch | 0.2 to 0.3 V | 0.243 to 0.270 V over 5 samples | - | `mrgc_op`, tt, 5 samples |
-| bias_stack_margin | at least 0.2 V | 0.245 V at ss_cold (0.583 ss_hot, 0.634 tt, 1.06 ff_hot) | 0.245 V at ss_cold | `bias_op`, each corner |
+| sfdr_typical | at least 68 dB at tt | 108.9 dB at tt | 114.4 dB | `sfdr`, tt |
+| sfdr | at least 68 dB | 95.2 dB at ss_hot (103.0 ss_cold, 106.7 ff_hot, 108.9 tt) | 95.6 dB at ss_hot | `sfdr`, each corner |
+| sfdr_mismatch | at least 68 dB | 111.3 dB, worst of 5 samples | - | `sfdr`, tt, 5 samples |
+| sfdr_stretch | at least 74 dB at tt (stretch) | 108.9 dB at tt | 114.4 dB | `sfdr`, tt |
+| supply_current | at most 2 mA at tt | 0.722 mA at tt | 0.722 mA | `sfdr`, tt |
+| settling | at most 80 ns to 0.05 % | 69.5 ns at ss_cold (61.2 ss_hot, 50.2 tt, 37.6 ff_hot) | 68.0 ns at ss_cold | `settling`, each corner |
+| ota_dc_gain | at least 85 dB | 89.7 dB at ff_hot (90.6 ss_hot, 96.5 tt, 100.5 ss_cold) | 89.7 dB at ff_hot | `ota_ac`, each corner |
+| hold_loop_phase_margin | at least 55 deg | 83.9 deg at ff_hot (84.4 ss_hot, 85.2 tt, 85.7 ss_cold) | 84.8 deg at ff_hot | `hold_loop`, each corner, outputs at 0 and +-0.3 V |
+| mrgc_loop_phase_margin | at least 45 deg | 61.3 deg at ff_hot (63.3 tt, 65.0 ss_hot, 66.8 ss_cold) | 60.8 deg at ff_hot | `mrgc_loops`, each corner |
+| cm_loop_phase_margin | at least 45 deg | 81.8 deg at ss_cold (83.8 ss_hot, 84.9 ff_hot, 85.4 tt) | 82.2 deg at ss_cold | `cm_loop`, each corner, both phases |
+| mrgc_condition | ratio at least 1 | 1.24 at ss_cold (2.36 tt, 2.47 ss_hot, 5.18 ff_hot) | 1.22 at ss_cold | `mrgc_condition`, each corner |
+| current_source_drain | 0.2 to 0.3 V | 0.216 V at ss_cold to 0.286 V at ff_hot | 0.216 V at ss_cold to 0.286 V at ff_hot | `mrgc_op`, each corner |
+| current_source_drain_mismatch | 0.2 to 0.3 V | 0.242 to 0.272 V over 5 samples | - | `mrgc_op`, tt, 5 samples |
+| bias_stack_margin | at least 0.2 V | 0.247 V at ss_cold (0.581 ss_hot, 0.636 tt, 1.05 ff_hot) | 0.247 V at ss_cold | `bias_op`, each corner |
 | startup | 1 for every block and ramp | 1 for the bias generator, every MRGC and the CMFB on both ramps at every corner | 1 at every corner | `startup`, each corner |
-| output_common_mode | at most 20 mV from VDD/2 | 15.2 mV at ss_hot (9.70 ff_hot, 6.26 ss_cold, 3.62 tt) | 13.3 mV at ss_hot | `sfdr`, each corner |
-| output_common_mode_mismatch | at most 20 mV from VDD/2 | **21.6 mV, worst of 5 samples, unmet** (the other four 8.1 mV or less) | - | `sfdr`, tt, 5 samples |
-| hold_common_mode | at most 20 mV 15 ns into the hold | 13.6 mV at ff_hot (9.63 ss_hot, 8.71 ss_cold, 2.96 tt) | 14.3 mV at ff_hot | `sfdr`, each corner |
-| output_rail_margin | at least 0 V | 0.491 V at ss_cold (0.493 ss_hot, 0.596 tt, 0.675 ff_hot) | 0.497 V at ss_cold | `sfdr`, each corner |
-| hold_loop_output_level | at most 10 mV | 0.216 mV at ss_hot (0.206 ff_hot, 0.004 tt, 0.002 ss_cold) | 0.215 mV at ss_hot | `hold_loop`, each corner |
+| output_common_mode | at most 20 mV from VDD/2 | 12.8 mV at ss_hot (8.88 ff_hot, 5.03 ss_cold, 3.09 tt) | 10.6 mV at ss_hot | `sfdr`, each corner |
+| output_common_mode_mismatch | at most 20 mV from VDD/2 | 7.07 mV, worst of 5 samples (the others 1.39 to 6.26 mV) | - | `sfdr`, tt, 5 samples |
+| hold_common_mode | at most 20 mV 15 ns into the hold | 13.7 mV at ff_hot (8.02 ss_cold, 7.18 ss_hot, 3.94 tt) | 13.8 mV at ff_hot | `sfdr`, each corner |
+| output_rail_margin | at least 0 V | 0.498 V at ss_cold (0.501 ss_hot, 0.596 tt, 0.676 ff_hot) | 0.502 V at ss_cold | `sfdr`, each corner |
+| hold_loop_output_level | at most 10 mV | 0.214 mV at ss_hot (0.206 ff_hot, 0.005 tt, 0.002 ss_cold) | 0.214 mV at ss_hot | `hold_loop`, each corner |
 | switch_on_resistance | at most 35 ohm | 23.7 ohm at ss_hot (20.3 ff_hot, 15.5 ss_cold, 15.0 tt) | 23.7 ohm at ss_hot | `switch`, each corner |
 | output_switch_on_resistance | at most 300 ohm | 236.9 ohm at ss_hot (158.2 ss_cold, 157.2 ff_hot, 139.9 tt) | 236.9 ohm at ss_hot | `switch`, each corner |
 | switch_flatness | at most 7 % | 3.67 % at ss_cold (3.30 ss_hot, 2.77 tt, 2.46 ff_hot) | 3.67 % at ss_cold | `switch`, each corner |
 | switch_terminal_margin | at least 0 V | **-0.020 V at ff_hot, unmet** (-0.020 ss_cold, -0.019 tt, -0.016 ss_hot) | **-0.020 V, unmet** | `switch`, each corner |
 | switch_junction_margin | at least 0 V | **-0.020 V at ff_hot, unmet** (-0.020 ss_cold, -0.020 tt, -0.017 ss_hot) | **-0.020 V, unmet** | `switch`, each corner |
 | rout_ratio | at least 5 at tt (stretch) | **1.23, unmet** (MRGC against the plain regulated cascode at the product's sizes and current) | **1.24, unmet** | `rout`, tt |
-| offset | reported | -2.67 to +2.57 mV, mean +0.11 mV, sigma 1.91 mV over 10 samples | - | `offset`, tt, 10 samples |
-| snr | at least 66 dB (model) | 66.94 dB at ff_hot (68.43 ss_hot, 69.25 tt, 71.21 ss_cold) | no figure at ss_cold, where the transfer curve lost one target on both sweeps; 66.94 dB at ff_hot, 68.44 ss_hot, 69.27 tt | `model`, each corner |
-| model_agreement | within 3 dB at tt | 1.27 dB (model 96.33 dB, transistors 97.61 dB at 2.2 Vppd) | 0.47 dB | `model_check`, tt |
-| core_area | reported | 91,371 um2 (1026.6 um by 89.0 um) | | `signoff run signoff/ota_core.toml` |
+| offset | reported | -3.92 to +2.45 mV, mean -0.53 mV, sigma 2.13 mV over 10 samples | - | `offset`, tt, 10 samples |
+| snr | at least 66 dB (model) | 66.94 dB at ff_hot (68.43 ss_hot, 69.25 tt, 71.20 ss_cold) | 66.94 dB at ff_hot (68.44 ss_hot, 69.27 tt, 71.24 ss_cold) | `model`, each corner |
+| model_agreement | within 3 dB at tt | 1.32 dB (model 96.39 dB, transistors 97.71 dB at 2.2 Vppd) | 0.77 dB | `model_check`, tt |
+| core_area | reported | 106,110 um2 (1192.2 um by 89.0 um) | | `signoff run signoff/ota_core.toml` |
 
 The rows that are not met, and the parts not built yet, are listed in
 `signoff/pending` with their reasons. The attempts at each unmet row are under
 `doc/attempts/`, the design condition of each MRGC at every corner is on the
-MRGC design condition page and at both skews on its own page, the behavioural model and its figures on the
+MRGC design condition page and at both skews on its own page, the output common mode's
+sensitivity to each device's threshold on the Output common-mode sensitivity to threshold mismatch page, the behavioural model and its figures on the
 Behavioural model page, the convergence of the transistor SFDR on the SFDR
 convergence page, and the failures met on the way on the Design failures page,
 all under `doc/`. The circuit fault `tests/faults/swapped_booster_inputs.patch`
 swaps the `mrgc_n` booster inputs in the schematic and the layout alike, and
-`current_source_drain` catches it (0.932 V at ff_hot). The circuit fault
+`current_source_drain` catches it (0.931 V at ff_hot). The circuit fault
 `tests/faults/small_sampling_caps.patch` netlists the sampling-capacitor units at half
 their side and is aimed at `snr`, which catches it: the model's SNR falls from 66.94 to
 61.82 dB at ff_hot and from 69.25 to 64.51 dB at tt (`signoff run signoff/lodsah.toml` at
-commit 6dbe0e6). The layout fault, crossed input-pair drains, is in `signoff/ota_core.toml`,
+commit 3108386). The layout fault, crossed input-pair drains, is in `signoff/ota_core.toml`,
 where LVS catches it.
 
 The spectrum below is the 64-point FFT of the held output at tt, from the `sfdr`
-run at tt of `signoff run signoff/lodsah.toml` at commit 6dbe0e6 (extracted core),
+run at tt of `signoff run signoff/lodsah.toml` at commit 3108386 (extracted core),
 drawn by `lodsah.post_sfdr --png`; `make sim` makes the same plot from a fresh run
 and names its commit in the title.
 
@@ -120,6 +121,7 @@ export PATH="$PWD/build/venv/bin:$PATH"
 | `make schematic-runs` | Runs every bench at its corners with every block from its schematic, outside CI, and writes `doc/generated/row_table_schematic.rst` |
 | `make crossings` | Runs each block's shortest bench at the crossing corners of `bench/crossings.toml`, outside CI, and writes `doc/crossings.rst` from the logs (`CROSSINGS_DIR` sets where the runs go, and `CROSSINGS_CORNERS` reruns chosen corners only) |
 | `make condition-skews` | Runs `mrgc_condition` at both skews at -40, 27 and 125 C (the skewed crossing corners), outside CI, and writes `doc/mrgc_condition_skews.rst` |
+| `make cm-sensitivity` | Holds the schematic OTA core at tt in the CMFB's steady state (an analysis deck with a behavioural CMFB, not the IP), reads the output common-mode error against a 1 mV gate offset on each device and over 40 Monte Carlo seeds, outside CI, and writes `doc/cm_sensitivity.rst` |
 
 `.ci/run` installs the Python packages of `requirements.txt` in a fresh virtual
 environment, builds the tables and runs `make test`.
@@ -145,9 +147,9 @@ instances.
 | `output_switch` | `netlist/output_switch.spice` | Bootstrapped 8 um switch on the substrate for the flips, the output short and the ADC-load fixture | At most 300 ohm over 0.51 to 1.11 V at ss_cold (`switch`) |
 | `sample_caps` | `netlist/sample_caps.spice` | Cs+ and Cs-, four 375 fF MIM units each, and a 5 pF MIM load on each output, which sets the OTA's noise bandwidth | 1.50 pF per side |
 | `top_switches` | `netlist/top_switches.spice` | Top plates to vcmi during sampling, with half-size dummies | |
-| `ota_core` | `netlist/ota_core.spice` | Folded-cascode OTA, lvt PMOS input pair at 102 uA per side, NMOS sinks over 485 ohm poly degeneration, sources at 131 uA on their own L = 2 um line | 0.61 mA for the whole S/H at tt |
+| `ota_core` | `netlist/ota_core.spice` | Folded-cascode OTA, lvt PMOS input pair at 102 uA per side, NMOS sinks over 485 ohm poly degeneration, sources at 131 uA on their own L = 2 um line | 0.72 mA for the whole S/H at tt |
 | `mrgc_n`, `mrgc_p` | `netlist/mrgc_n.spice`, `netlist/mrgc_p.spice` | Modified regulated cascodes, each with its booster pair (standard-threshold PMOS in `mrgc_n`), follower, cascoded follower source and compensation | rho at least 1.4 in both modes (MRGC design condition page) |
-| `bias_gen` | `netlist/bias_gen.spice` | Beta-multiplier reference with start-up, the bias lines (vbp, the L = 2 um source line vbs, the NMOS line vbn and the degenerated sink replica vcbias on a low-density diode line of their own, and the cascode lines), vref_n, vref_p, vcmi and vocm | 7 uA a line unit at tt |
+| `bias_gen` | `netlist/bias_gen.spice` | Beta-multiplier reference with start-up, the bias lines (vbp, the L = 2 um source line vbs, the NMOS line vbn and the degenerated sink replica vcbias on a low-density diode line of their own, and the cascode lines), vref_n, vref_p, vcmi and vocm | 28 uA on the lines that set the tail and the sink replica, 34 uA on vbs and 7 uA on vbn and the cascode lines, at tt |
 | `cmfb` | `netlist/cmfb.spice` | Switched-capacitor CMFB, 200 fF sense and 200 fF refresh capacitors, driving the gates of half of every sink | |
 | `ota_core` (flat) | `netlist/ota_core_flat.spice` | The four core files flattened, with inner nets named as the extraction names them (xcnp.t becomes xcnp_t), generated by `python3 -m lodsah.flat_core`; the benches probe the schematic and the drawn core by the same names | |
 | `ota_core_rgc` | `netlist/ota_core_rgc.spice` | The same OTA with plain regulated cascodes at equal current, for `rout` only | |
@@ -168,7 +170,7 @@ instances.
 
 The OTA core (`ota_core` with its two `mrgc_n`, two `mrgc_p` and `bias_gen`) is drawn by
 `layout/ota_core.py`, and `make layout` writes `build/gds/ota_core.gds`. The core is
-1026.6 um wide and 89.0 um high (91,371 um2). The devices are placed in two rows that face
+1192.2 um wide and 89.0 um high (106,110 um2). The devices are placed in two rows that face
 a channel of met3 tracks. The two halves of the amplifier are mirror images about the
 centre line. The left half holds every device of foldp, srcp and outp (xcnp, xcpp, xm1ap,
 xm1bp, xr1ap, xr1bp and xm2p), and the right half those of foldn, srcn and outn. Only the
@@ -211,7 +213,7 @@ the lower row on even ones, which keeps them apart in the channel.
 
 ![OTA core layout](doc/figures/ota_core_layout.png)
 
-The picture shows the drawn layout at commit 6dbe0e6. It is made from `build/gds/ota_core.gds`
+The picture shows the drawn layout at commit 3108386. It is made from `build/gds/ota_core.gds`
 by `$PYTHON_EXE layout/render.py build/gds/ota_core.gds doc/figures/ota_core_layout.png`.
 
 | Matched group | Arrangement |
