@@ -480,8 +480,9 @@ above the simulator's floor.
      - 5.69 dB
 
 The convergence of the transistor figure at 2.2 Vppd was recorded on the
-redesigned core at commit abbc78d (0.17 dB, SFDR convergence page) and was not
-run again after the bias changes of commits 6dbe0e6 and 3108386.
+redesigned core at commit abbc78d (0.17 dB, SFDR convergence page), and on the
+current core at commit 75b5213, whose circuit is that of commit 3108386
+(0.14 dB, the same page).
 
 The vector fit and the transfer curve at reltol 1e-5 leave the row where it
 was: at commit cef468e the bench read 96.75 dB for the model against 93.35 dB

@@ -135,3 +135,38 @@ figure equals the transistor figure that ``model_check`` read at tt in
 ``signoff run signoff/lodsah.toml`` at commit 80b3231 (95.98 dB), where the
 model read 95.27 dB.
 
+On the current core, with the bias changes of DR-22 and the enlarged bias
+lines, the same target gives the figures below, from ``make
+sfdr-convergence-large`` at commit 75b5213, whose circuit is that of commit
+3108386, with ``CONVERGENCE_DIR`` set to a folder outside the project
+(extracted OTA core with its fingers merged, every other block from its
+schematic, 6.3 minutes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - reltol
+     - Print step, largest step
+     - SFDR
+     - Largest spur
+     - Median of the other bins
+   * - ``sfdr_large``
+     - 1e-4
+     - 0.1 ns, 0.5 ns
+     - 97.71 dB
+     - bin 29 (HD3)
+     - -121.9 dBc
+   * - ``sfdr_large_fine``
+     - 5e-5
+     - 0.05 ns, 0.25 ns
+     - 97.85 dB
+     - bin 29 (HD3)
+     - -126.9 dBc
+
+The figure moves by 0.14 dB, and HD3 stands 24 dB above the median of the
+other bins, so the 2.2 Vppd figure is converged on the current core. The
+first figure equals the transistor figure that ``model_check`` read at tt in
+``signoff run signoff/lodsah.toml`` at commit 3108386 (97.71 dB), where the
+model read 96.39 dB.
+
