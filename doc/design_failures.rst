@@ -513,17 +513,13 @@ Output common mode of one mismatch sample past its limit
    shortened (commit 6dbe0e6). The third sample read 13.2 mV at commit
    3b94ae1.
 :Cause: the error is static, the CMFB's answer to a current error between
-   the bias lines (attempts page Output common mode over mismatch). Run
-   apart by ``python3 -m lodsah.cm_sensitivity`` on the schematic core of
-   that commit, the bias generator's small mirror devices gave nearly all of
-   the spread, a sigma of 13.4 mV from their thresholds, the vbp diode
-   xmpa 8.3 mV of it.
+   the bias lines, and the bias generator's small mirror devices set nearly
+   all of its spread (attempt 4 of the attempts page Output common mode over
+   mismatch gives the shares).
 :Fix: the tail, source and sink-replica lines run at four times the current
-   on devices of four times the area at the same density (commit 3108386),
-   which halves every such share and keeps every line's voltage:
-   ``make cm-sensitivity`` reads a sigma of 6.8 mV, and the sign-off run
-   (``signoff run signoff/lodsah.toml`` at commit 3108386, extracted core)
-   reads the 5 samples at 3.99, 6.06, 1.39, 6.26 and 7.07 mV.
+   on devices of four times the area at the same density (commit 3108386).
+   The sign-off run at that commit (extracted core) reads the 5 samples at
+   3.99, 6.06, 1.39, 6.26 and 7.07 mV.
 
 Model curve lost on both sweeps on the schematic
 ------------------------------------------------

@@ -20,30 +20,25 @@ and a Monte Carlo over fixed seeds, with the kit's whole mismatch model on, read
 
 import argparse
 import math
-import os
 import re
 import statistics
 import subprocess
 import sys
 from pathlib import Path
 
+from lodsah.gmid import library_path
+from lodsah.model_bench import SPICEINIT
+
 FLAT = "netlist/ota_core_flat.spice"
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 STEP_V = 1e-3
-TT_FILES = [
-    "continuous/parameters_fet_tt.spice",
-    "continuous/parameters_res_nom.spice",
-    "continuous/parameters_cap_nom.spice",
-    "continuous/models_global.spice",
-    "continuous/models_fet.spice",
-    "continuous/models_bjt.spice",
-    "continuous/models_diodes.spice",
-    "continuous/models_resistors.spice",
-    "continuous/models_capacitors.spice",
-    "corners/tt.spice",
-    "corners/tt/specialized_cells.spice",
-    "rescap/res_typical__cap_typical.spice",
-    "rescap/res_typical__cap_typical__lin.spice",
+# bias lines whose current the report gives, as (flat device name, what it carries)
+LINES = [
+    ("xbias_xmpa", "beta multiplier and vbp diode"),
+    ("xbias_xmncb", "vbc line"),
+    ("xbias_xmpc", "sink replica vcbias"),
+    ("xbias_xmnsb", "source line vbs"),
+    ("xbias_xmpd", "NMOS line vbn"),
+    ("xbias_xmpcn", "cascode line vcas_n"),
 ]
 MOS = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet\S*)\s+(.*)$", re.I)
 
@@ -52,22 +47,14 @@ class SensitivityError(RuntimeError):
     pass
 
 
-def combined():
-    root = os.environ.get("PDK_ROOT") or "/opt/pdk"
-    return Path(root) / (os.environ.get("PDK") or "sky130A") / "libs.tech" / "combined"
-
-
 def header(mismatch):
-    lines = ["* output common-mode sensitivity, tt", f".param MC_MM_SWITCH={1 if mismatch else 0}",
-             ".param MC_PR_SWITCH=0", ".param corner_factor=1", ".param process_mc_factor=1",
-             ".param mismatch_factor=1"]
-    lines += [f".include {combined() / name}" for name in TT_FILES]
-    return "\n".join(lines) + "\n.temp 27\n"
+    """The kit's typical section, with its mismatch switch on for the Monte Carlo."""
+    return f"* output common-mode sensitivity, tt\n.lib {library_path()} {'tt_mm' if mismatch else 'tt'}\n.temp 27\n"
 
 
 def matching_constants(path=None):
     """A_VT in V um of each MOS model, read from the kit's sw_mm_vth0 parameters."""
-    path = path or combined() / "continuous" / "models_global.spice"
+    path = path or library_path().parent / "continuous" / "models_global.spice"
     constants = {}
     for match in re.finditer(r"sw_mm_vth0_(sky130_fd_pr__\w+)\s*=\s*([0-9.eE+-]+)", Path(path).read_text()):
         constants[match.group(1)] = float(match.group(2))
@@ -129,18 +116,37 @@ def read_values(log, count, path):
     return values
 
 
+def read_currents(log, path):
+    """Each bias line's current (A) from the nominal operating point, in the order of LINES."""
+    found = {}
+    for line in log.splitlines():
+        match = re.match(r"abs\(@m\.xdut\.(\w+)\.m\w+\[id\]\)\s*=\s*(\S+)", line.strip())
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    missing = [name for name, _ in LINES if name not in found]
+    if missing:
+        raise SensitivityError(f"{path}: no current read for {', '.join(missing)}")
+    return [(name, what, found[name]) for name, what in LINES]
+
+
 def sensitivities(flat_text, folder, vdd=1.8):
     netlist, devices = with_gate_sources(flat_text)
     (folder / "core.spice").parent.mkdir(parents=True, exist_ok=True)
     (folder / "core.spice").write_text(netlist)
     measure = f"let cm_error = 0.5*(v(outp)+v(outn)) - {vdd / 2}\nprint cm_error\n"
-    control = "op\n" + measure + "".join(
+    models = {name: model for name, model, *_ in devices}
+    missing = [name for name, _ in LINES if name not in models]
+    if missing:
+        raise SensitivityError(f"no bias device {', '.join(missing)} in the flat core")
+    currents = "".join(f"print abs(@m.xdut.{name}.m{models[name]}[id])\n" for name, _ in LINES)
+    control = "op\n" + measure + currents + "".join(
         f"alter v.xdut.vos_{name} dc = {STEP_V}\nop\n{measure}alter v.xdut.vos_{name} dc = 0\n" for name, *_ in devices)
     deck = header(False) + ".include core.spice\n" + testbench(vdd) + f".control\n{control}.endc\n.end\n"
     log = run(deck, folder, "sensitivity")
     values = read_values(log, len(devices) + 1, folder / "sensitivity.log")
+    line_currents = read_currents(log, folder / "sensitivity.log")
     nominal = values[0]
-    return nominal, [(name, model, width, length, (value - nominal) / STEP_V)
+    return nominal, line_currents, [(name, model, width, length, (value - nominal) / STEP_V)
                      for (name, model, width, length), value in zip(devices, values[1:])]
 
 
@@ -154,7 +160,7 @@ def monte_carlo(folder, seeds, vdd=1.8):
     return values
 
 
-def report(nominal, rows, constants, samples, run_name, top=12):
+def report(nominal, rows, constants, samples, run_name, top=12, line_currents=()):
     table = []
     for name, model, width, length, slope in rows:
         kind = model.split("__")[-1]
@@ -165,7 +171,7 @@ def report(nominal, rows, constants, samples, run_name, top=12):
     table.sort(reverse=True)
     total = math.sqrt(sum(row[0] ** 2 for row in table))
     lines = ["Output common-mode sensitivity to threshold mismatch", "=" * 52, "",
-             f"Generated by ``python3 -m lodsah.cm_sensitivity`` ({run_name}), from the schematic core at tt, "
+             f"Generated by ``python3 -m lodsah.cm_sensitivity`` ({run_name}); do not edit. From the schematic core at tt, "
              "with the CMFB held in its steady state by a behavioural source (an analysis deck, not the IP). "
              "The threshold spread of each device is the kit's matching constant over the root of its area.", "",
              f"Nominal static error: {nominal * 1e3:.2f} mV. Spread from the threshold terms: sigma "
@@ -175,6 +181,9 @@ def report(nominal, rows, constants, samples, run_name, top=12):
         worst = max(samples, key=abs) * 1e3
         lines += [f"Monte Carlo, the kit's whole mismatch model, seeds 1 to {len(samples)}: mean {mean:.2f} mV, "
                   f"sigma {sigma:.2f} mV, largest {worst:.2f} mV.", ""]
+    if line_currents:
+        lines += ["Bias line currents at the nominal operating point: " + ", ".join(
+            f"{what} {current * 1e6:.1f} uA ({name})" for name, what, current in line_currents) + ".", ""]
     lines += [".. list-table::", "   :header-rows: 1", "",
               "   * - device", "     - kind", "     - W x L (um)", "     - dV_cm/dV_os", "     - sigma V_T (mV)",
               "     - sigma V_cm (mV)"]
@@ -194,9 +203,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = Path(args.work)
     try:
-        nominal, rows = sensitivities(Path(args.flat).read_text(), folder)
+        nominal, line_currents, rows = sensitivities(Path(args.flat).read_text(), folder)
         samples = monte_carlo(folder, range(1, args.seeds + 1))
-        text = report(nominal, rows, matching_constants(), samples, args.run_name)
+        text = report(nominal, rows, matching_constants(), samples, args.run_name, line_currents=line_currents)
     except (SensitivityError, OSError, subprocess.TimeoutExpired) as error:
         print(f"cm_sensitivity: {error}", file=sys.stderr)
         return 1

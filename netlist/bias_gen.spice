@@ -3,30 +3,30 @@
 .subckt bias_gen vbp vbs vcbias vbn vref_n vref_p vcas_n vcas_p vcmi vocm vdd vss
 
 * beta multiplier core
-* The resistor sets 28 uA at tt (18 uA at ss_cold, 42 uA at ff_hot), so that every OTA branch runs at a
+* The resistor sets 26 uA at tt (18 uA at ss_cold, 38 uA at ff_hot), so that every OTA branch runs at a
 * lower current density than its width was chosen for and keeps VDS above VDSAT at ff_hot.
-* The lines that set the tail, source and sink currents run at 28 to 34 uA on devices four times the
+* The lines that set the tail, source and sink currents run at 26 to 34 uA on devices four times the
 * area of their first design at the same current density, so their voltages are unchanged and their
 * threshold mismatch halves. The output common mode is the CMFB's answer to a current error between
 * these lines: the gate-offset sensitivity at tt put 13 mV of its spread on them at 7 uA (xmpa alone 8 mV).
-xmpa vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 28 uA, gm/ID 12, L 1 as the tail, sets the PMOS line (3.5 uA per 8 um)
-xmpb core vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 28 uA mirror of xmpa
-xmn1 core core vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 28 uA, gm/ID 18, lvt keeps the diode stack under VDD-0.2 V
-xmn2 vbp core deg vss sky130_fd_pr__nfet_01v8_lvt w=160 l=1 nf=32 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 28 uA, four times xmn1
+xmpa vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 26 uA, gm/ID 12, L 1 as the tail, sets the PMOS line (3.3 uA per 8 um)
+xmpb core vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 26 uA mirror of xmpa
+xmn1 core core vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 26 uA, gm/ID 18, lvt keeps the diode stack under VDD-0.2 V
+xmn2 vbp core deg vss sky130_fd_pr__nfet_01v8_lvt w=160 l=1 nf=32 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 26 uA, four times xmn1
 xrdeg deg vss vss sky130_fd_pr__res_high_po w=2.85 l=21.7 $ a quarter of the 0.69 x 21 um first design, four times its area
 
 * start-up, off once the core runs
 xmsup kick vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, under 1 uA
-xmsun kick core vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 7 uA, holds kick low
+xmsun kick core vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ holds kick low, in triode on the pull-up's 1 uA once the core runs
 xmsuk vbp kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls vbp down until the core conducts
 
 * NMOS lines: vbn for the MRGC and cascode-line sinks, and vcbias, a replica of the degenerated OTA sinks
 * Feed the NMOS line from a diode of its own at a fifth of xmpa's current density, because a vbp
 * mirror over xmnc left only 0.13 V of VDD at ss_cold. The diode's current comes from a copy of xmn2
 * and its resistor, whose drain sits 0.1 to 0.15 V above vbp, so it carries xmpa's current within 1.5 %.
-xmncb vbc core degc vss sky130_fd_pr__nfet_01v8_lvt w=160 l=1 nf=32 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 28 uA, copy of xmn2
+xmncb vbc core degc vss sky130_fd_pr__nfet_01v8_lvt w=160 l=1 nf=32 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 26 uA, copy of xmn2
 xrcb degc vss vss sky130_fd_pr__res_high_po w=2.85 l=21.7 $ equal to xrdeg
-xmpcb vbc vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=1 nf=60 ad=139.2 as=139.2 pd=960.58 ps=960.58 $ 28 uA, wide for a low VSG under xmpc and xmnc at ss_cold
+xmpcb vbc vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=1 nf=60 ad=139.2 as=139.2 pd=960.58 ps=960.58 $ 26 uA, wide for a low VSG under xmpc and xmnc at ss_cold
 * At equal width xmpc carried 9 % more than the vbp mirror at tt, because it sits about 0.6 V above
 * its diode's VSD there, so xmpd is 9 % narrower than a quarter of xmpcb. xmpc sets the sink current, and its width centres
 * the static output common mode over the corners.

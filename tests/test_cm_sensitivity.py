@@ -57,3 +57,18 @@ def test_spread_is_the_root_sum_of_squares_of_slope_times_pelgrom_sigma():
 def test_a_model_without_a_matching_constant_fails():
     with pytest.raises(cms.SensitivityError):
         cms.report(0.0, [("xa", "sky130_fd_pr__nfet_01v8_nokit", 1.0, 1.0, 1.0)], {}, [], "run")
+
+
+def test_line_currents_are_read_in_order_and_a_missing_one_fails():
+    log = "\n".join(f"abs(@m.xdut.{name}.msky130_fd_pr__nfet_01v8[id]) = {index + 1}.0e-06"
+                    for index, (name, _) in enumerate(cms.LINES))
+    currents = cms.read_currents(log, "log")
+    assert [name for name, _, _ in currents] == [name for name, _ in cms.LINES]
+    assert currents[0][2] == pytest.approx(1e-6) and currents[-1][2] == pytest.approx(len(cms.LINES) * 1e-6)
+    with pytest.raises(cms.SensitivityError):
+        cms.read_currents(log.split("\n", 1)[1], "log")
+
+
+def test_the_header_is_the_kits_typical_section_with_mismatch_for_the_monte_carlo():
+    assert cms.header(False).splitlines()[1].endswith("sky130.lib.spice tt")
+    assert cms.header(True).splitlines()[1].endswith("sky130.lib.spice tt_mm")

@@ -18,8 +18,8 @@ fold-node currents and vcbias. Any current error between the lines that feed
 the tail, the sinks and the sources therefore appears at the output as that
 error divided by the transconductance on cmfb. With half of each sink on cmfb, as in the first two attempts
 (about 0.55 mS a side), a current error of 1 uA a side moves the common mode
-by about 2 mV. The bias devices that set these lines are 16 to 20 um2 each,
-so their threshold mismatch gives current errors of 1 to 2 % a line, and a
+by about 2 mV. The bias devices that set these lines were 16 to 20 um2 each
+in the first design, so their threshold mismatch gives current errors of 1 to 2 % a line, and a
 spread of several millivolts in the output common mode between samples, on
 top of the static error of the nominal design.
 
@@ -90,8 +90,8 @@ Attempt on the current core
    under 0.7 mV each.
 
    The fix keeps every line's voltage: the beta multiplier, the vbc line, the
-   sink replica and the source line run at four times their current (28 uA,
-   34 uA for vbs) on devices of four times the width at the same length and
+   sink replica and the source line run at four times their current (26 to
+   28 uA, 34 uA for vbs, Output common-mode sensitivity page) on devices of four times the width at the same length and
    current density, with resistors of a quarter of the value and four times
    the area. The vbn line, the cascode lines and the start-up keep 7 uA. A
    first form, with xmpc, xmpcb and xmpd at twice the width and length and
