@@ -223,6 +223,9 @@ misses before you use the cell outside the four sign-off corners. The OTA gain
 misses at 1.62 V and 125 C with fast PMOS (78.31 dB with slow NMOS and
 83.94 dB with fast NMOS, against at least 85 dB), because the PMOS sources
 keep too little VSD there, and the two switch margins miss at every corner.
+Only the block testbenches were run at the crossings. The whole
+sample-and-hold's SFDR falls below 68 dB with slow NMOS and fast PMOS at
+1.62 V and 125 C.
 ``make condition-skews`` gives the MRGC design condition at both skews over
 -40, 27 and 125 C on its own page. The lowest rho there is 1.27.
 
@@ -504,11 +507,16 @@ findings are still open, with figures from ``signoff run signoff/lodsah.toml``
      - Status
    * - DR-11, terminal and junction margins of the switches
      - Open after three recorded attempts. Terminal differences exceed VDD
-       and junctions are forward biased by up to 20 mV.
+       and junctions are forward biased, by up to 20 mV in the ``switch``
+       testbench and by more in the cell, where each complement lags its
+       phase.
    * - DR-12, skewed corners
      - Run at all 15 crossing corners. The OTA gain misses at 1.62 V and
        125 C with fast PMOS, and the switch margins at every corner, as the
-       Crossing corners: rows not met page explains.
+       Crossing corners: rows not met page explains. Only the block
+       testbenches were run at the crossings. The whole sample-and-hold's
+       SFDR falls below 68 dB with slow NMOS and fast PMOS at 1.62 V and
+       125 C.
    * - DR-22, current-source drains centred near 0.25 V
      - Half met. The NMOS drains follow the sinks' VDSAT and read 0.216 V (ss_cold) to 0.286 V (ff_hot).
        The PMOS drains follow the supply (0.223 V (ss_hot) to 0.284 V (ff_hot)), after three recorded

@@ -133,9 +133,13 @@ also listed in ``signoff/pending``.
      - Open after three recorded attempts (Switch terminal and junction
        margins). The output switch now sits on the substrate and both cells
        have one long control pull-up, which brings the worst terminal
-       difference and forward bias from 76 mV to about 20 mV (``switch`` at
-       four corners, commit 122cc87). The rest comes from the input cell's
-       p-well at turn-off and the bench clocks' 2 mV excursions.
+       difference and forward bias from 76 mV to about 20 mV in the
+       ``switch`` testbench, whose clock and complement switch together
+       (four corners, commit 122cc87). There the rest comes from the input
+       cell's p-well at turn-off and the bench clocks' 2 mV excursions. In
+       the cell each complement comes from the clock driver and lags its
+       phase, control rises above vdd at turn-off, and both margins are
+       missed by more.
    * - DR-12
      - The kit's skewed sections move N and P the other way from their
        names.
@@ -148,7 +152,9 @@ also listed in ``signoff/pending``.
        125 C with fast PMOS (78.31 dB with slow NMOS, 83.94 dB with
        fast NMOS), and the switch margins miss at every corner. Each miss is
        explained on the Crossing corners: rows not met page and listed in
-       the pending list.
+       the pending list. Only the block testbenches were run at the
+       crossings. The whole sample-and-hold's SFDR falls below 68 dB with
+       slow NMOS and fast PMOS at 1.62 V and 125 C.
    * - DR-13
      - The ``mrgc_p`` booster pair over a pfet_01v8 mirror has negative VDS
        at 1.62 V.

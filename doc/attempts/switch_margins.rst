@@ -8,7 +8,17 @@ input, flip, short and on-resistance instances after two periods. On the
 netlists of commit f311cc4 both rows are missed at every corner, so they stay in
 ``signoff/pending``. Three attempts were made, and none met either row. The
 third is kept, because it brings both margins from about -76 mV to about
--20 mV and holds every other row that was run on it.
+-20 mV in the ``switch`` testbench and holds every other row that was run on
+it.
+
+The ``switch`` testbench drives each clock and its complement from separate
+sources whose edges coincide. In the cell, every switch takes its complement
+from the clock driver, where it comes from an inverter after the phase and
+lags it. The feedthrough capacitor from clk_n to control was sized for
+simultaneous edges and no longer cancels the pull-up's kick, so control rises
+above vdd at turn-off in both switch cells, and both margins are missed by
+more in the cell than the figures on this page, which all come from the
+testbench.
 
 Every figure below comes from the schematic of both switch cells, with
 ``signoff sim signoff/lodsah.toml switch --corner CORNER`` at the commit named.
@@ -113,7 +123,8 @@ Each attempt was committed and run at the four corners.
    above vdd (tt) through the longer pull-up's channel charge (commit 3b7a30d).
 3. Attempt 2 with larger feedthrough capacitors from clk_n to control
    (1.8 um by 1.8 um in the input cell, 1.15 um by 1.15 um in the output cell).
-   Control stays below vdd at every corner. This is the best attempt, and its
+   In the ``switch`` testbench, control stays below vdd at every corner.
+   This is the best attempt, and its
    largest figure comes from the input cell's well-off device, whose well is
    pulled below vss by the falling gate at turn-off (commit 122cc87).
 

@@ -40,7 +40,7 @@ datasheet gives every corner.
 | sfdr_stretch | at least 74 dB at tt (stretch) | 108.9 dB at tt | 114.4 dB | `sfdr`, tt |
 | supply_current | at most 2 mA at tt | 0.722 mA at tt | 0.722 mA | `sfdr`, tt |
 | settling | at most 80 ns to 0.05 % | 69.5 ns at ss_cold (61.2 ss_hot, 50.2 tt, 37.6 ff_hot) | 68.0 ns at ss_cold | `settling`, each corner |
-| ota_dc_gain | at least 85 dB | 89.7 dB at ff_hot (90.6 ss_hot, 96.5 tt, 100.5 ss_cold) | 89.7 dB at ff_hot | `ota_ac`, each corner |
+| ota_dc_gain | at least 85 dB | 89.7 dB at ff_hot (90.6 ss_hot, 96.5 tt, 100.5 ss_cold); **unmet at ff, 1.62 V, 125 C** (83.94 dB) and with slow NMOS and fast PMOS there (78.31 dB) (crossing runs at commit 3108386, pending) | 89.7 dB at ff_hot | `ota_ac`, each corner |
 | hold_loop_phase_margin | at least 55 deg | 83.9 deg at ff_hot (84.4 ss_hot, 85.2 tt, 85.7 ss_cold) | 84.8 deg at ff_hot | `hold_loop`, each corner, outputs at 0 and +-0.3 V |
 | mrgc_loop_phase_margin | at least 45 deg | 61.3 deg at ff_hot (63.3 tt, 65.0 ss_hot, 66.8 ss_cold) | 60.8 deg at ff_hot | `mrgc_loops`, each corner |
 | cm_loop_phase_margin | at least 45 deg | 81.8 deg at ss_cold (83.8 ss_hot, 84.9 ff_hot, 85.4 tt) | 82.2 deg at ss_cold | `cm_loop`, each corner, both phases |
@@ -57,8 +57,8 @@ datasheet gives every corner.
 | switch_on_resistance | at most 35 ohm | 23.7 ohm at ss_hot (20.3 ff_hot, 15.5 ss_cold, 15.0 tt) | 23.7 ohm at ss_hot | `switch`, each corner |
 | output_switch_on_resistance | at most 300 ohm | 236.9 ohm at ss_hot (158.2 ss_cold, 157.2 ff_hot, 139.9 tt) | 236.9 ohm at ss_hot | `switch`, each corner |
 | switch_flatness | at most 7 % | 3.67 % at ss_cold (3.30 ss_hot, 2.77 tt, 2.46 ff_hot) | 3.67 % at ss_cold | `switch`, each corner |
-| switch_terminal_margin | at least 0 V | **-0.020 V at ff_hot, unmet** (-0.020 ss_cold, -0.019 tt, -0.016 ss_hot) | **-0.020 V, unmet** | `switch`, each corner |
-| switch_junction_margin | at least 0 V | **-0.020 V at ff_hot, unmet** (-0.020 ss_cold, -0.020 tt, -0.017 ss_hot) | **-0.020 V, unmet** | `switch`, each corner |
+| switch_terminal_margin | at least 0 V | **-0.020 V at ff_hot, unmet** (-0.020 ss_cold, -0.019 tt, -0.016 ss_hot) in the `switch` testbench, whose clock and complement switch together; on the clock driver's phases, as in the cell, control rises above vdd at turn-off and the margin is missed by more | **-0.020 V, unmet** | `switch`, each corner |
+| switch_junction_margin | at least 0 V | **-0.020 V at ff_hot, unmet** (-0.020 ss_cold, -0.020 tt, -0.017 ss_hot) in the `switch` testbench, whose clock and complement switch together; on the clock driver's phases, as in the cell, control rises above vdd at turn-off and the margin is missed by more | **-0.020 V, unmet** | `switch`, each corner |
 | rout_ratio | at least 5 at tt (stretch) | **1.23, unmet** (MRGC against the plain regulated cascode at the product's sizes and current) | **1.24, unmet** | `rout`, tt |
 | offset | reported | -3.92 to +2.45 mV, mean -0.53 mV, sigma 2.13 mV over 10 samples | - | `offset`, tt, 10 samples |
 | snr | at least 66 dB (model) | 66.94 dB at ff_hot (68.43 ss_hot, 69.25 tt, 71.20 ss_cold) | 66.94 dB at ff_hot (68.44 ss_hot, 69.27 tt, 71.24 ss_cold) | `model`, each corner |
