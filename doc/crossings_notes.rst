@@ -69,9 +69,7 @@ at 1.98 V (0.2995 V at worst, ``current_source_drain_mismatch`` at
 The switch margins miss at every corner, as at the sign-off corners, whose
 attempts are recorded under Switch terminal and junction margins. These
 figures come from the ``switch`` testbench, whose clock and complement switch
-together. In the cell each complement comes from the clock driver and lags its
-phase, control rises above vdd at turn-off, and both margins are missed by
-more.
+together; in the cell both margins are missed by more, as that page records.
 
 The clock driver's skew at ``ff_cold_1v98`` (0.463 ns on the core before) and
 the bias stack at ``ss_cold_low_passives`` (0.193 V before) are met since the

@@ -509,7 +509,9 @@ findings are still open, with figures from ``signoff run signoff/lodsah.toml``
      - Open after three recorded attempts. Terminal differences exceed VDD
        and junctions are forward biased, by up to 20 mV in the ``switch``
        testbench and by more in the cell, where each complement lags its
-       phase.
+       phase (108 mV across terminals and 153 mV of forward bias at tt, in
+       a schematic hand run on the clock driver's phases, attempts page
+       Switch terminal and junction margins).
    * - DR-12, skewed corners
      - Run at all 15 crossing corners. The OTA gain misses at 1.62 V and
        125 C with fast PMOS, and the switch margins at every corner, as the

@@ -138,8 +138,8 @@ also listed in ``signoff/pending``.
        (four corners, commit 122cc87). There the rest comes from the input
        cell's p-well at turn-off and the bench clocks' 2 mV excursions. In
        the cell each complement comes from the clock driver and lags its
-       phase, control rises above vdd at turn-off, and both margins are
-       missed by more.
+       phase, control rises above vdd as each switch turns on, and both
+       margins are missed by more (hand run on the same attempts page).
    * - DR-12
      - The kit's skewed sections move N and P the other way from their
        names.

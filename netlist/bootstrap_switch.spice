@@ -48,9 +48,9 @@ xcontrol_hold control gate bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.
 * feedthrough compensation
 * The rising clk lifts control above vdd through the pull-up's overlap and channel charge, and
 * the falling clk_n pulls it back through this capacitor. With clk and clk_n switching together,
-* as in the switch testbench, 1.8 um leaves control below vdd at tt and ff_hot, and 1.2 um left it
-* 10 to 19 mV above. The clock driver's complement lags its phase, and there control rises above
-* vdd at turn-off.
+* as in the switch testbench, 1.8 um holds control within 1.4 mV of vdd at tt, and 1.2 um left it
+* 10 to 19 mV above. The clock driver's complement lags its phase, so the pull-back comes late and
+* control still rises above vdd as clk rises (attempts page Switch terminal and junction margins).
 xcap_feedthrough control clk_n sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
 
 * boost recharge

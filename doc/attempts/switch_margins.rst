@@ -12,13 +12,24 @@ third is kept, because it brings both margins from about -76 mV to about
 it.
 
 The ``switch`` testbench drives each clock and its complement from separate
-sources whose edges coincide. In the cell, every switch takes its complement
-from the clock driver, where it comes from an inverter after the phase and
-lags it. The feedthrough capacitor from clk_n to control was sized for
-simultaneous edges and no longer cancels the pull-up's kick, so control rises
-above vdd at turn-off in both switch cells, and both margins are missed by
-more in the cell than the figures on this page, which all come from the
-testbench.
+sources whose edges coincide. In the cell every switch takes both from the
+clock driver, where the complement comes from an inverter after the phase and
+lags it. As the phase rises and the switch turns on, it lifts control above
+vdd through the pull-up's overlap and channel charge, and the feedthrough
+capacitor, sized for coinciding edges, pulls control back only once the
+complement falls. A hand run at tt of a copy of the ``switch`` deck on commit
+09792be, with its four clock sources replaced by ``clock_driver`` (phi1d for
+the input, on-resistance and short instances, phi2s for the flip instance),
+reads control 153 mV above vdd in the flip cell and 79 mV in the input cell,
+both as the switch turns on (700.2 and 1401.6 ns), and less than 1 mV above
+at turn-off. The driver's complements rise above vdd at the same edges, by
+68 mV (phi2s_n) and 30 mV (phi1d_n). The deck's own measures then read a
+terminal margin of -107.7 mV and a junction margin of -153.3 mV, against
+-19.4 and -19.9 mV for the unchanged copy run the same way. Both margins are
+therefore missed by more in the cell than the figures on this page, which
+all come from the testbench. In that hand run each clock line drives only the
+testbench's switches, not the cell's load, and the short takes phi1d where the
+cell gives it phi1s; it was not run at the other corners.
 
 Every figure below comes from the schematic of both switch cells, with
 ``signoff sim signoff/lodsah.toml switch --corner CORNER`` at the commit named.
@@ -123,8 +134,8 @@ Each attempt was committed and run at the four corners.
    above vdd (tt) through the longer pull-up's channel charge (commit 3b7a30d).
 3. Attempt 2 with larger feedthrough capacitors from clk_n to control
    (1.8 um by 1.8 um in the input cell, 1.15 um by 1.15 um in the output cell).
-   In the ``switch`` testbench, control stays below vdd at every corner.
-   This is the best attempt, and its
+   In the ``switch`` testbench control stays near vdd (1.4 mV above it at tt
+   in the hand run above). This is the best attempt, and its
    largest figure comes from the input cell's well-off device, whose well is
    pulled below vss by the falling gate at turn-off (commit 122cc87).
 

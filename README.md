@@ -57,8 +57,8 @@ datasheet gives every corner.
 | switch_on_resistance | at most 35 ohm | 23.7 ohm at ss_hot (20.3 ff_hot, 15.5 ss_cold, 15.0 tt) | 23.7 ohm at ss_hot | `switch`, each corner |
 | output_switch_on_resistance | at most 300 ohm | 236.9 ohm at ss_hot (158.2 ss_cold, 157.2 ff_hot, 139.9 tt) | 236.9 ohm at ss_hot | `switch`, each corner |
 | switch_flatness | at most 7 % | 3.67 % at ss_cold (3.30 ss_hot, 2.77 tt, 2.46 ff_hot) | 3.67 % at ss_cold | `switch`, each corner |
-| switch_terminal_margin | at least 0 V | **-0.020 V at ff_hot, unmet** (-0.020 ss_cold, -0.019 tt, -0.016 ss_hot) in the `switch` testbench, whose clock and complement switch together; on the clock driver's phases, as in the cell, control rises above vdd at turn-off and the margin is missed by more | **-0.020 V, unmet** | `switch`, each corner |
-| switch_junction_margin | at least 0 V | **-0.020 V at ff_hot, unmet** (-0.020 ss_cold, -0.020 tt, -0.017 ss_hot) in the `switch` testbench, whose clock and complement switch together; on the clock driver's phases, as in the cell, control rises above vdd at turn-off and the margin is missed by more | **-0.020 V, unmet** | `switch`, each corner |
+| switch_terminal_margin | at least 0 V | **-0.020 V at ff_hot, unmet** (-0.020 ss_cold, -0.019 tt, -0.016 ss_hot) in the `switch` testbench, whose clock and complement switch together; on the clock driver's phases, as in the cell, control rises above vdd as each switch turns on and the margin reads -0.108 V at tt (schematic hand run, attempts page) | **-0.020 V, unmet** | `switch`, each corner |
+| switch_junction_margin | at least 0 V | **-0.020 V at ff_hot, unmet** (-0.020 ss_cold, -0.020 tt, -0.017 ss_hot) in the `switch` testbench, whose clock and complement switch together; on the clock driver's phases, as in the cell, the margin reads -0.153 V at tt (schematic hand run, attempts page) | **-0.020 V, unmet** | `switch`, each corner |
 | rout_ratio | at least 5 at tt (stretch) | **1.23, unmet** (MRGC against the plain regulated cascode at the product's sizes and current) | **1.24, unmet** | `rout`, tt |
 | offset | reported | -3.92 to +2.45 mV, mean -0.53 mV, sigma 2.13 mV over 10 samples | - | `offset`, tt, 10 samples |
 | snr | at least 66 dB (model) | 66.94 dB at ff_hot (68.43 ss_hot, 69.25 tt, 71.20 ss_cold) | 66.94 dB at ff_hot (68.44 ss_hot, 69.27 tt, 71.24 ss_cold) | `model`, each corner |
